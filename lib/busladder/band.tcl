@@ -1,0 +1,66 @@
+package provide busladder::band 0.1
+
+namespace eval ::busladder::band {
+    variable start 1.0e6
+    variable per_decade 10
+}
+
+# tuning points on the decade grid up to f_top, held-out points at their geometric midpoints and f_top itself
+proc ::busladder::band::sets {top} {
+    variable start
+    variable per_decade
+    if {![string is double -strict $top] || !($top > $start)} {
+        return -code error -errorcode {BUSLADDER BAND} "band: top frequency '$top' must lie above [format %g $start] Hz"
+    }
+    set tuning {}
+    set held {}
+    set step [expr {1.0 / $per_decade}]
+    for {set k 0} {1} {incr k} {
+        set grid [expr {$start * 10.0 ** ($k * $step)}]
+        set middle [expr {$start * 10.0 ** (($k + 0.5) * $step)}]
+        if {$grid > $top * (1.0 + 1e-12)} break
+        lappend tuning $grid
+        if {$middle < $top * (1.0 - 1e-12)} {
+            lappend held $middle
+        }
+    }
+    lappend held $top
+    return [dict create tuning $tuning held $held]
+}
+
+# every frequency of both sets in ascending order, each with the set it belongs to
+proc ::busladder::band::all {sets} {
+    set points {}
+    foreach name {tuning held} {
+        foreach frequency [dict get $sets $name] {
+            lappend points [list $frequency $name]
+        }
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# ngspice sweeps that reach every asked frequency: one sweep at twice the grid density, and single points off it
+proc ::busladder::band::plan {frequencies} {
+    variable start
+    variable per_decade
+    set last {}
+    set single {}
+    foreach frequency $frequencies {
+        set steps [expr {2 * $per_decade * log10($frequency / $start)}]
+        if {abs($steps - round($steps)) < 1e-6 && $steps > -0.5} {
+            if {$last eq "" || $frequency > $last} {
+                set last $frequency
+            }
+        } else {
+            lappend single $frequency
+        }
+    }
+    set sweeps {}
+    if {$last ne ""} {
+        lappend sweeps [format "ac dec %d %.15e %.15e" [expr {2 * $per_decade}] $start $last]
+    }
+    foreach frequency $single {
+        lappend sweeps [format "ac lin 1 %.15e %.15e" $frequency $frequency]
+    }
+    return $sweeps
+}

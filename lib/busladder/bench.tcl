@@ -1,0 +1,136 @@
+package provide busladder::bench 0.1
+package require busladder::study
+
+namespace eval ::busladder::bench {
+    variable tech_metals {met3 met4 met5}
+    variable dc_frequency 1.0
+}
+
+proc ::busladder::bench::fail {message} {
+    return -code error -errorcode {BUSLADDER BENCH} "bench: $message"
+}
+
+proc ::busladder::bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# per metal R_s against the technology LEF, and every candidate ladder's DC resistance against R_s / w
+proc ::busladder::bench::tech {corner folder} {
+    variable tech_metals
+    variable dc_frequency
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set figures {}
+
+    set worst {}
+    foreach metal $tech_metals {
+        set error [dict get $metals $metal rs_vs_lef_pct]
+        dict set figures ${metal}_rs_vs_lef_pct $error
+        dict set figures ${metal}_thickness_vs_lef_pct [dict get $metals $metal thickness_vs_lef_pct]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+    }
+    dict set figures rs_vs_lef_pct $worst
+
+    set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
+    dict set figures f_top_ghz [expr {$top / 1e9}]
+
+    set texts {}
+    set expected {}
+    foreach sample $::busladder::study::samples {
+        lassign $sample metal width
+        set wire [::busladder::study::wire $metals $metal $width $top]
+        set name [::busladder::study::wire_name $metal $width]
+        foreach half $::busladder::ladder::halves {
+            foreach count $::busladder::ladder::layer_counts {
+                set built [::busladder::ladder::build ${name}_m${half}_n$count $wire $half $count]
+                lappend texts ${name}_m${half}_n$count [string map {length=1e-4 length=1} [dict get $built text]]
+                dict set expected ${name}_m${half}_n$count [expr {[dict get $metals $metal rs] / $width}]
+            }
+        }
+    }
+    set responses [::busladder::filament::impedance $folder dc_resistance $texts [list $dc_frequency]]
+
+    set worst {}
+    dict for {candidate ohms} $expected {
+        set measured [lindex [dict get $responses $candidate] 0 1]
+        set error [expr {100.0 * abs($measured - $ohms) / $ohms}]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+            set where $candidate
+        }
+    }
+    dict set figures rdc_err_pct $worst
+    dict set figures rdc_worst $where
+    return $figures
+}
+
+# worst of a figure over the results that count; fails where none counts
+proc ::busladder::bench::worst {results key {only accepted}} {
+    set worst {}
+    foreach result $results {
+        if {$only eq "accepted" && ![dict get $result accepted]} continue
+        set value [expr {abs([dict get $result $key])}]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        fail "no written ladder gives $key"
+    }
+    return $worst
+}
+
+# every sample wire: reference, refinement, tuned ladder; a missed wire must stand in the pending list
+proc ::busladder::bench::ladder {corner folder {models ""}} {
+    if {$models eq ""} {
+        set models $folder
+    }
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set top [::busladder::study::top_frequency $corner $header $folder]
+    set pending [::busladder::study::pending]
+
+    set results {}
+    foreach sample $::busladder::study::samples {
+        lassign $sample metal width
+        set wire [::busladder::study::wire $metals $metal $width [dict get $top top]]
+        set name [::busladder::study::wire_name $metal $width]
+        set result [::busladder::study::wire_model $wire [file join $folder $name]]
+        dict set result model [::busladder::study::write_model $result $corner $models]
+        lappend results $result
+    }
+    return [dict create results $results top $top unlisted [unlisted $results $pending]]
+}
+
+# missed wires that have no miss row of their own
+proc ::busladder::bench::unlisted {results pending} {
+    set missing {}
+    foreach result $results {
+        if {[dict get $result accepted]} continue
+        if {![dict exists $pending miss:[dict get $result name]]} {
+            lappend missing [dict get $result name]
+        }
+    }
+    return $missing
+}
+
+proc ::busladder::bench::ladder_figures {outcome} {
+    set results [dict get $outcome results]
+    set figures {}
+    dict set figures f_top_ghz [expr {[dict get $outcome top top] / 1e9}]
+    foreach result $results {
+        set name [dict get $result name]
+        foreach key {r_err l_err} {
+            dict set figures ${name}_${key}_pct [expr {abs([dict get $result $key])}]
+        }
+        dict set figures ${name}_mesh_change_pct [dict get $result mesh_change]
+        dict set figures ${name}_written [dict get $result accepted]
+    }
+    dict set figures r_err_pct [worst $results r_err]
+    dict set figures l_err_pct [worst $results l_err]
+    dict set figures mesh_change_pct [worst $results mesh_change all]
+    return $figures
+}

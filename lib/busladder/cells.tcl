@@ -1,0 +1,600 @@
+package provide busladder::cells 0.1
+package require busladder::ngspice
+
+namespace eval ::busladder::cells {
+    # load beside the receiver input
+    variable extra_load 2e-15
+
+    # edge deck timing
+    variable start 50e-12
+    variable hold 600e-12
+    variable step 0.5e-12
+
+    # an output still this fraction of the supply away from its rail when the next edge starts
+    # fails the run, since the next edge would then start short of a full swing
+    variable settle 0.01
+}
+
+proc ::busladder::cells::fail {message} {
+    return -code error -errorcode {BUSLADDER CELLS} "cells: $message"
+}
+
+proc ::busladder::cells::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc ::busladder::cells::readable {path what} {
+    if {![file readable $path]} {
+        fail "$what [file tail $path] is missing ($path)"
+    }
+    return $path
+}
+
+proc ::busladder::cells::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ::busladder::cells::library {cell} {
+    if {[regexp {^sky130_fd_sc_(hd|hdll)__\w+$} $cell -> library]} {
+        return $library
+    }
+    fail "$cell belongs to neither sky130_fd_sc_hd nor sky130_fd_sc_hdll"
+}
+
+# SPICE numbers with scale suffixes
+proc ::busladder::cells::number {word} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set word [string tolower $word]
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$} $word -> mantissa suffix]} {
+        fail "unreadable number '$word'"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    foreach {key factor} $scale {
+        if {[string match $key* $suffix]} {
+            return [expr {$mantissa * $factor}]
+        }
+    }
+    fail "unreadable number '$word'"
+}
+
+# netlist lines with + continuations joined
+proc ::busladder::cells::lines {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        set line [string trimright $line "\r"]
+        if {[string index $line 0] eq "+" && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    return $joined
+}
+
+# subcircuits
+
+proc ::busladder::cells::subckt {path cell} {
+    readable $path "netlist"
+    set found {}
+    set inside 0
+    foreach line [lines [slurp $path]] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside && $keyword eq ".subckt" && [lindex $words 1] eq $cell} {
+            if {[llength $found]} {
+                fail "$cell is defined twice in netlist [file tail $path]"
+            }
+            set inside 1
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                lappend ports $word
+            }
+            set body [list $line]
+            continue
+        }
+        if {$inside} {
+            lappend body $line
+            if {$keyword eq ".subckt"} {
+                fail "$cell in netlist [file tail $path] holds a nested subcircuit"
+            }
+            if {$keyword eq ".ends"} {
+                set inside 0
+                set found [dict create text [join $body \n]\n ports $ports]
+            }
+        }
+    }
+    if {$inside} {
+        fail "$cell in netlist [file tail $path] has no .ends"
+    }
+    if {![llength $found]} {
+        fail "$cell is not in netlist [file tail $path]"
+    }
+    if {![llength [dict get $found ports]]} {
+        fail "$cell in netlist [file tail $path] has no ports"
+    }
+    return $found
+}
+
+# the kit's models set a scale of 1u, so w and l are written in microns and become metres here
+proc ::busladder::cells::devices {text} {
+    set result {}
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        set name [lindex $words 0]
+        if {![regexp -nocase {^[xm]} $name]} continue
+        set model ""
+        set sizes {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set sizes [string tolower $key] $value
+            } elseif {![dict size $sizes]} {
+                set model $word
+            }
+        }
+        if {![string match -nocase *fet* $model]} continue
+        foreach key {w l} {
+            if {![dict exists $sizes $key]} {
+                fail "transistor $name ($model) has no $key"
+            }
+        }
+        lappend result [list $name $model \
+            [expr {[number [dict get $sizes w]] * 1e-6}] \
+            [expr {[number [dict get $sizes l]] * 1e-6}]]
+    }
+    return $result
+}
+
+# the kit's own port order of a cell
+proc ::busladder::cells::kit_ports {cell} {
+    set root [kit]
+    switch -- [library $cell] {
+        hd { set path [file join $root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] }
+        hdll { set path [file join $root sky130_fd_sc_hdll cdl sky130_fd_sc_hdll.cdl] }
+    }
+    readable $path "kit netlist"
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+            set ports {}
+            foreach word $rest {
+                if {[string first = $word] >= 0} break
+                lappend ports $word
+            }
+            while {[gets $handle line] >= 0 && [string index $line 0] eq "+"} {
+                foreach word [string range $line 1 end] {
+                    if {[string first = $word] >= 0} break
+                    lappend ports $word
+                }
+            }
+            close $handle
+            return $ports
+        }
+    }
+    close $handle
+    fail "$cell is not in kit netlist [file tail $path]"
+}
+
+# gds cut
+
+# magic reads every structure of a stream, so the library is cut down to the one cell first
+proc ::busladder::cells::gds_cell {source cell target} {
+    readable $source "layout"
+    set handle [open $source rb]
+    set data [read $handle]
+    close $handle
+
+    set size [string length $data]
+    set position 0
+    set head ""
+    set body ""
+    set current ""
+    set begin -1
+    while {$position < $size} {
+        if {[binary scan $data @${position}Sucu length type] != 2 || $length < 4} {
+            fail "layout [file tail $source] has a broken record at byte $position"
+        }
+        set last [expr {$position + $length - 1}]
+        switch -- $type {
+            4 break
+            5 {
+                if {$begin < 0} {
+                    set head [string range $data 0 [expr {$position - 1}]]
+                }
+                set begin $position
+            }
+            6 {
+                binary scan $data @[expr {$position + 4}]a[expr {$length - 4}] name
+                set current [string trimright $name \0]
+            }
+            7 {
+                if {$current eq $cell} {
+                    set body [string range $data $begin $last]
+                }
+                set current ""
+            }
+            18 {
+                if {$current eq $cell} {
+                    fail "$cell in layout [file tail $source] places other cells, which are not read"
+                }
+            }
+        }
+        set position [expr {$last + 1}]
+    }
+    if {$body eq ""} {
+        fail "$cell is not in layout [file tail $source]"
+    }
+
+    set handle [open $target wb]
+    puts -nonewline $handle $head$body[binary format Sucu 4 4]
+    close $handle
+    return $target
+}
+
+# Magic extraction
+
+proc ::busladder::cells::extract {cell folder} {
+    set root [kit]
+    set rc [readable [file join $root sky130A libs.tech magic sky130A.magicrc] "Magic startup file"]
+    if {[auto_execok magic] eq ""} {
+        fail "the magic command is not on PATH"
+    }
+    set library [library $cell]
+    set ports [kit_ports $cell]
+    file mkdir $folder
+    set folder [file normalize $folder]
+
+    switch -- $library {
+        hd {
+            set layout [readable [file join $root sky130A libs.ref sky130_fd_sc_hd mag $cell.mag] "layout"]
+            set read [list load $layout]
+        }
+        hdll {
+            set source [file join $root sky130_fd_sc_hdll gds sky130_fd_sc_hdll.gds]
+            set layout [gds_cell $source $cell [file join $folder $cell.gds]]
+            set read "gds readonly true\ngds read [list $layout]"
+        }
+    }
+
+    # readspice sets the port order of the cell, which a GDS stream does not carry
+    set order [file join $folder $cell.ports.spice]
+    set handle [open $order w]
+    puts $handle ".subckt $cell $ports\n.ends"
+    close $handle
+
+    set output [file join $folder $cell.spice]
+    file delete $output
+    set script [file join $folder $cell.magic.tcl]
+    set handle [open $script w]
+    puts $handle "if {\[catch {"
+    puts $handle $read
+    puts $handle "readspice [list $order]"
+    puts $handle "load $cell"
+    puts $handle "select top cell"
+    puts $handle "extract path [list $folder]"
+    puts $handle "extract no resistance"
+    puts $handle "extract do capacitance"
+    puts $handle "extract do coupling"
+    puts $handle "extract all"
+    puts $handle "ext2spice format ngspice"
+    puts $handle "ext2spice scale off"
+    puts $handle "ext2spice cthresh 0"
+    puts $handle "ext2spice merge none"
+    puts $handle "ext2spice extresist off"
+    puts $handle "ext2spice subcircuit top on"
+    puts $handle "ext2spice -p [list $folder] -o [list $output]"
+    puts $handle "} message\]} {puts \"extraction failed: \$message\"}"
+    puts $handle "quit -noprompt"
+    close $handle
+
+    set log [file join $folder $cell.magic.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log < /dev/null} message]
+    cd $here
+    if {$status} {
+        fail "Magic failed on $cell: [lindex [split $message \n] 0] (see $log)"
+    }
+    set text [slurp [readable $log "Magic log"]]
+    if {[regexp -line {^extraction failed: (.*)$} $text -> reason]} {
+        fail "Magic failed on $cell: $reason (see $log)"
+    }
+    readable $output "extracted netlist of $cell,"
+
+    set netlist [subckt $output $cell]
+    if {[dict get $netlist ports] ne $ports} {
+        fail "$cell extracted with ports [dict get $netlist ports], not the kit's $ports"
+    }
+    if {[regexp -nocase -line {^\s*\.option.*scale} [slurp $output]]} {
+        fail "$cell was extracted with a scale option, which the kit's models do not expect"
+    }
+    if {![llength [devices [dict get $netlist text]]]} {
+        fail "$cell extracted with no transistor (see $log)"
+    }
+    return $output
+}
+
+proc ::busladder::cells::netlist_for {corner cells folder} {
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""
+            && $::env(SIGNOFF_CORNER) ne $corner} {
+            fail "corner $corner was asked for under signoff corner $::env(SIGNOFF_CORNER)"
+        }
+        set path $::env(SIGNOFF_NETLIST)
+        foreach cell $cells {
+            subckt $path $cell
+        }
+        return $path
+    }
+
+    file mkdir $folder
+    set text "* cells extracted by Magic with coupling capacitance, used at $corner\n"
+    foreach cell $cells {
+        set extracted [extract $cell $folder]
+        append text \n [dict get [subckt $extracted $cell] text]
+    }
+    set path [file join $folder cells.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Liberty
+
+proc ::busladder::cells::liberty {cell corner} {
+    set root [kit]
+    switch -- [library $cell] {
+        hd { set path [file join $root sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib] }
+        hdll { set path [file join $root sky130_fd_sc_hdll nldm sky130_fd_sc_hdll__$corner.lib.gz] }
+    }
+    return [readable $path "Liberty"]
+}
+
+proc ::busladder::cells::liberty_text {path} {
+    readable $path "Liberty"
+    if {[file extension $path] eq ".gz"} {
+        set handle [open $path rb]
+        set packed [read $handle]
+        close $handle
+        if {[catch {zlib gunzip $packed} text]} {
+            fail "Liberty [file tail $path] does not unpack: $text"
+        }
+        return [encoding convertfrom utf-8 $text]
+    }
+    return [slurp $path]
+}
+
+# the body of the group whose opening brace ends at index
+proc ::busladder::cells::group {text open} {
+    set depth 0
+    set position $open
+    while {[regexp -indices -start $position {[{}]} $text brace]} {
+        set position [lindex $brace 0]
+        if {[string index $text $position] eq "\{"} {
+            incr depth
+        } else {
+            incr depth -1
+            if {$depth == 0} {
+                return [string range $text [expr {$open + 1}] [expr {$position - 1}]]
+            }
+        }
+        incr position
+    }
+    fail "a Liberty group has unbalanced braces"
+}
+
+proc ::busladder::cells::groups {text kind name} {
+    set pattern [string map [list @kind $kind @name $name] {\m@kind\s*\(\s*"?@name"?\s*\)\s*\{}]
+    set bodies {}
+    foreach match [regexp -all -indices -inline $pattern $text] {
+        lappend bodies [group $text [lindex $match 1]]
+    }
+    return $bodies
+}
+
+proc ::busladder::cells::attribute {text name where} {
+    if {![regexp "(?:^|\[\\s;\])$name\\s*:\\s*\"?(\[^\";\]+)\"?\\s*;" $text -> value]} {
+        fail "$where has no $name"
+    }
+    return [string trim $value]
+}
+
+proc ::busladder::cells::seconds {unit where} {
+    if {![regexp {^\s*([\d.]+)\s*(ps|ns|us)\s*$} $unit -> count prefix]} {
+        fail "$where has an unreadable time_unit '$unit'"
+    }
+    return [expr {$count * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $prefix]}]
+}
+
+proc ::busladder::cells::ramp {index derate lower upper} {
+    if {!([string is double -strict $index] && $index > 0)} {
+        fail "input transition '$index' is not a positive time"
+    }
+    if {!([string is double -strict $derate] && $derate > 0)} {
+        fail "slew derate '$derate' is not positive"
+    }
+    if {!([string is double -strict $lower] && [string is double -strict $upper]
+          && 0 <= $lower && $lower < $upper && $upper <= 100)} {
+        fail "slew thresholds $lower and $upper percent are out of order"
+    }
+    return [expr {$index * $derate / (($upper - $lower) / 100.0)}]
+}
+
+# smallest input transition, derate, and full rising and falling input ramps
+proc ::busladder::cells::input_ramp {path cell} {
+    set text [liberty_text $path]
+    set where "Liberty [file tail $path]"
+
+    if {![regexp -indices {\mcell\s*\(} $text first]} {
+        fail "$where holds no cell"
+    }
+    set header [string range $text 0 [lindex $first 0]]
+    set unit [seconds [attribute $header time_unit $where] $where]
+    set derate [attribute $header slew_derate_from_library $where]
+    if {![string is double -strict $derate]} {
+        fail "$where has an unreadable slew_derate_from_library '$derate'"
+    }
+    set derate [expr {double($derate)}]
+    foreach edge {rise fall} {
+        set lower($edge) [attribute $header slew_lower_threshold_pct_$edge $where]
+        set upper($edge) [attribute $header slew_upper_threshold_pct_$edge $where]
+    }
+
+    set cells [groups $text cell $cell]
+    if {[llength $cells] != 1} {
+        fail "$where does not hold cell $cell once"
+    }
+    set pins [groups [lindex $cells 0] pin X]
+    if {[llength $pins] != 1} {
+        fail "$where: $cell has no single pin X"
+    }
+    set table ""
+    foreach timing [groups [lindex $pins 0] timing ""] {
+        if {[regexp {related_pin\s*:\s*"?A"?\s*;} $timing]} {
+            if {[regexp -indices {cell_rise\s*\(\s*"?([^")]*)"?\s*\)\s*\{} $timing match name]} {
+                set table [group $timing [lindex $match 1]]
+                set template [string range $timing {*}$name]
+            }
+            break
+        }
+    }
+    if {$table eq ""} {
+        fail "$where: $cell has no cell_rise table of pin X from A"
+    }
+
+    # the table's own index, checked against its template's variables
+    set variables [groups $text lu_table_template $template]
+    if {[llength $variables] != 1} {
+        fail "$where has no single template $template"
+    }
+    if {[attribute [lindex $variables 0] variable_1 "template $template of $where"] ne "input_net_transition"} {
+        fail "$where: index_1 of template $template is not the input transition"
+    }
+    if {![regexp {index_1\s*\(\s*"([^"]*)"\s*\)} $table -> values]} {
+        fail "$where: the cell_rise table of $cell has no index_1"
+    }
+    set index {}
+    foreach value [split $values ,] {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            fail "$where: unreadable index_1 value '$value' of $cell"
+        }
+        lappend index [expr {$value * $unit}]
+    }
+    set smallest [tcl::mathfunc::min {*}$index]
+
+    set result [dict create index $smallest derate $derate]
+    foreach edge {rise fall} {
+        dict set result $edge [ramp $smallest $derate $lower($edge) $upper($edge)]
+    }
+    return $result
+}
+
+# edges and top frequency
+
+proc ::busladder::cells::fastest {rise fall} {
+    foreach {name value} [list rise $rise fall $fall] {
+        if {!([string is double -strict $value] && $value > 0)} {
+            fail "$name edge '$value' is not a positive time"
+        }
+    }
+    set rise [expr {double($rise)}]
+    set fall [expr {double($fall)}]
+    set edge [expr {min($rise, $fall)}]
+    return [dict create rise $rise fall $fall edge $edge f_top [expr {0.5 / $edge}]]
+}
+
+proc ::busladder::cells::header_vdd {path} {
+    set values {}
+    foreach line [split [slurp [readable $path "corner header"]] \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]
+            && [regexp -nocase {(?:^|\s)vdd\s*=\s*([^\s]+)} $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        fail "corner header [file tail $path] must set vdd once, not [llength $values] times"
+    }
+    return [number [lindex $values 0]]
+}
+
+proc ::busladder::cells::instance {name cell ports nets} {
+    set line $name
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            fail "$cell has port $port, which the edge bench does not drive"
+        }
+        append line " " [dict get $nets $port]
+    }
+    return "$line $cell"
+}
+
+proc ::busladder::cells::edge {driver receiver corner header netlist folder} {
+    variable extra_load
+    variable start
+    variable hold
+    variable step
+    variable settle
+
+    file mkdir $folder
+    set folder [file normalize $folder]
+    set name edge_${corner}_$driver
+    set vdd [header_vdd $header]
+    set ramps [input_ramp [liberty $driver $corner] $driver]
+
+    # the subcircuits are copied into the run folder and included from there
+    set power {VPWR vpwr VPB vpwr VGND 0 VNB 0}
+    set text ""
+    set lines {}
+    foreach {role cell nets} [list \
+            driver $driver [dict merge $power {A in X out}] \
+            receiver $receiver [dict merge $power {A out X far}]] {
+        set netlist_cell [subckt $netlist $cell]
+        if {$role eq "driver" || $cell ne $driver} {
+            append text [dict get $netlist_cell text] \n
+        }
+        lappend lines [instance x$role $cell [dict get $netlist_cell ports] $nets]
+    }
+    set cells [file join $folder $name.cells.sp]
+    set handle [open $cells w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set stop [expr {$start + 2 * $hold}]
+    set wave $name.wave
+    set deck [::busladder::ngspice::fill driver_edge.sp [list \
+        driver $driver receiver $receiver corner $corner \
+        header [file normalize $header] cells $cells \
+        vdd $vdd load $extra_load \
+        start $start ramp_rise [dict get $ramps rise] ramp_fall [dict get $ramps fall] \
+        width [expr {$hold - [dict get $ramps rise]}] period [expr {4 * $hold}] \
+        driver_line [lindex $lines 0] receiver_line [lindex $lines 1] \
+        step $step stop $stop \
+        low [expr {0.1 * $vdd}] high [expr {0.9 * $vdd}] \
+        high_at [expr {$start + $hold}] low_at [expr {$stop - $step}] \
+        wave $wave]]
+    set log [::busladder::ngspice::run $folder $name $deck]
+    set found [::busladder::ngspice::measures $log {rise_edge fall_edge settled_high settled_low}]
+
+    if {[dict get $found settled_high] < (1 - $settle) * $vdd} {
+        fail "$driver at $corner: the output reached only [dict get $found settled_high] V of $vdd V before the falling input"
+    }
+    if {[dict get $found settled_low] > $settle * $vdd} {
+        fail "$driver at $corner: the output fell only to [dict get $found settled_low] V by the end of the run"
+    }
+
+    set result [fastest [dict get $found rise_edge] [dict get $found fall_edge]]
+    dict set result input_ramp [dict get $ramps rise]
+    dict set result input_ramp_fall [dict get $ramps fall]
+    dict set result wave [file join $folder $wave]
+    return $result
+}

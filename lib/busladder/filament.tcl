@@ -1,0 +1,189 @@
+package provide busladder::filament 0.1
+package require busladder::inductance
+package require busladder::matrix
+package require busladder::knet
+package require busladder::ngspice
+package require busladder::band
+
+namespace eval ::busladder::filament {
+    variable grading 1.3
+    variable aspect 2.0
+    variable branches 128
+    variable refined_branches 288
+    variable refinement 1.5
+}
+
+proc ::busladder::filament::fail {message} {
+    return -code error -errorcode {BUSLADDER FILAMENT} "filament: $message"
+}
+
+# cell sizes from a face inward over a half length: first cell s, growing by the grading up to 2 s, then scaled to fit
+proc ::busladder::filament::split {half smallest} {
+    variable grading
+    set sizes {}
+    set sum 0.0
+    set size $smallest
+    while {$sum + $size <= $half * (1.0 + 1e-9)} {
+        lappend sizes $size
+        set sum [expr {$sum + $size}]
+        set size [expr {min($size * $grading, 2.0 * $smallest)}]
+    }
+    set rest [expr {$half - $sum}]
+    if {$rest > 0.5 * $size || ![llength $sizes]} {
+        lappend sizes $rest
+        set sum $half
+    }
+    set scale [expr {$half / $sum}]
+    set scaled {}
+    foreach size $sizes {
+        lappend scaled [expr {$size * $scale}]
+    }
+    return $scaled
+}
+
+# filaments of the right half of a wire, graded toward its four faces; a filament is {x y width height}
+proc ::busladder::filament::mesh {width thickness height smallest} {
+    set columns [split [expr {$width / 2.0}] $smallest]
+    set layers [split [expr {$thickness / 2.0}] $smallest]
+    set layers [concat $layers [lreverse $layers]]
+
+    set bars {}
+    set x [expr {$width / 2.0}]
+    foreach column $columns {
+        set y $height
+        foreach layer $layers {
+            lappend bars [list [expr {$x - $column / 2.0}] [expr {$y + $layer / 2.0}] $column $layer]
+            set y [expr {$y + $layer}]
+        }
+        set x [expr {$x - $column}]
+    }
+    return $bars
+}
+
+proc ::busladder::filament::worst_aspect {bars} {
+    set worst 0.0
+    foreach bar $bars {
+        lassign $bar x y w h
+        set worst [expr {max($worst, $w / $h, $h / $w)}]
+    }
+    return $worst
+}
+
+# the finest mesh whose branches and refined branches stay within their caps, with every cell within the aspect limit
+proc ::busladder::filament::choose {width thickness height} {
+    variable aspect
+    variable branches
+    variable refined_branches
+    variable refinement
+    set smallest [expr {min($width, $thickness) / 2.0}]
+    set chosen {}
+    while {$smallest > 1e-9} {
+        set coarse [mesh $width $thickness $height $smallest]
+        set fine [mesh $width $thickness $height [expr {$smallest / $refinement}]]
+        if {[llength $coarse] > $branches || [llength $fine] > $refined_branches} break
+        if {[worst_aspect $coarse] <= $aspect && [worst_aspect $fine] <= $aspect} {
+            set chosen $smallest
+        }
+        set smallest [expr {$smallest * 0.97}]
+    }
+    if {$chosen eq ""} {
+        fail "no mesh of at most $branches branches keeps every cell within aspect $aspect for width [format %.3g $width] m"
+    }
+    return $chosen
+}
+
+# loop inductance matrix of the folded branches: each filament carries the current of its mirror image too
+proc ::busladder::filament::folded_inductance {bars} {
+    set mirrors {}
+    foreach bar $bars {
+        lappend mirrors [lreplace $bar 0 0 [expr {-[lindex $bar 0]}]]
+    }
+    set count [llength $bars]
+    set span 0.0
+    foreach bar $bars {
+        lassign $bar x y w h
+        set span [expr {max($span, abs($x) + $w / 2.0, $y + $h / 2.0)}]
+    }
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        for {set j 0} {$j < $count} {incr j} {
+            if {$j < $i} {
+                lappend row [lindex $rows $j $i]
+                continue
+            }
+            set direct [::busladder::inductance::loop bar [lindex $bars $i] [lindex $bars $j] $span]
+            set mirrored [::busladder::inductance::loop bar [lindex $bars $i] [lindex $mirrors $j] $span]
+            lappend row [expr {($direct + $mirrored) / 2.0}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# R and L subcircuit of one unit length of the folded mesh, between ports in and out
+proc ::busladder::filament::subckt {name bars sigma} {
+    set matrix [folded_inductance $bars]
+    lassign [::busladder::matrix::cholesky $matrix "loop inductance of $name"] factor pivot
+    set resistors {}
+    set inductors {}
+    set i 0
+    foreach bar $bars {
+        lassign $bar x y w h
+        lappend resistors [list b$i in m$i [expr {1.0 / ($sigma * 2.0 * $w * $h)}]]
+        lappend inductors [list b$i m$i out]
+        incr i
+    }
+    set text [::busladder::knet::subckt $name {in out} $resistors $inductors $matrix]
+    return [dict create text $text pivot $pivot branches [llength $bars]]
+}
+
+# R(f) and L(f) per unit length of subcircuits, one ngspice AC run over the given frequencies
+proc ::busladder::filament::impedance {folder name subckts frequencies} {
+    set lines [list "$name impedance per unit length"]
+    set vectors {}
+    set i 0
+    foreach {sub text} $subckts {
+        lappend lines [string trimright $text]
+        if {![regexp -line "^\\.subckt $sub ((?:\\S+ ?)*?)(?: \\S+=\\S+)*\$" $text -> ports]} {
+            fail "$name: no subcircuit $sub"
+        }
+        # the far end and any ground port are tied to the reference node
+        lappend lines "I$i 0 p$i dc 0 ac 1" "X$i p$i [lrepeat [expr {[llength $ports] - 1}] 0] $sub"
+        lappend vectors "v(p$i)"
+        incr i
+    }
+    lappend lines ".option noopac" ".control" "set numdgt=15" "set appendwrite" "set wr_singlescale"
+    foreach sweep [::busladder::band::plan $frequencies] {
+        lappend lines $sweep "wrdata $name.txt [join $vectors]"
+    }
+    lappend lines ".endc" ".end"
+    file delete [file join $folder $name.txt]
+    ::busladder::ngspice::run $folder $name [join $lines \n]\n
+
+    set rows {}
+    foreach row [::busladder::ngspice::table [file join $folder $name.txt] [expr {1 + 2 * [llength $vectors]}]] {
+        set ran([format %.9e [lindex $row 0]]) $row
+    }
+    foreach frequency $frequencies {
+        set key [format %.9e $frequency]
+        if {![info exists ran($key)]} {
+            fail "$name: ngspice gave no result at $frequency Hz"
+        }
+        lappend rows $ran($key)
+    }
+    set result {}
+    set i 0
+    foreach {sub text} $subckts {
+        set points {}
+        foreach row $rows {
+            set frequency [lindex $row 0]
+            set real [lindex $row [expr {1 + 2 * $i}]]
+            set imaginary [lindex $row [expr {2 + 2 * $i}]]
+            lappend points [list $frequency $real [expr {$imaginary / (2.0 * acos(-1.0) * $frequency)}]]
+        }
+        dict set result $sub $points
+        incr i
+    }
+    return $result
+}

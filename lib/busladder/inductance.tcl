@@ -1,0 +1,162 @@
+package provide busladder::inductance 0.1
+
+namespace eval ::busladder::inductance {
+    variable pi [expr {acos(-1.0)}]
+    variable mu0 [expr {4.0e-7 * acos(-1.0)}]
+
+    # length at which a per-unit-length loop value is taken, over the largest cross-section dimension
+    variable stretch 1.0e4
+}
+
+# partial inductance of two parallel conductors of length l whose geometric mean distance is g
+proc ::busladder::inductance::partial {length distance} {
+    variable pi
+    variable mu0
+    if {$distance <= 0.0 || $length <= 0.0} {
+        return -code error -errorcode {BUSLADDER INDUCTANCE} \
+            "inductance: distance $distance and length $length must be positive"
+    }
+    set ratio [expr {$length / $distance}]
+    return [expr {$mu0 * $length / (2.0 * $pi)
+        * (log($ratio + sqrt(1.0 + $ratio * $ratio)) - sqrt(1.0 + 1.0 / ($ratio * $ratio)) + 1.0 / $ratio)}]
+}
+
+# fourth antiderivative of ln r over a rectangle pair, so that its second differences in x and y give the double area integral
+proc ::busladder::inductance::F {x y} {
+    set xx [expr {$x * $x}]
+    set yy [expr {$y * $y}]
+    if {$xx + $yy == 0.0} {
+        return 0.0
+    }
+    set logr2 [expr {log($xx + $yy)}]
+    set value [expr {-($xx * $xx + $yy * $yy) / 48.0 * $logr2 + $xx * $yy / 8.0 * $logr2 - 25.0 * $xx * $yy / 48.0}]
+    if {$x != 0.0 && $y != 0.0} {
+        set value [expr {$value + $xx * $x * $y / 6.0 * atan($y / $x) + $x * $yy * $y / 6.0 * atan($x / $y)}]
+    }
+    return $value
+}
+
+# second antiderivative of ln sqrt(u^2 + c^2) in u
+proc ::busladder::inductance::G {u c} {
+    set uu [expr {$u * $u}]
+    set cc [expr {$c * $c}]
+    if {$uu + $cc == 0.0} {
+        return 0.0
+    }
+    set value [expr {0.25 * ($uu - $cc) * log($uu + $cc) - 0.75 * $uu}]
+    if {$c != 0.0} {
+        set value [expr {$value + $u * $c * atan($u / $c)}]
+    }
+    return $value
+}
+
+# a bar or a strip is {x y width height}, x and y at its centre
+proc ::busladder::inductance::span {low1 high1 low2 high2} {
+    return [list [list [expr {$high1 - $low2}] 1.0] [list [expr {$low1 - $low2}] -1.0] \
+                [list [expr {$high1 - $high2}] -1.0] [list [expr {$low1 - $high2}] 1.0]]
+}
+
+# exact log of the geometric mean distance between two parallel rectangular bars
+proc ::busladder::inductance::log_gmd_bars {first second} {
+    lassign $first x1 y1 w1 h1
+    lassign $second x2 y2 w2 h2
+    if {$w1 <= 0.0 || $h1 <= 0.0 || $w2 <= 0.0 || $h2 <= 0.0} {
+        return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: a bar needs a positive width and height"
+    }
+    set xs [span [expr {$x1 - $w1 / 2.0}] [expr {$x1 + $w1 / 2.0}] [expr {$x2 - $w2 / 2.0}] [expr {$x2 + $w2 / 2.0}]]
+    set ys [span [expr {$y1 - $h1 / 2.0}] [expr {$y1 + $h1 / 2.0}] [expr {$y2 - $h2 / 2.0}] [expr {$y2 + $h2 / 2.0}]]
+    set sum 0.0
+    foreach pair $xs {
+        lassign $pair u su
+        foreach other $ys {
+            lassign $other v sv
+            set sum [expr {$sum + $su * $sv * [F $u $v]}]
+        }
+    }
+    return [expr {$sum / ($w1 * $h1 * $w2 * $h2)}]
+}
+
+# exact log of the geometric mean distance between two parallel strips of zero thickness in horizontal planes
+proc ::busladder::inductance::log_gmd_strips {first second} {
+    lassign $first x1 y1 w1
+    lassign $second x2 y2 w2
+    if {$w1 <= 0.0 || $w2 <= 0.0} {
+        return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: a strip needs a positive width"
+    }
+    set c [expr {abs($y1 - $y2)}]
+    set sum 0.0
+    foreach pair [span [expr {$x1 - $w1 / 2.0}] [expr {$x1 + $w1 / 2.0}] [expr {$x2 - $w2 / 2.0}] [expr {$x2 + $w2 / 2.0}]] {
+        lassign $pair u sign
+        set sum [expr {$sum + $sign * [G $u $c]}]
+    }
+    return [expr {$sum / ($w1 * $w2)}]
+}
+
+proc ::busladder::inductance::centre_distance {first second} {
+    lassign $first x1 y1
+    lassign $second x2 y2
+    return [expr {hypot($x1 - $x2, $y1 - $y2)}]
+}
+
+proc ::busladder::inductance::image {shape} {
+    lset shape 1 [expr {-[lindex $shape 1]}]
+    return $shape
+}
+
+# geometric mean distance of a pair: exact when nearer than three cell sizes, else that of thin filaments
+proc ::busladder::inductance::gmd {kind first second} {
+    set distance [centre_distance $first $second]
+    switch -- $kind {
+        bar {
+            set size [tcl::mathfunc::max {*}[lrange $first 2 3] {*}[lrange $second 2 3]]
+            if {$distance < 3.0 * $size} {
+                return [expr {exp([log_gmd_bars $first $second])}]
+            }
+            return $distance
+        }
+        strip {
+            return [expr {exp([log_gmd_strips $first $second])}]
+        }
+        filament {
+            return $distance
+        }
+        default {
+            return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: unknown conductor kind $kind"
+        }
+    }
+}
+
+# loop inductance per unit length of two conductors over a ground plane at y = 0, eq. 4 of the coupled-interconnect paper
+proc ::busladder::inductance::loop {kind first second span} {
+    variable stretch
+    set length [expr {$stretch * $span}]
+    set direct [partial $length [gmd $kind $first $second]]
+    set mirrored [partial $length [gmd $kind $first [image $second]]]
+    return [expr {($direct - $mirrored) / $length}]
+}
+
+# loop inductance matrix per unit length of a set of conductors of one kind
+proc ::busladder::inductance::matrix {kind shapes} {
+    set span 0.0
+    foreach shape $shapes {
+        lassign $shape x y width height
+        if {$kind eq "strip"} {
+            set height 0.0
+        }
+        set span [tcl::mathfunc::max $span [expr {abs($x) + $width / 2.0}] [expr {$y + $height / 2.0}]]
+    }
+    set count [llength $shapes]
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        for {set j 0} {$j < $count} {incr j} {
+            if {$j < $i} {
+                lappend row [lindex $rows $j $i]
+            } else {
+                lappend row [loop $kind [lindex $shapes $i] [lindex $shapes $j] $span]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}

@@ -1,0 +1,334 @@
+package provide busladder::study 0.1
+package require busladder::tech
+package require busladder::cells
+package require busladder::band
+package require busladder::filament
+package require busladder::ladder
+
+namespace eval ::busladder::study {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # the fixed sample of every CI run; met3 0.3 um is the narrow wire the ladder is expected to miss
+    variable samples {
+        {met4 2e-6}
+        {met5 3.2e-6}
+        {met5 10e-6}
+        {met3 0.3e-6}
+    }
+
+    variable drivers {
+        {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4}
+        {sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hdll__clkbuf_4}
+    }
+
+    variable bound_pct 5.0
+}
+
+proc ::busladder::study::fail {message} {
+    return -code error -errorcode {BUSLADDER STUDY} "study: $message"
+}
+
+proc ::busladder::study::slurp {path} {
+    if {![file readable $path]} {
+        fail "[file tail $path] is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# corners of the locked limits file, in its order
+proc ::busladder::study::corners {} {
+    variable root
+    set path [file join $root signoff busladder.limits.toml]
+    set corners {}
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside || $line eq "" || [string match #* $line]} continue
+        if {![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            fail "[file tail $path]: unreadable corner line '$line'"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+    if {![llength $corners]} {
+        fail "[file tail $path] names no corner"
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                fail "[file tail $path]: a corner has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+proc ::busladder::study::corner {name} {
+    foreach corner [corners] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    fail "no corner named $name"
+}
+
+# ngspice takes a dot in a subcircuit name for a hierarchy separator, so 3.2 um is written 3p2
+proc ::busladder::study::wire_name {metal width} {
+    return ${metal}_w[string map {. p} [format %g [expr {$width * 1e6}]]]
+}
+
+# the corner header: signoff's under signoff, else one written from the corner
+proc ::busladder::study::header {corner folder} {
+    if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
+        if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne [dict get $corner name]} {
+            fail "signoff runs corner $::env(SIGNOFF_CORNER), not [dict get $corner name]"
+        }
+        return $::env(SIGNOFF_HEADER)
+    }
+    file mkdir $folder
+    set path [file join $folder header.spice]
+    set handle [open $path w]
+    puts -nonewline $handle [::busladder::tech::corner_header $corner]
+    close $handle
+    return $path
+}
+
+proc ::busladder::study::timed {variable script} {
+    upvar 1 $variable times
+    set start [clock milliseconds]
+    set result [uplevel 1 $script]
+    lappend times [expr {([clock milliseconds] - $start) / 1000.0}]
+    return $result
+}
+
+# fastest edge of each first driver and the largest f_top among them
+proc ::busladder::study::top_frequency {corner header folder} {
+    variable drivers
+    set cells {}
+    foreach pair $drivers {
+        lappend cells {*}$pair
+    }
+    set name [dict get $corner name]
+    set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
+    set edges {}
+    set top 0.0
+    foreach pair $drivers {
+        lassign $pair driver receiver
+        set edge [::busladder::cells::edge $driver $receiver $name $header $netlist [file join $folder edge_$driver]]
+        dict set edges $driver $edge
+        set top [expr {max($top, [dict get $edge f_top])}]
+    }
+    return [dict create top $top edges $edges]
+}
+
+proc ::busladder::study::wire {metals metal width top} {
+    if {![dict exists $metals $metal]} {
+        fail "the metal table has no $metal"
+    }
+    set data [dict get $metals $metal]
+    return [dict create metal $metal width $width thickness [dict get $data thickness] \
+        height [dict get $data height] sigma [dict get $data sigma] top $top]
+}
+
+# worst relative errors in percent of a model against the reference over a set of frequencies
+proc ::busladder::study::errors {model reference frequencies} {
+    foreach point $reference {
+        lassign $point frequency r l
+        set known([format %.9e $frequency]) [list $r $l]
+    }
+    foreach point $model {
+        lassign $point frequency r l
+        set modelled([format %.9e $frequency]) [list $r $l]
+    }
+    set worst_r 0.0
+    set worst_l 0.0
+    set at_r {}
+    set at_l {}
+    foreach frequency $frequencies {
+        set key [format %.9e $frequency]
+        if {![info exists known($key)] || ![info exists modelled($key)]} {
+            fail "no result at [format %.4g $frequency] Hz to compare"
+        }
+        lassign $known($key) r0 l0
+        lassign $modelled($key) r l
+        set error_r [expr {100.0 * ($r - $r0) / $r0}]
+        set error_l [expr {100.0 * ($l - $l0) / $l0}]
+        if {$at_r eq "" || abs($error_r) > abs($worst_r)} {
+            set worst_r $error_r
+            set at_r $frequency
+        }
+        if {$at_l eq "" || abs($error_l) > abs($worst_l)} {
+            set worst_l $error_l
+            set at_l $frequency
+        }
+    }
+    return [dict create r $worst_r r_at $at_r l $worst_l l_at $at_l]
+}
+
+# filament reference, its refinement, and the ladder tuned and accepted against it
+proc ::busladder::study::wire_model {wire folder} {
+    variable bound_pct
+    set name [wire_name [dict get $wire metal] [dict get $wire width]]
+    set sets [::busladder::band::sets [dict get $wire top]]
+    set frequencies {}
+    foreach point [::busladder::band::all $sets] {
+        lappend frequencies [lindex $point 0]
+    }
+    set times {}
+
+    lassign [list [dict get $wire width] [dict get $wire thickness] [dict get $wire height]] w t h
+    set smallest [::busladder::filament::choose $w $t $h]
+    set coarse [::busladder::filament::mesh $w $t $h $smallest]
+    set fine [::busladder::filament::mesh $w $t $h [expr {$smallest / $::busladder::filament::refinement}]]
+
+    set reference [timed times {
+        set sub [::busladder::filament::subckt reference $coarse [dict get $wire sigma]]
+        dict get [::busladder::filament::impedance $folder reference [list reference [dict get $sub text]] $frequencies] reference
+    }]
+    set refined [timed times {
+        set sub [::busladder::filament::subckt refined $fine [dict get $wire sigma]]
+        dict get [::busladder::filament::impedance $folder refined [list refined [dict get $sub text]] [dict get $sets held]] refined
+    }]
+    set change [errors $refined $reference [dict get $sets held]]
+    set mesh_change [expr {max(abs([dict get $change r]), abs([dict get $change l]))}]
+
+    # all candidates in one ngspice run; a candidate that fails its Cholesky check is not passive and drops out
+    set candidates {}
+    set rejected {}
+    set texts {}
+    foreach half $::busladder::ladder::halves {
+        foreach count $::busladder::ladder::layer_counts {
+            set candidate ${name}_m${half}_n$count
+            if {[catch {::busladder::ladder::build $candidate $wire $half $count} built]} {
+                lappend rejected $candidate $built
+                continue
+            }
+            dict set candidates $candidate $built
+            lappend texts $candidate [string map {length=1e-4 length=1} [dict get $built text]]
+        }
+    }
+    if {![dict size $candidates]} {
+        fail "$name: no passive ladder candidate"
+    }
+    set responses [timed times {
+        ::busladder::filament::impedance $folder ladders $texts $frequencies
+    }]
+
+    # nothing is chosen on the held-out set; its errors of every candidate are kept for the report only
+    set best {}
+    set table {}
+    dict for {candidate built} $candidates {
+        set tuning [errors [dict get $responses $candidate] $reference [dict get $sets tuning]]
+        set score [expr {max(abs([dict get $tuning r]), abs([dict get $tuning l]))}]
+        if {$best eq "" || $score < $best_score} {
+            set best $candidate
+            set best_score $score
+        }
+        set held [errors [dict get $responses $candidate] $reference [dict get $sets held]]
+        lappend table [list [dict get $built half] [dict get $built count] $score [dict get $held r] [dict get $held l]]
+    }
+    set held [errors [dict get $responses $best] $reference [dict get $sets held]]
+    set chosen [dict get $candidates $best]
+    set accepted [expr {abs([dict get $held r]) <= $bound_pct && abs([dict get $held l]) <= $bound_pct}]
+
+    return [dict create name $name wire $wire mesh_change $mesh_change \
+        branches [llength $coarse] refined_branches [llength $fine] \
+        tuning_error $best_score r_err [dict get $held r] r_at [dict get $held r_at] \
+        l_err [dict get $held l] l_at [dict get $held l_at] accepted $accepted \
+        m [dict get $chosen half] n [dict get $chosen count] kappa [dict get $chosen kappa] \
+        pivot [dict get $chosen pivot] text [dict get $chosen text] rejected $rejected \
+        reference_seconds [lindex $times 0] refined_seconds [lindex $times 1] ladder_seconds [lindex $times 2] \
+        held_count [llength [dict get $sets held]] tuning_count [llength [dict get $sets tuning]] \
+        candidates $table]
+}
+
+# a ladder that met its bound is written under models/CORNER; a missed one is not
+proc ::busladder::study::write_model {result corner folder} {
+    if {![dict get $result accepted]} {
+        return ""
+    }
+    set directory [file join $folder models [dict get $corner name]]
+    file mkdir $directory
+    set path [file join $directory [dict get $result name].sp]
+    set handle [open $path w]
+    puts $handle "* [dict get $result name] at [dict get $corner name], f_top [format %.4g [dict get $result wire top]] Hz"
+    puts -nonewline $handle [dict get $result text]
+    close $handle
+    return $path
+}
+
+# project rows of the pending list, by key
+proc ::busladder::study::pending {} {
+    variable root
+    set path [file join $root signoff pending]
+    set rows {}
+    if {![file exists $path]} {
+        return $rows
+    }
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        dict set rows [lindex $line 0] [lrange $line 1 end]
+    }
+    return $rows
+}
+
+# names of the spec rows that gate, from the [[spec]] tables of configuration files
+proc ::busladder::study::gating_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set inside 0
+        set current {}
+        foreach line [concat [split [slurp $path] \n] {{[end]}}] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$inside} {
+                    if {![dict exists $current name]} {
+                        fail "[file tail $path]: a spec row has no name"
+                    }
+                    if {![dict exists $current stretch] || [dict get $current stretch] ne "true"} {
+                        lappend rows [dict get $current name]
+                    }
+                }
+                set inside [expr {$line eq {[[spec]]}}]
+                set current {}
+                continue
+            }
+            if {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+                dict set current $key $value
+            }
+        }
+    }
+    return $rows
+}
+
+# pending rows that would hold an accuracy row open, which is never allowed
+proc ::busladder::study::accuracy_pending {pending_path configuration gating} {
+    set name [file rootname [file tail $configuration]]
+    set found {}
+    foreach line [split [slurp $pending_path] \n] {
+        set key [lindex [string trim $line] 0]
+        if {$key eq "" || [string match #* $key]} continue
+        foreach row $gating {
+            # a key covers the row itself, or the whole check or configuration it names
+            if {[string match -nocase $key $name:spec:$row] || [string match -nocase $key:* $name:spec:$row]} {
+                lappend found $key
+                break
+            }
+        }
+    }
+    return $found
+}

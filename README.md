@@ -1,0 +1,37 @@
+# busladder
+
+busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the thin-conductor form of the PEEC literature, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The top frequency of the band comes from the fastest edge of the drivers, simulated from their layouts extracted with capacitance.
+
+The flow reads every metal property from the kit at run time, computes closed-form partial inductances in Tcl, and leaves all circuit solutions to ngspice. The design is described in `doc/busladder.md`, and the findings of its review are tracked in `doc/design_review.rst`.
+
+## Set-up
+
+busladder needs Tcl 8.6 with tcllib, ngspice, Magic, OpenSTA (`sta`) and the sky130A kit under `$PDK_ROOT`, with the sky130_fd_sc_hdll library beside it. It is signed off by `signoff`, the sign-off command of this machine, which must be on `PATH`.
+
+Run the main job on the built-in default sample (the four sample wires at the three corners of the specification):
+
+    bin/busladder run
+
+Run the tests:
+
+    tclsh tests/all.tcl
+
+The main job writes the accepted ladder models to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`.
+
+## Sign-off
+
+    signoff run signoff/busladder.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose model misses its bound and is therefore not written. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `bin/busladder` | command-line entry |
+| `lib/busladder/` | Tcl packages, one per stage |
+| `decks/` | SPICE deck templates |
+| `signoff/` | sign-off configuration, locked limits and pending list |
+| `tests/` | tcltest files, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | reference manual and review findings |
+| `reports/` | committed short reports |
