@@ -26,7 +26,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - Ladder accuracy on met5 10 µm with top and bottom tied behind one inductance; layer grading never exercised on sky130 wires because κ is 1.
      - high
      - Separate top and bottom sheets. Tuning picks the passive (m, N) with the smallest tuning error. The slab case for the graded layers and side-face sheets for a missed wire are not built yet.
-     - Ladder bench with met5 10 µm at all corners (worst held-out R error 4.58 percent at tt_025C_1v80 in the first report); slab bench not built yet.
+     - Ladder bench with met5 10 µm at all corners (worst held-out R error −4.71 percent at tt_025C_1v80 in run 20261219); slab bench not built yet.
    * - 4
      - Refinement of a 256-filament reference needs 576 filaments and 15 to 37 minutes a run, over the CI budget.
      - high
@@ -72,3 +72,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - high
      - met3 0.3 µm joins the fixed sample of the ladder bench at every corner. The bench fails when a sample wire has neither a written ladder nor a ``miss:`` row of its own in the pending list.
      - Ladder bench (met3 0.3 µm reads L 19.2 percent high and stands as ``miss:met3_w0p3``); ``tests/study.test`` on the unlisted-miss check.
+   * - 13
+     - Found while building the ladder: the sheets on the real faces and the layer ladder between them both carry the flux between the faces for current that moves from one sheet to the other, so the ladder resists crowding toward the ground plane. The wide wire's R error grows with N (met5 10 µm at tt_025C_1v80, m = 3: −4.71 percent at N = 4, −6.43 percent at N = 12, run 20261219).
+     - medium
+     - None yet. Tuning picks the small N, and every written wire meets the bound. A form without the double count needs couplings between the layers and the sheets, and is left to the side-face work.
+     - Ladder bench; the candidate tables of each report.

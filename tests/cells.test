@@ -294,6 +294,8 @@ test cells-4.1 {hd buf_8 from its layout has the kit's ports and transistors} -b
     }
     list [file dirname $path] [dict get $found ports] $same \
         [regexp {\mC\d+ } [dict get $found text]]
+} -cleanup {
+    unset -nocomplain width
 } -result [list [file join $::cells_test::work extract] {A VGND VNB VPB VPWR X} 1 1]
 
 test cells-4.2 {hdll buf_8 from the GDS takes the CDL's port order} -body {

@@ -9,7 +9,7 @@ namespace eval ::busladder::band {
 proc ::busladder::band::sets {top} {
     variable start
     variable per_decade
-    if {![string is double -strict $top] || !($top > $start)} {
+    if {![string is double -strict $top] || !($top > $start) || $top == Inf} {
         return -code error -errorcode {BUSLADDER BAND} "band: top frequency '$top' must lie above [format %g $start] Hz"
     }
     set tuning {}
@@ -18,7 +18,7 @@ proc ::busladder::band::sets {top} {
     for {set k 0} {1} {incr k} {
         set grid [expr {$start * 10.0 ** ($k * $step)}]
         set middle [expr {$start * 10.0 ** (($k + 0.5) * $step)}]
-        if {$grid > $top * (1.0 + 1e-12)} break
+        if {$grid >= $top * (1.0 - 1e-12)} break
         lappend tuning $grid
         if {$middle < $top * (1.0 - 1e-12)} {
             lappend held $middle
@@ -39,25 +39,30 @@ proc ::busladder::band::all {sets} {
     return [lsort -real -index 0 $points]
 }
 
-# ngspice sweeps that reach every asked frequency: one sweep at twice the grid density, and single points off it
+# ngspice sweeps that reach every asked frequency: one sweep over the half-step grid, or over the grid or the
+# midpoints alone where only one of them is asked, and single points off the grid
 proc ::busladder::band::plan {frequencies} {
     variable start
     variable per_decade
-    set last {}
+    set steps {}
     set single {}
     foreach frequency $frequencies {
-        set steps [expr {2 * $per_decade * log10($frequency / $start)}]
-        if {abs($steps - round($steps)) < 1e-6 && $steps > -0.5} {
-            if {$last eq "" || $frequency > $last} {
-                set last $frequency
-            }
+        set step [expr {2 * $per_decade * log10($frequency / $start)}]
+        if {abs($step - round($step)) < 1e-6 && $step > -0.5} {
+            lappend steps [expr {round($step)}]
         } else {
             lappend single $frequency
         }
     }
     set sweeps {}
-    if {$last ne ""} {
-        lappend sweeps [format "ac dec %d %.15e %.15e" [expr {2 * $per_decade}] $start $last]
+    if {[llength $steps]} {
+        set steps [lsort -integer -unique $steps]
+        set parities [lsort -unique [lmap step $steps {expr {$step % 2}}]]
+        set first [expr {[llength $parities] == 1 ? [lindex $steps 0] : 0}]
+        set density [expr {[llength $parities] == 1 ? $per_decade : 2 * $per_decade}]
+        lappend sweeps [format "ac dec %d %.15e %.15e" $density \
+            [expr {$start * 10.0 ** ($first / (2.0 * $per_decade))}] \
+            [expr {$start * 10.0 ** ([lindex $steps end] / (2.0 * $per_decade))}]]
     }
     foreach frequency $single {
         lappend sweeps [format "ac lin 1 %.15e %.15e" $frequency $frequency]

@@ -59,16 +59,17 @@ proc ::busladder::bench::tech {corner folder} {
         set error [expr {100.0 * abs($measured - $ohms) / $ohms}]
         if {$worst eq "" || $error > $worst} {
             set worst $error
-            set where $candidate
         }
     }
     dict set figures rdc_err_pct $worst
-    dict set figures rdc_worst $where
     return $figures
 }
 
-# worst of a figure over the results that count; fails where none counts
+# worst of a figure over the written ladders, or over every result; fails where none counts
 proc ::busladder::bench::worst {results key {only accepted}} {
+    if {$only ni {accepted all}} {
+        fail "worst takes accepted or all, not $only"
+    }
     set worst {}
     foreach result $results {
         if {$only eq "accepted" && ![dict get $result accepted]} continue
@@ -78,7 +79,7 @@ proc ::busladder::bench::worst {results key {only accepted}} {
         }
     }
     if {$worst eq ""} {
-        fail "no written ladder gives $key"
+        fail "no [expr {$only eq "accepted" ? "written ladder" : "result"}] gives $key"
     }
     return $worst
 }

@@ -17,28 +17,38 @@ proc ::busladder::filament::fail {message} {
     return -code error -errorcode {BUSLADDER FILAMENT} "filament: $message"
 }
 
-# cell sizes from a face inward over a half length: first cell s, growing by the grading up to 2 s, then scaled to fit
+# cell sizes from a face inward over a half length: first cell s, growing by the grading up to 2 s; a remainder
+# under s joins the last cell, or the two are split evenly where together they would pass 2 s
 proc ::busladder::filament::split {half smallest} {
     variable grading
+    foreach {name value} [list half $half "smallest cell" $smallest] {
+        if {![string is double -strict $value] || !($value > 0.0) || $value == Inf} {
+            fail "the $name must be a positive length, not '$value'"
+        }
+    }
     set sizes {}
     set sum 0.0
     set size $smallest
-    while {$sum + $size <= $half * (1.0 + 1e-9)} {
+    while {$sum + $size <= $half * (1.0 + 1e-12)} {
         lappend sizes $size
         set sum [expr {$sum + $size}]
         set size [expr {min($size * $grading, 2.0 * $smallest)}]
     }
     set rest [expr {$half - $sum}]
-    if {$rest > 0.5 * $size || ![llength $sizes]} {
+    if {![llength $sizes]} {
+        return [list $half]
+    }
+    if {$rest >= $smallest} {
         lappend sizes $rest
-        set sum $half
+    } elseif {$rest > 0.0} {
+        set joined [expr {[lindex $sizes end] + $rest}]
+        if {$joined <= 2.0 * $smallest} {
+            lset sizes end $joined
+        } else {
+            set sizes [lreplace $sizes end end [expr {$joined / 2.0}] [expr {$joined / 2.0}]]
+        }
     }
-    set scale [expr {$half / $sum}]
-    set scaled {}
-    foreach size $sizes {
-        lappend scaled [expr {$size * $scale}]
-    }
-    return $scaled
+    return $sizes
 }
 
 # filaments of the right half of a wire, graded toward its four faces; a filament is {x y width height}
@@ -94,31 +104,7 @@ proc ::busladder::filament::choose {width thickness height} {
 
 # loop inductance matrix of the folded branches: each filament carries the current of its mirror image too
 proc ::busladder::filament::folded_inductance {bars} {
-    set mirrors {}
-    foreach bar $bars {
-        lappend mirrors [lreplace $bar 0 0 [expr {-[lindex $bar 0]}]]
-    }
-    set count [llength $bars]
-    set span 0.0
-    foreach bar $bars {
-        lassign $bar x y w h
-        set span [expr {max($span, abs($x) + $w / 2.0, $y + $h / 2.0)}]
-    }
-    set rows {}
-    for {set i 0} {$i < $count} {incr i} {
-        set row {}
-        for {set j 0} {$j < $count} {incr j} {
-            if {$j < $i} {
-                lappend row [lindex $rows $j $i]
-                continue
-            }
-            set direct [::busladder::inductance::loop bar [lindex $bars $i] [lindex $bars $j] $span]
-            set mirrored [::busladder::inductance::loop bar [lindex $bars $i] [lindex $mirrors $j] $span]
-            lappend row [expr {($direct + $mirrored) / 2.0}]
-        }
-        lappend rows $row
-    }
-    return $rows
+    return [::busladder::inductance::matrix bar $bars 1]
 }
 
 # R and L subcircuit of one unit length of the folded mesh, between ports in and out

@@ -6,6 +6,9 @@ namespace eval ::busladder::inductance {
 
     # length at which a per-unit-length loop value is taken, over the largest cross-section dimension
     variable stretch 1.0e4
+
+    # cell sizes beyond which the rectangle closed form gives way to its far-field expansion
+    variable far_limit 30.0
 }
 
 # partial inductance of two parallel conductors of length l whose geometric mean distance is g
@@ -56,12 +59,21 @@ proc ::busladder::inductance::span {low1 high1 low2 high2} {
                 [list [expr {$high1 - $high2}] -1.0] [list [expr {$low1 - $high2}] 1.0]]
 }
 
-# exact log of the geometric mean distance between two parallel rectangular bars
+# log of the geometric mean distance between two parallel rectangular bars; the closed form cancels terms of
+# order D^4 ln D, so pairs further apart than the far limit take its expansion to second order instead
 proc ::busladder::inductance::log_gmd_bars {first second} {
+    variable far_limit
     lassign $first x1 y1 w1 h1
     lassign $second x2 y2 w2 h2
-    if {$w1 <= 0.0 || $h1 <= 0.0 || $w2 <= 0.0 || $h2 <= 0.0} {
+    if {!($w1 > 0.0) || !($h1 > 0.0) || !($w2 > 0.0) || !($h2 > 0.0)} {
         return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: a bar needs a positive width and height"
+    }
+    set dx [expr {$x1 - $x2}]
+    set dy [expr {$y1 - $y2}]
+    set squared [expr {$dx * $dx + $dy * $dy}]
+    if {$squared > ($far_limit * max($w1, $h1, $w2, $h2)) ** 2} {
+        set cosine [expr {($dx * $dx - $dy * $dy) / $squared}]
+        return [expr {0.5 * log($squared) + ($h1 * $h1 + $h2 * $h2 - $w1 * $w1 - $w2 * $w2) * $cosine / (24.0 * $squared)}]
     }
     set xs [span [expr {$x1 - $w1 / 2.0}] [expr {$x1 + $w1 / 2.0}] [expr {$x2 - $w2 / 2.0}] [expr {$x2 + $w2 / 2.0}]]
     set ys [span [expr {$y1 - $h1 / 2.0}] [expr {$y1 + $h1 / 2.0}] [expr {$y2 - $h2 / 2.0}] [expr {$y2 + $h2 / 2.0}]]
@@ -108,6 +120,11 @@ proc ::busladder::inductance::gmd {kind first second} {
     set distance [centre_distance $first $second]
     switch -- $kind {
         bar {
+            foreach shape [list $first $second] {
+                if {!([lindex $shape 2] > 0.0) || !([lindex $shape 3] > 0.0)} {
+                    return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: a bar needs a positive width and height"
+                }
+            }
             set size [tcl::mathfunc::max {*}[lrange $first 2 3] {*}[lrange $second 2 3]]
             if {$distance < 3.0 * $size} {
                 return [expr {exp([log_gmd_bars $first $second])}]
@@ -129,14 +146,21 @@ proc ::busladder::inductance::gmd {kind first second} {
 # loop inductance per unit length of two conductors over a ground plane at y = 0, eq. 4 of the coupled-interconnect paper
 proc ::busladder::inductance::loop {kind first second span} {
     variable stretch
+    foreach shape [list $first $second] {
+        set bottom [expr {$kind eq "bar" ? [lindex $shape 1] - [lindex $shape 3] / 2.0 : [lindex $shape 1]}]
+        if {!($bottom > 0.0)} {
+            return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: a conductor at {$shape} does not lie above the ground plane"
+        }
+    }
     set length [expr {$stretch * $span}]
     set direct [partial $length [gmd $kind $first $second]]
     set mirrored [partial $length [gmd $kind $first [image $second]]]
     return [expr {($direct - $mirrored) / $length}]
 }
 
-# loop inductance matrix per unit length of a set of conductors of one kind
-proc ::busladder::inductance::matrix {kind shapes} {
+# loop inductance matrix per unit length of a set of conductors of one kind; folded, each conductor also carries
+# the current of its mirror image about x = 0, and an entry is the mean of its direct and mirrored loop values
+proc ::busladder::inductance::matrix {kind shapes {folded 0}} {
     set span 0.0
     foreach shape $shapes {
         lassign $shape x y width height
@@ -152,9 +176,15 @@ proc ::busladder::inductance::matrix {kind shapes} {
         for {set j 0} {$j < $count} {incr j} {
             if {$j < $i} {
                 lappend row [lindex $rows $j $i]
-            } else {
-                lappend row [loop $kind [lindex $shapes $i] [lindex $shapes $j] $span]
+                continue
             }
+            set other [lindex $shapes $j]
+            set value [loop $kind [lindex $shapes $i] $other $span]
+            if {$folded} {
+                set mirror [lreplace $other 0 0 [expr {-[lindex $other 0]}]]
+                set value [expr {($value + [loop $kind [lindex $shapes $i] $mirror $span]) / 2.0}]
+            }
+            lappend row $value
         }
         lappend rows $row
     }

@@ -1,4 +1,5 @@
 package provide busladder::ladder 0.1
+package require busladder::tech
 package require busladder::inductance
 package require busladder::matrix
 package require busladder::knet
@@ -15,20 +16,23 @@ proc ::busladder::ladder::fail {message} {
 
 # finite geometric series of eq. 29 of the PEEC paper: n sizes from the surface inward, the first d1, summing to half
 proc ::busladder::ladder::series {half first n} {
-    if {!($half > 0.0) || !($first > 0.0) || $n < 1} {
+    if {![string is double -strict $half] || ![string is double -strict $first] || ![string is integer -strict $n]
+            || !($half > 0.0) || !($first > 0.0) || $n < 1 || $half == Inf} {
         fail "series needs a positive half length ($half), first size ($first) and count ($n)"
     }
     if {$n * $first >= $half} {
         return [list [lrepeat $n [expr {$half / $n}]] 1.0]
     }
+
+    # the sum is taken term by term, since (kappa^n - 1) / (kappa - 1) cancels as kappa nears 1
     set low 1.0
     set high 2.0
-    while {$first * ($high ** $n - 1.0) / ($high - 1.0) < $half} {
+    while {[sum $first $high $n] < $half} {
         set high [expr {$high * 2.0}]
     }
-    for {set i 0} {$i < 200} {incr i} {
+    for {set i 0} {$i < 200 && $high - $low > 1e-16 * $high} {incr i} {
         set kappa [expr {($low + $high) / 2.0}]
-        if {$first * ($kappa ** $n - 1.0) / ($kappa - 1.0) < $half} {
+        if {[sum $first $kappa $n] < $half} {
             set low $kappa
         } else {
             set high $kappa
@@ -41,12 +45,20 @@ proc ::busladder::ladder::series {half first n} {
         lappend sizes $size
         set size [expr {$size * $kappa}]
     }
-    set scale [expr {$half / [tcl::mathop::+ {*}$sizes]}]
-    set scaled {}
-    foreach size $sizes {
-        lappend scaled [expr {$size * $scale}]
+
+    # the last layer takes the rounding, so the first stays d1 and the half is met exactly
+    lset sizes end [expr {$half - [tcl::mathop::+ {*}[lrange $sizes 0 end-1]]}]
+    return [list $sizes $kappa]
+}
+
+proc ::busladder::ladder::sum {first kappa n} {
+    set total 0.0
+    set size $first
+    for {set k 0} {$k < $n} {incr k} {
+        set total [expr {$total + $size}]
+        set size [expr {$size * $kappa}]
     }
-    return [list $scaled $kappa]
+    return $total
 }
 
 # layer thicknesses from the top face to the bottom face
@@ -72,32 +84,6 @@ proc ::busladder::ladder::sheets {wire cells} {
     return $strips
 }
 
-proc ::busladder::ladder::folded_sheet_matrix {strips} {
-    set span 0.0
-    foreach strip $strips {
-        lassign $strip x y w
-        set span [expr {max($span, abs($x) + $w / 2.0, $y)}]
-    }
-    set count [llength $strips]
-    set rows {}
-    for {set i 0} {$i < $count} {incr i} {
-        set row {}
-        for {set j 0} {$j < $count} {incr j} {
-            if {$j < $i} {
-                lappend row [lindex $rows $j $i]
-                continue
-            }
-            set other [lindex $strips $j]
-            set mirror [lreplace $other 0 0 [expr {-[lindex $other 0]}]]
-            set direct [::busladder::inductance::loop strip [lindex $strips $i] $other $span]
-            set mirrored [::busladder::inductance::loop strip [lindex $strips $i] $mirror $span]
-            lappend row [expr {($direct + $mirrored) / 2.0}]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
 # thin-conductor ladder of one section, values per metre times the length parameter
 proc ::busladder::ladder::build {name wire half count} {
     variable mu0
@@ -112,7 +98,7 @@ proc ::busladder::ladder::build {name wire half count} {
     lassign [layers [dict get $wire thickness] $first $count] thicknesses kappa
 
     set strips [sheets $wire $cells]
-    set sheet_matrix [folded_sheet_matrix $strips]
+    set sheet_matrix [::busladder::inductance::matrix strip $strips 1]
     lassign [::busladder::matrix::cholesky $sheet_matrix "sheet inductance of $name"] factor pivot
 
     # sheets first, then the uncoupled z-direction ladder of each folded cell

@@ -17,6 +17,11 @@ proc ::busladder::matrix::cholesky {rows {what matrix}} {
         if {[llength [lindex $rows $i]] != $n} {
             fail "$what is not square (row $i has [llength [lindex $rows $i]] entries, not $n)"
         }
+        for {set j 0} {$j < $n} {incr j} {
+            if {![string is double -strict [lindex $rows $i $j]]} {
+                fail "$what has a non-numeric entry at ($i, $j)"
+            }
+        }
         for {set j 0} {$j < $i} {incr j} {
             set a [lindex $rows $i $j]
             set b [lindex $rows $j $i]
@@ -25,16 +30,13 @@ proc ::busladder::matrix::cholesky {rows {what matrix}} {
             }
         }
         set diagonal [lindex $rows $i $i]
-        if {![string is double -strict $diagonal]} {
-            fail "$what has a non-numeric entry at ($i, $i)"
-        }
         set largest [expr {max($largest, abs($diagonal))}]
     }
 
     set factor [lrepeat $n [lrepeat $n 0.0]]
     set smallest Inf
     for {set j 0} {$j < $n} {incr j} {
-        set sum [lindex $rows $j $j]
+        set sum [expr {double([lindex $rows $j $j])}]
         for {set k 0} {$k < $j} {incr k} {
             set sum [expr {$sum - [lindex $factor $j $k] ** 2}]
         }
@@ -48,7 +50,7 @@ proc ::busladder::matrix::cholesky {rows {what matrix}} {
         set pivot [expr {sqrt($sum)}]
         lset factor $j $j $pivot
         for {set i [expr {$j + 1}]} {$i < $n} {incr i} {
-            set sum [lindex $rows $i $j]
+            set sum [expr {double([lindex $rows $i $j])}]
             for {set k 0} {$k < $j} {incr k} {
                 set sum [expr {$sum - [lindex $factor $i $k] * [lindex $factor $j $k]}]
             }

@@ -153,6 +153,9 @@ proc ::busladder::study::errors {model reference frequencies} {
         lassign $point frequency r l
         set modelled([format %.9e $frequency]) [list $r $l]
     }
+    if {![llength $frequencies]} {
+        fail "no frequency to compare"
+    }
     set worst_r 0.0
     set worst_l 0.0
     set at_r {}
@@ -164,6 +167,9 @@ proc ::busladder::study::errors {model reference frequencies} {
         }
         lassign $known($key) r0 l0
         lassign $modelled($key) r l
+        if {!($r0 > 0.0) || !($l0 > 0.0)} {
+            fail "the reference at [format %.4g $frequency] Hz is not positive (R $r0, L $l0)"
+        }
         set error_r [expr {100.0 * ($r - $r0) / $r0}]
         set error_l [expr {100.0 * ($l - $l0) / $l0}]
         if {$at_r eq "" || abs($error_r) > abs($worst_r)} {
@@ -281,7 +287,8 @@ proc ::busladder::study::pending {} {
     foreach line [split [slurp $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string match #* $line]} continue
-        dict set rows [lindex $line 0] [lrange $line 1 end]
+        regexp {^(\S+)\s*(.*)$} $line -> key reason
+        dict set rows $key $reason
     }
     return $rows
 }
@@ -320,8 +327,7 @@ proc ::busladder::study::accuracy_pending {pending_path configuration gating} {
     set name [file rootname [file tail $configuration]]
     set found {}
     foreach line [split [slurp $pending_path] \n] {
-        set key [lindex [string trim $line] 0]
-        if {$key eq "" || [string match #* $key]} continue
+        if {![regexp {^\s*(\S+)} $line -> key] || [string match #* $key]} continue
         foreach row $gating {
             # a key covers the row itself, or the whole check or configuration it names
             if {[string match -nocase $key $name:spec:$row] || [string match -nocase $key:* $name:spec:$row]} {

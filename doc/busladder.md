@@ -25,13 +25,13 @@ The LEF thickness differs from Magic's by 5.6 percent on met3 and met4 and by 5.
 
 ## Band
 
-f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. The tuning set holds the points of a grid of 10 points per decade from 1 MHz up to f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, with f_top as a point of its own.
+f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
 
 ## Filament reference
 
-The cross-section is cut into rectangular filaments graded toward its four faces. Each cell starts at the smallest size at a face, grows by 1.3 a cell up to twice that size, and is scaled to fit, so no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line: each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
+The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line: each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
 
-Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair nearer than three cell sizes uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance.
+Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair nearer than three cell sizes uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 cell sizes it gives way to its expansion to second order.
 
 The finest mesh is chosen whose branches stay at or under 128 and whose refinement by 1.5 stays at or under 288. Each loop inductance matrix must pass a Cholesky factorisation before its netlist is written, and the warning "is not positive definite" in an ngspice log fails the run. The reference is accepted when refinement changes R and L by less than 1 percent at every held-out frequency.
 
@@ -82,6 +82,8 @@ The sample is met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm, each at it
 
 ## Known limits
 
-The sheets sit on the real top and bottom faces while the layer ladder spans the thickness between them, so the flux between the two faces is counted by the sheet matrix and again by the ladder for current that moves between the top and the bottom sheet. The ladder therefore resists the crowding of current toward the ground plane. This matches the held-out R error of the wide wire, which is low and grows with N (met5 10 µm at tt_025C_1v80 from −4.1 percent at N = 4 to −6.4 percent at N = 12). The form is kept as planned, and the chosen ladders meet the bound on every written wire.
+The figures below are from the report `reports/20261219`, made by `bin/busladder run` on the built-in sample.
 
-met3 0.3 µm reads L 19.2 percent high at every corner, as the plan's prototype did. The width of that wire is a third of its thickness, so the z-direction ladder models the wrong direction of current crowding.
+The sheets sit on the real top and bottom faces while the layer ladder spans the thickness between them. The flux between the two faces is therefore counted by the sheet matrix and again by the ladder for any current that moves between the top and the bottom sheet, and the ladder resists the crowding of current toward the ground plane. The held-out R error of the wide wire is low and grows with N, as that predicts: met5 10 µm at tt_025C_1v80 with m = 3 reads −4.71 percent at N = 4 and −6.43 percent at N = 12. Tuning picks N = 4, and the chosen ladders meet the bound on every written wire, so the form is kept as planned.
+
+met3 0.3 µm reads L 19.2 percent high at N = 4 and 37.0 percent high at N = 12, the same at every corner, so the error lies at low frequency. The layer ladder gives a uniform current the internal inductance μ0 t / (12 w) of a wide slab, which assumes a field uniform across the width. A wire a third as wide as it is thick has no such field, so its ladder models the wrong direction of crowding. The wire is not written and stands in the pending list as `miss:met3_w0p3`.
