@@ -111,6 +111,24 @@ namespace eval ::study_test {
         ::busladder::bench::unlisted {{name met5_w10 accepted 1} {name met3_w0p3 accepted 0} {name met4_w2 accepted 0}} \
             {miss:met3_w0p3 {listed with its error} todo:met4_w2 {not a miss row}}
     } -result met4_w2
+
+    # acceptance against the 5 percent bound
+
+    test study-5.1 {errors on the bound and just inside it are accepted} -body {
+        list [::busladder::study::within {r -5.0 l 5.0}] [::busladder::study::within {r 4.99 l -4.99}]
+    } -result {1 1}
+
+    test study-5.2 {an R error just past the bound misses, either sign} -body {
+        list [::busladder::study::within {r 5.01 l 0.1}] [::busladder::study::within {r -5.01 l 0.1}]
+    } -result {0 0}
+
+    test study-5.3 {an L error just past the bound misses, either sign} -body {
+        list [::busladder::study::within {r 0.1 l 5.01}] [::busladder::study::within {r 0.1 l -5.01}]
+    } -result {0 0}
+
+    test study-5.4 {a result without its errors fails} -body {
+        ::busladder::study::within {r 1.0}
+    } -returnCodes error -match glob -result {*key "l" not known*}
 }
 
 namespace delete ::study_test

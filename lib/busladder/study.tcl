@@ -184,6 +184,12 @@ proc ::busladder::study::errors {model reference frequencies} {
     return [dict create r $worst_r r_at $at_r l $worst_l l_at $at_l]
 }
 
+# a ladder is accepted when both its held-out errors lie within the bound, the bound itself included
+proc ::busladder::study::within {errors} {
+    variable bound_pct
+    return [expr {abs([dict get $errors r]) <= $bound_pct && abs([dict get $errors l]) <= $bound_pct}]
+}
+
 # filament reference, its refinement, and the ladder tuned and accepted against it
 proc ::busladder::study::wire_model {wire folder} {
     variable bound_pct
@@ -248,7 +254,7 @@ proc ::busladder::study::wire_model {wire folder} {
     }
     set held [errors [dict get $responses $best] $reference [dict get $sets held]]
     set chosen [dict get $candidates $best]
-    set accepted [expr {abs([dict get $held r]) <= $bound_pct && abs([dict get $held l]) <= $bound_pct}]
+    set accepted [within $held]
 
     return [dict create name $name wire $wire mesh_change $mesh_change \
         branches [llength $coarse] refined_branches [llength $fine] \

@@ -80,6 +80,17 @@ The sample is met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm, each at it
 |---|---|---|
 | conductivity off by 1000 | the reader's milliohm to ohm conversion is dropped | tech bench, `tech_sheet_resistance` |
 
+## Differences from the architecture
+
+The architecture was followed except where a measurement contradicted it. Each difference below names the run that showed it.
+
+| subject | architecture | as built | reason |
+|---|---|---|---|
+| f_top at tt_025C_1v80 | about 16 GHz from a 31 ps edge of hd buf_8 | 17.62 GHz | 31 ps is the rise of hd buf_8 (30.87 ps). Its fall is 28.38 ps, and the fastest edge sets f_top (run 20261219). |
+| LEF thickness check | a cross-check beside RPERSQ | reported, not held to a limit | Magic and the LEF differ by 5.6 percent in thickness on met3 and met4 and by 5.0 percent on met5, while R_s agrees within 1.8 percent (tech bench). |
+| corner ratio of R_s | rs_corner over rs_nom per corner | 1 at every corner | The corner headers include the nominal resistor parameters at tt, ss and ff alike, so the corners differ by temperature alone. |
+| CI sample | met4 2 µm, met5 3.2 µm, met5 10 µm | met3 0.3 µm added | Without it no met3 ladder is measured by the ladder rows. It misses and stands as `miss:met3_w0p3`. |
+
 ## Known limits
 
 The figures below are from the report `reports/20261219`, made by `bin/busladder run` on the built-in sample.
