@@ -4,7 +4,7 @@ lappend ::auto_path [file join [file dirname [file dirname [file normalize [info
 package require busladder::ngspice
 package require busladder::filament
 
-set work [file join [temporaryDirectory] ngspice]
+set work [file join [temporaryDirectory] ngspice-[pid]]
 file mkdir $work
 
 proc deck_of {lines} {
@@ -106,4 +106,5 @@ test ngspice-5.3 {measures are read by name} -body {
     ::busladder::ngspice::measures "fall = 3e-11\nrise = 1.2e-11\n" {rise fall}
 } -result {rise 1.2e-11 fall 3e-11}
 
+file delete -force $work
 cleanupTests

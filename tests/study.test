@@ -126,6 +126,30 @@ namespace eval ::study_test {
         list [::busladder::study::within {r 0.1 l 5.01}] [::busladder::study::within {r 0.1 l -5.01}]
     } -result {0 0}
 
+    # largest and least picks
+
+    test study-6.1 {the largest value, first and last} -body {
+        list [::busladder::study::greatest {18.38 17.62} f_top] [::busladder::study::greatest {17.62 18.38} f_top]
+    } -result {18.38 18.38}
+
+    test study-6.2 {no value, or one that is not a number, fails} -body {
+        list [catch {::busladder::study::greatest {} f_top} first] $first \
+            [catch {::busladder::study::greatest {1.2 nan?} f_top} second] $second
+    } -result {1 {study: no value of f_top to compare} 1 {study: f_top 'nan?' is not a number}}
+
+    test study-6.3 {the least score, first and last} -body {
+        list [::busladder::study::least {m3_n4 4.1 m6_n12 6.3} candidate] [::busladder::study::least {m6_n12 6.3 m3_n4 4.1} candidate]
+    } -result {m3_n4 m3_n4}
+
+    test study-6.4 {equal scores keep the first} -body {
+        ::busladder::study::least {m2_n4 1.5 m3_n4 1.5} candidate
+    } -result m2_n4
+
+    test study-6.5 {no candidate, or a score that is not a number, fails} -body {
+        list [catch {::busladder::study::least {} candidate} first] $first \
+            [catch {::busladder::study::least {m2_n4 x} candidate} second] $second
+    } -result {1 {study: no candidate to choose from} 1 {study: candidate m2_n4 has the score 'x'}}
+
     test study-5.4 {a result without its errors fails} -body {
         ::busladder::study::within {r 1.0}
     } -returnCodes error -match glob -result {*key "l" not known*}

@@ -23,16 +23,13 @@ proc ::busladder::bench::tech {corner folder} {
     set metals [::busladder::tech::metals $header [dict get $corner temp]]
     set figures {}
 
-    set worst {}
+    set errors {}
     foreach metal $tech_metals {
-        set error [dict get $metals $metal rs_vs_lef_pct]
-        dict set figures ${metal}_rs_vs_lef_pct $error
+        lappend errors [dict get $metals $metal rs_vs_lef_pct]
+        dict set figures ${metal}_rs_vs_lef_pct [dict get $metals $metal rs_vs_lef_pct]
         dict set figures ${metal}_thickness_vs_lef_pct [dict get $metals $metal thickness_vs_lef_pct]
-        if {$worst eq "" || $error > $worst} {
-            set worst $error
-        }
     }
-    dict set figures rs_vs_lef_pct $worst
+    dict set figures rs_vs_lef_pct [::busladder::study::greatest $errors "sheet resistance error"]
 
     set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
     dict set figures f_top_ghz [expr {$top / 1e9}]
@@ -53,15 +50,12 @@ proc ::busladder::bench::tech {corner folder} {
     }
     set responses [::busladder::filament::impedance $folder dc_resistance $texts [list $dc_frequency]]
 
-    set worst {}
+    set errors {}
     dict for {candidate ohms} $expected {
         set measured [lindex [dict get $responses $candidate] 0 1]
-        set error [expr {100.0 * abs($measured - $ohms) / $ohms}]
-        if {$worst eq "" || $error > $worst} {
-            set worst $error
-        }
+        lappend errors [expr {100.0 * abs($measured - $ohms) / $ohms}]
     }
-    dict set figures rdc_err_pct $worst
+    dict set figures rdc_err_pct [::busladder::study::greatest $errors "ladder DC resistance error"]
     return $figures
 }
 

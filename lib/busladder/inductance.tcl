@@ -143,7 +143,8 @@ proc ::busladder::inductance::gmd {kind first second} {
     }
 }
 
-# loop inductance per unit length of two conductors over a ground plane at y = 0, eq. 4 of the coupled-interconnect paper
+# loop inductance per unit length of two conductors over a ground plane at y = 0, by eq. 4 of "Characterization and
+# Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate", Section II
 proc ::busladder::inductance::loop {kind first second span} {
     variable stretch
     foreach shape [list $first $second] {

@@ -14,7 +14,8 @@ proc ::busladder::ladder::fail {message} {
     return -code error -errorcode {BUSLADDER LADDER} "ladder: $message"
 }
 
-# finite geometric series of eq. 29 of the PEEC paper: n sizes from the surface inward, the first d1, summing to half
+# finite geometric series, eq. 29 of "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver",
+# Section IV-B: n sizes from the surface inward, the first d1, summing to half
 proc ::busladder::ladder::series {half first n} {
     if {![string is double -strict $half] || ![string is double -strict $first] || ![string is integer -strict $n]
             || !($half > 0.0) || !($first > 0.0) || $n < 1 || $half == Inf} {

@@ -28,6 +28,40 @@ proc ::busladder::study::fail {message} {
     return -code error -errorcode {BUSLADDER STUDY} "study: $message"
 }
 
+# the largest of a list of numbers
+proc ::busladder::study::greatest {values what} {
+    if {![llength $values]} {
+        fail "no value of $what to compare"
+    }
+    set largest {}
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            fail "$what '$value' is not a number"
+        }
+        if {$largest eq "" || $value > $largest} {
+            set largest $value
+        }
+    }
+    return $largest
+}
+
+# the name with the least score, the first of equal ones
+proc ::busladder::study::least {scores what} {
+    if {![dict size $scores]} {
+        fail "no $what to choose from"
+    }
+    set chosen {}
+    dict for {name score} $scores {
+        if {![string is double -strict $score]} {
+            fail "$what $name has the score '$score'"
+        }
+        if {$chosen eq "" || $score < [dict get $scores $chosen]} {
+            set chosen $name
+        }
+    }
+    return $chosen
+}
+
 proc ::busladder::study::slurp {path} {
     if {![file readable $path]} {
         fail "[file tail $path] is missing"
@@ -124,14 +158,14 @@ proc ::busladder::study::top_frequency {corner header folder} {
     set name [dict get $corner name]
     set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
     set edges {}
-    set top 0.0
+    set tops {}
     foreach pair $drivers {
         lassign $pair driver receiver
         set edge [::busladder::cells::edge $driver $receiver $name $header $netlist [file join $folder edge_$driver]]
         dict set edges $driver $edge
-        set top [expr {max($top, [dict get $edge f_top])}]
+        lappend tops [dict get $edge f_top]
     }
-    return [dict create top $top edges $edges]
+    return [dict create top [greatest $tops "driver f_top"] edges $edges]
 }
 
 proc ::busladder::study::wire {metals metal width top} {
@@ -240,18 +274,17 @@ proc ::busladder::study::wire_model {wire folder} {
     }]
 
     # nothing is chosen on the held-out set; its errors of every candidate are kept for the report only
-    set best {}
+    set scores {}
     set table {}
     dict for {candidate built} $candidates {
         set tuning [errors [dict get $responses $candidate] $reference [dict get $sets tuning]]
         set score [expr {max(abs([dict get $tuning r]), abs([dict get $tuning l]))}]
-        if {$best eq "" || $score < $best_score} {
-            set best $candidate
-            set best_score $score
-        }
+        dict set scores $candidate $score
         set held [errors [dict get $responses $candidate] $reference [dict get $sets held]]
         lappend table [list [dict get $built half] [dict get $built count] $score [dict get $held r] [dict get $held l]]
     }
+    set best [least $scores "ladder candidate"]
+    set best_score [dict get $scores $best]
     set held [errors [dict get $responses $best] $reference [dict get $sets held]]
     set chosen [dict get $candidates $best]
     set accepted [within $held]

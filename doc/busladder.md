@@ -29,7 +29,7 @@ f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers 
 
 ## Filament reference
 
-The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line: each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
+The reference follows Section II of the coupled-interconnect paper. The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line: each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
 
 Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair nearer than three cell sizes uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 cell sizes it gives way to its expansion to second order.
 
@@ -37,7 +37,7 @@ The finest mesh is chosen whose branches stay at or under 128 and whose refineme
 
 ## Reduced ladder
 
-The ladder has the thin-conductor form. The width is cut into 2m cells and the thickness into N layers. The first cell at each edge and the first layer at each face are δ(f_top) / 2, and further cells and layers grow by the factor κ of the finite geometric series, κ ≥ 1. Where n · d1 ≥ t / 2 the layers are equal. On met3 to met5 this holds at every corner.
+The ladder has the thin-conductor form of Section IV-B of the PEEC skin-effect paper. The width is cut into 2m cells and the thickness into N layers. The first cell at each edge and the first layer at each face are δ(f_top) / 2, and further cells and layers grow by the factor κ of the finite geometric series, κ ≥ 1. Where n · d1 ≥ t / 2 the layers are equal. On met3 to met5 this holds at every corner.
 
 | element | value per metre, folded cell j |
 |---|---|
@@ -98,3 +98,10 @@ The figures below are from the report `reports/20261219`, made by `bin/busladder
 The sheets sit on the real top and bottom faces while the layer ladder spans the thickness between them. The flux between the two faces is therefore counted by the sheet matrix and again by the ladder for any current that moves between the top and the bottom sheet, and the ladder resists the crowding of current toward the ground plane. The held-out R error of the wide wire is low and grows with N, as that predicts: met5 10 µm at tt_025C_1v80 with m = 3 reads −4.71 percent at N = 4 and −6.43 percent at N = 12. Tuning picks N = 4, and the chosen ladders meet the bound on every written wire, so the form is kept as planned.
 
 met3 0.3 µm reads L 19.2 percent high at N = 4 and 37.0 percent high at N = 12, the same at every corner, so the error lies at low frequency. The layer ladder gives a uniform current the internal inductance μ0 t / (12 w) of a wide slab, which assumes a field uniform across the width. A wire a third as wide as it is thick has no such field, so its ladder models the wrong direction of crowding. The wire is not written and stands in the pending list as `miss:met3_w0p3`.
+
+## References
+
+| short name | title | used for |
+|---|---|---|
+| the PEEC skin-effect paper | A. E. Ruehli, G. Antonini, L. J. Jiang, "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver", Proceedings of the IEEE, vol. 101, no. 2, 2013 | the thin-conductor ladder and its geometric series (Section IV-B, eq. 29) |
+| the coupled-interconnect paper | J. Zheng, V. K. Tripathi, A. Weisshaar, "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate", IEEE Transactions on Microwave Theory and Techniques, 2001 | the filament reference and the per-unit-length loop inductance (Section II, eqs. 2 to 4) |
