@@ -70,8 +70,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 12
      - No met3 ladder was measured by the ladder rows, so a met3 model could be wrong or dropped while sign-off passed.
      - high
-     - met3 0.3 µm joins the fixed sample of the ladder bench at every corner. The bench fails when a sample wire has neither a written ladder nor a ``miss:`` row of its own in the pending list.
-     - Ladder bench (met3 0.3 µm reads L 19.2 percent high and stands as ``miss:met3_w0p3``); ``tests/study.test`` on the unlisted-miss check.
+     - met3 0.3 µm joins the fixed sample of the ladder bench at every corner. The bench counts the sample wires that have neither a written ladder nor a ``miss:`` row of their own, and the project's spec row ``ladder_sample_listed`` holds that count to 0.
+     - Ladder bench (met3 0.3 µm reads L 19.2 percent high at every corner in run 20261219 and stands as ``miss:met3_w0p3``); ``tests/study.test`` on the unlisted-miss count.
    * - 13
      - Found while building the ladder: the sheets on the real faces and the layer ladder between them both carry the flux between the faces for current that moves from one sheet to the other, so the ladder resists crowding toward the ground plane. The wide wire's R error grows with N (met5 10 µm at tt_025C_1v80, m = 3: −4.71 percent at N = 4, −6.43 percent at N = 12, run 20261219).
      - medium

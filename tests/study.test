@@ -112,6 +112,17 @@ namespace eval ::study_test {
             {miss:met3_w0p3 {listed with its error} todo:met4_w2 {not a miss row}}
     } -result met4_w2
 
+    test study-4.6 {the ladder figures count each unlisted miss} -body {
+        set results {
+            {name met5_w10 accepted 1 r_err -4.7 l_err -2.0 mesh_change 0.2}
+            {name met3_w0p3 accepted 0 r_err 0.6 l_err 19.2 mesh_change 0.002}
+        }
+        set listed [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted {}]]
+        set unlisted [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted met3_w0p3]]
+        list [dict get $listed unlisted_misses] [dict get $unlisted unlisted_misses] [dict get $listed r_err_pct] \
+            [dict get $listed l_err_pct] [dict get $listed mesh_change_pct]
+    } -result {0 1 4.7 2.0 0.2}
+
     # acceptance against the 5 percent bound
 
     test study-5.1 {errors on the bound and just inside it are accepted} -body {

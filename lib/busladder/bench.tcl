@@ -127,5 +127,6 @@ proc ::busladder::bench::ladder_figures {outcome} {
     dict set figures r_err_pct [worst $results r_err]
     dict set figures l_err_pct [worst $results l_err]
     dict set figures mesh_change_pct [worst $results mesh_change all]
+    dict set figures unlisted_misses [llength [dict get $outcome unlisted]]
     return $figures
 }

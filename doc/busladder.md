@@ -70,9 +70,10 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | tech | `rdc_err_pct` | worst DC resistance (ngspice AC at 1 Hz) of every candidate ladder of every sample wire against R_s / w |
 | ladder | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written ladders |
 | ladder | `mesh_change_pct` | worst change of any sample wire's reference on refinement |
+| ladder | `unlisted_misses` | sample wires that miss the bound and have no `miss:` row of their own |
 | ladder | `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_written` | each sample wire, written or not |
 
-The sample is met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm, each at its Magic height. The ladder bench fails when a missed wire has no `miss:` row.
+The sample is met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm, each at its Magic height. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error.
 
 ## Faults
 
