@@ -5,7 +5,7 @@ namespace eval ::busladder::band {
     variable per_decade 10
 }
 
-# tuning points on the decade grid up to f_top, held-out points at their geometric midpoints and f_top itself
+# tuning and held-out sets
 proc ::busladder::band::sets {top} {
     variable start
     variable per_decade
@@ -28,7 +28,7 @@ proc ::busladder::band::sets {top} {
     return [dict create tuning $tuning held $held]
 }
 
-# every frequency of both sets in ascending order, each with the set it belongs to
+# both sets in ascending order
 proc ::busladder::band::all {sets} {
     set points {}
     foreach name {tuning held} {
@@ -39,8 +39,9 @@ proc ::busladder::band::all {sets} {
     return [lsort -real -index 0 $points]
 }
 
-# ngspice sweeps that reach every asked frequency: one sweep over the half-step grid, or over the grid or the
-# midpoints alone where only one of them is asked, and single points off the grid
+# ngspice sweeps for a frequency list
+# the grid and its midpoints share one sweep of twice the density. Where only one of the two is asked, the
+# sweep keeps to it, which halves the run of the refined reference.
 proc ::busladder::band::plan {frequencies} {
     variable start
     variable per_decade

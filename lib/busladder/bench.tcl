@@ -15,7 +15,8 @@ proc ::busladder::bench::figure {name value} {
     flush stdout
 }
 
-# per metal R_s against the technology LEF, and every candidate ladder's DC resistance against R_s / w
+# tech bench
+# the DC resistance is checked on every candidate, so it covers whichever ladder tuning writes.
 proc ::busladder::bench::tech {corner folder} {
     variable tech_metals
     variable dc_frequency
@@ -59,7 +60,7 @@ proc ::busladder::bench::tech {corner folder} {
     return $figures
 }
 
-# worst of a figure over the written ladders, or over every result; fails where none counts
+# worst figure of the sample
 proc ::busladder::bench::worst {results key {only accepted}} {
     if {$only ni {accepted all}} {
         fail "worst takes accepted or all, not $only"
@@ -78,7 +79,7 @@ proc ::busladder::bench::worst {results key {only accepted}} {
     return $worst
 }
 
-# every sample wire: reference, refinement, tuned ladder; a missed wire must stand in the pending list
+# ladder bench
 proc ::busladder::bench::ladder {corner folder {models ""}} {
     if {$models eq ""} {
         set models $folder
@@ -100,7 +101,7 @@ proc ::busladder::bench::ladder {corner folder {models ""}} {
     return [dict create results $results top $top unlisted [unlisted $results $pending]]
 }
 
-# missed wires that have no miss row of their own
+# misses without a pending row
 proc ::busladder::bench::unlisted {results pending} {
     set missing {}
     foreach result $results {

@@ -17,8 +17,9 @@ proc ::busladder::filament::fail {message} {
     return -code error -errorcode {BUSLADDER FILAMENT} "filament: $message"
 }
 
-# cell sizes from a face inward over a half length: first cell s, growing by the grading up to 2 s; a remainder
-# under s joins the last cell, or the two are split evenly where together they would pass 2 s
+# graded cell sizes over a half length
+# a remainder smaller than the first cell joins the last cell, or the two are split evenly where together they
+# would pass twice the first size, so every cell stays between s and 2 s.
 proc ::busladder::filament::split {half smallest} {
     variable grading
     foreach {name value} [list half $half "smallest cell" $smallest] {
@@ -51,7 +52,7 @@ proc ::busladder::filament::split {half smallest} {
     return $sizes
 }
 
-# filaments of the right half of a wire, graded toward its four faces; a filament is {x y width height}
+# right half of the cross-section, {x y width height} a filament
 proc ::busladder::filament::mesh {width thickness height smallest} {
     set columns [split [expr {$width / 2.0}] $smallest]
     set layers [split [expr {$thickness / 2.0}] $smallest]
@@ -79,7 +80,7 @@ proc ::busladder::filament::worst_aspect {bars} {
     return $worst
 }
 
-# the finest mesh whose branches and refined branches stay within their caps, with every cell within the aspect limit
+# finest mesh within the caps
 proc ::busladder::filament::choose {width thickness height} {
     variable aspect
     variable branches
@@ -102,12 +103,12 @@ proc ::busladder::filament::choose {width thickness height} {
     return $chosen
 }
 
-# loop inductance matrix of the folded branches: each filament carries the current of its mirror image too
+# folded loop inductance matrix
 proc ::busladder::filament::folded_inductance {bars} {
     return [::busladder::inductance::matrix bar $bars 1]
 }
 
-# R and L subcircuit of one unit length of the folded mesh, between ports in and out
+# reference subcircuit of one metre
 proc ::busladder::filament::subckt {name bars sigma} {
     set matrix [folded_inductance $bars]
     lassign [::busladder::matrix::cholesky $matrix "loop inductance of $name"] factor pivot
@@ -124,7 +125,7 @@ proc ::busladder::filament::subckt {name bars sigma} {
     return [dict create text $text pivot $pivot branches [llength $bars]]
 }
 
-# R(f) and L(f) per unit length of subcircuits, one ngspice AC run over the given frequencies
+# R(f) and L(f) in one AC run
 proc ::busladder::filament::impedance {folder name subckts frequencies} {
     set lines [list "$name impedance per unit length"]
     set vectors {}

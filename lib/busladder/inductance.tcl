@@ -11,7 +11,7 @@ namespace eval ::busladder::inductance {
     variable far_limit 30.0
 }
 
-# partial inductance of two parallel conductors of length l whose geometric mean distance is g
+# Grover partial inductance at a GMD
 proc ::busladder::inductance::partial {length distance} {
     variable pi
     variable mu0
@@ -24,7 +24,7 @@ proc ::busladder::inductance::partial {length distance} {
         * (log($ratio + sqrt(1.0 + $ratio * $ratio)) - sqrt(1.0 + 1.0 / ($ratio * $ratio)) + 1.0 / $ratio)}]
 }
 
-# fourth antiderivative of ln r over a rectangle pair, so that its second differences in x and y give the double area integral
+# fourth antiderivative of ln r
 proc ::busladder::inductance::F {x y} {
     set xx [expr {$x * $x}]
     set yy [expr {$y * $y}]
@@ -39,7 +39,7 @@ proc ::busladder::inductance::F {x y} {
     return $value
 }
 
-# second antiderivative of ln sqrt(u^2 + c^2) in u
+# second antiderivative of ln r
 proc ::busladder::inductance::G {u c} {
     set uu [expr {$u * $u}]
     set cc [expr {$c * $c}]
@@ -53,14 +53,15 @@ proc ::busladder::inductance::G {u c} {
     return $value
 }
 
-# a bar or a strip is {x y width height}, x and y at its centre
+# corner differences of two spans
 proc ::busladder::inductance::span {low1 high1 low2 high2} {
     return [list [list [expr {$high1 - $low2}] 1.0] [list [expr {$low1 - $low2}] -1.0] \
                 [list [expr {$high1 - $high2}] -1.0] [list [expr {$low1 - $high2}] 1.0]]
 }
 
-# log of the geometric mean distance between two parallel rectangular bars; the closed form cancels terms of
-# order D^4 ln D, so pairs further apart than the far limit take its expansion to second order instead
+# log GMD of two rectangular bars
+# the closed form cancels terms of order D^4 ln D, so pairs further apart than the far limit take its
+# expansion to second order instead.
 proc ::busladder::inductance::log_gmd_bars {first second} {
     variable far_limit
     lassign $first x1 y1 w1 h1
@@ -88,7 +89,7 @@ proc ::busladder::inductance::log_gmd_bars {first second} {
     return [expr {$sum / ($w1 * $h1 * $w2 * $h2)}]
 }
 
-# exact log of the geometric mean distance between two parallel strips of zero thickness in horizontal planes
+# log GMD of two horizontal strips
 proc ::busladder::inductance::log_gmd_strips {first second} {
     lassign $first x1 y1 w1
     lassign $second x2 y2 w2
@@ -115,7 +116,8 @@ proc ::busladder::inductance::image {shape} {
     return $shape
 }
 
-# geometric mean distance of a pair: exact when nearer than three cell sizes, else that of thin filaments
+# GMD of a pair
+# bars nearer than three cell sizes take the exact form, since thin-filament mutuals there exceed the self terms.
 proc ::busladder::inductance::gmd {kind first second} {
     set distance [centre_distance $first $second]
     switch -- $kind {
@@ -159,8 +161,9 @@ proc ::busladder::inductance::loop {kind first second span} {
     return [expr {($direct - $mirrored) / $length}]
 }
 
-# loop inductance matrix per unit length of a set of conductors of one kind; folded, each conductor also carries
-# the current of its mirror image about x = 0, and an entry is the mean of its direct and mirrored loop values
+# loop inductance matrix per metre
+# folded, each conductor also carries the current of its mirror image about x = 0, and an entry is the mean
+# of its direct and mirrored loop values.
 proc ::busladder::inductance::matrix {kind shapes {folded 0}} {
     set span 0.0
     foreach shape $shapes {

@@ -10,7 +10,8 @@ proc ::busladder::knet::number {value} {
     return [format %.15e $value]
 }
 
-# R, L and K subcircuit; resistors are {name node node ohms}, inductors {name node node} in the order of the matrix rows
+# R, L and K subcircuit
+# resistors are {name node node ohms}, and inductors {name node node} in the order of the matrix rows.
 proc ::busladder::knet::subckt {name ports resistors inductors matrix {comments {}}} {
     set count [llength $inductors]
     if {[llength $matrix] != $count} {

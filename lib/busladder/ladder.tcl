@@ -14,8 +14,9 @@ proc ::busladder::ladder::fail {message} {
     return -code error -errorcode {BUSLADDER LADDER} "ladder: $message"
 }
 
-# finite geometric series, eq. 29 of "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver",
-# Section IV-B: n sizes from the surface inward, the first d1, summing to half
+# finite geometric series
+# this is eq. 29 of "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver", Section IV-B, giving
+# n sizes from the surface inward, the first d1, that sum to the half length.
 proc ::busladder::ladder::series {half first n} {
     if {![string is double -strict $half] || ![string is double -strict $first] || ![string is integer -strict $n]
             || !($half > 0.0) || !($first > 0.0) || $n < 1 || $half == Inf} {
@@ -62,7 +63,7 @@ proc ::busladder::ladder::sum {first kappa n} {
     return $total
 }
 
-# layer thicknesses from the top face to the bottom face
+# layers, top face to bottom face
 proc ::busladder::ladder::layers {thickness first count} {
     if {$count % 2} {
         fail "layer count $count is odd"
@@ -71,7 +72,7 @@ proc ::busladder::ladder::layers {thickness first count} {
     return [list [concat $half [lreverse $half]] $kappa]
 }
 
-# sheets of the folded half: top and bottom strips of each width cell, {x y width}
+# top and bottom sheets, {x y width}
 proc ::busladder::ladder::sheets {wire cells} {
     set x [expr {[dict get $wire width] / 2.0}]
     set top [expr {[dict get $wire height] + [dict get $wire thickness]}]
@@ -85,7 +86,7 @@ proc ::busladder::ladder::sheets {wire cells} {
     return $strips
 }
 
-# thin-conductor ladder of one section, values per metre times the length parameter
+# thin-conductor ladder of one section
 proc ::busladder::ladder::build {name wire half count} {
     variable mu0
     foreach key {width thickness height sigma top} {
@@ -146,7 +147,8 @@ proc ::busladder::ladder::build {name wire half count} {
         first $first cells $cells thicknesses $thicknesses half $half count $count]
 }
 
-# R and L values become {length*value}; coupling coefficients do not scale
+# values scaled by the section length
+# coupling coefficients do not scale.
 proc ::busladder::ladder::scale_by_length {text} {
     set lines {}
     foreach line [split [string trimright $text] \n] {
@@ -160,7 +162,8 @@ proc ::busladder::ladder::scale_by_length {text} {
     return [join $lines \n]\n
 }
 
-# DC resistance of a written ladder from its own resistors, all of which meet in and out through inductors
+# DC resistance of a written ladder
+# every resistor meets in and out through inductors only, so at DC they are all in parallel.
 proc ::busladder::ladder::dc_resistance {text} {
     set conductance 0.0
     foreach line [split $text \n] {

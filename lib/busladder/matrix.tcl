@@ -6,7 +6,7 @@ proc ::busladder::matrix::fail {message} {
     return -code error -errorcode {BUSLADDER MATRIX} "matrix: $message"
 }
 
-# Cholesky factor of a symmetric matrix given as a list of rows; returns {factor smallest_pivot_ratio}
+# Cholesky factor and smallest pivot ratio
 proc ::busladder::matrix::cholesky {rows {what matrix}} {
     set n [llength $rows]
     if {$n == 0} {

@@ -25,7 +25,7 @@ proc ::busladder::ngspice::fail {message} {
     return -code error -errorcode {BUSLADDER NGSPICE} "ngspice: $message"
 }
 
-# deck text from a template in decks/, with {name} fields filled
+# deck template with fields filled
 proc ::busladder::ngspice::fill {template values} {
     variable root
     set path [file join $root decks $template]
@@ -53,7 +53,7 @@ proc ::busladder::ngspice::spiceinit {folder} {
     close $handle
 }
 
-# one batch run in its own folder, one thread; the log is checked line by line
+# one batch run in its own folder
 proc ::busladder::ngspice::run {folder name deck} {
     variable fatal
     if {[auto_execok ngspice] eq ""} {
@@ -95,7 +95,7 @@ proc ::busladder::ngspice::run {folder name deck} {
     return $log
 }
 
-# rows of numbers written by wrdata; a row that does not read as numbers fails
+# wrdata rows
 proc ::busladder::ngspice::table {path columns} {
     if {![file readable $path]} {
         fail "result file [file tail $path] is missing"
@@ -124,7 +124,7 @@ proc ::busladder::ngspice::table {path columns} {
     return $rows
 }
 
-# values that meas or echo printed as "name = number"
+# measures by name
 proc ::busladder::ngspice::measures {log names} {
     set found {}
     foreach name $names {

@@ -5,7 +5,7 @@ namespace eval ::busladder::report {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# the tech and ladder benches of one corner, with each stage's run time
+# benches of one corner
 proc ::busladder::report::corner_study {corner folder} {
     variable root
     set start [clock milliseconds]
@@ -47,7 +47,7 @@ proc ::busladder::report::wire_header {} {
         "|---|---|---|---|---|---|---|---|---|"]
 }
 
-# the ladder bench's own text log
+# ladder bench log
 proc ::busladder::report::wire_log {results path} {
     set lines [wire_header]
     lappend lines {*}[wire_rows $results]

@@ -8,7 +8,7 @@ package require busladder::ladder
 namespace eval ::busladder::study {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # the fixed sample of every CI run; met3 0.3 um is the narrow wire the ladder is expected to miss
+    # fixed sample, with met3 0.3 um as the narrow wire that the ladder misses
     variable samples {
         {met4 2e-6}
         {met5 3.2e-6}
@@ -28,7 +28,7 @@ proc ::busladder::study::fail {message} {
     return -code error -errorcode {BUSLADDER STUDY} "study: $message"
 }
 
-# the largest of a list of numbers
+# largest value
 proc ::busladder::study::greatest {values what} {
     if {![llength $values]} {
         fail "no value of $what to compare"
@@ -45,7 +45,7 @@ proc ::busladder::study::greatest {values what} {
     return $largest
 }
 
-# the name with the least score, the first of equal ones
+# least score, first of equals
 proc ::busladder::study::least {scores what} {
     if {![dict size $scores]} {
         fail "no $what to choose from"
@@ -72,7 +72,7 @@ proc ::busladder::study::slurp {path} {
     return $text
 }
 
-# corners of the locked limits file, in its order
+# corners of the locked limits
 proc ::busladder::study::corners {} {
     variable root
     set path [file join $root signoff busladder.limits.toml]
@@ -119,12 +119,13 @@ proc ::busladder::study::corner {name} {
     fail "no corner named $name"
 }
 
-# ngspice takes a dot in a subcircuit name for a hierarchy separator, so 3.2 um is written 3p2
+# wire name
+# ngspice takes a dot in a subcircuit name for a hierarchy separator, so 3.2 um is written 3p2.
 proc ::busladder::study::wire_name {metal width} {
     return ${metal}_w[string map {. p} [format %g [expr {$width * 1e6}]]]
 }
 
-# the corner header: signoff's under signoff, else one written from the corner
+# corner header, signoff's or our own
 proc ::busladder::study::header {corner folder} {
     if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
         if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne [dict get $corner name]} {
@@ -148,7 +149,7 @@ proc ::busladder::study::timed {variable script} {
     return $result
 }
 
-# fastest edge of each first driver and the largest f_top among them
+# top frequency of the first drivers
 proc ::busladder::study::top_frequency {corner header folder} {
     variable drivers
     set cells {}
@@ -177,7 +178,7 @@ proc ::busladder::study::wire {metals metal width top} {
         height [dict get $data height] sigma [dict get $data sigma] top $top]
 }
 
-# worst relative errors in percent of a model against the reference over a set of frequencies
+# worst signed errors in percent
 proc ::busladder::study::errors {model reference frequencies} {
     foreach point $reference {
         lassign $point frequency r l
@@ -218,13 +219,13 @@ proc ::busladder::study::errors {model reference frequencies} {
     return [dict create r $worst_r r_at $at_r l $worst_l l_at $at_l]
 }
 
-# a ladder is accepted when both its held-out errors lie within the bound, the bound itself included
+# acceptance, bound included
 proc ::busladder::study::within {errors} {
     variable bound_pct
     return [expr {abs([dict get $errors r]) <= $bound_pct && abs([dict get $errors l]) <= $bound_pct}]
 }
 
-# filament reference, its refinement, and the ladder tuned and accepted against it
+# reference, refinement and tuned ladder
 proc ::busladder::study::wire_model {wire folder} {
     variable bound_pct
     set name [wire_name [dict get $wire metal] [dict get $wire width]]
@@ -251,7 +252,8 @@ proc ::busladder::study::wire_model {wire folder} {
     set change [errors $refined $reference [dict get $sets held]]
     set mesh_change [expr {max(abs([dict get $change r]), abs([dict get $change l]))}]
 
-    # all candidates in one ngspice run; a candidate that fails its Cholesky check is not passive and drops out
+    # all candidates in one ngspice run
+    # a candidate that fails its Cholesky check is not passive and drops out.
     set candidates {}
     set rejected {}
     set texts {}
@@ -273,7 +275,7 @@ proc ::busladder::study::wire_model {wire folder} {
         ::busladder::filament::impedance $folder ladders $texts $frequencies
     }]
 
-    # nothing is chosen on the held-out set; its errors of every candidate are kept for the report only
+    # nothing is chosen on the held-out set. its errors of every candidate are kept for the report only.
     set scores {}
     set table {}
     dict for {candidate built} $candidates {
@@ -300,7 +302,7 @@ proc ::busladder::study::wire_model {wire folder} {
         candidates $table]
 }
 
-# a ladder that met its bound is written under models/CORNER; a missed one is not
+# accepted ladders only
 proc ::busladder::study::write_model {result corner folder} {
     if {![dict get $result accepted]} {
         return ""
@@ -315,7 +317,7 @@ proc ::busladder::study::write_model {result corner folder} {
     return $path
 }
 
-# project rows of the pending list, by key
+# pending rows by key
 proc ::busladder::study::pending {} {
     variable root
     set path [file join $root signoff pending]
@@ -332,7 +334,7 @@ proc ::busladder::study::pending {} {
     return $rows
 }
 
-# names of the spec rows that gate, from the [[spec]] tables of configuration files
+# gating spec rows
 proc ::busladder::study::gating_rows {paths} {
     set rows {}
     foreach path $paths {
@@ -361,7 +363,7 @@ proc ::busladder::study::gating_rows {paths} {
     return $rows
 }
 
-# pending rows that would hold an accuracy row open, which is never allowed
+# accuracy rows held open
 proc ::busladder::study::accuracy_pending {pending_path configuration gating} {
     set name [file rootname [file tail $configuration]]
     set found {}
