@@ -21,7 +21,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - Reduced ladder with one full-thickness external inductance less the ladder's DC inductance: coupling above 1 and negative eigenvalues on met5 10 µm, met5 1.6 µm and met3 0.3 µm.
      - high
      - The thin-conductor form: a top and a bottom sheet per width cell, each a zero-thickness strip with its loop inductance over the image, joined by the z-direction ladder. Every candidate's sheet matrix passes a Cholesky check before it is written.
-     - ``tests/ladder.test`` (sheet matrices of met3 0.3 µm, met5 1.6 µm and met5 10 µm); ladder bench, where a candidate that fails the check drops out of tuning.
+     - ``tests/passivity.test`` (every candidate sheet matrix of met3 0.3 µm, met5 1.6 µm and met5 10 µm); ladder bench, where a candidate that fails the check drops out of tuning.
    * - 3
      - Ladder accuracy on met5 10 µm with top and bottom tied behind one inductance; layer grading never exercised on sky130 wires because κ is 1.
      - high

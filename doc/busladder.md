@@ -29,7 +29,7 @@ f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers 
 
 ## Filament reference
 
-The reference follows Section II of the coupled-interconnect paper. The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line: each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
+The reference follows Section II of the coupled-interconnect paper. The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line, so that each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
 
 Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair nearer than three cell sizes uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 cell sizes it gives way to its expansion to second order.
 
@@ -56,7 +56,7 @@ Wire names spell the width in microns with `p` for the decimal point (`met5_w3p2
 | command | does |
 |---|---|
 | `bin/busladder run ?--jobs N? ?--name RUN?` | the tech and ladder benches of every corner, one worker a corner, and the report |
-| `bin/busladder bench tech\|ladder ?--corner NAME? ?--dir FOLDER?` | one bench; under signoff the corner and folder come from its environment |
+| `bin/busladder bench tech\|ladder ?--corner NAME? ?--dir FOLDER?` | one bench, which under signoff takes its corner and folder from signoff's environment |
 | `bin/busladder corner NAME --dir FOLDER` | one worker of `run` |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 
