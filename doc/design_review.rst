@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 2
      - Reduced ladder with one full-thickness external inductance less the ladder's DC inductance: coupling above 1 and negative eigenvalues on met5 10 µm, met5 1.6 µm and met3 0.3 µm.
      - high
-     - The thin-conductor form: a top and a bottom sheet per width cell, each a zero-thickness strip with its loop inductance over the image, joined by the z-direction ladder. Every candidate's sheet matrix passes a Cholesky check before it is written.
-     - ``tests/passivity.test`` (every candidate sheet matrix of met3 0.3 µm, met5 1.6 µm and met5 10 µm); ladder bench, where a candidate that fails the check drops out of tuning.
+     - The thin-conductor form was built first and replaced by the layered form (row 13). Its branches are non-overlapping rectangles with exact near mutuals, so the loop inductance matrix is positive definite. Every candidate's matrix passes a Cholesky check before it is written, and a candidate that fails is dropped and listed (row 14).
+     - ``tests/passivity.test`` (every candidate's loop inductance matrix of met3 0.3 µm, met5 1.6 µm and met5 10 µm at two top frequencies); ladder bench.
    * - 3
      - Ladder accuracy on met5 10 µm with top and bottom tied behind one inductance; layer grading never exercised on sky130 wires because κ is 1.
      - high
-     - Separate top and bottom sheets. Tuning picks the passive (m, N) with the smallest tuning error. The slab case for the graded layers and side-face sheets for a missed wire are not built yet.
-     - Ladder bench with met5 10 µm at all corners (worst held-out R error −4.71 percent at tt_025C_1v80 in run 20261219); slab bench not built yet.
+     - Separate top and bottom sheets at first, then the layered form (row 13), under which met5 10 µm reads R −0.56 percent and L −0.25 percent at tt_025C_1v80 (ladder bench of the sign-off run). Side-face sheets are no longer needed. Tuning picks the fewest branches within 1 percent over the tuning set. The slab case for the graded layers is not built yet.
+     - Ladder bench with met5 10 µm at all corners; slab bench not built yet.
    * - 4
      - Refinement of a 256-filament reference needs 576 filaments and 15 to 37 minutes a run, over the CI budget.
      - high
@@ -73,7 +73,27 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - met3 0.3 µm joins the fixed sample of the ladder bench at every corner. The bench counts the sample wires that have neither a written ladder nor a ``miss:`` row of their own, and the project's spec row ``ladder_sample_listed`` holds that count to 0.
      - Ladder bench (met3 0.3 µm reads L 19.2 percent high at every corner in run 20261219 and stands as ``miss:met3_w0p3``); ``tests/study.test`` on the unlisted-miss count.
    * - 13
-     - Found while building the ladder: the sheets on the real faces and the layer ladder between them both carry the flux between the faces for current that moves from one sheet to the other, so the ladder resists crowding toward the ground plane. The wide wire's R error grows with N (met5 10 µm at tt_025C_1v80, m = 3: −4.71 percent at N = 4, −6.43 percent at N = 12, run 20261219).
+     - Thin-conductor form on trunk wires. The sheets on both faces and the layer ladder between them count the flux between the faces twice wherever a cell is narrower than the wire is thick, so the ladder resists crowding toward the ground plane. met5 10 µm at tt_025C_1v80 read R −4.71 percent at N = 4 and −6.43 percent at N = 12, and met3 0.3 µm read L +19.2 percent at every corner (run 20261219).
+     - high
+     - The layered form. Each layer of each width cell is one branch with the layer's resistance, and all branches are coupled by the loop inductances of their rectangles over the ground image. Tuning picks the fewest branches within 1 percent over the tuning set.
+     - Ladder bench on the sign-off sample at every corner, where every wire is written (worst held-out R −1.07 percent on met5 3.2 µm and L −0.25 percent on met5 10 µm, both at tt_025C_1v80); main job on every sample width (@MAINRUN@); ``tests/ladder.test`` (branch count, tiling, DC resistance of every candidate, one branch resistance against a hand calculation).
+   * - 14
+     - Far pairs of flat ladder cells. The near test against three cell sizes, with the size taken as the shorter side or the square root of the area, turns most met5 10 µm candidates indefinite and moves the error of m = 3, N = 4 from R −0.5 to −3.0 percent (the review's prototype). One indefinite candidate in the shared tuning deck would fail the whole wire.
+     - high
+     - The near test measures the centre distance against the largest side of either rectangle. A candidate that still fails its Cholesky check is dropped from the tuning deck and listed in the bench log and the report, and any other error stops the wire.
+     - ``tests/passivity.test`` (every candidate of met3 0.3 µm, met5 1.6 µm and met5 10 µm); ``tests/inductance.test`` (flat bars just inside and just past three sizes, both orders); ``tests/study.test`` (an indefinite candidate dropped and listed while the others run, and another error stopping the wire).
+   * - 15
+     - CI time. Six benches each rebuilding the reference and its refinement, with the filament transients and the faults check on top, would take about 90 minutes on two cores (the review's estimate).
+     - high
+     - Only the ladder bench refines the reference. Each fault names its cheapest catching row, which for the conductivity fault is the tech bench. The report prints every stage's and bench's time and their total.
+     - CI run time; the run times of every report (@MAINRUN@); ``tests/study.test`` on the bench total.
+   * - 16
+     - Slab bench geometry. A plane only 300 µm wide reads R −17.7 percent against the infinite slab, 3 mm −3.2 percent and 30 mm −1.45 percent (the review's calculation).
      - medium
-     - None yet. Tuning picks the small N, and every written wire meets the bound. A form without the double count needs couplings between the layers and the sheets, and is left to the side-face work.
-     - Ladder bench; the candidate tables of each report.
+     - The plane is 1000 times wider than thick and 1 µm over the ground plane, built by the ladder's own builder.
+     - Not built yet (slab bench).
+   * - 17
+     - Loop netlists couple each loop to the conductors but not to each other, and ngspice prints a block on the incomplete set of couplings. A log check keyed on that block would fail every loops run.
+     - low
+     - The run is to fail only on the line "is not positive definite", which ngspice still prints for an incomplete set when the matrix is indefinite.
+     - Not built yet (loop extraction).

@@ -48,21 +48,6 @@ proc ::inductance_test::bars_by_midpoints {first second n} {
     return [expr {$sum / double($n ** 4)}]
 }
 
-# mean of ln r over two strips by the midpoint rule
-proc ::inductance_test::strips_by_midpoints {first second n} {
-    lassign $first x1 y1 w1
-    lassign $second x2 y2 w2
-    set sum 0.0
-    for {set i 0} {$i < $n} {incr i} {
-        set xa [expr {$x1 - $w1 / 2.0 + ($i + 0.5) * $w1 / $n}]
-        for {set k 0} {$k < $n} {incr k} {
-            set xb [expr {$x2 - $w2 / 2.0 + ($k + 0.5) * $w2 / $n}]
-            set sum [expr {$sum + log(hypot($xa - $xb, $y1 - $y2))}]
-        }
-    }
-    return [expr {$sum / double($n * $n)}]
-}
-
 namespace eval ::inductance_test {
 
     # partial inductance of thin filaments
@@ -122,22 +107,6 @@ namespace eval ::inductance_test {
     test inductance-2.6 {a bar of zero width fails} -body {
         ::busladder::inductance::log_gmd_bars {0 0 0 1e-6} {2e-6 0 1e-6 1e-6}
     } -returnCodes error -result {inductance: a bar needs a positive width and height}
-
-    # geometric mean distance of strips
-
-    test inductance-3.1 {self GMD of a strip is ln w - 3/2} -body {
-        absolute [::busladder::inductance::log_gmd_strips {1e-6 5e-6 2e-6} {1e-6 5e-6 2e-6}] [expr {log(2e-6) - 1.5}] 1e-12
-    } -result ok
-
-    test inductance-3.2 {equal strips stacked 0.5 um apart against a 200-point midpoint rule} -body {
-        set first {0 5e-6 2e-6}
-        set second {0 5.5e-6 2e-6}
-        absolute [::busladder::inductance::log_gmd_strips $first $second] [strips_by_midpoints $first $second 200] 1e-5
-    } -result ok
-
-    test inductance-3.3 {a strip of zero width fails} -body {
-        ::busladder::inductance::log_gmd_strips {0 5e-6 0} {0 5.5e-6 1e-6}
-    } -returnCodes error -result {inductance: a strip needs a positive width}
 
     # loop inductance over the ground plane
 

@@ -18,7 +18,7 @@ proc wire_of {data top} {
     return $data
 }
 
-test passivity-1.1 {every candidate sheet matrix of the review's three wires passes the Cholesky check} -body {
+test passivity-1.1 {every candidate's loop inductance matrix on met3 0.3 um, met5 1.6 um and met5 10 um passes the Cholesky check} -body {
     set failures {}
     foreach {name data} $wires {
         foreach top {8e9 18e9} {

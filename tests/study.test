@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require busladder::study
 package require busladder::bench
+package require busladder::report
 
 namespace eval ::study_test {
     variable cases [file join [file dirname [file normalize [info script]]] cases study]
@@ -10,7 +11,29 @@ namespace eval ::study_test {
 
     # test bodies run in this namespace, and a name not declared here would resolve to a global
     # of the same name left by another test file
-    variable corner {} configuration {}
+    variable corner {} configuration {} scores {} first {} second {} outcome {} responses {} texts {}
+    variable folder {} result {} text {} path {} metals {} lines {} saved {}
+}
+
+# a metal table with the minimum widths of the technology LEF and nothing else
+proc ::study_test::minimum_widths {met3 met4 met5} {
+    dict create met3 [dict create minwidth $met3] met4 [dict create minwidth $met4] met5 [dict create minwidth $met5]
+}
+
+# the ladder of one wire with the inductance matrix of its m = 2, N = 4 candidate made indefinite
+proc ::study_test::with_indefinite_candidate {script} {
+    rename ::busladder::inductance::matrix ::busladder::inductance::unchanged_matrix
+    proc ::busladder::inductance::matrix {kind shapes {folded 0}} {
+        set rows [::busladder::inductance::unchanged_matrix $kind $shapes $folded]
+        if {[llength $shapes] == 8} {
+            lset rows 3 3 [expr {-[lindex $rows 3 3]}]
+        }
+        return $rows
+    }
+    catch {uplevel 1 $script} result options
+    rename ::busladder::inductance::matrix {}
+    rename ::busladder::inductance::unchanged_matrix ::busladder::inductance::matrix
+    return -options $options $result
 }
 
 proc ::study_test::worst {model reference frequencies} {
@@ -114,14 +137,14 @@ namespace eval ::study_test {
 
     test study-4.6 {the ladder figures count each unlisted miss} -body {
         set results {
-            {name met5_w10 accepted 1 r_err -4.7 l_err -2.0 mesh_change 0.2}
-            {name met3_w0p3 accepted 0 r_err 0.6 l_err 19.2 mesh_change 0.002}
+            {name met5_w10 accepted 1 r_err -4.7 l_err -2.0 mesh_change 0.2 branches 12}
+            {name met3_w0p3 accepted 0 r_err 0.6 l_err 19.2 mesh_change 0.002 branches 8}
         }
         set listed [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted {}]]
         set unlisted [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted met3_w0p3]]
         list [dict get $listed unlisted_misses] [dict get $unlisted unlisted_misses] [dict get $listed r_err_pct] \
-            [dict get $listed l_err_pct] [dict get $listed mesh_change_pct]
-    } -result {0 1 4.7 2.0 0.2}
+            [dict get $listed l_err_pct] [dict get $listed mesh_change_pct] [dict get $listed met3_w0p3_branches]
+    } -result {0 1 4.7 2.0 0.2 8}
 
     # acceptance against the 5 percent bound
 
@@ -137,7 +160,7 @@ namespace eval ::study_test {
         list [::busladder::study::within {r 0.1 l 5.01}] [::busladder::study::within {r 0.1 l -5.01}]
     } -result {0 0}
 
-    # largest and least picks
+    # largest pick
 
     test study-6.1 {the largest value, first and last} -body {
         list [::busladder::study::greatest {18.38 17.62} f_top] [::busladder::study::greatest {17.62 18.38} f_top]
@@ -148,22 +171,139 @@ namespace eval ::study_test {
             [catch {::busladder::study::greatest {1.2 nan?} f_top} second] $second
     } -result {1 {study: no value of f_top to compare} 1 {study: f_top 'nan?' is not a number}}
 
-    test study-6.3 {the least score, first and last} -body {
-        list [::busladder::study::least {m3_n4 4.1 m6_n12 6.3} candidate] [::busladder::study::least {m6_n12 6.3 m3_n4 4.1} candidate]
-    } -result {m3_n4 m3_n4}
-
-    test study-6.4 {equal scores keep the first} -body {
-        ::busladder::study::least {m2_n4 1.5 m3_n4 1.5} candidate
-    } -result m2_n4
-
-    test study-6.5 {no candidate, or a score that is not a number, fails} -body {
-        list [catch {::busladder::study::least {} candidate} first] $first \
-            [catch {::busladder::study::least {m2_n4 x} candidate} second] $second
-    } -result {1 {study: no candidate to choose from} 1 {study: candidate m2_n4 has the score 'x'}}
-
     test study-5.4 {a result without its errors fails} -body {
         ::busladder::study::within {r 1.0}
     } -returnCodes error -match glob -result {*key "l" not known*}
+}
+
+namespace eval ::study_test {
+
+    # tuning choice
+
+    test study-7.1 {fewer branches just past 1 percent lose to more branches at it, in both orders} -body {
+        list [::busladder::study::choose {m2_n4 {branches 8 score 1.0001} m3_n4 {branches 12 score 1.0}}] \
+            [::busladder::study::choose {m3_n4 {branches 12 score 1.0} m2_n4 {branches 8 score 1.0001}}]
+    } -result {m3_n4 m3_n4}
+
+    test study-7.2 {the fewest branches within 1 percent win over a smaller error, in both orders} -body {
+        list [::busladder::study::choose {m2_n4 {branches 8 score 0.9} m6_n12 {branches 72 score 0.1}}] \
+            [::busladder::study::choose {m6_n12 {branches 72 score 0.1} m2_n4 {branches 8 score 0.9}}]
+    } -result {m2_n4 m2_n4}
+
+    test study-7.3 {equal branch counts within 1 percent take the smaller error, in both orders} -body {
+        list [::busladder::study::choose {m2_n6 {branches 12 score 0.7} m3_n4 {branches 12 score 0.4}}] \
+            [::busladder::study::choose {m3_n4 {branches 12 score 0.4} m2_n6 {branches 12 score 0.7}}]
+    } -result {m3_n4 m3_n4}
+
+    test study-7.4 {no candidate within 1 percent takes the smallest error whatever its branches, in both orders} -body {
+        list [::busladder::study::choose {m2_n4 {branches 8 score 3.2} m6_n12 {branches 72 score 1.5}}] \
+            [::busladder::study::choose {m6_n12 {branches 72 score 1.5} m2_n4 {branches 8 score 3.2}}]
+    } -result {m6_n12 m6_n12}
+
+    test study-7.5 {equal choices keep the first} -body {
+        ::busladder::study::choose {m2_n6 {branches 12 score 0.5} m3_n4 {branches 12 score 0.5}}
+    } -result m2_n6
+
+    test study-7.6 {no candidate, a garbled score or a missing branch count fails} -body {
+        list [catch {::busladder::study::choose {}} first] $first \
+            [catch {::busladder::study::choose {m2_n4 {branches 8 score x}}} second] $second \
+            [catch {::busladder::study::choose {m2_n4 {score 0.5}}}]
+    } -result {1 {study: no ladder candidate to choose from} 1 {study: ladder candidate m2_n4 has no number for score} 1}
+
+    # candidates dropped by their Cholesky check
+
+    test study-8.1 {an indefinite candidate is dropped and listed, and the others still run} -setup {
+        set saved [list $::busladder::ladder::halves $::busladder::ladder::layer_counts]
+        set ::busladder::ladder::halves {2 3}
+        set ::busladder::ladder::layer_counts {4}
+        set folder [makeDirectory study_dropped]
+    } -body {
+        set wire {metal met4 width 2e-6 thickness 0.845e-6 height 2.7861e-6 sigma 2.5e7 top 1.8e10}
+        set outcome [with_indefinite_candidate {::busladder::study::candidates met4_w2 $wire}]
+        set texts [::busladder::study::unit_texts [dict get $outcome built]]
+        set responses [::busladder::filament::impedance $folder ladders $texts {1e6 1e9}]
+        list [dict keys [dict get $outcome built]] [dict keys [dict get $outcome dropped]] \
+            [string match "matrix: loop inductance of met4_w2_m2_n4 is not positive definite*" \
+                [dict get $outcome dropped met4_w2_m2_n4]] \
+            [dict keys $responses] [llength [dict get $responses met4_w2_m3_n4]]
+    } -cleanup {
+        lassign $saved ::busladder::ladder::halves ::busladder::ladder::layer_counts
+        removeDirectory study_dropped
+    } -result {met4_w2_m3_n4 met4_w2_m2_n4 1 met4_w2_m3_n4 2}
+
+    test study-8.2 {an error other than the Cholesky check stops the wire} -body {
+        ::busladder::study::candidates met4_w2 {metal met4 width 2e-6 thickness 0.845e-6 height 2.7861e-6 top 1.8e10}
+    } -returnCodes error -result {ladder: met4_w2_m2_n4: the wire has no sigma}
+
+    test study-8.3 {the dropped candidates are listed in the log and the report} -body {
+        ::busladder::report::dropped_lines {
+            {name met5_w10 dropped {}}
+            {name met3_w0p3 dropped {met3_w0p3_m6_n12 {matrix: not positive definite: pivot 7 is -1e-12}}}
+        }
+    } -result {{Ladder candidates dropped by their Cholesky check:} {} {- met3_w0p3_m6_n12: matrix: not positive definite: pivot 7 is -1e-12}}
+
+    test study-8.4 {a run without a dropped candidate says so} -body {
+        ::busladder::report::dropped_lines {{name met5_w10 dropped {}}}
+    } -result {{No ladder candidate failed its Cholesky check.}}
+
+    # samples
+
+    test study-9.1 {the sign-off sample is the fixed four wires} -body {
+        lmap wire [::busladder::study::sample ci {}] {::busladder::study::wire_name {*}$wire}
+    } -result {met4_w2 met5_w3p2 met5_w10 met3_w0p3}
+
+    test study-9.2 {the main sample takes each metal at its minimum width, 2 um and 10 um, and met5 at 3.2 um} -body {
+        lmap wire [::busladder::study::sample main [minimum_widths 0.3e-6 0.3e-6 1.6e-6]] {::busladder::study::wire_name {*}$wire}
+    } -result {met3_w0p3 met3_w2 met3_w10 met4_w0p3 met4_w2 met4_w10 met5_w1p6 met5_w2 met5_w10 met5_w3p2}
+
+    test study-9.3 {a minimum width of 2 um is not run twice} -body {
+        lmap wire [::busladder::study::sample main [minimum_widths 0.3e-6 2e-6 1.6e-6]] {::busladder::study::wire_name {*}$wire}
+    } -result {met3_w0p3 met3_w2 met3_w10 met4_w2 met4_w10 met5_w1p6 met5_w2 met5_w10 met5_w3p2}
+
+    test study-9.4 {a metal table without a minimum width or an unknown sample fails} -body {
+        list [catch {::busladder::study::sample main [dict remove [minimum_widths 0.3e-6 0.3e-6 1.6e-6] met4]} first] $first \
+            [catch {::busladder::study::sample full {}} second] $second
+    } -result {1 {study: the metal table has no minimum width of met4} 1 {study: no sample named 'full' (ci or main)}}
+
+    # written models
+
+    test study-10.1 {a written ladder takes the wire's name} -setup {
+        set folder [makeDirectory study_models]
+    } -body {
+        set text ".subckt met5_w10_m3_n4 in out gnd length=1e-4\nRb0 in m0 {length*1}\n.ends met5_w10_m3_n4\n"
+        set result [dict create accepted 1 name met5_w10 candidate met5_w10_m3_n4 text $text wire {top 1.762e10}]
+        set path [::busladder::study::write_model $result {name tt_025C_1v80} $folder]
+        set handle [open $path]
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        list [file tail $path] [lindex $lines 1] [lindex $lines end]
+    } -cleanup {
+        removeDirectory study_models
+    } -result {met5_w10.sp {.subckt met5_w10 in out gnd length=1e-4} {.ends met5_w10}}
+
+    test study-10.2 {a ladder text without its candidate's subcircuit fails} -setup {
+        set folder [makeDirectory study_models]
+    } -body {
+        set result [dict create accepted 1 name met5_w10 candidate met5_w10_m3_n4 wire {top 1.762e10} \
+            text ".subckt met5_w10_m2_n4 in out gnd\n.ends met5_w10_m2_n4\n"]
+        ::busladder::study::write_model $result {name tt_025C_1v80} $folder
+    } -cleanup {
+        removeDirectory study_models
+    } -returnCodes error -result {study: met5_w10: the chosen ladder has no subcircuit met5_w10_m3_n4}
+
+    test study-10.3 {a missed ladder is not written} -body {
+        ::busladder::study::write_model {accepted 0 name met3_w0p3} {name tt_025C_1v80} [temporaryDirectory]
+    } -result {}
+
+    # run times
+
+    test study-11.1 {the bench total adds the tech and ladder benches of every corner} -body {
+        set lines [::busladder::report::time_lines {
+            {corner tt tech_seconds 10.5 ladder_seconds 200.0 top_seconds 3.0 wires {}}
+            {corner ss tech_seconds 9.5 ladder_seconds 180.25 top_seconds 4.0 wires {}}
+        } 215.0]
+        lrange $lines end-1 end
+    } -result {{| all | benches, total | 400.2 |} {| all | run, wall time | 215.0 |}}
 }
 
 namespace delete ::study_test

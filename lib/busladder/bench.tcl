@@ -17,7 +17,7 @@ proc ::busladder::bench::figure {name value} {
 
 # tech bench
 # the DC resistance is checked on every candidate, so it covers whichever ladder tuning writes.
-proc ::busladder::bench::tech {corner folder} {
+proc ::busladder::bench::tech {corner folder {sample ci}} {
     variable tech_metals
     variable dc_frequency
     set header [::busladder::study::header $corner $folder]
@@ -35,26 +35,19 @@ proc ::busladder::bench::tech {corner folder} {
     set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
     dict set figures f_top_ghz [expr {$top / 1e9}]
 
-    set texts {}
-    set expected {}
-    foreach sample $::busladder::study::samples {
-        lassign $sample metal width
+    # one ngspice run a wire, since ngspice finds the inductors of each coupling by a search over the whole deck
+    set errors {}
+    foreach entry [::busladder::study::sample $sample $metals] {
+        lassign $entry metal width
         set wire [::busladder::study::wire $metals $metal $width $top]
         set name [::busladder::study::wire_name $metal $width]
-        foreach half $::busladder::ladder::halves {
-            foreach count $::busladder::ladder::layer_counts {
-                set built [::busladder::ladder::build ${name}_m${half}_n$count $wire $half $count]
-                lappend texts ${name}_m${half}_n$count [string map {length=1e-4 length=1} [dict get $built text]]
-                dict set expected ${name}_m${half}_n$count [expr {[dict get $metals $metal rs] / $width}]
-            }
+        set built [dict get [::busladder::study::candidates $name $wire] built]
+        set responses [::busladder::filament::impedance $folder dc_$name [::busladder::study::unit_texts $built] [list $dc_frequency]]
+        set ohms [expr {[dict get $metals $metal rs] / $width}]
+        foreach candidate [dict keys $built] {
+            set measured [lindex [dict get $responses $candidate] 0 1]
+            lappend errors [expr {100.0 * abs($measured - $ohms) / $ohms}]
         }
-    }
-    set responses [::busladder::filament::impedance $folder dc_resistance $texts [list $dc_frequency]]
-
-    set errors {}
-    dict for {candidate ohms} $expected {
-        set measured [lindex [dict get $responses $candidate] 0 1]
-        lappend errors [expr {100.0 * abs($measured - $ohms) / $ohms}]
     }
     dict set figures rdc_err_pct [::busladder::study::greatest $errors "ladder DC resistance error"]
     return $figures
@@ -80,25 +73,28 @@ proc ::busladder::bench::worst {results key {only accepted}} {
 }
 
 # ladder bench
-proc ::busladder::bench::ladder {corner folder {models ""}} {
+proc ::busladder::bench::ladder {corner folder {sample ci} {models ""}} {
     if {$models eq ""} {
         set models $folder
     }
     set header [::busladder::study::header $corner $folder]
     set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set wires [::busladder::study::sample $sample $metals]
+    set start [clock milliseconds]
     set top [::busladder::study::top_frequency $corner $header $folder]
+    set top_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set pending [::busladder::study::pending]
 
     set results {}
-    foreach sample $::busladder::study::samples {
-        lassign $sample metal width
+    foreach entry $wires {
+        lassign $entry metal width
         set wire [::busladder::study::wire $metals $metal $width [dict get $top top]]
         set name [::busladder::study::wire_name $metal $width]
         set result [::busladder::study::wire_model $wire [file join $folder $name]]
         dict set result model [::busladder::study::write_model $result $corner $models]
         lappend results $result
     }
-    return [dict create results $results top $top unlisted [unlisted $results $pending]]
+    return [dict create results $results top $top top_seconds $top_seconds unlisted [unlisted $results $pending]]
 }
 
 # misses without a pending row
@@ -123,6 +119,7 @@ proc ::busladder::bench::ladder_figures {outcome} {
             dict set figures ${name}_${key}_pct [expr {abs([dict get $result $key])}]
         }
         dict set figures ${name}_mesh_change_pct [dict get $result mesh_change]
+        dict set figures ${name}_branches [dict get $result branches]
         dict set figures ${name}_written [dict get $result accepted]
     }
     dict set figures r_err_pct [worst $results r_err]

@@ -57,18 +57,7 @@ proc ::busladder::filament::mesh {width thickness height smallest} {
     set columns [split [expr {$width / 2.0}] $smallest]
     set layers [split [expr {$thickness / 2.0}] $smallest]
     set layers [concat $layers [lreverse $layers]]
-
-    set bars {}
-    set x [expr {$width / 2.0}]
-    foreach column $columns {
-        set y $height
-        foreach layer $layers {
-            lappend bars [list [expr {$x - $column / 2.0}] [expr {$y + $layer / 2.0}] $column $layer]
-            set y [expr {$y + $layer}]
-        }
-        set x [expr {$x - $column}]
-    }
-    return $bars
+    return [::busladder::inductance::grid $width $height $columns $layers]
 }
 
 proc ::busladder::filament::worst_aspect {bars} {
@@ -112,16 +101,7 @@ proc ::busladder::filament::folded_inductance {bars} {
 proc ::busladder::filament::subckt {name bars sigma} {
     set matrix [folded_inductance $bars]
     lassign [::busladder::matrix::cholesky $matrix "loop inductance of $name"] factor pivot
-    set resistors {}
-    set inductors {}
-    set i 0
-    foreach bar $bars {
-        lassign $bar x y w h
-        lappend resistors [list b$i in m$i [expr {1.0 / ($sigma * 2.0 * $w * $h)}]]
-        lappend inductors [list b$i m$i out]
-        incr i
-    }
-    set text [::busladder::knet::subckt $name {in out} $resistors $inductors $matrix]
+    set text [::busladder::knet::branches $name {in out} $bars $sigma $matrix]
     return [dict create text $text pivot $pivot branches [llength $bars]]
 }
 

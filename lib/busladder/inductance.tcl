@@ -39,20 +39,6 @@ proc ::busladder::inductance::F {x y} {
     return $value
 }
 
-# second antiderivative of ln r
-proc ::busladder::inductance::G {u c} {
-    set uu [expr {$u * $u}]
-    set cc [expr {$c * $c}]
-    if {$uu + $cc == 0.0} {
-        return 0.0
-    }
-    set value [expr {0.25 * ($uu - $cc) * log($uu + $cc) - 0.75 * $uu}]
-    if {$c != 0.0} {
-        set value [expr {$value + $u * $c * atan($u / $c)}]
-    }
-    return $value
-}
-
 # corner differences of two spans
 proc ::busladder::inductance::span {low1 high1 low2 high2} {
     return [list [list [expr {$high1 - $low2}] 1.0] [list [expr {$low1 - $low2}] -1.0] \
@@ -89,26 +75,26 @@ proc ::busladder::inductance::log_gmd_bars {first second} {
     return [expr {$sum / ($w1 * $h1 * $w2 * $h2)}]
 }
 
-# log GMD of two horizontal strips
-proc ::busladder::inductance::log_gmd_strips {first second} {
-    lassign $first x1 y1 w1
-    lassign $second x2 y2 w2
-    if {$w1 <= 0.0 || $w2 <= 0.0} {
-        return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: a strip needs a positive width"
-    }
-    set c [expr {abs($y1 - $y2)}]
-    set sum 0.0
-    foreach pair [span [expr {$x1 - $w1 / 2.0}] [expr {$x1 + $w1 / 2.0}] [expr {$x2 - $w2 / 2.0}] [expr {$x2 + $w2 / 2.0}]] {
-        lassign $pair u sign
-        set sum [expr {$sum + $sign * [G $u $c]}]
-    }
-    return [expr {$sum / ($w1 * $w2)}]
-}
-
 proc ::busladder::inductance::centre_distance {first second} {
     lassign $first x1 y1
     lassign $second x2 y2
     return [expr {hypot($x1 - $x2, $y1 - $y2)}]
+}
+
+# right half of a cross-section as bars {x y width height}
+# columns run from the right edge inward and layers from the bottom face up.
+proc ::busladder::inductance::grid {width height columns layers} {
+    set bars {}
+    set x [expr {$width / 2.0}]
+    foreach column $columns {
+        set y $height
+        foreach layer $layers {
+            lappend bars [list [expr {$x - $column / 2.0}] [expr {$y + $layer / 2.0}] $column $layer]
+            set y [expr {$y + $layer}]
+        }
+        set x [expr {$x - $column}]
+    }
+    return $bars
 }
 
 proc ::busladder::inductance::image {shape} {
@@ -132,9 +118,6 @@ proc ::busladder::inductance::gmd {kind first second} {
                 return [expr {exp([log_gmd_bars $first $second])}]
             }
             return $distance
-        }
-        strip {
-            return [expr {exp([log_gmd_strips $first $second])}]
         }
         filament {
             return $distance
@@ -168,9 +151,6 @@ proc ::busladder::inductance::matrix {kind shapes {folded 0}} {
     set span 0.0
     foreach shape $shapes {
         lassign $shape x y width height
-        if {$kind eq "strip"} {
-            set height 0.0
-        }
         set span [tcl::mathfunc::max $span [expr {abs($x) + $width / 2.0}] [expr {$y + $height / 2.0}]]
     }
     set count [llength $shapes]

@@ -54,3 +54,22 @@ proc ::busladder::knet::subckt {name ports resistors inductors matrix {comments 
     lappend lines ".ends $name"
     return [join $lines \n]\n
 }
+
+# parallel branches of a folded cross-section
+# each bar {x y width height} carries itself and its mirror about x = 0, so its resistor is that of both.
+proc ::busladder::knet::branches {name ports bars sigma matrix {comments {}}} {
+    if {![string is double -strict $sigma] || !($sigma > 0.0)} {
+        fail "$name: conductivity '$sigma' is not positive"
+    }
+    lassign $ports near far
+    set resistors {}
+    set inductors {}
+    set i 0
+    foreach bar $bars {
+        lassign $bar x y width height
+        lappend resistors [list b$i $near m$i [expr {1.0 / ($sigma * 2.0 * $width * $height)}]]
+        lappend inductors [list b$i m$i $far]
+        incr i
+    }
+    return [subckt $name $ports $resistors $inductors $matrix $comments]
+}

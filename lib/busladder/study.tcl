@@ -8,13 +8,14 @@ package require busladder::ladder
 namespace eval ::busladder::study {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # fixed sample, with met3 0.3 um as the narrow wire that the ladder misses
+    # fixed sample of sign-off
     variable samples {
         {met4 2e-6}
         {met5 3.2e-6}
         {met5 10e-6}
         {met3 0.3e-6}
     }
+    variable main_widths {2e-6 10e-6}
 
     variable drivers {
         {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4}
@@ -22,6 +23,7 @@ namespace eval ::busladder::study {
     }
 
     variable bound_pct 5.0
+    variable tuning_pct 1.0
 }
 
 proc ::busladder::study::fail {message} {
@@ -43,23 +45,6 @@ proc ::busladder::study::greatest {values what} {
         }
     }
     return $largest
-}
-
-# least score, first of equals
-proc ::busladder::study::least {scores what} {
-    if {![dict size $scores]} {
-        fail "no $what to choose from"
-    }
-    set chosen {}
-    dict for {name score} $scores {
-        if {![string is double -strict $score]} {
-            fail "$what $name has the score '$score'"
-        }
-        if {$chosen eq "" || $score < [dict get $scores $chosen]} {
-            set chosen $name
-        }
-    }
-    return $chosen
 }
 
 proc ::busladder::study::slurp {path} {
@@ -169,6 +154,37 @@ proc ::busladder::study::top_frequency {corner header folder} {
     return [dict create top [greatest $tops "driver f_top"] edges $edges]
 }
 
+# sample wires by name of the sample
+# the main job takes each top metal at its minimum width from the technology LEF, at 2 um and at 10 um,
+# and met5 at 3.2 um as well.
+proc ::busladder::study::sample {which metals} {
+    variable samples
+    variable main_widths
+    switch -- $which {
+        ci {
+            return $samples
+        }
+        main {
+            set wires {}
+            foreach metal {met3 met4 met5} {
+                if {![dict exists $metals $metal minwidth]} {
+                    fail "the metal table has no minimum width of $metal"
+                }
+                foreach width [concat [list [dict get $metals $metal minwidth]] $main_widths] {
+                    if {[wire_name $metal $width] ni [lmap wire $wires {wire_name {*}$wire}]} {
+                        lappend wires [list $metal $width]
+                    }
+                }
+            }
+            lappend wires {met5 3.2e-6}
+            return $wires
+        }
+        default {
+            fail "no sample named '$which' (ci or main)"
+        }
+    }
+}
+
 proc ::busladder::study::wire {metals metal width top} {
     if {![dict exists $metals $metal]} {
         fail "the metal table has no $metal"
@@ -252,54 +268,109 @@ proc ::busladder::study::wire_model {wire folder} {
     set change [errors $refined $reference [dict get $sets held]]
     set mesh_change [expr {max(abs([dict get $change r]), abs([dict get $change l]))}]
 
-    # all candidates in one ngspice run
-    # a candidate that fails its Cholesky check is not passive and drops out.
-    set candidates {}
-    set rejected {}
-    set texts {}
-    foreach half $::busladder::ladder::halves {
-        foreach count $::busladder::ladder::layer_counts {
-            set candidate ${name}_m${half}_n$count
-            if {[catch {::busladder::ladder::build $candidate $wire $half $count} built]} {
-                lappend rejected $candidate $built
-                continue
-            }
-            dict set candidates $candidate $built
-            lappend texts $candidate [string map {length=1e-4 length=1} [dict get $built text]]
-        }
-    }
-    if {![dict size $candidates]} {
-        fail "$name: no passive ladder candidate"
-    }
     set responses [timed times {
-        ::busladder::filament::impedance $folder ladders $texts $frequencies
+        set candidates [candidates $name $wire]
+        set built [dict get $candidates built]
+        ::busladder::filament::impedance $folder ladders [unit_texts $built] $frequencies
     }]
 
     # nothing is chosen on the held-out set. its errors of every candidate are kept for the report only.
     set scores {}
     set table {}
-    dict for {candidate built} $candidates {
+    dict for {candidate ladder} $built {
         set tuning [errors [dict get $responses $candidate] $reference [dict get $sets tuning]]
         set score [expr {max(abs([dict get $tuning r]), abs([dict get $tuning l]))}]
-        dict set scores $candidate $score
+        dict set scores $candidate [dict create branches [dict get $ladder branches] score $score]
         set held [errors [dict get $responses $candidate] $reference [dict get $sets held]]
-        lappend table [list [dict get $built half] [dict get $built count] $score [dict get $held r] [dict get $held l]]
+        lappend table [list [dict get $ladder half] [dict get $ladder count] $score [dict get $held r] [dict get $held l]]
     }
-    set best [least $scores "ladder candidate"]
-    set best_score [dict get $scores $best]
+    set best [choose $scores]
+    set best_score [dict get $scores $best score]
     set held [errors [dict get $responses $best] $reference [dict get $sets held]]
-    set chosen [dict get $candidates $best]
+    set chosen [dict get $built $best]
     set accepted [within $held]
 
-    return [dict create name $name wire $wire mesh_change $mesh_change \
-        branches [llength $coarse] refined_branches [llength $fine] \
+    return [dict create name $name candidate $best wire $wire mesh_change $mesh_change \
+        reference_branches [llength $coarse] refined_branches [llength $fine] branches [dict get $chosen branches] \
         tuning_error $best_score r_err [dict get $held r] r_at [dict get $held r_at] \
         l_err [dict get $held l] l_at [dict get $held l_at] accepted $accepted \
         m [dict get $chosen half] n [dict get $chosen count] kappa [dict get $chosen kappa] \
-        pivot [dict get $chosen pivot] text [dict get $chosen text] rejected $rejected \
+        width_kappa [dict get $chosen width_kappa] \
+        pivot [dict get $chosen pivot] text [dict get $chosen text] dropped [dict get $candidates dropped] \
         reference_seconds [lindex $times 0] refined_seconds [lindex $times 1] ladder_seconds [lindex $times 2] \
         held_count [llength [dict get $sets held]] tuning_count [llength [dict get $sets tuning]] \
         candidates $table]
+}
+
+# every candidate of a wire
+# a candidate whose inductance matrix fails its Cholesky check is dropped and listed, so that it cannot fail
+# the ngspice run that the others share. Any other error stops the wire.
+proc ::busladder::study::candidates {name wire} {
+    set built {}
+    set dropped {}
+    foreach half $::busladder::ladder::halves {
+        foreach count $::busladder::ladder::layer_counts {
+            set candidate ${name}_m${half}_n$count
+            if {[catch {::busladder::ladder::build $candidate $wire $half $count} result options]} {
+                if {[lrange [dict get $options -errorcode] 0 1] ne {BUSLADDER MATRIX}} {
+                    return -options $options $result
+                }
+                dict set dropped $candidate $result
+                continue
+            }
+            dict set built $candidate $result
+        }
+    }
+    if {![dict size $built]} {
+        fail "$name: every ladder candidate fails its Cholesky check"
+    }
+    return [dict create built $built dropped $dropped]
+}
+
+# candidate subcircuits of one metre
+proc ::busladder::study::unit_texts {built} {
+    set texts {}
+    dict for {candidate ladder} $built {
+        lappend texts $candidate [string map {length=1e-4 length=1} [dict get $ladder text]]
+    }
+    return $texts
+}
+
+# tuning choice
+# the fewest branches whose tuning error is within the bound, the least error among those, and the least
+# error overall where none is within the bound. Equal choices keep the first.
+proc ::busladder::study::choose {scores} {
+    variable tuning_pct
+    if {![dict size $scores]} {
+        fail "no ladder candidate to choose from"
+    }
+    set within {}
+    dict for {name entry} $scores {
+        foreach key {branches score} {
+            if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                fail "ladder candidate $name has no number for $key"
+            }
+        }
+        if {[dict get $entry score] <= $tuning_pct} {
+            dict set within $name $entry
+        }
+    }
+    set pool [expr {[dict size $within] ? $within : $scores}]
+    set chosen {}
+    dict for {name entry} $pool {
+        if {$chosen eq ""} {
+            set chosen $name
+            continue
+        }
+        set best [dict get $pool $chosen]
+        set fewer [expr {[dict get $entry branches] < [dict get $best branches]}]
+        set equal [expr {[dict get $entry branches] == [dict get $best branches]}]
+        set lower [expr {[dict get $entry score] < [dict get $best score]}]
+        if {[dict size $within] ? ($fewer || ($equal && $lower)) : $lower} {
+            set chosen $name
+        }
+    }
+    return $chosen
 }
 
 # accepted ladders only
@@ -310,9 +381,16 @@ proc ::busladder::study::write_model {result corner folder} {
     set directory [file join $folder models [dict get $corner name]]
     file mkdir $directory
     set path [file join $directory [dict get $result name].sp]
+
+    # the subcircuit takes the wire's name, as the candidate's own name only served the tuning deck
+    set text [dict get $result text]
+    set candidate [dict get $result candidate]
+    if {[regsub -all -line "^(\\.subckt|\\.ends) $candidate\\y" $text "\\1 [dict get $result name]" text] != 2} {
+        fail "[dict get $result name]: the chosen ladder has no subcircuit $candidate"
+    }
     set handle [open $path w]
     puts $handle "* [dict get $result name] at [dict get $corner name], f_top [format %.4g [dict get $result wire top]] Hz"
-    puts -nonewline $handle [dict get $result text]
+    puts -nonewline $handle $text
     close $handle
     return $path
 }

@@ -1,0 +1,61 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::setup_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable command [file join $root bin busladder]
+    variable run setup-test-[pid]
+
+    # test bodies run in this namespace, and a name not declared here would resolve to a global
+    # of the same name left by another test file
+    variable hidden {} status {} message {}
+}
+
+# busladder in a child tclsh, with its exit status and stderr
+proc ::setup_test::busladder {script arguments} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$arguments} message options]} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    list $status $message
+}
+
+namespace eval ::setup_test {
+
+    # tcllib missing
+
+    # a child tclsh searches the default auto_path, which holds tcllib on Debian whatever
+    # TCLLIBPATH says, so the child is started on a script that keeps only the Tcl library
+    set hidden [makeFile [string map [list @command@ [list $command]] {
+        set ::auto_path [list [info library]]
+        set ::argv0 @command@
+        source @command@
+    }] hidden.tcl]
+
+    test setup-1.1 {the child cannot find cmdline} -body {
+        exec [info nameofexecutable] [makeFile {
+            set ::auto_path [list [info library]]
+            puts [catch {package require cmdline}]
+        } probe.tcl]
+    } -cleanup {
+        removeFile probe.tcl
+    } -result 1
+
+    test setup-1.2 {the main job stops at once and names cmdline and tcllib} -body {
+        lassign [busladder $hidden [list run --name $run]] status message
+        list $status [string match *cmdline*tcllib* $message] [file exists [file join $root work $run]]
+    } -cleanup {
+        file delete -force [file join $root work $run]
+    } -result {1 1 0}
+
+    removeFile hidden.tcl
+
+    # options
+
+    test setup-2.1 {an unknown option fails with the usage} -body {
+        lassign [busladder $command {run --bogus}] status message
+        list $status [string match "usage: busladder run *" $message]
+    } -result {2 1}
+}
+
+cleanupTests

@@ -1,6 +1,6 @@
 # busladder
 
-busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the thin-conductor form of the PEEC literature, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The top frequency of the band comes from the fastest edge of the drivers, simulated from their layouts extracted with capacitance.
+busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The top frequency of the band comes from the fastest edge of the drivers, simulated from their layouts extracted with capacitance.
 
 The flow reads every metal property from the kit at run time, computes closed-form partial inductances in Tcl, and leaves all circuit solutions to ngspice. The design is described in `doc/busladder.md`, and the findings of its review are tracked in `doc/design_review.rst`.
 
@@ -8,7 +8,13 @@ The flow reads every metal property from the kit at run time, computes closed-fo
 
 busladder needs Tcl 8.6 with tcllib, ngspice, Magic, OpenSTA (`sta`) and the sky130A kit under `$PDK_ROOT`, with the sky130_fd_sc_hdll library beside it. It is signed off by `signoff`, the sign-off command of this machine, which must be on `PATH`.
 
-Run the main job on the built-in default sample (the four sample wires at the three corners of the specification):
+Every package that busladder uses is installed by one command, the same one that CI's `.ci/run` calls. It must be run as root:
+
+    bin/install-packages
+
+ngspice, Magic, OpenSTA (`sta`), `signoff` and the sky130A kit under `$PDK_ROOT` come with the machine and are not installed by it. It only checks that they are present, and it fails with the name of each one that is missing.
+
+Run the main job on the built-in default sample (met3, met4 and met5 each at its minimum width, at 2 µm and at 10 µm, and met5 3.2 µm, at the three corners of the specification):
 
     bin/busladder run
 
@@ -16,7 +22,7 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job writes the accepted ladder models to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`.
+The main job writes the accepted ladder models to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
 
 ## Sign-off
 
@@ -29,6 +35,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | path | contents |
 |---|---|
 | `bin/busladder` | command-line entry |
+| `bin/install-packages` | installs the packages and checks the tools |
 | `lib/busladder/` | Tcl packages, one per stage |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, locked limits and pending list |

@@ -31,34 +31,47 @@ f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers 
 
 The reference follows Section II of the coupled-interconnect paper. The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line, so that each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
 
-Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair nearer than three cell sizes uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 cell sizes it gives way to its expansion to second order.
+Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair whose centre distance is less than three times the largest side of either rectangle uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The largest side matters for the flat cells of the ladder, which reach 44 to 1. Measured against the shorter side, the same rule makes most ladder candidates indefinite. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 times the largest side it gives way to its expansion to second order.
 
 The finest mesh is chosen whose branches stay at or under 128 and whose refinement by 1.5 stays at or under 288. Each loop inductance matrix must pass a Cholesky factorisation before its netlist is written, and the warning "is not positive definite" in an ngspice log fails the run. The reference is accepted when refinement changes R and L by less than 1 percent at every held-out frequency.
 
 ## Reduced ladder
 
-The ladder has the thin-conductor form of Section IV-B of the PEEC skin-effect paper. The width is cut into 2m cells and the thickness into N layers. The first cell at each edge and the first layer at each face are δ(f_top) / 2, and further cells and layers grow by the factor κ of the finite geometric series, κ ≥ 1. Where n · d1 ≥ t / 2 the layers are equal. On met3 to met5 this holds at every corner.
+The ladder is the layered form of the skin-effect macromodel of Section IV-B of the PEEC skin-effect paper. The width is cut into 2m cells and the thickness into N layers. The first cell at each edge and the first layer at each face are δ(f_top) / 2, and further cells and layers grow toward the middle by the factor κ of the finite geometric series of eq. 29, κ ≥ 1. Where n · d1 ≥ t / 2 the sizes are equal. On met3 to met5 the layers are equal at every corner, while the width cells of the wide wires are graded.
 
-| element | value per metre, folded cell j |
+Each layer of each width cell is one branch, a resistor from `in` to an inner node and an inductor from there to `out`. The ladder is folded about the centre line like the reference, so a branch carries a cell and its mirror image and the ladder has m · N branches.
+
+| element | value per metre, folded branch of cell j and layer k |
 |---|---|
-| top and bottom sheet | loop inductance of zero-thickness strips over their images, coupled to every other sheet |
-| layer resistance, layer node k to `out` | 1 / (σ · 2 w_j · d_k) |
-| ladder inductance, layer node k to k + 1 | μ0 (d_k + d_k+1) / (4 w_j) |
+| resistor | 1 / (σ · 2 w_j · d_k) |
+| inductor and couplings | loop inductance matrix of the rectangles over the ground image, from the closed forms of the reference |
 
-The top sheet runs from `in` to the top layer node and the bottom sheet to the bottom layer node. All values are multiplied by the subcircuit parameter `length` in metres.
+The branches are non-overlapping rectangles with exact near mutuals, so the matrix is positive definite. The Cholesky check still runs on every candidate. A candidate that fails it is dropped from the tuning deck and listed in the bench log and the report, so that it cannot fail the ngspice run that the other candidates share. Any other error stops the wire. The subcircuit has the ports `in`, `out` and `gnd`, and all values are multiplied by the parameter `length` in metres.
 
-Tuning runs all 25 candidates (m from 2 to 6, N from 4 to 12) in one ngspice run and picks the candidate with the smallest worst R or L error over the tuning set. A candidate whose sheet matrix fails the Cholesky check drops out. The chosen ladder is accepted when its R and L errors over the held-out set are within 5 percent. An accepted ladder is written to `models/<corner>/<wire>.sp`. A missed one is not written, and it must stand in `signoff/pending` as `miss:<wire>`.
+Tuning runs all 25 candidates (m from 2 to 6, N from 4 to 12, even) in one ngspice run. It picks the candidate with the fewest branches whose worst R and L error over the tuning set is at most 1 percent, the smaller tuning error among equal branch counts. Where no candidate is within 1 percent, the candidate with the smallest tuning error is taken. Fewer branches are preferred because a trunk runs one ladder a section. The chosen ladder is accepted when its R and L errors over the held-out set are within 5 percent. An accepted ladder is written to `models/<corner>/<wire>.sp` as a subcircuit named after the wire. A missed one is not written, and it must stand in `signoff/pending` as `miss:<wire>`.
 
 Wire names spell the width in microns with `p` for the decimal point (`met5_w3p2`), because ngspice reads a dot in a subcircuit name as a hierarchy separator.
+
+## Samples
+
+| sample | wires | used by |
+|---|---|---|
+| `ci` | met4 2 µm, met5 3.2 µm, met5 10 µm, met3 0.3 µm | the sign-off benches |
+| `main` | met3, met4 and met5 each at its minimum width from the technology LEF, at 2 µm and at 10 µm, and met5 3.2 µm | the main job |
+
+The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the main sample holds ten wires. A minimum width that equals 2 µm or 10 µm is run once.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `bin/busladder run ?--jobs N? ?--name RUN?` | the tech and ladder benches of every corner, one worker a corner, and the report |
-| `bin/busladder bench tech\|ladder ?--corner NAME? ?--dir FOLDER?` | one bench, which under signoff takes its corner and folder from signoff's environment |
-| `bin/busladder corner NAME --dir FOLDER` | one worker of `run` |
+| `bin/install-packages` | installs the packages that busladder uses and checks the tools that come with the machine |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the tech and ladder benches of every corner, one worker a corner, and the report |
+| `bin/busladder bench tech\|ladder ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
+| `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
+
+`run` takes the `main` sample and a bench the `ci` sample unless told otherwise. busladder loads the package `cmdline` of tcllib before anything else, and stops with a message that names it where it is missing.
 
 ## Sign-off benches
 
@@ -67,13 +80,13 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | bench | figure | meaning |
 |---|---|---|
 | tech | `rs_vs_lef_pct` | worst R_s against the LEF's RPERSQ over met3 to met5 |
-| tech | `rdc_err_pct` | worst DC resistance (ngspice AC at 1 Hz) of every candidate ladder of every sample wire against R_s / w |
+| tech | `rdc_err_pct` | worst DC resistance (ngspice AC at 1 Hz, one run a wire) of every candidate ladder of every sample wire against R_s / w |
 | ladder | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written ladders |
 | ladder | `mesh_change_pct` | worst change of any sample wire's reference on refinement |
 | ladder | `unlisted_misses` | sample wires that miss the bound and have no `miss:` row of their own |
 | ladder | `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_written` | each sample wire, written or not |
 
-The sample is met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm, each at its Magic height. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error.
+The benches run the `ci` sample, each wire at its Magic height. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error.
 
 ## Faults
 
@@ -90,19 +103,20 @@ The architecture was followed except where a measurement contradicted it. Each d
 | f_top at tt_025C_1v80 | about 16 GHz from a 31 ps edge of hd buf_8 | 17.62 GHz | 31 ps is the rise of hd buf_8 (30.87 ps). Its fall is 28.38 ps, and the fastest edge sets f_top (run 20261219). |
 | LEF thickness check | a cross-check beside RPERSQ | reported, not held to a limit | Magic and the LEF differ by 5.6 percent in thickness on met3 and met4 and by 5.0 percent on met5, while R_s agrees within 1.8 percent (tech bench). |
 | corner ratio of R_s | rs_corner over rs_nom per corner | 1 at every corner | The corner headers include the nominal resistor parameters at tt, ss and ff alike, so the corners differ by temperature alone. |
-| CI sample | met4 2 µm, met5 3.2 µm, met5 10 µm | met3 0.3 µm added | Without it no met3 ladder is measured by the ladder rows. It misses and stands as `miss:met3_w0p3`. |
 
 ## Known limits
 
-The figures below are from the report `reports/20261219`, made by `bin/busladder run` on the built-in sample.
+The figures below are from the report `reports/20261220`, made by `bin/busladder run --name 20261220` on the main sample.
 
-The sheets sit on the real top and bottom faces while the layer ladder spans the thickness between them. The flux between the two faces is therefore counted by the sheet matrix and again by the ladder for any current that moves between the top and the bottom sheet, and the ladder resists the crowding of current toward the ground plane. The held-out R error of the wide wire is low and grows with N, as that predicts: met5 10 µm at tt_025C_1v80 with m = 3 reads −4.71 percent at N = 4 and −6.43 percent at N = 12. Tuning picks N = 4, and the chosen ladders meet the bound on every written wire, so the form is kept as planned.
+Every written ladder meets the bound with a wide margin. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm, both at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4.
 
-met3 0.3 µm reads L 19.2 percent high at N = 4 and 37.0 percent high at N = 12, the same at every corner, so the error lies at low frequency. The layer ladder gives a uniform current the internal inductance μ0 t / (12 w) of a wide slab, which assumes a field uniform across the width. A wire a third as wide as it is thick has no such field, so its ladder models the wrong direction of crowding. The wire is not written and stands in the pending list as `miss:met3_w0p3`.
+The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is therefore never exercised by a sky130 wire. The slab bench, which is not built yet, is meant to exercise it.
+
+Run 20261219 was made with the thin-conductor form that the layered form replaced (row 13 of the review table). Its report is kept as it was.
 
 ## References
 
 | short name | title | used for |
 |---|---|---|
-| the PEEC skin-effect paper | A. E. Ruehli, G. Antonini, L. J. Jiang, "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver", Proceedings of the IEEE, vol. 101, no. 2, 2013 | the thin-conductor ladder and its geometric series (Section IV-B, eq. 29) |
+| the PEEC skin-effect paper | A. E. Ruehli, G. Antonini, L. J. Jiang, "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver", Proceedings of the IEEE, vol. 101, no. 2, 2013 | the layered skin-effect ladder and its geometric series (Section IV-B, eq. 29) |
 | the coupled-interconnect paper | J. Zheng, V. K. Tripathi, A. Weisshaar, "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate", IEEE Transactions on Microwave Theory and Techniques, 2001 | the filament reference and the per-unit-length loop inductance (Section II, eqs. 2 to 4) |
