@@ -76,7 +76,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - Thin-conductor form on trunk wires. The sheets on both faces and the layer ladder between them count the flux between the faces twice wherever a cell is narrower than the wire is thick, so the ladder resists crowding toward the ground plane. met5 10 µm at tt_025C_1v80 read R −4.71 percent at N = 4 and −6.43 percent at N = 12, and met3 0.3 µm read L +19.2 percent at every corner (run 20261219).
      - high
      - The layered form. Each layer of each width cell is one branch with the layer's resistance, and all branches are coupled by the loop inductances of their rectangles over the ground image. Tuning picks the fewest branches within 1 percent over the tuning set.
-     - Ladder bench on the sign-off sample at every corner, where every wire is written (worst held-out R −1.07 percent on met5 3.2 µm and L −0.25 percent on met5 10 µm, both at tt_025C_1v80); main job on every sample width (@MAINRUN@); ``tests/ladder.test`` (branch count, tiling, DC resistance of every candidate, one branch resistance against a hand calculation).
+     - Ladder bench on the sign-off sample at every corner, where every wire is written (worst held-out R −1.07 percent on met5 3.2 µm and L −0.25 percent on met5 10 µm, both at tt_025C_1v80); main job on every sample width (run 20261220); ``tests/ladder.test`` (branch count, tiling, DC resistance of every candidate, one branch resistance against a hand calculation).
    * - 14
      - Far pairs of flat ladder cells. The near test against three cell sizes, with the size taken as the shorter side or the square root of the area, turns most met5 10 µm candidates indefinite and moves the error of m = 3, N = 4 from R −0.5 to −3.0 percent (the review's prototype). One indefinite candidate in the shared tuning deck would fail the whole wire.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - CI time. Six benches each rebuilding the reference and its refinement, with the filament transients and the faults check on top, would take about 90 minutes on two cores (the review's estimate).
      - high
      - Only the ladder bench refines the reference. Each fault names its cheapest catching row, which for the conductivity fault is the tech bench. The report prints every stage's and bench's time and their total.
-     - CI run time; the run times of every report (@MAINRUN@); ``tests/study.test`` on the bench total.
+     - CI run time; the run times of every report (run 20261220); ``tests/study.test`` on the bench total.
    * - 16
      - Slab bench geometry. A plane only 300 µm wide reads R −17.7 percent against the infinite slab, 3 mm −3.2 percent and 30 mm −1.45 percent (the review's calculation).
      - medium

@@ -108,7 +108,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 The figures below are from the report `reports/20261220`, made by `bin/busladder run --name 20261220` on the main sample.
 
-Every written ladder meets the bound with a wide margin. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm, both at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4.
+Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
 
 The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is therefore never exercised by a sky130 wire. The slab bench, which is not built yet, is meant to exercise it.
 
