@@ -35,7 +35,8 @@ proc ::busladder::bench::tech {corner folder {sample ci}} {
     set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
     dict set figures f_top_ghz [expr {$top / 1e9}]
 
-    # one ngspice run a wire, since ngspice finds the inductors of each coupling by a search over the whole deck
+    # one ngspice run a wire. A deck with the candidates of all ten main wires had not finished after two
+    # minutes, where one wire's deck takes seconds.
     set errors {}
     foreach entry [::busladder::study::sample $sample $metals] {
         lassign $entry metal width

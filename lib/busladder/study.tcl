@@ -355,7 +355,10 @@ proc ::busladder::study::choose {scores} {
             dict set within $name $entry
         }
     }
-    set pool [expr {[dict size $within] ? $within : $scores}]
+    set pool $scores
+    if {[dict size $within]} {
+        set pool $within
+    }
     set chosen {}
     dict for {name entry} $pool {
         if {$chosen eq ""} {
