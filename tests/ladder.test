@@ -274,6 +274,11 @@ namespace eval ::ladder_test {
         ::busladder::ladder::build met5_w10 [dict remove [wire met5 10e-6] sigma] 4 8
     } -returnCodes error -result {ladder: met5_w10: the wire has no sigma}
 
+    test ladder-3.10 {branches with a zero or garbled conductivity fail} -body {
+        list [catch {::busladder::knet::branches bad {in out} {{1e-6 5e-6 1e-6 1e-6}} 0 {{1e-12}}} first] $first \
+            [catch {::busladder::knet::branches bad {in out} {{1e-6 5e-6 1e-6 1e-6}} 3e7S {{1e-12}}}]
+    } -result {1 {knet: bad: conductivity '0' is not positive} 1}
+
     test ladder-3.9 {a wire with a garbled top frequency fails} -body {
         ::busladder::ladder::build met5_w10 [dict replace [wire met5 10e-6] top 18GHz] 4 8
     } -returnCodes error -match glob -result {tech: skin depth: frequency '18GHz' *}
