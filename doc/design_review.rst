@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 3
      - Ladder accuracy on met5 10 µm with top and bottom tied behind one inductance; layer grading never exercised on sky130 wires because κ is 1.
      - high
-     - Separate top and bottom sheets at first, then the layered form (row 13), under which met5 10 µm reads R −0.56 percent and L −0.25 percent at tt_025C_1v80 (ladder bench of the sign-off run). Side-face sheets are no longer needed. Tuning picks the fewest branches within 1 percent over the tuning set. The slab case for the graded layers is not built yet.
-     - Ladder bench with met5 10 µm at all corners; slab bench not built yet.
+     - Separate top and bottom sheets at first, then the layered form (row 13), under which met5 10 µm reads R −0.56 percent and L −0.25 percent at tt_025C_1v80 (ladder bench of the sign-off run). Side-face sheets are no longer needed. Tuning picks the fewest branches within 1 percent over the tuning set. The graded layers are exercised by the slab bench (row 16).
+     - Ladder bench with met5 10 µm at all corners; slab bench.
    * - 4
      - Refinement of a 256-filament reference needs 576 filaments and 15 to 37 minutes a run, over the CI budget.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 11
      - Section count from the oxide wavelength undercounts narrow wires, where R exceeds ωL.
      - medium
-     - Sections from β(f_top) with the wire's own R, L and C.
-     - Not built yet (section rule).
+     - Sections from β(f_top) with the reference's R and L at f_top and the LEF capacitance, at most 40 sections, and a longer trunk listed and not run. The trunk benches that will use the rule are not built yet.
+     - ``tests/trunk.test`` (met4 0.3 µm at ff_100C_1v95 against a hand calculation, 19 sections at 5 mm where ω sqrt(LC) would give 14, a trunk just past 40 sections, a lossless wire against ω sqrt(LC)); the section table of every ladder bench log and report.
    * - 12
      - No met3 ladder was measured by the ladder rows, so a met3 model could be wrong or dropped while sign-off passed.
      - high
@@ -90,10 +90,15 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 16
      - Slab bench geometry. A plane only 300 µm wide reads R −17.7 percent against the infinite slab, 3 mm −3.2 percent and 30 mm −1.45 percent (the review's calculation).
      - medium
-     - The plane is 1000 times wider than thick and 1 µm over the ground plane, built by the ladder's own builder.
-     - Not built yet (slab bench).
+     - The plane is 1000 times wider than thick and 1 µm over the ground plane, built by the ladder's own builder with m = 2 and N = 12, and held to 5 percent in R and L by the rows ``slab_resistance`` and ``slab_inductance``. It reads R −1.29 percent and L +1.27 percent at its top frequency, and −48.5 percent in R with the layer growth inverted (slab bench).
+     - Slab bench; the fault ``layer_growth_inverted``; ``tests/inductance.test`` (the exact slab against a hand calculation); ``tests/slab.test`` (the slab ladder at 1 MHz against the DC resistance and the inductance of a uniform current).
    * - 17
      - Loop netlists couple each loop to the conductors but not to each other, and ngspice prints a block on the incomplete set of couplings. A log check keyed on that block would fail every loops run.
      - low
      - The run is to fail only on the line "is not positive definite", which ngspice still prints for an incomplete set when the matrix is indefinite.
      - Not built yet (loop extraction).
+   * - 18
+     - The closed form of two rectangles on a near pair of very unequal bars. A 1 µm square beside a 15 mm bar loses 2 × 10⁻⁴ in its log GMD to cancellation (tests/inductance.test), which is more than the differences between the slab's layers, and the slab's loop inductance matrix failed its Cholesky check.
+     - high
+     - Where the fourth power of the pair's largest corner span exceeds 10⁹ times the product of its four sides, the longer bar is halved along its longest side until the halves are far or the loss is small. No candidate of met3 0.3 µm, met5 1.6 µm and met5 10 µm at top frequencies of 8 and 18 GHz is halved, and the ladder bench's figures of the sign-off sample are unchanged by the halving rule.
+     - ``tests/inductance.test`` (a 1 µm square beside a 15 mm bar against the closed form in 60-digit arithmetic, both orders, and pairs just inside and just past the limit); ``tests/passivity.test`` (no halving on the sky130 candidates); slab bench.

@@ -11,6 +11,29 @@ namespace eval ::inductance_test {
     # of the same name left by another test file
     variable hand {} small {} large {} distance {} value {} first {}
     variable second {} forward {} backward {} exact {} tall {} square {}
+    variable halved 0 saved {} loss {} near {} long {} image {} values {} i {}
+}
+
+# log GMD with the loss limit moved and the halvings counted
+proc ::inductance_test::counted {first second limit} {
+    variable halved
+    variable saved
+    set halved 0
+    set saved $::busladder::inductance::loss_limit
+    set ::busladder::inductance::loss_limit $limit
+    trace add execution ::busladder::inductance::halve enter ::inductance_test::count
+    try {
+        set value [::busladder::inductance::log_gmd_bars $first $second]
+    } finally {
+        trace remove execution ::busladder::inductance::halve enter ::inductance_test::count
+        set ::busladder::inductance::loss_limit $saved
+    }
+    return [list $value $halved]
+}
+
+proc ::inductance_test::count {args} {
+    variable halved
+    incr halved
 }
 
 proc ::inductance_test::relative {value expected tolerance} {
@@ -181,6 +204,104 @@ namespace eval ::inductance_test {
         list [relative [::busladder::inductance::gmd bar $tall $square] 3.01e-6 1e-12] \
             [relative [::busladder::inductance::gmd bar $square $tall] 3.01e-6 1e-12]
     } -result {ok ok}
+
+    # long bars beside short ones
+
+    # the reference values are the same closed form evaluated in 60-digit arithmetic
+    test inductance-6.1 {a 1 um square beside a 15 mm bar matches the closed form in high precision} -body {
+        set near {0 1e-6 1e-6 1e-6}
+        set long {7.5005e-3 1e-6 15e-3 1e-6}
+        set image {7.5005e-3 -1e-6 15e-3 1e-6}
+        list [absolute [::busladder::inductance::log_gmd_bars $near $long] -5.19932280785112 1e-8] \
+            [absolute [::busladder::inductance::log_gmd_bars $long $near] -5.19932280785112 1e-8] \
+            [absolute [::busladder::inductance::log_gmd_bars $near $image] -5.19919824195876 1e-8]
+    } -result {ok ok ok}
+
+    test inductance-6.2 {without halving the closed form reads that pair more than 1e-4 off} -body {
+        set near {0 1e-6 1e-6 1e-6}
+        set long {7.5005e-3 1e-6 15e-3 1e-6}
+        set values [counted $near $long Inf]
+        list [expr {abs([lindex $values 0] - -5.19932280785112) > 1e-4}] [lindex $values 1]
+    } -result {1 0}
+
+    test inductance-6.3 {a pair just inside the loss limit is not halved} -body {
+        set first {0 0 1e-6 1e-6}
+        set second {5e-6 0 4e-6 0.5e-6}
+        set loss [expr {(5e-6 + 2.5e-6) ** 4 / (1e-6 * 1e-6 * 4e-6 * 0.5e-6)}]
+        lindex [counted $first $second [expr {$loss * 1.001}]] 1
+    } -result 0
+
+    test inductance-6.4 {a pair just past the loss limit is halved along the longest side, in both orders} -body {
+        set first {0 0 1e-6 1e-6}
+        set second {5e-6 0 4e-6 0.5e-6}
+        set loss [expr {(5e-6 + 2.5e-6) ** 4 / (1e-6 * 1e-6 * 4e-6 * 0.5e-6)}]
+        set exact [::busladder::inductance::log_gmd_bars $first $second]
+        set forward [counted $first $second [expr {$loss * 0.999}]]
+        set backward [counted $second $first [expr {$loss * 0.999}]]
+        list [expr {[lindex $forward 1] > 0}] [absolute [lindex $forward 0] $exact 1e-9] \
+            [expr {[lindex $backward 1] > 0}] [absolute [lindex $backward 0] $exact 1e-9]
+    } -result {1 ok 1 ok}
+
+    test inductance-6.5 {halves split the width or the height and keep the area} -body {
+        list [::busladder::inductance::halve {1.0 2.0 4.0 2.0} 0] [::busladder::inductance::halve {1.0 2.0 4.0 2.0} 1]
+    } -result {{{0.0 2.0 2.0 2.0} {2.0 2.0 2.0 2.0}} {{1.0 1.5 4.0 1.0} {1.0 2.5 4.0 1.0}}}
+
+    # a bar paired with itself never comes apart, so with the limit out of reach the halvings run out
+    test inductance-6.6 {a pair still past the loss limit after the most halvings fails} -setup {
+        set saved $::busladder::inductance::most_halvings
+        set ::busladder::inductance::most_halvings 200
+    } -cleanup {
+        set ::busladder::inductance::most_halvings $saved
+    } -body {
+        counted {0 0 4e-6 1e-6} {0 0 4e-6 1e-6} 1e-300
+    } -returnCodes error -match glob -result {inductance: bars * are still too unequal after 200 halvings}
+
+    # a budget of exactly one pair's halvings serves three pairs in a row only if it starts again each time
+    test inductance-6.7 {the count of halvings starts again for every pair} -setup {
+        set saved $::busladder::inductance::most_halvings
+    } -cleanup {
+        set ::busladder::inductance::most_halvings $saved
+    } -body {
+        set first {0 0 1e-6 1e-6}
+        set second {5e-6 0 4e-6 0.5e-6}
+        set loss [expr {(5e-6 + 2.5e-6) ** 4 / (1e-6 * 1e-6 * 4e-6 * 0.5e-6)}]
+        set ::busladder::inductance::most_halvings [lindex [counted $first $second [expr {$loss * 0.999}]] 1]
+        set values {}
+        for {set i 0} {$i < 3} {incr i} {
+            lappend values [lindex [counted $first $second [expr {$loss * 0.999}]] 1]
+        }
+        list [expr {[lindex $values 0] > 0}] [llength [lsort -unique $values]]
+    } -result {1 1}
+
+    # exact one-sided slab
+
+    # delta = t: sinh 2 = 3.626860, sin 2 = 0.909297, cosh 2 = 3.762196, cos 2 = -0.416147, so
+    # Re k coth(kt) = (3.626860 + 0.909297) / 4.178343 / t = 1.085636 / t and Im = 0.650393 / t.
+    # R = 1.085636 / (1e-6 * 2.5e7 * 1e-3) = 43.4254 ohm/m and
+    # L = mu0 1e-6 / 1e-3 + 0.650393 / (0.025 * 2 pi * 1.013212e10) = 1.256637e-9 + 4.08654e-10 H/m.
+    test inductance-7.1 {slab impedance where the skin depth equals the thickness, by hand} -body {
+        set frequency [expr {1.0 / ($pi * $mu0 * 2.5e7 * 1e-12)}]
+        lassign [::busladder::inductance::slab 2.5e7 1e-3 1e-6 1e-6 $frequency] value other
+        list [relative $value 43.4254 1e-5] [relative $other 1.665291e-9 1e-5]
+    } -result {ok ok}
+
+    test inductance-7.2 {slab impedance at a low frequency is the DC resistance and the inductance of a uniform current} -body {
+        lassign [::busladder::inductance::slab 2.5e7 1e-3 1e-6 1e-6 1e3] value other
+        list [relative $value 40.0 1e-9] [relative $other [expr {$mu0 * (1e-6 + 1e-6 / 3.0) / 1e-3}] 1e-6]
+    } -result {ok ok}
+
+    test inductance-7.3 {slab impedance fails on a garbled, zero or negative input} -body {
+        set values {}
+        foreach arguments {{abc 1e-3 1e-6 1e-6 1e9} {2.5e7 0 1e-6 1e-6 1e9} {2.5e7 1e-3 -1e-6 1e-6 1e9}
+                {2.5e7 1e-3 1e-6 {} 1e9} {2.5e7 1e-3 1e-6 1e-6 Inf}} {
+            lappend values [catch {::busladder::inductance::slab {*}$arguments}]
+        }
+        set values
+    } -result {1 1 1 1 1}
+
+    test inductance-7.4 {slab impedance past 300 skin depths fails} -body {
+        ::busladder::inductance::slab 2.5e7 1e-3 1e-3 1e-6 1e12
+    } -returnCodes error -match glob -result {inductance: slab thickness is * skin depths, past the range of the closed form}
 }
 
 namespace delete ::inductance_test

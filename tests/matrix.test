@@ -175,6 +175,28 @@ namespace eval ::matrix_test {
         set rows [::busladder::filament::folded_inductance [bars met5_w10_graded.txt]]
         expr {[lindex [::busladder::matrix::cholesky $rows "graded met5 10 um"] 1] > 0.0}
     } -result 1
+
+    # solution from the factor
+
+    # A = {{4 2 0} {2 5 1} {0 1 3}} and b = A {1 -2 3} = {0 -5 7}
+    test matrix-3.1 {a 3 by 3 system is solved from its Cholesky factor} -body {
+        set factor [lindex [::busladder::matrix::cholesky {{4 2 0} {2 5 1} {0 1 3}}] 0]
+        lmap value [::busladder::matrix::solve $factor {0 -5 7}] {format %.12f $value}
+    } -result {1.000000000000 -2.000000000000 3.000000000000}
+
+    test matrix-3.2 {a vector of another size fails} -body {
+        set factor [lindex [::busladder::matrix::cholesky {{4 2} {2 5}}] 0]
+        ::busladder::matrix::solve $factor {1 2 3}
+    } -returnCodes error -result {matrix: solve needs a factor and a vector of one size, not 2 and 3}
+
+    test matrix-3.3 {a vector entry that is not a number fails} -body {
+        set factor [lindex [::busladder::matrix::cholesky {{4 2} {2 5}}] 0]
+        ::busladder::matrix::solve $factor {1 x}
+    } -returnCodes error -result {matrix: solve: 'x' is not a number}
+
+    test matrix-3.4 {an empty factor fails} -body {
+        ::busladder::matrix::solve {} {}
+    } -returnCodes error -result {matrix: solve needs a factor and a vector of one size, not 0 and 0}
 }
 
 namespace delete ::matrix_test

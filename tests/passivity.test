@@ -18,7 +18,17 @@ proc wire_of {data top} {
     return $data
 }
 
-test passivity-1.1 {every candidate's loop inductance matrix on met3 0.3 um, met5 1.6 um and met5 10 um passes the Cholesky check} -body {
+proc count_halving {args} {
+    incr ::halved
+}
+
+# the trace also shows that no pair of these candidates comes near the loss limit of the closed form
+test passivity-1.1 {every candidate's loop inductance matrix on met3 0.3 um, met5 1.6 um and met5 10 um passes the Cholesky check unhalved} -setup {
+    set ::halved 0
+    trace add execution ::busladder::inductance::halve enter count_halving
+} -cleanup {
+    trace remove execution ::busladder::inductance::halve enter count_halving
+} -body {
     set failures {}
     foreach {name data} $wires {
         foreach top {8e9 18e9} {
@@ -34,8 +44,8 @@ test passivity-1.1 {every candidate's loop inductance matrix on met3 0.3 um, met
             }
         }
     }
-    set failures
-} -result {}
+    list $failures $::halved
+} -result {{} 0}
 
 test passivity-1.2 {no coupling coefficient of a written ladder reaches 1} -body {
     set worst 0.0

@@ -75,6 +75,16 @@ namespace eval ::study_test {
         ::busladder::study::errors {{1e6 1.03 2.02e-7}} {{1e6 0.0 2e-7}} {1e6}
     } -returnCodes error -match glob -result {study: *}
 
+    test study-1.8 {pointwise errors keep every asked frequency in the asked order, signed} -body {
+        lmap point [::busladder::study::pointwise {{1e6 1.03 2.02e-7} {2e6 1.96 3.84e-7}} $reference {2e6 1e6}] {
+            lmap value $point {format %.6g $value}
+        }
+    } -result {{2e+06 -2 -4} {1e+06 3 1}}
+
+    test study-1.9 {pointwise errors fail on a missing point} -body {
+        ::busladder::study::pointwise {{1e6 1.03 2.02e-7}} $reference {1e6 2e6}
+    } -returnCodes error -result {study: no result at 2e+06 Hz to compare}
+
     # corners of the locked limits file
 
     test study-2.1 {the limits file gives three corners in order} -body {
@@ -137,14 +147,25 @@ namespace eval ::study_test {
 
     test study-4.6 {the ladder figures count each unlisted miss} -body {
         set results {
-            {name met5_w10 accepted 1 r_err -4.7 l_err -2.0 mesh_change 0.2 branches 12}
-            {name met3_w0p3 accepted 0 r_err 0.6 l_err 19.2 mesh_change 0.002 branches 8}
+            {name met5_w10 accepted 1 r_err -4.7 l_err -2.0 mesh_change 0.2 branches 12 exp_r_err -27.2 exp_l_err -10.3}
+            {name met3_w0p3 accepted 0 r_err 0.6 l_err 19.2 mesh_change 0.002 branches 8 exp_r_err -0.1 exp_l_err -12.0}
         }
         set listed [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted {}]]
         set unlisted [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted met3_w0p3]]
         list [dict get $listed unlisted_misses] [dict get $unlisted unlisted_misses] [dict get $listed r_err_pct] \
             [dict get $listed l_err_pct] [dict get $listed mesh_change_pct] [dict get $listed met3_w0p3_branches]
     } -result {0 1 4.7 2.0 0.2 8}
+
+    # the peer is judged on every wire, written or not
+    test study-4.7 {the peer figures take the worst of every wire, R from the first and L from the second} -body {
+        set results {
+            {name met5_w10 accepted 1 r_err -4.7 l_err -2.0 mesh_change 0.2 branches 12 exp_r_err -27.2 exp_l_err -10.3}
+            {name met3_w0p3 accepted 0 r_err 0.6 l_err 19.2 mesh_change 0.002 branches 8 exp_r_err -0.1 exp_l_err -12.0}
+        }
+        set listed [::busladder::bench::ladder_figures [dict create results $results top {top 1.76e10} unlisted {}]]
+        list [dict get $listed exp_r_err_pct] [dict get $listed exp_l_err_pct] [dict get $listed met5_w10_exp_r_err_pct] \
+            [dict get $listed met3_w0p3_exp_l_err_pct]
+    } -result {27.2 12.0 27.2 12.0}
 
     # acceptance against the 5 percent bound
 
@@ -297,13 +318,29 @@ namespace eval ::study_test {
 
     # run times
 
-    test study-11.1 {the bench total adds the tech and ladder benches of every corner} -body {
+    test study-11.1 {the bench total adds the slab bench and the tech and ladder benches of every corner} -body {
         set lines [::busladder::report::time_lines {
             {corner tt tech_seconds 10.5 ladder_seconds 200.0 top_seconds 3.0 wires {}}
             {corner ss tech_seconds 9.5 ladder_seconds 180.25 top_seconds 4.0 wires {}}
-        } 215.0]
-        lrange $lines end-1 end
-    } -result {{| all | benches, total | 400.2 |} {| all | run, wall time | 215.0 |}}
+        } {seconds 5.0} 215.0]
+        concat [lsearch -all -inline -glob $lines "| none |*"] [lrange $lines end-1 end]
+    } -result {{| none | slab bench | 5.0 |} {| all | benches, total | 405.2 |} {| all | run, wall time | 215.0 |}}
+
+    # trunk sections of a bench result
+
+    # the met4 0.3 um case at ff_100C_1v95 of the trunk tests, whose hand calculation gives a section of
+    # 0.277656 mm and 3, 6, 11 and 19 sections
+    test study-12.1 {the section rule of a bench result takes R, L and f_top from the result} -body {
+        set result {width 3e-7 top_r 1.937005516230131e+05 top_l 7.09172309571224e-7 wire {top 18.38e9}}
+        set outcome [::busladder::bench::section_rule $result {cpersq 8.41537e-6 edgecap 3.6676e-11}]
+        list [format %.6g [expr {[dict get $outcome section] * 1e3}]] [lmap entry [dict get $outcome plan] {lindex $entry 1}]
+    } -result {0.277656 {3 6 11 19}}
+
+    test study-12.2 {the section table marks a trunk past 40 sections} -body {
+        set result {name met4_w0p3 f_top 18.38e9 top_r 1.937005516230131e+05 top_l 7.09172309571224e-7
+            capacitance 7.5876611e-11 beta 1131.47 section 2.77656e-4 plan {{0.00075 3} {0.0015 6} {0.003 11} {0.005 over}}}
+        lindex [::busladder::report::section_lines [list $result]] 2
+    } -result {| met4_w0p3 | 193.70 | 81.90 | 75.88 | 1.1315 | 277.7 | 3 | 6 | 11 | over 40, not run |}
 }
 
 namespace delete ::study_test

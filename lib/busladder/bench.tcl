@@ -1,9 +1,22 @@
 package provide busladder::bench 0.1
 package require busladder::study
+package require busladder::trunk
 
 namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
     variable dc_frequency 1.0
+
+    # a plane as thick as the seven-layer example of "Skin-Effect Loss Models for Time- and Frequency-Domain
+    # PEEC Solver", Section IV-B, wide enough that its edges move the inductance by about 0.4 percent
+    variable slab {
+        metal met5
+        thickness 30e-6
+        aspect 1000.0
+        gap 1e-6
+        half 2
+        count 12
+        depths 20.0
+    }
 }
 
 proc ::busladder::bench::fail {message} {
@@ -93,9 +106,19 @@ proc ::busladder::bench::ladder {corner folder {sample ci} {models ""}} {
         set name [::busladder::study::wire_name $metal $width]
         set result [::busladder::study::wire_model $wire [file join $folder $name]]
         dict set result model [::busladder::study::write_model $result $corner $models]
-        lappend results $result
+        lappend results [dict merge $result [section_rule $result [dict get $metals $metal]]]
     }
     return [dict create results $results top $top top_seconds $top_seconds unlisted [unlisted $results $pending]]
+}
+
+# trunk sections from the reference at f_top
+proc ::busladder::bench::section_rule {result metal} {
+    set capacitance [::busladder::trunk::capacitance $metal [dict get $result width]]
+    set values [list [dict get $result top_r] [dict get $result top_l] $capacitance [dict get $result wire top]]
+    set shortest [::busladder::trunk::sections {*}$values [lindex $::busladder::trunk::lengths 0]]
+    return [dict create f_top [dict get $result wire top] capacitance $capacitance \
+        beta [dict get $shortest beta] section [dict get $shortest section] \
+        plan [::busladder::trunk::plan {*}$values $::busladder::trunk::lengths]]
 }
 
 # misses without a pending row
@@ -116,7 +139,7 @@ proc ::busladder::bench::ladder_figures {outcome} {
     dict set figures f_top_ghz [expr {[dict get $outcome top top] / 1e9}]
     foreach result $results {
         set name [dict get $result name]
-        foreach key {r_err l_err} {
+        foreach key {r_err l_err exp_r_err exp_l_err} {
             dict set figures ${name}_${key}_pct [expr {abs([dict get $result $key])}]
         }
         dict set figures ${name}_mesh_change_pct [dict get $result mesh_change]
@@ -126,6 +149,69 @@ proc ::busladder::bench::ladder_figures {outcome} {
     dict set figures r_err_pct [worst $results r_err]
     dict set figures l_err_pct [worst $results l_err]
     dict set figures mesh_change_pct [worst $results mesh_change all]
+    dict set figures exp_r_err_pct [worst $results exp_r_err all]
+    dict set figures exp_l_err_pct [worst $results exp_l_err all]
     dict set figures unlisted_misses [llength [dict get $outcome unlisted]]
     return $figures
+}
+
+# slab bench
+# the top frequency is where the skin depth is a twentieth of the thickness. There the first layer is a
+# fortieth of it and the layers grow by about 1.5 toward the middle, which no sky130 wire reaches at f_top.
+proc ::busladder::bench::slab {folder} {
+    variable slab
+    set corner {}
+    foreach candidate [::busladder::study::corners] {
+        if {[dict get $candidate process] eq "tt"} {
+            set corner $candidate
+            break
+        }
+    }
+    if {$corner eq ""} {
+        fail "slab: the specification names no typical corner for the conductivity"
+    }
+
+    # own header, since no signoff corner bears on the slab
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts -nonewline $handle [::busladder::tech::corner_header $corner]
+    close $handle
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set metal [dict get $slab metal]
+    set sigma [dict get $metals $metal sigma]
+
+    set thickness [dict get $slab thickness]
+    set width [expr {[dict get $slab aspect] * $thickness}]
+    set gap [dict get $slab gap]
+    set depth [expr {$thickness / [dict get $slab depths]}]
+    set top [expr {1.0 / (acos(-1.0) * $::busladder::tech::mu0 * $sigma * $depth * $depth)}]
+    set wire [dict create metal $metal width $width thickness $thickness height $gap sigma $sigma top $top]
+
+    set ladder [::busladder::ladder::build slab $wire [dict get $slab half] [dict get $slab count]]
+
+    set sets [::busladder::band::sets $top]
+    set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
+    set response [dict get [::busladder::filament::impedance $folder slab \
+        [::busladder::study::unit_texts [dict create slab $ladder]] $frequencies] slab]
+    set exact {}
+    foreach frequency $frequencies {
+        lappend exact [list $frequency {*}[::busladder::inductance::slab $sigma $width $thickness $gap $frequency]]
+    }
+    set errors [::busladder::study::errors $response $exact [dict get $sets held]]
+
+    return [dict create corner [dict get $corner name] sigma $sigma width $width thickness $thickness gap $gap \
+        top $top kappa [dict get $ladder kappa] width_kappa [dict get $ladder width_kappa] \
+        branches [dict get $ladder branches] pivot [dict get $ladder pivot] \
+        r_err [dict get $errors r] r_at [dict get $errors r_at] l_err [dict get $errors l] l_at [dict get $errors l_at] \
+        response $response points [::busladder::study::pointwise $response $exact $frequencies]]
+}
+
+proc ::busladder::bench::slab_figures {outcome} {
+    return [dict create r_err_pct [expr {abs([dict get $outcome r_err])}] \
+        l_err_pct [expr {abs([dict get $outcome l_err])}] \
+        f_top_ghz [expr {[dict get $outcome top] / 1e9}] \
+        kappa [dict get $outcome kappa] \
+        branches [dict get $outcome branches] \
+        min_pivot_ratio [dict get $outcome pivot]]
 }

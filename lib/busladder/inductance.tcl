@@ -9,6 +9,12 @@ namespace eval ::busladder::inductance {
 
     # cell sizes beyond which the rectangle closed form gives way to its far-field expansion
     variable far_limit 30.0
+
+    # largest cancellation of the closed form, as the fourth power of its longest corner span over the
+    # product of the four sides, and the most halvings of one pair
+    variable loss_limit 1.0e9
+    variable most_halvings 100000
+    variable halvings 0
 }
 
 # Grover partial inductance at a GMD
@@ -48,8 +54,14 @@ proc ::busladder::inductance::span {low1 high1 low2 high2} {
 # log GMD of two rectangular bars
 # the closed form cancels terms of order D^4 ln D, so pairs further apart than the far limit take its
 # expansion to second order instead.
-proc ::busladder::inductance::log_gmd_bars {first second} {
+proc ::busladder::inductance::log_gmd_bars {first second {nested 0}} {
     variable far_limit
+    variable loss_limit
+    variable most_halvings
+    variable halvings
+    if {!$nested} {
+        set halvings 0
+    }
     lassign $first x1 y1 w1 h1
     lassign $second x2 y2 w2 h2
     if {!($w1 > 0.0) || !($h1 > 0.0) || !($w2 > 0.0) || !($h2 > 0.0)} {
@@ -62,6 +74,26 @@ proc ::busladder::inductance::log_gmd_bars {first second} {
         set cosine [expr {($dx * $dx - $dy * $dy) / $squared}]
         return [expr {0.5 * log($squared) + ($h1 * $h1 + $h2 * $h2 - $w1 * $w1 - $w2 * $w2) * $cosine / (24.0 * $squared)}]
     }
+
+    # the closed form keeps about 1e-16 times the loss of its value. A bar far longer than the other pair
+    # loses more (a 15 mm bar beside a 1 um square reads 2e-4 off), so the longer bar is halved
+    # along its longest side until the halves are far or the loss is small.
+    set reach [expr {max(abs($dx) + ($w1 + $w2) / 2.0, abs($dy) + ($h1 + $h2) / 2.0)}]
+    if {$reach ** 4 > $loss_limit * $w1 * $h1 * $w2 * $h2} {
+        if {[incr halvings] > $most_halvings} {
+            return -code error -errorcode {BUSLADDER INDUCTANCE} \
+                "inductance: bars {$first} and {$second} are still too unequal after $most_halvings halvings"
+        }
+        set sides [list $w1 $h1 $w2 $h2]
+        set longest [lsearch -exact $sides [tcl::mathfunc::max {*}$sides]]
+        set halves [halve [expr {$longest < 2 ? $first : $second}] [expr {$longest % 2}]]
+        set sum 0.0
+        foreach half $halves {
+            set sum [expr {$sum + ($longest < 2 ? [log_gmd_bars $half $second 1] : [log_gmd_bars $first $half 1])}]
+        }
+        return [expr {$sum / 2.0}]
+    }
+
     set xs [span [expr {$x1 - $w1 / 2.0}] [expr {$x1 + $w1 / 2.0}] [expr {$x2 - $w2 / 2.0}] [expr {$x2 + $w2 / 2.0}]]
     set ys [span [expr {$y1 - $h1 / 2.0}] [expr {$y1 + $h1 / 2.0}] [expr {$y2 - $h2 / 2.0}] [expr {$y2 + $h2 / 2.0}]]
     set sum 0.0
@@ -73,6 +105,19 @@ proc ::busladder::inductance::log_gmd_bars {first second} {
         }
     }
     return [expr {$sum / ($w1 * $h1 * $w2 * $h2)}]
+}
+
+# two halves of a bar across one side, 0 its width and 1 its height
+proc ::busladder::inductance::halve {bar side} {
+    lassign $bar x y width height
+    if {$side} {
+        set quarter [expr {$height / 4.0}]
+        return [list [list $x [expr {$y - $quarter}] $width [expr {$height / 2.0}]] \
+                    [list $x [expr {$y + $quarter}] $width [expr {$height / 2.0}]]]
+    }
+    set quarter [expr {$width / 4.0}]
+    return [list [list [expr {$x - $quarter}] $y [expr {$width / 2.0}] $height] \
+                [list [expr {$x + $quarter}] $y [expr {$width / 2.0}] $height]]
 }
 
 proc ::busladder::inductance::centre_distance {first second} {
@@ -173,4 +218,32 @@ proc ::busladder::inductance::matrix {kind shapes {folded 0}} {
         lappend rows $row
     }
     return $rows
+}
+
+# exact one-sided slab, R and L per metre
+# a plane of width w and thickness t at a gap h over the ground plane carries its current on the face toward
+# the ground, Z = j omega mu0 h / w + (k / (sigma w)) coth(k t) with k = (1 + j) / delta. The edges are left out.
+proc ::busladder::inductance::slab {sigma width thickness gap frequency} {
+    variable pi
+    variable mu0
+    foreach {what value} [list conductivity $sigma width $width thickness $thickness gap $gap frequency $frequency] {
+        if {![string is double -strict $value] || !($value > 0.0) || $value == Inf} {
+            return -code error -errorcode {BUSLADDER INDUCTANCE} "inductance: slab $what '$value' is not a positive number"
+        }
+    }
+    set depth [expr {1.0 / sqrt($pi * $frequency * $mu0 * $sigma)}]
+    set a [expr {$thickness / $depth}]
+    if {$a > 300.0} {
+        return -code error -errorcode {BUSLADDER INDUCTANCE} \
+            "inductance: slab thickness is [format %.3g $a] skin depths, past the range of the closed form"
+    }
+
+    # coth((1 + j) a) = (sinh 2a - j sin 2a) / (cosh 2a - cos 2a)
+    set denominator [expr {cosh(2.0 * $a) - cos(2.0 * $a)}]
+    set real [expr {sinh(2.0 * $a) / $denominator}]
+    set imaginary [expr {-sin(2.0 * $a) / $denominator}]
+    set scale [expr {1.0 / ($depth * $sigma * $width)}]
+    set omega [expr {2.0 * $pi * $frequency}]
+    return [list [expr {$scale * ($real - $imaginary)}] \
+                [expr {$mu0 * $gap / $width + $scale * ($real + $imaginary) / $omega}]]
 }

@@ -59,3 +59,35 @@ proc ::busladder::matrix::cholesky {rows {what matrix}} {
     }
     return [list $factor $smallest]
 }
+
+# solution of A x = b from the Cholesky factor of A
+proc ::busladder::matrix::solve {factor vector} {
+    set n [llength $factor]
+    if {$n == 0 || [llength $vector] != $n} {
+        fail "solve needs a factor and a vector of one size, not [llength $factor] and [llength $vector]"
+    }
+    foreach value $vector {
+        if {![string is double -strict $value]} {
+            fail "solve: '$value' is not a number"
+        }
+    }
+
+    # forward, then back substitution
+    set y {}
+    for {set i 0} {$i < $n} {incr i} {
+        set sum [expr {double([lindex $vector $i])}]
+        for {set k 0} {$k < $i} {incr k} {
+            set sum [expr {$sum - [lindex $factor $i $k] * [lindex $y $k]}]
+        }
+        lappend y [expr {$sum / [lindex $factor $i $i]}]
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $y $i]
+        for {set k [expr {$i + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $factor $k $i] * [lindex $x $k]}]
+        }
+        lset x $i [expr {$sum / [lindex $factor $i $i]}]
+    }
+    return $x
+}

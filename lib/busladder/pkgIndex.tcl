@@ -1,3 +1,3 @@
-foreach name {tech inductance matrix ngspice knet cells band filament ladder study report bench} {
+foreach name {tech inductance matrix ngspice knet cells band filament ladder peer study report bench trunk} {
     package ifneeded busladder::$name 0.1 [list source [file join $dir $name.tcl]]
 }

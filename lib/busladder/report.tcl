@@ -1,8 +1,117 @@
 package provide busladder::report 0.1
 package require busladder::bench
+package require busladder::trunk
 
 namespace eval ::busladder::report {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # histogram span in percent, in bins of 1 percent
+    variable span {-30 30}
+}
+
+proc ::busladder::report::fail {message} {
+    return -code error -errorcode {BUSLADDER REPORT} "report: $message"
+}
+
+# counts in bins of 1 percent
+# a bin holds its lower edge, so a value on an edge counts in the bin above it. Values outside the span
+# count as below or above it.
+proc ::busladder::report::histogram {values low high} {
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $low >= $high} {
+        fail "histogram span $low to $high is not two rising whole percents"
+    }
+    if {![llength $values]} {
+        fail "no value to bin"
+    }
+    set bins {}
+    for {set k $low} {$k < $high} {incr k} {
+        dict set bins $k 0
+    }
+    set below 0
+    set above 0
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            fail "'$value' is not a number to bin"
+        }
+        if {$value < $low} {
+            incr below
+        } elseif {$value >= $high} {
+            incr above
+        } else {
+            dict incr bins [expr {int(floor($value))}]
+        }
+    }
+    return [dict create below $below above $above bins $bins]
+}
+
+# histogram table of several series
+# rows run from the lowest to the highest bin that holds a value, with the rows below and above the span.
+proc ::busladder::report::histogram_lines {series} {
+    variable span
+    lassign $span low high
+    set counts {}
+    set first {}
+    set last {}
+    dict for {label values} $series {
+        set counted [histogram $values $low $high]
+        dict set counts $label $counted
+        dict for {k count} [dict get $counted bins] {
+            if {$count && ($first eq "" || $k < $first)} {
+                set first $k
+            }
+            if {$count && ($last eq "" || $k > $last)} {
+                set last $k
+            }
+        }
+    }
+    set labels [dict keys $series]
+    set lines [list "| error (%) | [join $labels { | }] |" "|[string repeat ---| [expr {[llength $labels] + 1}]]"]
+    set row "| below $low |"
+    foreach label $labels {
+        append row " [dict get $counts $label below] |"
+    }
+    lappend lines $row
+    if {$first ne ""} {
+        for {set k $first} {$k <= $last} {incr k} {
+            set row "| $k to [expr {$k + 1}] |"
+            foreach label $labels {
+                append row " [dict get $counts $label bins $k] |"
+            }
+            lappend lines $row
+        }
+    }
+    set row "| $high and above |"
+    foreach label $labels {
+        append row " [dict get $counts $label above] |"
+    }
+    lappend lines $row
+    return $lines
+}
+
+# held-out errors of every wire by metal
+proc ::busladder::report::metal_histograms {wires} {
+    set metals {}
+    foreach wire $wires {
+        set metal [dict get $wire metal]
+        foreach key {held_errors exp_held_errors} model {ladder peer} {
+            foreach point [dict get $wire $key] {
+                lassign $point frequency r l
+                dict lappend metals $metal [list $model R] $r [list $model L] $l
+            }
+        }
+    }
+    set lines {}
+    foreach metal [lsort [dict keys $metals]] {
+        set series {}
+        foreach {label value} [dict get $metals $metal] {
+            dict lappend series $label $value
+        }
+        set series [dict create {ladder R} [dict get $series {ladder R}] {ladder L} [dict get $series {ladder L}] \
+            {peer R} [dict get $series {peer R}] {peer L} [dict get $series {peer L}]]
+        lappend lines "#### $metal" "" "[llength [dict get $series {ladder R}]] held-out points." "" \
+            {*}[histogram_lines $series] ""
+    }
+    return $lines
 }
 
 # benches of one corner
@@ -33,8 +142,9 @@ proc ::busladder::report::percent {value} {
 proc ::busladder::report::wire_rows {results} {
     set rows {}
     foreach result $results {
-        lappend rows [format "| %s | %s | %s | %.2f | %d | %d | %d | %.4f | %.4f | %d / %d | %.3f | %s |" \
+        lappend rows [format "| %s | %s | %s | %s | %s | %.2f | %d | %d | %d | %.4f | %.4f | %d / %d | %.3f | %s |" \
             [dict get $result name] [percent [dict get $result r_err]] [percent [dict get $result l_err]] \
+            [percent [dict get $result exp_r_err]] [percent [dict get $result exp_l_err]] \
             [dict get $result tuning_error] \
             [dict get $result m] [dict get $result n] [dict get $result branches] \
             [dict get $result width_kappa] [dict get $result kappa] \
@@ -45,8 +155,32 @@ proc ::busladder::report::wire_rows {results} {
 }
 
 proc ::busladder::report::wire_header {} {
-    return [list "| wire | R error (%) | L error (%) | tuning error (%) | m | N | branches | κ width | κ thickness | reference branches / refined | mesh change (%) | model |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    return [list "| wire | R error (%) | L error (%) | peer R error (%) | peer L error (%) | tuning error (%) | m | N | branches | κ width | κ thickness | reference branches / refined | mesh change (%) | model |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+# trunk sections of each wire
+proc ::busladder::report::section_lines {results} {
+    set header "| wire | R at f_top (Ω/mm) | ωL at f_top (Ω/mm) | C (fF/mm) | β (rad/mm) | longest section (µm) |"
+    set rule "|---|---|---|---|---|---|"
+    foreach length $::busladder::trunk::lengths {
+        append header " [format %g [expr {$length * 1e3}]] mm |"
+        append rule "---|"
+    }
+    set lines [list $header $rule]
+    foreach result $results {
+        set omega [expr {2.0 * acos(-1.0) * [dict get $result f_top]}]
+        set row [format "| %s | %.2f | %.2f | %.2f | %.4f | %.1f |" [dict get $result name] \
+            [expr {[dict get $result top_r] * 1e-3}] [expr {$omega * [dict get $result top_l] * 1e-3}] \
+            [expr {[dict get $result capacitance] * 1e12}] [expr {[dict get $result beta] * 1e-3}] \
+            [expr {[dict get $result section] * 1e6}]]
+        foreach entry [dict get $result plan] {
+            lassign $entry length count
+            append row [expr {$count eq "over" ? " over 40, not run |" : " $count |"}]
+        }
+        lappend lines $row
+    }
+    return $lines
 }
 
 # ladder bench log
@@ -54,6 +188,8 @@ proc ::busladder::report::wire_log {results path} {
     set lines [wire_header]
     lappend lines {*}[wire_rows $results]
     lappend lines "" {*}[dropped_lines $results]
+    lappend lines "" "Trunk sections from the reference's R and L and the LEF capacitance at f_top." "" {*}[section_lines $results]
+    lappend lines "" "Held-out errors by metal, ladder and exponential peer, in bins of 1 percent." "" {*}[metal_histograms $results]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -89,7 +225,30 @@ proc ::busladder::report::candidate_rows {candidates} {
     return $rows
 }
 
-proc ::busladder::report::write {corners folder run sample wall} {
+# slab bench log
+proc ::busladder::report::slab_log {outcome path} {
+    set lines [slab_lines $outcome]
+    lappend lines "" "| frequency (Hz) | R error (%) | L error (%) |" "|---|---|---|"
+    foreach point [dict get $outcome points] {
+        lassign $point frequency r l
+        lappend lines [format "| %.4e | %s | %s |" $frequency [percent $r] [percent $l]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc ::busladder::report::slab_lines {outcome} {
+    return [list \
+        [format "The layered form of a plane %.0f um thick, %.0f mm wide and %.0f um over the ground plane, at the conductivity of met5 at %s (%.4g S/m), has %d branches with the layers growing by %.4f toward the middle. Against the exact one-sided slab up to %.4g GHz, where the skin depth is a twentieth of the thickness, its worst held-out errors are R %s percent at %.4g Hz and L %s percent at %.4g Hz." \
+            [expr {[dict get $outcome thickness] * 1e6}] [expr {[dict get $outcome width] * 1e3}] \
+            [expr {[dict get $outcome gap] * 1e6}] [dict get $outcome corner] [dict get $outcome sigma] \
+            [dict get $outcome branches] [dict get $outcome kappa] [expr {[dict get $outcome top] / 1e9}] \
+            [percent [dict get $outcome r_err]] [dict get $outcome r_at] \
+            [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
+}
+
+proc ::busladder::report::write {corners slab folder run sample wall} {
     file mkdir $folder
     set lines [list "# busladder run $run" ""]
     lappend lines "Produced by `bin/busladder run --name $run --sample $sample`, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A wire whose ladder misses 5 percent is not written." ""
@@ -107,10 +266,24 @@ proc ::busladder::report::write {corners folder run sample wall} {
         lappend lines [format "| %s | %.3f | %.2e |" [dict get $corner corner] [dict get $corner tech rs_vs_lef_pct] [dict get $corner tech rdc_err_pct]]
     }
 
-    lappend lines "" "## Ladders" "" "The branch count of a ladder is m · N, one branch for each layer of each width cell of the folded half. The tuning error is the chosen candidate's worst R or L error over the tuning set, which picks the fewest branches within 1 percent." ""
+    lappend lines "" "## Ladders" "" "The branch count of a ladder is m · N, one branch for each layer of each width cell of the folded half. The tuning error is the chosen candidate's worst R or L error over the tuning set, which picks the fewest branches within 1 percent. The peer columns give the worst held-out errors of the 1-D exponential peer against the same reference." ""
     foreach corner $corners {
         lappend lines "### [dict get $corner corner]" "" {*}[wire_header] {*}[wire_rows [dict get $corner wires]] ""
         lappend lines {*}[dropped_lines [dict get $corner wires]] ""
+    }
+
+    lappend lines "## Error histograms" "" "The R and L errors of the written or missed ladder and of the exponential peer at every held-out frequency of every wire of a metal, over all corners, in bins of 1 percent. A bin holds its lower edge. The peer is reported beside the ladder and is never gated." ""
+    set wires {}
+    foreach corner $corners {
+        lappend wires {*}[dict get $corner wires]
+    }
+    lappend lines {*}[metal_histograms $wires]
+
+    lappend lines "## Slab" "" {*}[slab_lines $slab] ""
+
+    lappend lines "## Trunk sections" "" "A trunk is cut into sections no longer than 2π / (20 β), with β = Im sqrt((R + jωL) · jωC) from the reference's R and L at f_top and C = CPERSQDIST · w + 2 · EDGECAPACITANCE. The counts are for the trunk lengths of the specification. A trunk that needs more than 40 sections is listed and not run." ""
+    foreach corner $corners {
+        lappend lines "### [dict get $corner corner]" "" {*}[section_lines [dict get $corner wires]] ""
     }
 
     lappend lines "## Ladder candidates" "" "Held-out R and L errors in percent of every candidate, for the record only, since tuning sees the tuning set alone." ""
@@ -125,7 +298,7 @@ proc ::busladder::report::write {corners folder run sample wall} {
         }
     }
 
-    lappend lines {*}[time_lines $corners $wall]
+    lappend lines {*}[time_lines $corners $slab $wall]
 
     set handle [open [file join $folder summary.md] w]
     puts $handle [join $lines \n]
@@ -138,7 +311,7 @@ proc ::busladder::report::write {corners folder run sample wall} {
             lappend rows "$name,tech.$key,[dict get $corner tech $key]"
         }
         foreach wire [dict get $corner wires] {
-            foreach key {r_err l_err tuning_error mesh_change m n branches kappa width_kappa accepted} {
+            foreach key {r_err l_err exp_r_err exp_l_err external tuning_error mesh_change m n branches kappa width_kappa accepted} {
                 lappend rows "$name,[dict get $wire name].$key,[dict get $wire $key]"
             }
         }
@@ -152,9 +325,10 @@ proc ::busladder::report::write {corners folder run sample wall} {
 # run times
 # the benches of a corner run one after the other, and corners run side by side, so the bench total is
 # the single-thread time and the wall time is what the run took.
-proc ::busladder::report::time_lines {corners wall} {
+proc ::busladder::report::time_lines {corners slab wall} {
     set lines [list "## Run times" "" "Seconds of each stage and bench, single-thread." "" "| corner | stage or bench | seconds |" "|---|---|---|"]
-    set total 0.0
+    lappend lines [format "| none | slab bench | %.1f |" [dict get $slab seconds]]
+    set total [dict get $slab seconds]
     foreach corner $corners {
         set name [dict get $corner corner]
         lappend lines [format "| %s | tech bench | %.1f |" $name [dict get $corner tech_seconds]]

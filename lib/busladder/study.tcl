@@ -4,6 +4,7 @@ package require busladder::cells
 package require busladder::band
 package require busladder::filament
 package require busladder::ladder
+package require busladder::peer
 
 namespace eval ::busladder::study {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -194,8 +195,8 @@ proc ::busladder::study::wire {metals metal width top} {
         height [dict get $data height] sigma [dict get $data sigma] top $top]
 }
 
-# worst signed errors in percent
-proc ::busladder::study::errors {model reference frequencies} {
+# signed errors in percent at each frequency, {frequency R L} a point
+proc ::busladder::study::pointwise {model reference frequencies} {
     foreach point $reference {
         lassign $point frequency r l
         set known([format %.9e $frequency]) [list $r $l]
@@ -207,10 +208,7 @@ proc ::busladder::study::errors {model reference frequencies} {
     if {![llength $frequencies]} {
         fail "no frequency to compare"
     }
-    set worst_r 0.0
-    set worst_l 0.0
-    set at_r {}
-    set at_l {}
+    set points {}
     foreach frequency $frequencies {
         set key [format %.9e $frequency]
         if {![info exists known($key)] || ![info exists modelled($key)]} {
@@ -221,8 +219,19 @@ proc ::busladder::study::errors {model reference frequencies} {
         if {!($r0 > 0.0) || !($l0 > 0.0)} {
             fail "the reference at [format %.4g $frequency] Hz is not positive (R $r0, L $l0)"
         }
-        set error_r [expr {100.0 * ($r - $r0) / $r0}]
-        set error_l [expr {100.0 * ($l - $l0) / $l0}]
+        lappend points [list $frequency [expr {100.0 * ($r - $r0) / $r0}] [expr {100.0 * ($l - $l0) / $l0}]]
+    }
+    return $points
+}
+
+# worst signed errors in percent
+proc ::busladder::study::errors {model reference frequencies} {
+    set worst_r 0.0
+    set worst_l 0.0
+    set at_r {}
+    set at_l {}
+    foreach point [pointwise $model $reference $frequencies] {
+        lassign $point frequency error_r error_l
         if {$at_r eq "" || abs($error_r) > abs($worst_r)} {
             set worst_r $error_r
             set at_r $frequency
@@ -268,6 +277,11 @@ proc ::busladder::study::wire_model {wire folder} {
     set change [errors $refined $reference [dict get $sets held]]
     set mesh_change [expr {max(abs([dict get $change r]), abs([dict get $change l]))}]
 
+    # exponential peer
+    set external [::busladder::peer::external [::busladder::peer::ring $coarse $w $h $t]]
+    set peer [::busladder::peer::response [dict get $wire sigma] $w $t $external [dict get $sets held]]
+    set peer_errors [errors $peer $reference [dict get $sets held]]
+
     set responses [timed times {
         set candidates [candidates $name $wire]
         set built [dict get $candidates built]
@@ -289,8 +303,13 @@ proc ::busladder::study::wire_model {wire folder} {
     set held [errors [dict get $responses $best] $reference [dict get $sets held]]
     set chosen [dict get $built $best]
     set accepted [within $held]
+    set top [lindex $reference end]
+    if {abs([lindex $top 0] - [dict get $wire top]) > 1e-6 * [dict get $wire top]} {
+        fail "$name: the reference ends at [lindex $top 0] Hz, not at f_top"
+    }
 
-    return [dict create name $name candidate $best wire $wire mesh_change $mesh_change \
+    return [dict create name $name metal [dict get $wire metal] width [dict get $wire width] \
+        candidate $best wire $wire mesh_change $mesh_change \
         reference_branches [llength $coarse] refined_branches [llength $fine] branches [dict get $chosen branches] \
         tuning_error $best_score r_err [dict get $held r] r_at [dict get $held r_at] \
         l_err [dict get $held l] l_at [dict get $held l_at] accepted $accepted \
@@ -299,7 +318,10 @@ proc ::busladder::study::wire_model {wire folder} {
         pivot [dict get $chosen pivot] text [dict get $chosen text] dropped [dict get $candidates dropped] \
         reference_seconds [lindex $times 0] refined_seconds [lindex $times 1] ladder_seconds [lindex $times 2] \
         held_count [llength [dict get $sets held]] tuning_count [llength [dict get $sets tuning]] \
-        candidates $table]
+        candidates $table external $external exp_r_err [dict get $peer_errors r] exp_l_err [dict get $peer_errors l] \
+        held_errors [pointwise [dict get $responses $best] $reference [dict get $sets held]] \
+        exp_held_errors [pointwise $peer $reference [dict get $sets held]] \
+        top_r [lindex $top 1] top_l [lindex $top 2]]
 }
 
 # every candidate of a wire

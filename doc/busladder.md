@@ -11,9 +11,11 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | band | `band` | f_top | tuning and held-out frequency sets |
 | filament reference | `filament` | cross-section, metal table, band | R(f) and L(f) per metre |
 | reduced ladder | `ladder` | cross-section, metal table, f_top | ladder subcircuit |
+| exponential peer | `peer` | cross-section, metal table, band | R(f) and L(f) per metre |
+| trunk sections | `trunk` | R and L at f_top, metal table, trunk lengths | section count a trunk |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
-The base packages are `tech`, `inductance` (closed forms), `matrix` (Cholesky), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
+The base packages are `tech`, `inductance` (closed forms), `matrix` (Cholesky factor and solution), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
 
 ## Technology data
 
@@ -31,7 +33,7 @@ f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers 
 
 The reference follows Section II of the coupled-interconnect paper. The cross-section is cut into rectangular filaments graded toward its four faces. Cells start at the smallest size at a face and grow by 1.3 a cell up to twice that size. A remainder smaller than the first cell joins the last cell, or the two are split evenly where together they would pass twice the first size. The mesh is kept only where no cell is more than twice as wide as tall or the reverse. The mesh is folded about the centre line, so that each branch carries a filament and its mirror image, with half the resistance and the mean of its direct and mirrored loop inductances.
 
-Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair whose centre distance is less than three times the largest side of either rectangle uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The largest side matters for the flat cells of the ladder, which reach 44 to 1. Measured against the shorter side, the same rule makes most ladder candidates indefinite. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 times the largest side it gives way to its expansion to second order.
+Loop inductances are taken over an ideal ground plane at the substrate surface through image filaments. A partial inductance is that of two parallel conductors with the geometric mean distance of the pair, at a length of 10⁴ times the largest cross-section dimension, and the loop value per metre is the partial inductance less that to the image, divided by the length. A pair whose centre distance is less than three times the largest side of either rectangle uses the exact geometric mean distance of two rectangles, and a pair further apart the centre distance. The largest side matters for the flat cells of the ladder, which reach 44 to 1. Measured against the shorter side, the same rule makes most ladder candidates indefinite. The closed form for rectangles cancels terms of the fourth power of the distance, so beyond 30 times the largest side it gives way to its expansion to second order. The same cancellation spoils a near pair of very unequal bars. The closed form keeps about 10⁻¹⁶ times L⁴ / (w1 h1 w2 h2) of its value, with L the largest corner span of the pair, and that loss is 3.4 × 10¹² for a 1 µm square beside a 15 mm bar, whose log GMD then reads 2 × 10⁻⁴ off (tests/inductance.test). That is more than the differences between the layers of the slab, whose matrix failed its Cholesky check before the rule below was added. Where the loss exceeds 10⁹ the longer bar is halved along its longest side, and the log GMD is the mean over the halves, each taken again by the same rule. A pair still past the limit after 100000 halvings stops the run. No candidate of met3 0.3 µm, met5 1.6 µm or met5 10 µm at top frequencies of 8 and 18 GHz is halved (tests/passivity.test), so in practice only the slab is.
 
 The finest mesh is chosen whose branches stay at or under 128 and whose refinement by 1.5 stays at or under 288. Each loop inductance matrix must pass a Cholesky factorisation before its netlist is written, and the warning "is not positive definite" in an ngspice log fails the run. The reference is accepted when refinement changes R and L by less than 1 percent at every held-out frequency.
 
@@ -52,6 +54,37 @@ Tuning runs all 25 candidates (m from 2 to 6, N from 4 to 12, even) in one ngspi
 
 Wire names spell the width in microns with `p` for the decimal point (`met5_w3p2`), because ngspice reads a dot in a subcircuit name as a hierarchy separator.
 
+## Slab bench
+
+The layers of a sky130 wire are equal at f_top, so the graded series of eq. 29 across the thickness is exercised by the slab bench alone. The slab is a plane 30 µm thick, the thickness of the seven-layer example of Section IV-B of the PEEC skin-effect paper, 1000 times wider than thick (30 mm) and 1 µm over the ground plane, at the conductivity of met5 at the typical corner. Its top frequency is the one where δ is a twentieth of the thickness. The ladder's own builder makes it with m = 2 and N = 12, so the first layer is 0.75 µm and the layers grow by about 1.48 toward the middle.
+
+ngspice solves the slab ladder over the band from 1 MHz to that top frequency, and it is compared at the held-out frequencies with the exact one-sided slab.
+
+| quantity | per metre |
+|---|---|
+| exact slab impedance | jωμ0 h / w + (k / (σ w)) coth(k t), k = (1 + j) / δ |
+| coth((1 + j) a), a = t / δ | (sinh 2a − j sin 2a) / (cosh 2a − cos 2a) |
+
+The exact form leaves out the edges, which lower the inductance of a uniform current by about 0.4 percent at this width. A narrower plane reads further off, 3.2 percent low in R at 3 mm (row 16 of the review table). The configuration holds the worst R and L errors to 5 percent in the rows `slab_resistance` and `slab_inductance`. The bench has no corner, since no driver or corner of the specification bears on the plane.
+
+## Exponential peer
+
+The peer is the 1-D exponential model of Section III of the PEEC skin-effect paper. The current is taken to decay from every face with the skin depth δ(f), so the conducting area is the cross-section less a core that is 2δ narrower and 2δ thinner, and the core is empty once 2δ spans the width or the thickness.
+
+| quantity | per metre |
+|---|---|
+| R_exp(f) | 1 / (σ (w t − max(w − 2δ, 0) · max(t − 2δ, 0))) |
+| L_exp(f) | L_ext + (R_exp(f) − R_dc) / ω |
+| L_ext | 1 / Σ_ij (M⁻¹)_ij over the outer cells of the reference mesh |
+
+L_ext is the wire as a perfect conductor. The cells of the reference mesh that lie on the bottom, top and outer side faces are put in parallel at one voltage, so the current takes its least-energy share of them, and the matrix M of their folded loop inductances is solved through its Cholesky factor. The result holds to within the depth of one cell. Below the frequency where 2δ reaches the smaller of w and t, the peer is its DC resistance and L_ext, without the internal inductance of a uniform current.
+
+The peer is computed for every sample wire at every corner and compared with the reference at the held-out frequencies. Its worst errors stand beside the ladder's in the bench log and the report, and the ladder bench prints them as `exp_r_err_pct` and `exp_l_err_pct`. The locked row `peer_resistance` is a stretch row, printed and never gated.
+
+## Trunk sections
+
+A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of the wavelength on the wire at f_top. β is the phase constant Im sqrt((R + jωL) · jωC), taken from the reference's R and L at f_top and from the capacitance C = CPERSQDIST · w + 2 · EDGECAPACITANCE of the technology LEF. On the narrow wires R exceeds ωL, and β is then larger than ω sqrt(LC), so a wavelength in the oxide would give too few sections. A trunk that needs more than 40 sections is listed and not run. The ladder bench log and the report give the count for each trunk length of the specification (0.75, 1.5, 3 and 5 mm).
+
 ## Samples
 
 | sample | wires | used by |
@@ -66,8 +99,9 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses and checks the tools that come with the machine |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the tech and ladder benches of every corner, one worker a corner, and the report |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab bench, the tech and ladder benches of every corner, one worker a corner, and the report |
 | `bin/busladder bench tech\|ladder ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
+| `bin/busladder bench slab ?--dir FOLDER?` | the slab bench, which takes no corner |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 
@@ -85,14 +119,19 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | ladder | `mesh_change_pct` | worst change of any sample wire's reference on refinement |
 | ladder | `unlisted_misses` | sample wires that miss the bound and have no `miss:` row of their own |
 | ladder | `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_written` | each sample wire, written or not |
+| ladder | `exp_r_err_pct`, `exp_l_err_pct` | worst held-out R and L error of the exponential peer over every sample wire |
+| ladder | `WIRE_exp_r_err_pct`, `WIRE_exp_l_err_pct` | the peer's errors on each sample wire |
+| slab | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the layered slab against the exact slab |
+| slab | `kappa`, `branches`, `min_pivot_ratio`, `f_top_ghz` | the slab ladder's growth across the thickness, its size, its smallest Cholesky pivot over the largest diagonal entry and its top frequency |
 
-The benches run the `ci` sample, each wire at its Magic height. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error.
+The tech and ladder benches run the `ci` sample, each wire at its Magic height. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error.
 
 ## Faults
 
 | fault | patch | caught by |
 |---|---|---|
 | conductivity off by 1000 | the reader's milliohm to ohm conversion is dropped | tech bench, `tech_sheet_resistance` |
+| layer growth inverted | the geometric series returns its sizes in reverse order | slab bench, `slab_resistance` |
 
 ## Differences from the architecture
 
@@ -106,11 +145,15 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220`, made by `bin/busladder run --name 20261220` on the main sample.
+The figures below are from the report `reports/20261220b`, made by `bin/busladder run --name 20261220b` on the main sample. Its ladders are the same as those of run 20261220 to every printed digit.
 
 Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
 
-The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is therefore never exercised by a sky130 wire. The slab bench, which is not built yet, is meant to exercise it.
+The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is exercised by the slab alone, which reads R −1.29 percent and L +1.27 percent at its top frequency of 4.04 GHz.
+
+The exponential peer misses the 5 percent of the stretch row `peer_resistance` wherever the skin depth at f_top is small beside the width. It reads R −27.2 percent on met5 10 µm at tt_025C_1v80, −18.6 percent at ss_n40C_1v44 and −23.7 percent at ff_100C_1v95, and −16.0 percent on met4 10 µm. The 1-D model spreads the current evenly around the faces, where the reference crowds it toward the ground plane and the edges. Its L is 6 to 11.2 percent low at every held-out frequency, because below the frequency where 2δ reaches the thickness it has no internal inductance. The row stands in `signoff/pending` with these figures.
+
+The trunk sections are counted for every wire, and the trunk benches that will use them are not built yet. The most sections are 19, for a 5 mm trunk of met3 0.3 µm or met4 0.3 µm at ff_100C_1v95, so no trunk of the main sample is past 40.
 
 Run 20261219 was made with the thin-conductor form that the layered form replaced (row 13 of the review table). Its report is kept as it was.
 
