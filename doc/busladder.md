@@ -65,7 +65,7 @@ ngspice solves the slab ladder over the band from 1 MHz to that top frequency, a
 | exact slab impedance | jωμ0 h / w + (k / (σ w)) coth(k t), k = (1 + j) / δ |
 | coth((1 + j) a), a = t / δ | (sinh 2a − j sin 2a) / (cosh 2a − cos 2a) |
 
-The exact form leaves out the edges, which lower the inductance of a uniform current by about 0.4 percent at this width. A narrower plane reads further off, 3.2 percent low in R at 3 mm (row 16 of the review table). The configuration holds the worst R and L errors to 5 percent in the rows `slab_resistance` and `slab_inductance`. The bench has no corner, since no driver or corner of the specification bears on the plane.
+The exact form leaves out the edges, which lower the inductance of a uniform current by about 0.4 percent at this width, as the slab bench reads at 1 MHz (its log, `slab.txt`). A narrower plane reads further off, 3.2 percent low in R at 3 mm (row 16 of the review table). The configuration holds the worst R and L errors to 5 percent in the rows `slab_resistance` and `slab_inductance`. The bench has no corner, since no driver or corner of the specification bears on the plane.
 
 ## Exponential peer
 
