@@ -20,6 +20,23 @@ proc ::study_test::minimum_widths {met3 met4 met5} {
     dict create met3 [dict create minwidth $met3] met4 [dict create minwidth $met4] met5 [dict create minwidth $met5]
 }
 
+# a wire model whose AC runs return their points from the highest frequency down
+# every point is R 1 and L 1e-7, so all errors are zero and only the order of the points is wrong.
+proc ::study_test::with_points_reversed {script} {
+    rename ::busladder::filament::impedance ::busladder::filament::unchanged_impedance
+    proc ::busladder::filament::impedance {folder name subckts frequencies} {
+        set result {}
+        foreach {sub text} $subckts {
+            dict set result $sub [lreverse [lmap frequency $frequencies {list $frequency 1.0 1e-7}]]
+        }
+        return $result
+    }
+    catch {uplevel 1 $script} result options
+    rename ::busladder::filament::impedance {}
+    rename ::busladder::filament::unchanged_impedance ::busladder::filament::impedance
+    return -options $options $result
+}
+
 # the ladder of one wire with the inductance matrix of its m = 2, N = 4 candidate made indefinite
 proc ::study_test::with_indefinite_candidate {script} {
     rename ::busladder::inductance::matrix ::busladder::inductance::unchanged_matrix
@@ -326,17 +343,28 @@ namespace eval ::study_test {
         concat [lsearch -all -inline -glob $lines "| none |*"] [lrange $lines end-1 end]
     } -result {{| none | slab bench | 5.0 |} {| all | benches, total | 405.2 |} {| all | run, wall time | 215.0 |}}
 
+    test study-12.1 {a wire model fails when the reference does not end at f_top} -setup {
+        set saved [list $::busladder::ladder::halves $::busladder::ladder::layer_counts]
+        set ::busladder::ladder::halves {2}
+        set ::busladder::ladder::layer_counts {4}
+    } -body {
+        set wire {metal met4 width 2e-6 thickness 0.845e-6 height 2.7861e-6 sigma 2.5e7 top 1.8e10}
+        with_points_reversed {::busladder::study::wire_model $wire [makeDirectory study_reversed]}
+    } -cleanup {
+        lassign $saved ::busladder::ladder::halves ::busladder::ladder::layer_counts
+    } -returnCodes error -result {study: met4_w2: the reference ends at 1000000.0 Hz, not at f_top}
+
     # trunk sections of a bench result
 
     # the met4 0.3 um case at ff_100C_1v95 of the trunk tests, whose hand calculation gives a section of
     # 0.277656 mm and 3, 6, 11 and 19 sections
-    test study-12.1 {the section rule of a bench result takes R, L and f_top from the result} -body {
+    test study-13.1 {the section rule of a bench result takes R, L and f_top from the result} -body {
         set result {width 3e-7 top_r 1.937005516230131e+05 top_l 7.09172309571224e-7 wire {top 18.38e9}}
         set outcome [::busladder::bench::section_rule $result {cpersq 8.41537e-6 edgecap 3.6676e-11}]
         list [format %.6g [expr {[dict get $outcome section] * 1e3}]] [lmap entry [dict get $outcome plan] {lindex $entry 1}]
     } -result {0.277656 {3 6 11 19}}
 
-    test study-12.2 {the section table marks a trunk past 40 sections} -body {
+    test study-13.2 {the section table marks a trunk past 40 sections} -body {
         set result {name met4_w0p3 f_top 18.38e9 top_r 1.937005516230131e+05 top_l 7.09172309571224e-7
             capacitance 7.5876611e-11 beta 1131.47 section 2.77656e-4 plan {{0.00075 3} {0.0015 6} {0.003 11} {0.005 over}}}
         lindex [::busladder::report::section_lines [list $result]] 2
