@@ -299,9 +299,13 @@ namespace eval ::inductance_test {
         set values
     } -result {1 1 1 1 1}
 
-    test inductance-7.4 {slab impedance past 300 skin depths fails} -body {
-        ::busladder::inductance::slab 2.5e7 1e-3 1e-3 1e-6 1e12
-    } -returnCodes error -match glob -result {inductance: slab thickness is * skin depths, past the range of the closed form}
+    # the skin depth at 1 GHz and 2.5e7 S/m is 3.1831 um, so these plates are just under and just over 300 depths
+    test inductance-7.4 {slab impedance just past 300 skin depths fails} -body {
+        set frequency 1e9
+        set value [expr {300.0 / sqrt($pi * $frequency * $mu0 * 2.5e7)}]
+        list [llength [::busladder::inductance::slab 2.5e7 1e-3 [expr {$value * 0.9999}] 1e-6 $frequency]] \
+            [catch {::busladder::inductance::slab 2.5e7 1e-3 [expr {$value * 1.0001}] 1e-6 $frequency} other] $other
+    } -match glob -result {2 1 {inductance: slab thickness is 300 skin depths, past the range of the closed form}}
 }
 
 namespace delete ::inductance_test

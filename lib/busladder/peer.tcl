@@ -56,11 +56,7 @@ proc ::busladder::peer::external {ring} {
     set matrix [::busladder::inductance::matrix bar $ring 1]
     lassign [::busladder::matrix::cholesky $matrix "loop inductance of the outer cells"] factor
     set shares [::busladder::matrix::solve $factor [lrepeat [llength $ring] 1.0]]
-    set total [tcl::mathop::+ {*}$shares]
-    if {!($total > 0.0)} {
-        fail "the outer cells give no positive inverse inductance ($total)"
-    }
-    return [expr {1.0 / $total}]
+    return [expr {1.0 / [tcl::mathop::+ {*}$shares]}]
 }
 
 # R(f) and L(f) of the peer, {frequency R L} a point
