@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 10
      - Levy fit of Table I loses the loop data to cancellation with R0 and L0 read at 1 MHz and 7 printed digits.
      - high
-     - Fit z directly with R0 and L0 among the unknowns, 15 printed digits, Householder QR.
-     - Not built yet (loop extraction).
+     - Fit z directly with R0 and L0 among the unknowns, 15 printed digits, Householder QR. As built, the self and mutual impedances share one denominator and each Sanathanan–Koerner iteration weights a point by 1 / |z D|, so the fit minimises the relative error of z. With that fit the data rounded to 9 and to 7 digits come back with worst errors of 1.8 × 10⁻⁶ and −2.6 × 10⁻⁴ percent, both on M_2s,3 (tests loops-2.2 and loops-2.3), so the predicted 2.85 percent miss did not occur.
+     - Loops bench, rows ``table1_recovery`` and ``table1_passive``; ``tests/loops.test`` (Table I solved by ngspice and refitted from 15, 9 and 7 digits); ``tests/levy.test`` (a known rational function, the iteration limit, the mutual's sign both ways).
    * - 11
      - Section count from the oxide wavelength undercounts narrow wires, where R exceeds ωL.
      - medium
@@ -95,10 +95,20 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 17
      - Loop netlists couple each loop to the conductors but not to each other, and ngspice prints a block on the incomplete set of couplings. A log check keyed on that block would fail every loops run.
      - low
-     - The run is to fail only on the line "is not positive definite", which ngspice still prints for an incomplete set when the matrix is indefinite.
-     - Not built yet (loop extraction).
+     - A run fails only on the line "is not positive definite", which ngspice still prints for an incomplete set when the matrix is indefinite. The Table I run of the loops bench counts that line as a figure and goes on.
+     - Loops bench, whose Table I netlist runs with the note on its incomplete set. Its run counts the line instead of failing, and the row ``table1_netlist_definite`` holds the count to 0, so that the fault ``negated_mutual`` also shows as a recovery error. ``tests/loops.test`` (loops-4.3, Table I with its first coupling negated).
    * - 18
      - The closed form of two rectangles on a near pair of very unequal bars. A 1 µm square beside a 15 mm bar loses 2 × 10⁻⁴ in its log GMD to cancellation (tests/inductance.test), which is more than the differences between the slab's layers, and the slab's loop inductance matrix failed its Cholesky check.
      - high
      - Where the fourth power of the pair's largest corner span exceeds 10⁹ times the product of its four sides, the longer bar is halved along its longest side until the halves are far or the loss is small. No candidate of met3 0.3 µm, met5 1.6 µm and met5 10 µm at top frequencies of 8 and 18 GHz is halved, and the ladder bench's figures of the sign-off sample are unchanged by the halving rule.
      - ``tests/inductance.test`` (a 1 µm square beside a 15 mm bar against the closed form in 60-digit arithmetic, both orders, and pairs just inside and just past the limit); ``tests/passivity.test`` (no halving on the sky130 candidates); slab bench.
+   * - 19
+     - ngspice result files read with Tcl's ``string is double``, which takes ``nan``, ``inf`` and hexadecimal. A NaN in an imaginary column stopped the loops stage with a bare arithmetic error, and in a real column it passed on as R. A row holding a brace or a quote stopped the reader outside its own checks.
+     - medium
+     - A result word must be a finite decimal number, and a row is split on white space rather than read as a Tcl list. The Table I reader holds its values to the same pattern.
+     - ``tests/loops.test`` (nan, inf, hexadecimal, brace and quote in a result file and in the Table I file).
+   * - 20
+     - A test file that stopped with an error outside its tests counted no failed test, and ``tests/all.tcl`` exited with 0. The Table I run at the top of a test file failed that way under the negated-mutual patch and went unseen.
+     - medium
+     - ``tests/all.tcl`` fails when ``runAllTests`` reports a test file error, and the ngspice runs of the loops tests sit in the setup of a test.
+     - CI's test step.

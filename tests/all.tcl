@@ -13,7 +13,12 @@ proc tcltest::cleanupTestsHook {} {
     set ::totals(skipped) $numTests(Skipped)
 }
 array set totals {passed 0 failed 0 skipped 0}
-runAllTests
+
+# runAllTests returns 1 when a test failed or a test file stopped with an error outside any test
+set troubled [runAllTests]
 
 puts "$totals(passed) passed, $totals(failed) failed, $totals(skipped) skipped"
-exit [expr {$totals(failed) > 0}]
+if {$troubled && !$totals(failed)} {
+    puts "a test file stopped with an error outside its tests"
+}
+exit [expr {$totals(failed) > 0 || $troubled}]

@@ -197,6 +197,23 @@ namespace eval ::matrix_test {
     test matrix-3.4 {an empty factor fails} -body {
         ::busladder::matrix::solve {} {}
     } -returnCodes error -result {matrix: solve needs a factor and a vector of one size, not 0 and 0}
+
+    # pivot ratio without failing
+
+    test matrix-4.1 {a positive definite matrix gives the same pivot ratio as its factorisation} -body {
+        set rows {{4 2} {2 5}}
+        list [::busladder::matrix::pivot_ratio $rows] [lindex [::busladder::matrix::cholesky $rows] 1]
+    } -result {0.8 0.8}
+
+    # second pivots 4 - 4.1^2 / 4 = -0.2025 and 4 - 3.9^2 / 4 = 0.1975, over the largest diagonal entry 4
+    test matrix-4.2 {a matrix just past positive definite gives its first pivot that is not positive} -body {
+        list [format %.6g [::busladder::matrix::pivot_ratio {{4 4.1} {4.1 4}}]] \
+            [format %.6g [::busladder::matrix::pivot_ratio {{4 3.9} {3.9 4}}]]
+    } -result {-0.050625 0.049375}
+
+    test matrix-4.3 {a garbled matrix still fails} -body {
+        ::busladder::matrix::pivot_ratio {{4 x} {x 4}} sample
+    } -returnCodes error -result {matrix: sample has a non-numeric entry at (0, 1)}
 }
 
 namespace delete ::matrix_test

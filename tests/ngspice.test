@@ -42,6 +42,39 @@ test ngspice-1.2 {an unknown subcircuit fails the run} -body {
     }]
 } -returnCodes error -match glob -result {ngspice: unknown:*}
 
+test ngspice-1.3 {a tolerated line lets the run finish, and the caller counts it} -body {
+    set log [::busladder::ngspice::run $work tolerated [deck_of {
+        "indefinite coupling"
+        "I1 0 a dc 0 ac 1"
+        "R1 a b 1"
+        "L1 b 0 1n"
+        "L2 b 0 1n"
+        "L3 b 0 1n"
+        "K12 L1 L2 0.99"
+        "K13 L1 L3 0.99"
+        "K23 L2 L3 -0.99"
+        ".option noopac"
+        ".control"
+        "ac lin 1 1e9 1e9"
+        ".endc"
+        ".end"
+    }] {{is not positive definite}}]
+    list [expr {[::busladder::ngspice::count $log {is not positive definite}] > 0}] \
+        [::busladder::ngspice::count $log {no such line in any log}]
+} -result {1 0}
+
+test ngspice-1.4 {a tolerated line does not excuse another fatal line} -body {
+    ::busladder::ngspice::run $work tolerated_unknown [deck_of {
+        "unknown subcircuit"
+        "I1 0 a dc 0 ac 1"
+        "X1 a 0 nothing_here"
+        ".control"
+        "ac lin 1 1e9 1e9"
+        ".endc"
+        ".end"
+    }] {{is not positive definite}}
+} -returnCodes error -match glob -result {*nothing_here*}
+
 test ngspice-2.1 {R(f) and L(f) of a series RL branch against a hand calculation} -body {
     set text ".subckt branch in out\nR1 in m 2.5\nL1 m out 3n\n.ends branch\n"
     set points [dict get [::busladder::filament::impedance $work rl [list branch $text] {1e6 3.1622776601683795e9}] branch]

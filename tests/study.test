@@ -155,7 +155,7 @@ namespace eval ::study_test {
 
     test study-4.4 {no accepted result fails} -body {
         ::busladder::bench::worst {{accepted 0 r_err 9.0}} r_err
-    } -returnCodes error -result {bench: no written ladder gives r_err}
+    } -returnCodes error -result {bench: no written model gives r_err}
 
     test study-4.5 {a missed wire without a miss row of its own is unlisted} -body {
         ::busladder::bench::unlisted {{name met5_w10 accepted 1} {name met3_w0p3 accepted 0} {name met4_w2 accepted 0}} \
@@ -335,13 +335,13 @@ namespace eval ::study_test {
 
     # run times
 
-    test study-11.1 {the bench total adds the slab bench and the tech and ladder benches of every corner} -body {
+    test study-11.1 {the bench total adds the slab and loops benches and the tech, ladder and wirefit benches of every corner} -body {
         set lines [::busladder::report::time_lines {
-            {corner tt tech_seconds 10.5 ladder_seconds 200.0 top_seconds 3.0 wires {}}
-            {corner ss tech_seconds 9.5 ladder_seconds 180.25 top_seconds 4.0 wires {}}
-        } {seconds 5.0} 215.0]
+            {corner tt tech_seconds 10.5 ladder_seconds 200.0 top_seconds 3.0 wirefit_seconds 2.5 wires {}}
+            {corner ss tech_seconds 9.5 ladder_seconds 180.25 top_seconds 4.0 wirefit_seconds 1.5 wires {}}
+        } {seconds 5.0} {seconds 0.75} 215.0]
         concat [lsearch -all -inline -glob $lines "| none |*"] [lrange $lines end-1 end]
-    } -result {{| none | slab bench | 5.0 |} {| all | benches, total | 405.2 |} {| all | run, wall time | 215.0 |}}
+    } -result {{| none | slab bench | 5.0 |} {| none | loops bench | 0.8 |} {| all | benches, total | 410.0 |} {| all | run, wall time | 215.0 |}}
 
     test study-12.1 {a wire model fails when the reference does not end at f_top} -setup {
         set saved [list $::busladder::ladder::halves $::busladder::ladder::layer_counts]

@@ -1,6 +1,7 @@
 package provide busladder::bench 0.1
 package require busladder::study
 package require busladder::trunk
+package require busladder::loops
 
 namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
@@ -81,7 +82,7 @@ proc ::busladder::bench::worst {results key {only accepted}} {
         }
     }
     if {$worst eq ""} {
-        fail "no [expr {$only eq "accepted" ? "written ladder" : "result"}] gives $key"
+        fail "no [expr {$only eq "accepted" ? "written model" : "result"}] gives $key"
     }
     return $worst
 }
@@ -214,4 +215,85 @@ proc ::busladder::bench::slab_figures {outcome} {
         kappa [dict get $outcome kappa] \
         branches [dict get $outcome branches] \
         min_pivot_ratio [dict get $outcome pivot]]
+}
+
+# loops bench
+proc ::busladder::bench::loops {folder} {
+    set data [::busladder::loops::table_data $folder]
+    return [dict merge [::busladder::loops::table_fit $data] \
+        [dict create table [dict get $data table] synthesised_pivot [dict get $data pivot] \
+        indefinite [dict get $data indefinite]]]
+}
+
+proc ::busladder::bench::loops_figures {outcome} {
+    return [dict create table1_err_pct [expr {abs([dict get $outcome worst])}] \
+        min_pivot_ratio [dict get $outcome pivot] \
+        indefinite_lines [dict get $outcome indefinite] \
+        table1_fit_err_pct [dict get $outcome fit_error] \
+        table1_iterations [dict get $outcome iterations]]
+}
+
+# wirefit bench
+# references already solved by the ladder bench are taken by wire name, and the others are solved here
+# on the accepted mesh.
+proc ::busladder::bench::wirefit {corner folder {sample ci} {models ""} {solved {}} {top ""}} {
+    if {$models eq ""} {
+        set models $folder
+    }
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    if {$top eq ""} {
+        set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
+    }
+    set pending [::busladder::study::pending]
+
+    set results {}
+    foreach entry [::busladder::study::sample $sample $metals] {
+        lassign $entry metal width
+        set wire [::busladder::study::wire $metals $metal $width $top]
+        set name [::busladder::study::wire_name $metal $width]
+        set start [clock milliseconds]
+        if {[dict exists $solved $name]} {
+            set reference [dict get $solved $name]
+        } else {
+            set reference [::busladder::study::reference $wire [file join $folder $name]]
+        }
+        set result [::busladder::loops::wire_fit $name [dict get $reference response] [dict get $reference sets] \
+            [file join $folder $name]]
+        dict set result metal $metal
+        dict set result width $width
+        dict set result model [::busladder::loops::write_model $result $corner $top $models]
+        dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        lappend results $result
+    }
+    set unlisted {}
+    foreach result $results {
+        if {![dict get $result accepted] && ![dict exists $pending miss:[dict get $result name].loops]} {
+            lappend unlisted [dict get $result name]
+        }
+    }
+    return [dict create results $results top $top unlisted $unlisted]
+}
+
+proc ::busladder::bench::wirefit_figures {outcome} {
+    set results [dict get $outcome results]
+    set figures [dict create f_top_ghz [expr {[dict get $outcome top] / 1e9}]]
+    set pivots {}
+    foreach result $results {
+        set name [dict get $result name]
+        dict set figures ${name}_written [dict get $result accepted]
+        if {[dict get $result loops] eq ""} continue
+        dict set figures ${name}_loops [dict get $result loops]
+        dict set figures ${name}_r_err_pct [expr {abs([dict get $result r_err])}]
+        dict set figures ${name}_l_err_pct [expr {abs([dict get $result l_err])}]
+        dict set figures ${name}_pivot [dict get $result pivot]
+        if {[dict get $result accepted]} {
+            lappend pivots [dict get $result pivot]
+        }
+    }
+    dict set figures r_err_pct [worst $results r_err]
+    dict set figures l_err_pct [worst $results l_err]
+    dict set figures min_pivot_ratio [::busladder::study::least $pivots "written loop model pivot"]
+    dict set figures unlisted_misses [llength [dict get $outcome unlisted]]
+    return $figures
 }

@@ -73,3 +73,18 @@ proc ::busladder::knet::branches {name ports bars sigma matrix {comments {}}} {
     }
     return [subckt $name $ports $resistors $inductors $matrix $comments]
 }
+
+# values scaled by the section length
+# coupling coefficients do not scale.
+proc ::busladder::knet::per_length {text} {
+    set lines {}
+    foreach line [split [string trimright $text] \n] {
+        if {[regexp {^\.subckt } $line]} {
+            append line " length=1e-4"
+        } elseif {[regexp {^([RL]\S+ \S+ \S+) (\S+)$} $line -> head value]} {
+            set line "$head {length*$value}"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}

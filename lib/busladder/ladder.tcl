@@ -107,22 +107,7 @@ proc ::busladder::ladder::build {name wire half count} {
         "kappa [format %.6f $kappa] across the thickness, [format %.6f $width_kappa] across the width" \
         "values per metre, scaled by the length parameter in metres"]
     set text [::busladder::knet::branches $name {in out gnd} $bars $sigma $matrix $comments]
-    set text [scale_by_length $text]
+    set text [::busladder::knet::per_length $text]
     return [dict create text $text pivot $pivot kappa $kappa width_kappa $width_kappa first $first \
         cells $widths thicknesses $thicknesses half $half count $count branches [llength $bars]]
-}
-
-# values scaled by the section length
-# coupling coefficients do not scale.
-proc ::busladder::ladder::scale_by_length {text} {
-    set lines {}
-    foreach line [split [string trimright $text] \n] {
-        if {[regexp {^\.subckt } $line]} {
-            append line " length=1e-4"
-        } elseif {[regexp {^([RL]\S+ \S+ \S+) (\S+)$} $line -> head value]} {
-            set line "$head {length*$value}"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]\n
 }

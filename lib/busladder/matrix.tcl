@@ -8,6 +8,20 @@ proc ::busladder::matrix::fail {message} {
 
 # Cholesky factor and smallest pivot ratio
 proc ::busladder::matrix::cholesky {rows {what matrix}} {
+    lassign [factorise $rows $what] factor smallest failure
+    if {$failure ne ""} {
+        fail $failure
+    }
+    return [list $factor $smallest]
+}
+
+# smallest pivot ratio, the first one not positive where the factorisation stops
+proc ::busladder::matrix::pivot_ratio {rows {what matrix}} {
+    return [lindex [factorise $rows $what] 1]
+}
+
+# factor, smallest pivot ratio and the reason it stopped, if it did
+proc ::busladder::matrix::factorise {rows what} {
     set n [llength $rows]
     if {$n == 0} {
         fail "$what is empty"
@@ -45,7 +59,7 @@ proc ::busladder::matrix::cholesky {rows {what matrix}} {
             set smallest $ratio
         }
         if {!($sum > 0.0)} {
-            fail "$what is not positive definite: pivot $j is $sum ([format %.3g $ratio] of the largest diagonal entry)"
+            return [list {} $smallest "$what is not positive definite: pivot $j is $sum ([format %.3g $ratio] of the largest diagonal entry)"]
         }
         set pivot [expr {sqrt($sum)}]
         lset factor $j $j $pivot
@@ -57,7 +71,7 @@ proc ::busladder::matrix::cholesky {rows {what matrix}} {
             lset factor $i $j [expr {$sum / $pivot}]
         }
     }
-    return [list $factor $smallest]
+    return [list $factor $smallest {}]
 }
 
 # solution of A x = b from the Cholesky factor of A
@@ -90,4 +104,104 @@ proc ::busladder::matrix::solve {factor vector} {
         lset x $i [expr {$sum / [lindex $factor $i $i]}]
     }
     return $x
+}
+
+# householder reflection from the offset on
+proc ::busladder::matrix::reflect {v length vector offset} {
+    set dot 0.0
+    foreach vi $v xi [lrange $vector $offset end] {
+        set dot [expr {$dot + $vi * $xi}]
+    }
+    set factor [expr {2.0 * $dot / $length}]
+    set i $offset
+    foreach vi $v {
+        lset vector $i [expr {[lindex $vector $i] - $factor * $vi}]
+        incr i
+    }
+    return $vector
+}
+
+# least-squares solution of A x = b by Householder QR
+# the columns are scaled to unit length first, as the powers of a normalised frequency span many decades.
+proc ::busladder::matrix::least_squares {rows vector} {
+    set m [llength $rows]
+    set n [llength [lindex $rows 0]]
+    if {$n == 0 || $m < $n} {
+        fail "least squares needs at least as many rows as columns, not $m rows of $n"
+    }
+    if {[llength $vector] != $m} {
+        fail "least squares: [llength $vector] right-hand values for $m rows"
+    }
+    set columns [lrepeat $n {}]
+    foreach row $rows value $vector {
+        if {[llength $row] != $n} {
+            fail "least squares: a row has [llength $row] entries, not $n"
+        }
+        foreach entry [concat $row [list $value]] {
+            if {![string is double -strict $entry] || $entry != $entry || abs($entry) == Inf} {
+                fail "least squares: '$entry' is not a finite number"
+            }
+        }
+        for {set j 0} {$j < $n} {incr j} {
+            lset columns $j end+1 [expr {double([lindex $row $j])}]
+        }
+    }
+    set b [lmap value $vector {expr {double($value)}}]
+
+    # column scaling
+    set scales {}
+    for {set j 0} {$j < $n} {incr j} {
+        set sum 0.0
+        foreach entry [lindex $columns $j] {
+            set sum [expr {$sum + $entry * $entry}]
+        }
+        if {!($sum > 0.0)} {
+            fail "least squares: column $j is zero"
+        }
+        set scale [expr {sqrt($sum)}]
+        lappend scales $scale
+        lset columns $j [lmap entry [lindex $columns $j] {expr {$entry / $scale}}]
+    }
+
+    # reflections
+    set diagonal {}
+    for {set k 0} {$k < $n} {incr k} {
+        set column [lindex $columns $k]
+        set sum 0.0
+        for {set i $k} {$i < $m} {incr i} {
+            set sum [expr {$sum + [lindex $column $i] ** 2}]
+        }
+        set head [lindex $column $k]
+        set alpha [expr {($head >= 0.0 ? -1.0 : 1.0) * sqrt($sum)}]
+        set v [lrange $column $k end]
+        lset v 0 [expr {$head - $alpha}]
+        set length [expr {$sum - $head * $head + ($head - $alpha) ** 2}]
+        lappend diagonal $alpha
+        if {!($length > 0.0)} {
+            fail "least squares: column $k is a combination of the others"
+        }
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+            lset columns $j [reflect $v $length [lindex $columns $j] $k]
+        }
+        set b [reflect $v $length $b $k]
+    }
+
+    # rank and back substitution
+    set largest 0.0
+    foreach value $diagonal {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    set x [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set pivot [lindex $diagonal $k]
+        if {abs($pivot) <= 1e-14 * $n * $largest} {
+            fail "least squares: the columns are dependent (pivot $k is [format %.3g [expr {abs($pivot) / $largest}]] of the largest)"
+        }
+        set sum [lindex $b $k]
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $columns $j $k] * [lindex $x $j]}]
+        }
+        lset x $k [expr {$sum / $pivot}]
+    }
+    return [lmap value $x scale $scales {expr {$value / $scale}}]
 }

@@ -54,7 +54,8 @@ proc ::busladder::ngspice::spiceinit {folder} {
 }
 
 # one batch run in its own folder
-proc ::busladder::ngspice::run {folder name deck} {
+# a line that matches a tolerated pattern does not fail the run, and the caller must count it in the log.
+proc ::busladder::ngspice::run {folder name deck {tolerated {}}} {
     variable fatal
     if {[auto_execok ngspice] eq ""} {
         fail "the ngspice command is not on PATH"
@@ -80,6 +81,7 @@ proc ::busladder::ngspice::run {folder name deck} {
     close $handle
     foreach line [split $log \n] {
         foreach pattern $fatal {
+            if {$pattern in $tolerated} continue
             if {[regexp -- $pattern $line]} {
                 fail "$name: [string trim $line] (see $logfile)"
             }
@@ -95,6 +97,11 @@ proc ::busladder::ngspice::run {folder name deck} {
     return $log
 }
 
+# log lines that match a pattern
+proc ::busladder::ngspice::count {log pattern} {
+    return [llength [regexp -all -inline -line -- "^.*$pattern.*\$" $log]]
+}
+
 # wrdata rows
 proc ::busladder::ngspice::table {path columns} {
     if {![file readable $path]} {
@@ -103,25 +110,31 @@ proc ::busladder::ngspice::table {path columns} {
     set handle [open $path]
     set rows {}
     while {[gets $handle line] >= 0} {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {[llength $line] != $columns} {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        if {[llength $words] != $columns} {
             close $handle
-            fail "[file tail $path]: a row has [llength $line] columns, not $columns: $line"
+            fail "[file tail $path]: a row has [llength $words] columns, not $columns: [string trim $line]"
         }
-        foreach word $line {
-            if {![string is double -strict $word]} {
+        foreach word $words {
+            if {![number $word]} {
                 close $handle
                 fail "[file tail $path]: unreadable number '$word'"
             }
         }
-        lappend rows $line
+        lappend rows $words
     }
     close $handle
     if {![llength $rows]} {
         fail "[file tail $path] holds no rows"
     }
     return $rows
+}
+
+# a finite decimal number, as ngspice prints it
+# string is double alone takes nan, inf and hexadecimal.
+proc ::busladder::ngspice::number {word} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
 # measures by name

@@ -89,11 +89,13 @@ proc ::busladder::report::histogram_lines {series} {
 }
 
 # held-out errors of every wire by metal
-proc ::busladder::report::metal_histograms {wires} {
+# models pairs a result key with its column label. A model with no point in a metal has no column there.
+proc ::busladder::report::metal_histograms {wires {models {held_errors ladder exp_held_errors peer}}} {
     set metals {}
     foreach wire $wires {
         set metal [dict get $wire metal]
-        foreach key {held_errors exp_held_errors} model {ladder peer} {
+        foreach {key model} $models {
+            if {![dict exists $wire $key]} continue
             foreach point [dict get $wire $key] {
                 lassign $point frequency r l
                 dict lappend metals $metal [list $model R] $r [list $model L] $l
@@ -102,13 +104,20 @@ proc ::busladder::report::metal_histograms {wires} {
     }
     set lines {}
     foreach metal [lsort [dict keys $metals]] {
-        set series {}
+        set found {}
         foreach {label value} [dict get $metals $metal] {
-            dict lappend series $label $value
+            dict lappend found $label $value
         }
-        set series [dict create {ladder R} [dict get $series {ladder R}] {ladder L} [dict get $series {ladder L}] \
-            {peer R} [dict get $series {peer R}] {peer L} [dict get $series {peer L}]]
-        lappend lines "#### $metal" "" "[llength [dict get $series {ladder R}]] held-out points." "" \
+        set series {}
+        foreach {key model} $models {
+            foreach part {R L} {
+                if {[dict exists $found [list $model $part]]} {
+                    dict set series [list $model $part] [dict get $found [list $model $part]]
+                }
+            }
+        }
+        set first [lindex [dict keys $series] 0]
+        lappend lines "#### $metal" "" "[llength [dict get $series $first]] held-out points." "" \
             {*}[histogram_lines $series] ""
     }
     return $lines
@@ -126,13 +135,29 @@ proc ::busladder::report::corner_study {corner folder sample} {
     set ladder_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     wire_log [dict get $outcome results] [file join $folder ladder ladder.txt]
 
-    set wires {}
+    set solved {}
     foreach result [dict get $outcome results] {
-        lappend wires [dict remove $result text wire]
+        dict set solved [dict get $result name] [dict create response [dict get $result reference] sets [dict get $result sets]]
+    }
+    set start [clock milliseconds]
+    set fitted [::busladder::bench::wirefit $corner [file join $folder wirefit] $sample $root $solved [dict get $outcome top top]]
+    set wirefit_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    wirefit_log [dict get $fitted results] [file join $folder wirefit wirefit.txt]
+
+    set wires {}
+    set loops {}
+    foreach result [dict get $outcome results] fit [dict get $fitted results] {
+        set wire [dict remove $result text wire reference sets]
+        if {[dict exists $fit held_errors]} {
+            dict set wire loops_held_errors [dict get $fit held_errors]
+        }
+        lappend wires $wire
+        lappend loops [dict remove $fit model text]
     }
     return [dict create corner [dict get $corner name] tech $tech tech_seconds $tech_seconds \
         ladder_seconds $ladder_seconds top [dict get $outcome top] top_seconds [dict get $outcome top_seconds] \
-        wires $wires unlisted [dict get $outcome unlisted]]
+        wires $wires unlisted [dict get $outcome unlisted] \
+        loops $loops wirefit_seconds $wirefit_seconds loops_unlisted [dict get $fitted unlisted]]
 }
 
 proc ::busladder::report::percent {value} {
@@ -203,10 +228,15 @@ proc ::busladder::report::dropped_lines {results} {
             lappend lines "- $candidate: $message"
         }
     }
-    if {![llength $lines]} {
-        return [list "No ladder candidate failed its Cholesky check."]
+    return [listing $lines "No ladder candidate failed its Cholesky check." "Ladder candidates dropped by their Cholesky check:"]
+}
+
+# a list under its heading, or one line where it is empty
+proc ::busladder::report::listing {items empty heading} {
+    if {![llength $items]} {
+        return [list $empty]
     }
-    return [concat [list "Ladder candidates dropped by their Cholesky check:" ""] $lines]
+    return [concat [list $heading ""] $items]
 }
 
 proc ::busladder::report::candidate_rows {candidates} {
@@ -223,6 +253,72 @@ proc ::busladder::report::candidate_rows {candidates} {
         lappend rows $row
     }
     return $rows
+}
+
+# loop models of the wires
+proc ::busladder::report::wirefit_header {} {
+    return [list "| wire | loops | R error (%) | L error (%) | tuning error (%) | iterations | smallest pivot | model |" \
+        "|---|---|---|---|---|---|---|---|"]
+}
+
+proc ::busladder::report::wirefit_rows {results} {
+    set rows {}
+    foreach result $results {
+        if {[dict get $result loops] eq ""} {
+            lappend rows "| [dict get $result name] | none | | | | | | [dict get $result failure] |"
+            continue
+        }
+        lappend rows [format "| %s | %d | %s | %s | %.3f | %d | %.4f | %s |" [dict get $result name] \
+            [dict get $result loops] [percent [dict get $result r_err]] [percent [dict get $result l_err]] \
+            [dict get $result tuning_error] [dict get $result iterations] [dict get $result pivot] \
+            [expr {[dict get $result accepted] ? "written" : "missed"}]]
+    }
+    return $rows
+}
+
+# loop counts that gave no passive fit
+proc ::busladder::report::wirefit_dropped {results} {
+    set lines {}
+    foreach result $results {
+        dict for {order message} [dict get $result dropped] {
+            lappend lines "- [dict get $result name], $order loops: $message"
+        }
+    }
+    return [listing $lines "Every loop count of every wire gave a passive fit." "Loop counts dropped:"]
+}
+
+proc ::busladder::report::wirefit_log {results path} {
+    set lines [wirefit_header]
+    lappend lines {*}[wirefit_rows $results]
+    lappend lines "" {*}[wirefit_dropped $results]
+    lappend lines "" "Held-out errors of the loop models by metal, in bins of 1 percent." "" \
+        {*}[metal_histograms $results {held_errors loops}]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Table I recovery
+proc ::busladder::report::loops_lines {outcome} {
+    set lines [list [format "The loops of Table I were written by the K writer, solved by ngspice AC from 1 MHz to 100 GHz and refitted with common poles in %d Sanathanan-Koerner iterations. The worst parameter error is %s percent (%s). The refitted model's smallest Cholesky pivot is %.4f of its largest diagonal entry (%.4f for the table itself), and its worst held-out error of the self impedances is %.2e percent. The mutual impedance's residues differ from the products of the loop mutuals taken from the self impedances by at most %.2e of their size. The ngspice log holds %d lines that find the written inductance matrix not positive definite." \
+        [dict get $outcome iterations] [format %+.2e [dict get $outcome worst]] [dict get $outcome worst_name] \
+        [dict get $outcome pivot] [dict get $outcome synthesised_pivot] [dict get $outcome fit_error] \
+        [dict get $outcome mismatch] [dict get $outcome indefinite]] \
+        "" "| parameter | Table I (SI per metre) | recovered | error (%) |" "|---|---|---|---|"]
+    dict for {name value} [dict get $outcome table] {
+        set error chosen
+        if {[dict exists $outcome errors $name]} {
+            set error [format %+.2e [dict get $outcome errors $name]]
+        }
+        lappend lines [format "| %s | %.6g | %.6g | %s |" $name $value [dict get $outcome recovered $name] $error]
+    }
+    return $lines
+}
+
+proc ::busladder::report::loops_log {outcome path} {
+    set handle [open $path w]
+    puts $handle [join [loops_lines $outcome] \n]
+    close $handle
 }
 
 # slab bench log
@@ -248,7 +344,7 @@ proc ::busladder::report::slab_lines {outcome} {
             [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
 }
 
-proc ::busladder::report::write {corners slab folder run sample wall} {
+proc ::busladder::report::write {corners slab loops folder run sample wall} {
     file mkdir $folder
     set lines [list "# busladder run $run" ""]
     lappend lines "Produced by `bin/busladder run --name $run --sample $sample`, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A wire whose ladder misses 5 percent is not written." ""
@@ -272,12 +368,20 @@ proc ::busladder::report::write {corners slab folder run sample wall} {
         lappend lines {*}[dropped_lines [dict get $corner wires]] ""
     }
 
-    lappend lines "## Error histograms" "" "The R and L errors of the written or missed ladder and of the exponential peer at every held-out frequency of every wire of a metal, over all corners, in bins of 1 percent. A bin holds its lower edge. The peer is reported beside the ladder and is never gated." ""
+    lappend lines "## Loop models" "" "Each wire's loop model is fitted to its filament reference on the tuning set, with the fewest loops whose tuning error is within 1 percent, and its written netlist is solved by ngspice on the held-out set. A model that is not passive is not written." ""
+    foreach corner $corners {
+        lappend lines "### [dict get $corner corner]" "" {*}[wirefit_header] {*}[wirefit_rows [dict get $corner loops]] ""
+        lappend lines {*}[wirefit_dropped [dict get $corner loops]] ""
+    }
+
+    lappend lines "## Error histograms" "" "The R and L errors of the written or missed ladder, of the exponential peer and of the loop model at every held-out frequency of every wire of a metal, over all corners, in bins of 1 percent. A bin holds its lower edge. The peer is reported beside the ladder and is never gated." ""
     set wires {}
     foreach corner $corners {
         lappend wires {*}[dict get $corner wires]
     }
-    lappend lines {*}[metal_histograms $wires]
+    lappend lines {*}[metal_histograms $wires {held_errors ladder exp_held_errors peer loops_held_errors loops}]
+
+    lappend lines "## Table I" "" {*}[loops_lines $loops] ""
 
     lappend lines "## Slab" "" {*}[slab_lines $slab] ""
 
@@ -298,13 +402,14 @@ proc ::busladder::report::write {corners slab folder run sample wall} {
         }
     }
 
-    lappend lines {*}[time_lines $corners $slab $wall]
+    lappend lines {*}[time_lines $corners $slab $loops $wall]
 
     set handle [open [file join $folder summary.md] w]
     puts $handle [join $lines \n]
     close $handle
 
     set rows [list "corner,figure,value"]
+    lappend rows "none,loops.table1_err_pct,[expr {abs([dict get $loops worst])}]" "none,loops.min_pivot_ratio,[dict get $loops pivot]"
     foreach corner $corners {
         set name [dict get $corner corner]
         foreach key {rs_vs_lef_pct rdc_err_pct} {
@@ -313,6 +418,13 @@ proc ::busladder::report::write {corners slab folder run sample wall} {
         foreach wire [dict get $corner wires] {
             foreach key {r_err l_err exp_r_err exp_l_err external tuning_error mesh_change m n branches kappa width_kappa accepted} {
                 lappend rows "$name,[dict get $wire name].$key,[dict get $wire $key]"
+            }
+        }
+        foreach fit [dict get $corner loops] {
+            foreach key {loops r_err l_err tuning_error pivot accepted} {
+                if {[dict exists $fit $key]} {
+                    lappend rows "$name,[dict get $fit name].loops_$key,[dict get $fit $key]"
+                }
             }
         }
     }
@@ -325,10 +437,11 @@ proc ::busladder::report::write {corners slab folder run sample wall} {
 # run times
 # the benches of a corner run one after the other, and corners run side by side, so the bench total is
 # the single-thread time and the wall time is what the run took.
-proc ::busladder::report::time_lines {corners slab wall} {
+proc ::busladder::report::time_lines {corners slab loops wall} {
     set lines [list "## Run times" "" "Seconds of each stage and bench, single-thread." "" "| corner | stage or bench | seconds |" "|---|---|---|"]
     lappend lines [format "| none | slab bench | %.1f |" [dict get $slab seconds]]
-    set total [dict get $slab seconds]
+    lappend lines [format "| none | loops bench | %.1f |" [dict get $loops seconds]]
+    set total [expr {[dict get $slab seconds] + [dict get $loops seconds]}]
     foreach corner $corners {
         set name [dict get $corner corner]
         lappend lines [format "| %s | tech bench | %.1f |" $name [dict get $corner tech_seconds]]
@@ -339,7 +452,8 @@ proc ::busladder::report::time_lines {corners slab wall} {
                 lappend lines [format "| %s | ladder bench, %s %s | %.1f |" $name [dict get $wire name] $label [dict get $wire ${stage}_seconds]]
             }
         }
-        set total [expr {$total + [dict get $corner tech_seconds] + [dict get $corner ladder_seconds]}]
+        lappend lines [format "| %s | wirefit bench | %.1f |" $name [dict get $corner wirefit_seconds]]
+        set total [expr {$total + [dict get $corner tech_seconds] + [dict get $corner ladder_seconds] + [dict get $corner wirefit_seconds]}]
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
     lappend lines [format "| all | run, wall time | %.1f |" $wall]

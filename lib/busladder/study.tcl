@@ -31,21 +31,29 @@ proc ::busladder::study::fail {message} {
     return -code error -errorcode {BUSLADDER STUDY} "study: $message"
 }
 
-# largest value
+# largest and smallest value
 proc ::busladder::study::greatest {values what} {
+    return [extreme $values $what 1]
+}
+
+proc ::busladder::study::least {values what} {
+    return [extreme $values $what -1]
+}
+
+proc ::busladder::study::extreme {values what sense} {
     if {![llength $values]} {
         fail "no value of $what to compare"
     }
-    set largest {}
+    set found {}
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || $value != $value} {
             fail "$what '$value' is not a number"
         }
-        if {$largest eq "" || $value > $largest} {
-            set largest $value
+        if {$found eq "" || $sense * $value > $sense * $found} {
+            set found $value
         }
     }
-    return $largest
+    return $found
 }
 
 proc ::busladder::study::slurp {path} {
@@ -250,6 +258,18 @@ proc ::busladder::study::within {errors} {
     return [expr {abs([dict get $errors r]) <= $bound_pct && abs([dict get $errors l]) <= $bound_pct}]
 }
 
+# filament reference on the accepted mesh over the whole band
+proc ::busladder::study::reference {wire folder} {
+    set sets [::busladder::band::sets [dict get $wire top]]
+    set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
+    lassign [list [dict get $wire width] [dict get $wire thickness] [dict get $wire height]] w t h
+    set smallest [::busladder::filament::choose $w $t $h]
+    set bars [::busladder::filament::mesh $w $t $h $smallest]
+    set sub [::busladder::filament::subckt reference $bars [dict get $wire sigma]]
+    set response [dict get [::busladder::filament::impedance $folder reference [list reference [dict get $sub text]] $frequencies] reference]
+    return [dict create sets $sets smallest $smallest bars $bars response $response]
+}
+
 # reference, refinement and tuned ladder
 proc ::busladder::study::wire_model {wire folder} {
     variable bound_pct
@@ -262,14 +282,11 @@ proc ::busladder::study::wire_model {wire folder} {
     set times {}
 
     lassign [list [dict get $wire width] [dict get $wire thickness] [dict get $wire height]] w t h
-    set smallest [::busladder::filament::choose $w $t $h]
-    set coarse [::busladder::filament::mesh $w $t $h $smallest]
-    set fine [::busladder::filament::mesh $w $t $h [expr {$smallest / $::busladder::filament::refinement}]]
+    set accepted_mesh [timed times {reference $wire $folder}]
+    set coarse [dict get $accepted_mesh bars]
+    set reference [dict get $accepted_mesh response]
+    set fine [::busladder::filament::mesh $w $t $h [expr {[dict get $accepted_mesh smallest] / $::busladder::filament::refinement}]]
 
-    set reference [timed times {
-        set sub [::busladder::filament::subckt reference $coarse [dict get $wire sigma]]
-        dict get [::busladder::filament::impedance $folder reference [list reference [dict get $sub text]] $frequencies] reference
-    }]
     set refined [timed times {
         set sub [::busladder::filament::subckt refined $fine [dict get $wire sigma]]
         dict get [::busladder::filament::impedance $folder refined [list refined [dict get $sub text]] [dict get $sets held]] refined
@@ -321,7 +338,7 @@ proc ::busladder::study::wire_model {wire folder} {
         candidates $table external $external exp_r_err [dict get $peer_errors r] exp_l_err [dict get $peer_errors l] \
         held_errors [pointwise [dict get $responses $best] $reference [dict get $sets held]] \
         exp_held_errors [pointwise $peer $reference [dict get $sets held]] \
-        top_r [lindex $top 1] top_l [lindex $top 2]]
+        top_r [lindex $top 1] top_l [lindex $top 2] reference $reference sets $sets]
 }
 
 # every candidate of a wire

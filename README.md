@@ -1,6 +1,6 @@
 # busladder
 
-busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The top frequency of the band comes from the fastest edge of the drivers, simulated from their layouts extracted with capacitance.
+busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The top frequency of the band comes from the fastest edge of the drivers, simulated from their layouts extracted with capacitance.
 
 The flow reads every metal property from the kit at run time, computes closed-form partial inductances in Tcl, and leaves all circuit solutions to ngspice. The design is described in `doc/busladder.md`, and the findings of its review are tracked in `doc/design_review.rst`.
 
@@ -22,13 +22,13 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job writes the accepted ladder models to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
+The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
 
 ## Sign-off
 
     signoff run signoff/busladder.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose model misses its bound and is therefore not written. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose ladder or loop model misses its bound and is therefore not written. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
 
 ## Layout
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-busladder reduces the series impedance of a long sky130 wire on met3, met4 or met5 to a small RLK ladder that a transient simulator runs quickly, and holds that ladder to a filament reference over the band that the drivers excite. The flow runs in one direction. The technology reader builds a metal table from the kit, the driver edges fix the top frequency, the filament reference gives R(f) and L(f) per unit length, and the ladder is tuned on one set of frequencies and accepted on another.
+busladder reduces the series impedance of a long sky130 wire on met3, met4 or met5 to a small RLK ladder that a transient simulator runs quickly, and holds that ladder to a filament reference over the band that the drivers excite. The flow runs in one direction. The technology reader builds a metal table from the kit, the driver edges fix the top frequency, the filament reference gives R(f) and L(f) per unit length, and the ladder is tuned on one set of frequencies and accepted on another. The same reference is fitted by a rational function whose partial fractions are written as passive R, L and K current loops, under the same split of the frequencies.
 
 | stage | package | reads | gives |
 |---|---|---|---|
@@ -12,10 +12,11 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | filament reference | `filament` | cross-section, metal table, band | R(f) and L(f) per metre |
 | reduced ladder | `ladder` | cross-section, metal table, f_top | ladder subcircuit |
 | exponential peer | `peer` | cross-section, metal table, band | R(f) and L(f) per metre |
+| loop extraction | `levy`, `loops` | reference R(f) and L(f), Table I | passive R, L and K loop subcircuit |
 | trunk sections | `trunk` | R and L at f_top, metal table, trunk lengths | section count a trunk |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
-The base packages are `tech`, `inductance` (closed forms), `matrix` (Cholesky factor and solution), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
+The base packages are `tech`, `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
 
 ## Technology data
 
@@ -81,6 +82,40 @@ L_ext is the wire as a perfect conductor. The cells of the reference mesh that l
 
 The peer is computed for every sample wire at every corner and compared with the reference at the held-out frequencies. Its worst errors stand beside the ladder's in the bench log and the report, and the ladder bench prints them as `exp_r_err_pct` and `exp_l_err_pct`. The locked row `peer_resistance` is a stretch row, printed and never gated.
 
+## Loop extraction
+
+A loop model follows Section III of the coupled-interconnect paper. Each conductor is a series resistance R0 and inductance L0. Each effective current loop i is a resistance R_s,i in series with an inductance L_s,i, closed on the ground port, and coupled to conductor a by the mutual inductance M_a,i. The loops are not coupled to each other. With the other conductors open, the self impedance of conductor a has the form of eq. 9 and the mutual impedance of conductors a and b that of eq. 10.
+
+| quantity | form |
+|---|---|
+| self impedance | z_aa(s) = R0 + s L0 − s² Σ M_a,i² / (R_s,i + s L_s,i) |
+| mutual impedance | z_ab(s) = s M_ab − s² Σ M_a,i M_b,i / (R_s,i + s L_s,i) |
+| fitted function (eq. 12) | (A_0 + A_1 s + … + A_n+1 s^(n+1)) / (1 + B_1 s + … + B_n s^n), s normalised to 1 GHz |
+| expansion | q_1 s + q_0 + Σ k_i / (s − p_i) |
+| loop residue | r_i = −k_i / p_i² |
+| conductor | R0 = A_0, L0 = q_1 + Σ r_i |
+| loop | R_s,i = −p_i L_s,i, M_a,i = sqrt(r_i L_s,i) |
+
+The `levy` package fits eq. 12 to z(s) itself, with R0 and L0 among the unknowns. Levy's linearised residual N(s) − z D(s) is divided by |z| and by the last iteration's |D(s)|, so that each Sanathanan–Koerner iteration minimises the relative error of z. The first iteration takes D = 1. The iterations stop when no pole moves by more than 10⁻⁹ of its size, and a fit that has not settled after 50 iterations fails. The least-squares problem is solved by a Householder QR in `matrix`, with every column scaled to unit length, because the powers of s span many decades over the band. The poles are the roots of D, found by Weierstrass iteration (at most 500 steps) and one Newton step. A complex or unstable pole fails the fit, since no loop has it.
+
+Where several conductors share the loops, their self impedances and the mutual impedance of every pair are fitted together with one denominator, so every impedance has the same poles. The mutuals of conductor 1 to the loops are taken as positive. The size of each other conductor's mutual comes from its own self impedance, and its sign from the residue of its mutual impedance with conductor 1. The mutual inductance M_ab is the L0 of the mutual impedance of a and b. The residues of the mutual impedances are not otherwise used. Their largest departure from M_a,i M_b,i / L_s,i, over that product, is kept with the model as its mismatch and printed in the loops bench log.
+
+### Passivity
+
+Each R and L must be positive, and the whole inductance matrix, conductors first and loops after them, must pass a Cholesky factorisation in Tcl. The smallest pivot over the largest diagonal entry is reported with the model. A model that fails is not written, and the reason names the failing pivot. The refitted Table I model is compared and never written, so its pivot is printed as a figure even where it is not positive.
+
+The K writer of `knet` writes every loop netlist, as it writes the ladders and the filament references. It writes a K line for each non-zero mutual only, so the loops are coupled to the conductors and not to each other. ngspice prints a note on that incomplete set of couplings, which is not an error. It prints the line "is not positive definite" when the matrix of an incomplete set is indefinite, and that line fails every ngspice run of busladder but one. The Table I run of the loops bench counts such lines instead and prints the count as `indefinite_lines`, which the row `table1_netlist_definite` holds to 0. The run then goes on, so a netlist written with a wrong coupling shows in the recovered parameters and their pivot as well.
+
+### Table I
+
+The test case is Table I of the coupled-interconnect paper, two conductors and three loops with L_s = 10 nH/cm. Its values are kept in `tests/fixtures/table1.txt`, which the script `tests/fixtures/table1.tcl` writes from the text of the paper. The scanned text reads the mutual of conductor 1 to loop 1 as "4 806 nH/cm" with the decimal point lost, and the script writes it as 4.806 nH/cm and says so in the file.
+
+The loops bench converts the table to SI units per metre, checks its passivity, writes its netlist and solves it with the deck `decks/coupled_impedance.sp`. The deck drives each conductor in turn with a 1 A AC current while the other is open, and gives z11, z21, z12 and z22 in one run, from 1 MHz to 100 GHz with 15 printed digits. The refit takes z11, z22 and z12 on the tuning set of a band whose top is 100 GHz (10 points a decade), with three poles and the table's L_s. The held-out set serves only the check of the refitted self impedances against the solution. Its loops are numbered by falling R_s, as in the table, and each of the 14 recovered parameters is compared with the table. The L_s are chosen and not recovered.
+
+### Wire loop models
+
+A wire's loop model has one conductor. It is fitted to the filament reference on the tuning set with 1, 2, 3 and 4 loops. L_s is chosen equal to the fitted L0, so each coupling coefficient is sqrt(r_i / L0). A loop count whose fit does not settle or is not passive is dropped and listed. The choice is the ladder's rule: the fewest loops whose worst R or L error on the tuning set is within 1 percent, or the least error where none is. The netlist that will be written is solved by ngspice at the held-out frequencies and compared with the reference. Within 5 percent it is written as `models/<corner>/<wire>.loops.sp`, beside the ladder, as the subcircuit `<wire>_loops` with the ports `in`, `out` and `gnd` and the length parameter of the ladder.
+
 ## Trunk sections
 
 A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of the wavelength on the wire at f_top. β is the phase constant Im sqrt((R + jωL) · jωC), taken from the reference's R and L at f_top and from the capacitance C = CPERSQDIST · w + 2 · EDGECAPACITANCE of the technology LEF. On the narrow wires R exceeds ωL, and β is then larger than ω sqrt(LC), so a wavelength in the oxide would give too few sections. A trunk that needs more than 40 sections is listed and not run. The ladder bench log and the report give the count for each trunk length of the specification (0.75, 1.5, 3 and 5 mm).
@@ -99,9 +134,9 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses and checks the tools that come with the machine |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab bench, the tech and ladder benches of every corner, one worker a corner, and the report |
-| `bin/busladder bench tech\|ladder ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
-| `bin/busladder bench slab ?--dir FOLDER?` | the slab bench, which takes no corner |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the tech, ladder and wirefit benches of every corner, one worker a corner, and the report |
+| `bin/busladder bench tech\|ladder\|wirefit ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
+| `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 
@@ -123,8 +158,16 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | ladder | `WIRE_exp_r_err_pct`, `WIRE_exp_l_err_pct` | the peer's errors on each sample wire |
 | slab | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the layered slab against the exact slab |
 | slab | `kappa`, `branches`, `min_pivot_ratio`, `f_top_ghz` | the slab ladder's growth across the thickness, its size, its smallest Cholesky pivot over the largest diagonal entry and its top frequency |
+| loops | `table1_err_pct` | worst error of a recovered Table I parameter |
+| loops | `min_pivot_ratio` | smallest Cholesky pivot of the recovered Table I model over its largest diagonal entry, or the first pivot that is not positive |
+| loops | `indefinite_lines` | lines of the Table I ngspice log that find the written matrix not positive definite |
+| loops | `table1_fit_err_pct`, `table1_iterations` | worst held-out R or L error of the recovered model against the solved self impedances, and the iterations of the fit |
+| wirefit | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written loop models |
+| wirefit | `min_pivot_ratio` | smallest Cholesky pivot of a written loop model |
+| wirefit | `unlisted_misses` | sample wires whose loop model is not written and that have no `miss:WIRE.loops` row |
+| wirefit | `WIRE_loops`, `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_pivot`, `WIRE_written` | each sample wire's loop count, errors, pivot and whether its model is written |
 
-The tech and ladder benches run the `ci` sample, each wire at its Magic height. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error.
+The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. The wirefit bench builds each reference on its accepted mesh without the refinement, which the ladder bench alone runs. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
 ## Faults
 
@@ -132,6 +175,9 @@ The tech and ladder benches run the `ci` sample, each wire at its Magic height. 
 |---|---|---|
 | conductivity off by 1000 | the reader's milliohm to ohm conversion is dropped | tech bench, `tech_sheet_resistance` |
 | layer growth inverted | the geometric series returns its sizes in reverse order | slab bench, `slab_resistance` |
+| one mutual inductance negated | the K writer negates the first coupling it writes | loops bench, `table1_recovery` |
+
+The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
 ## Differences from the architecture
 
@@ -145,13 +191,17 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220b`, made by `bin/busladder run --name 20261220b` on the main sample. Its ladders are the same as those of run 20261220 to every printed digit.
+The figures below are from the report `reports/20261220c`, made by `bin/busladder run --name 20261220c` on the main sample. Its ladders, slab and trunk sections are the same as those of runs 20261220 and 20261220b to every printed digit.
 
 Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
 
 The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is exercised by the slab alone, which reads R −1.29 percent and L +1.27 percent at its top frequency of 4.04 GHz.
 
 The exponential peer misses the 5 percent of the stretch row `peer_resistance` wherever the skin depth at f_top is small beside the width. It reads R −27.2 percent on met5 10 µm at tt_025C_1v80, −18.6 percent at ss_n40C_1v44 and −23.7 percent at ff_100C_1v95, and −16.0 percent on met4 10 µm. The 1-D model spreads the current evenly around the faces, where the reference crowds it toward the ground plane and the edges. Its L is 6 to 11.2 percent low at every held-out frequency, because below the frequency where 2δ reaches the thickness it has no internal inductance. The row stands in `signoff/pending` with these figures.
+
+Every wire of the main sample has a passive loop model at every corner, 30 in all. Each takes one loop but met5 10 µm at tt_025C_1v80, which takes two. The worst held-out errors are R −2.15 percent and L −0.33 percent, both on met5 10 µm at ff_100C_1v95, where one loop meets the tuning bound with 0.95 percent. The next worst R is −0.71 percent on met4 10 µm at tt_025C_1v80. The smallest pivot ratio is 0.937 (met3 2 µm). Loop counts above the chosen one mostly fail to settle within 50 iterations, because the reference holds no more poles for them to fit. They are dropped and listed in the report and do not bear on the choice.
+
+The loops bench recovers Table I in 2 iterations with a worst error of 9.3 × 10⁻¹³ percent (M_1s,3), so 15 printed digits are far more than the fit needs. Rounded to 9 and to 7 digits, the same data come back within 1.8 × 10⁻⁶ and 2.6 × 10⁻⁴ percent (tests loops-2.2 and loops-2.3), against the 2.85 percent on R_s,1 that the review predicted at 7 digits.
 
 The trunk sections are counted for every wire, and the trunk benches that will use them are not built yet. The most sections are 19, for a 5 mm trunk of met3 0.3 µm or met4 0.3 µm at ff_100C_1v95, so no trunk of the main sample is past 40.
 
@@ -162,4 +212,4 @@ Run 20261219 was made with the thin-conductor form that the layered form replace
 | short name | title | used for |
 |---|---|---|
 | the PEEC skin-effect paper | A. E. Ruehli, G. Antonini, L. J. Jiang, "Skin-Effect Loss Models for Time- and Frequency-Domain PEEC Solver", Proceedings of the IEEE, vol. 101, no. 2, 2013 | the layered skin-effect ladder and its geometric series (Section IV-B, eq. 29) |
-| the coupled-interconnect paper | J. Zheng, V. K. Tripathi, A. Weisshaar, "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate", IEEE Transactions on Microwave Theory and Techniques, 2001 | the filament reference and the per-unit-length loop inductance (Section II, eqs. 2 to 4) |
+| the coupled-interconnect paper | J. Zheng, V. K. Tripathi, A. Weisshaar, "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate", IEEE Transactions on Microwave Theory and Techniques, 2001 | the filament reference and the per-unit-length loop inductance (Section II, eqs. 2 to 4), the effective current loops and their rational fit (Section III, eqs. 6 to 12), Table I |
