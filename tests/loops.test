@@ -68,8 +68,8 @@ proc ::loops_test::wire {name accepted loops r_err l_err pivot} {
         tuning_error 0.125 iterations 3 dropped {} failure {}
 }
 
-# the solved Table I and the fitted wire are kept for the tests after the one that makes them. A run
-# at the top of the file would stop it on an ngspice failure, and all.tcl counts no test as failed then.
+# the solved Table I and the fitted wire are kept for the tests after the one that makes them. They are
+# made in a test's setup, so that an ngspice failure shows as a failed test and not as a file that stops.
 namespace eval ::loops_test {
 
     # Table I reader
