@@ -424,6 +424,11 @@ namespace eval ::loops_test {
         }
     } -result {0.25 0.125}
 
+    test loops-7.6 {a loop model not written needs a miss row of its own, not the ladder's} -body {
+        set results {{name met5_w10 accepted 1} {name met3_w0p3 accepted 0} {name met4_w2 accepted 0}}
+        ::busladder::bench::unlisted $results {miss:met3_w0p3.loops {listed} miss:met4_w2 {the ladder's row}} .loops
+    } -result met4_w2
+
     # report
 
     test loops-8.1 {wire rows are written, missed or none, one row a wire} -body {

@@ -122,12 +122,12 @@ proc ::busladder::bench::section_rule {result metal} {
         plan [::busladder::trunk::plan {*}$values $::busladder::trunk::lengths]]
 }
 
-# misses without a pending row
-proc ::busladder::bench::unlisted {results pending} {
+# misses without a pending row, the row named miss:WIRE and a suffix for other than ladders
+proc ::busladder::bench::unlisted {results pending {suffix ""}} {
     set missing {}
     foreach result $results {
         if {[dict get $result accepted]} continue
-        if {![dict exists $pending miss:[dict get $result name]]} {
+        if {![dict exists $pending miss:[dict get $result name]$suffix]} {
             lappend missing [dict get $result name]
         }
     }
@@ -266,13 +266,7 @@ proc ::busladder::bench::wirefit {corner folder {sample ci} {models ""} {solved 
         dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         lappend results $result
     }
-    set unlisted {}
-    foreach result $results {
-        if {![dict get $result accepted] && ![dict exists $pending miss:[dict get $result name].loops]} {
-            lappend unlisted [dict get $result name]
-        }
-    }
-    return [dict create results $results top $top unlisted $unlisted]
+    return [dict create results $results top $top unlisted [unlisted $results $pending .loops]]
 }
 
 proc ::busladder::bench::wirefit_figures {outcome} {
