@@ -8,7 +8,7 @@ namespace eval ::setup_test {
 
     # test bodies run in this namespace, and a name not declared here would resolve to a global
     # of the same name left by another test file
-    variable hidden {} status {} message {}
+    variable hidden {} status {} message {} report {} before {} work_before {}
 }
 
 # busladder in a child tclsh, with its exit status and stderr
@@ -56,6 +56,36 @@ namespace eval ::setup_test {
         lassign [busladder $command {run --bogus}] status message
         list $status [string match "usage: busladder run *" $message]
     } -result {2 1}
+
+    # exec fails on any output to stderr, so an empty stderr is part of a zero status here
+    test setup-2.2 {--help prints the usage on stdout, with every sub-command and --jobs, and exits with 0} -body {
+        lassign [busladder $command {--help}] status message
+        list $status [string match "usage: busladder run ?--jobs N?*" $message] \
+            [lmap word {run bench corner pending-check --jobs --name --sample} {string match "*$word*" $message}]
+    } -result {0 1 {1 1 1 1 1 1 1}}
+
+    test setup-2.3 {--help after a sub-command does the same} -body {
+        lassign [busladder $command {run --help}] status message
+        list $status [string match "usage: busladder run *" $message]
+    } -result {0 1}
+
+    # runs that keep their history
+
+    test setup-3.1 {a run named after a committed report is refused with its name, and nothing is written} -setup {
+        set report [file join $root reports 20261220]
+        set before [lmap path [glob -directory $report *] {list [file tail $path] [file mtime $path] [file size $path]}]
+        set work_before [file exists [file join $root work 20261220]]
+    } -body {
+        lassign [busladder $command {run --name 20261220}] status message
+        list $status [string match "busladder: run 20261220 exists (reports/20261220)*" $message] \
+            [expr {[lmap path [glob -directory $report *] {list [file tail $path] [file mtime $path] [file size $path]}] eq $before}] \
+            [expr {[file exists [file join $root work 20261220]] == $work_before}]
+    } -result {1 1 1 1}
+
+    test setup-3.2 {a run name with a path in it is refused} -body {
+        lassign [busladder $command {run --name ../elsewhere}] status message
+        list $status [string match "busladder: the run name '../elsewhere' must be *" $message]
+    } -result {1 1}
 }
 
 cleanupTests

@@ -31,8 +31,8 @@ namespace eval ::slab_test {
 
     # at 1 MHz the skin depth of met5 is about 95 um, three times the thickness, so the current is nearly
     # uniform. R = 1 / (sigma w t), and L = mu0 (h + t / 3) / w = mu0 11 um / 30 mm = 4.6077e-10 H/m
-    # less about 0.4 percent for the edges.
-    test slab-1.2 {the ladder at 1 MHz gives the DC resistance and the uniform-current inductance, by hand} -body {
+    # less about 0.4 percent for the edges. The response is that of the written file at 1 mm, per metre.
+    test slab-1.2 {the written ladder at 1 mm and 1 MHz gives the DC resistance and the uniform-current inductance, by hand} -body {
         set first [lindex [dict get $outcome response] 0]
         set sigma [dict get $outcome sigma]
         list [relative [lindex $first 0] 1e6 1e-9] [relative [lindex $first 1] [expr {1.0 / ($sigma * 30e-3 * 30e-6)}] 1e-3] \

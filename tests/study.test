@@ -24,7 +24,7 @@ proc ::study_test::minimum_widths {met3 met4 met5} {
 # every point is R 1 and L 1e-7, so all errors are zero and only the order of the points is wrong.
 proc ::study_test::with_points_reversed {script} {
     rename ::busladder::filament::impedance ::busladder::filament::unchanged_impedance
-    proc ::busladder::filament::impedance {folder name subckts frequencies} {
+    proc ::busladder::filament::impedance {folder name subckts frequencies {length ""}} {
         set result {}
         foreach {sub text} $subckts {
             dict set result $sub [lreverse [lmap frequency $frequencies {list $frequency 1.0 1e-7}]]
@@ -258,8 +258,8 @@ namespace eval ::study_test {
     } -body {
         set wire {metal met4 width 2e-6 thickness 0.845e-6 height 2.7861e-6 sigma 2.5e7 top 1.8e10}
         set outcome [with_indefinite_candidate {::busladder::study::candidates met4_w2 $wire}]
-        set texts [::busladder::study::unit_texts [dict get $outcome built]]
-        set responses [::busladder::filament::impedance $folder ladders $texts {1e6 1e9}]
+        set texts [::busladder::study::texts [dict get $outcome built]]
+        set responses [::busladder::filament::impedance $folder ladders $texts {1e6 1e9} 1]
         list [dict keys [dict get $outcome built]] [dict keys [dict get $outcome dropped]] \
             [string match "matrix: loop inductance of met4_w2_m2_n4 is not positive definite*" \
                 [dict get $outcome dropped met4_w2_m2_n4]] \

@@ -30,10 +30,10 @@ proc ::busladder::bench::figure {name value} {
 }
 
 # tech bench
-# the DC resistance is checked on every candidate, so it covers whichever ladder tuning writes.
-proc ::busladder::bench::tech {corner folder {sample ci}} {
+# outside the main job the bench writes its own models, tuned as the ladder and wirefit benches tune them
+# but without the refinement, and holds every written file to R_s l / w.
+proc ::busladder::bench::tech {corner folder {sample ci} {written ""}} {
     variable tech_metals
-    variable dc_frequency
     set header [::busladder::study::header $corner $folder]
     set metals [::busladder::tech::metals $header [dict get $corner temp]]
     set figures {}
@@ -46,26 +46,78 @@ proc ::busladder::bench::tech {corner folder {sample ci}} {
     }
     dict set figures rs_vs_lef_pct [::busladder::study::greatest $errors "sheet resistance error"]
 
-    set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
-    dict set figures f_top_ghz [expr {$top / 1e9}]
-
-    # one ngspice run a wire. A deck with the candidates of all ten main wires had not finished after two
-    # minutes, where one wire's deck takes seconds.
+    if {$written eq ""} {
+        set top [dict get [::busladder::study::top_frequency $corner $header $folder] top]
+        dict set figures f_top_ghz [expr {$top / 1e9}]
+        set written [write_models $corner $folder $sample $metals $top]
+    }
+    set rows [written_dc $folder $metals $written]
     set errors {}
+    foreach row $rows {
+        dict lappend errors [dict get $row kind] [expr {abs([dict get $row error])}]
+    }
+    dict for {kind found} $errors {
+        dict set figures ${kind}_rdc_err_pct [::busladder::study::greatest $found "$kind DC resistance error"]
+    }
+    dict set figures rdc_err_pct [::busladder::study::greatest [concat {*}[dict values $errors]] \
+        "written model DC resistance error"]
+    dict set figures written_files [llength $written]
+    return [dict create corner [dict get $corner name] metals $metals figures $figures dc $rows]
+}
+
+# ladders and loop models of the sample, written as the main job writes them
+proc ::busladder::bench::write_models {corner folder sample metals top} {
+    set written {}
     foreach entry [::busladder::study::sample $sample $metals] {
         lassign $entry metal width
         set wire [::busladder::study::wire $metals $metal $width $top]
         set name [::busladder::study::wire_name $metal $width]
-        set built [dict get [::busladder::study::candidates $name $wire] built]
-        set responses [::busladder::filament::impedance $folder dc_$name [::busladder::study::unit_texts $built] [list $dc_frequency]]
-        set ohms [expr {[dict get $metals $metal rs] / $width}]
-        foreach candidate [dict keys $built] {
-            set measured [lindex [dict get $responses $candidate] 0 1]
-            lappend errors [expr {100.0 * abs($measured - $ohms) / $ohms}]
+        set result [::busladder::study::wire_model $wire [file join $folder $name] 0]
+        set path [::busladder::study::write_model $result $corner $folder]
+        if {$path ne ""} {
+            lappend written [dict create name $name metal $metal width $width kind ladder path $path]
+        }
+        set fit [::busladder::loops::wire_fit $name [dict get $result reference] [dict get $result sets] \
+            [file join $folder $name]]
+        set path [::busladder::loops::write_model $fit $corner $top $folder]
+        if {$path ne ""} {
+            lappend written [dict create name $name metal $metal width $width kind loops path $path]
         }
     }
-    dict set figures rdc_err_pct [::busladder::study::greatest $errors "ladder DC resistance error"]
-    return $figures
+    return $written
+}
+
+# written files at DC against R_s l / w
+# written holds {name metal width kind path} for each file. All run in one ngspice run at each length.
+proc ::busladder::bench::written_dc {folder metals written} {
+    variable dc_frequency
+    if {![llength $written]} {
+        fail "no written model to hold to R_s l / w"
+    }
+    set solved [::busladder::study::solve_written $folder dc [lmap entry $written {dict get $entry path}] \
+        [list $dc_frequency]]
+    set rows {}
+    foreach entry $written {
+        set metal [dict get $entry metal]
+        if {![dict exists $metals $metal rs]} {
+            fail "the metal table has no sheet resistance of $metal"
+        }
+        foreach length $::busladder::study::written_lengths {
+            set key [list [dict get $entry path] $length]
+            if {![dict exists $solved $key]} {
+                fail "[file tail [dict get $entry path]] was not solved at $length m"
+            }
+            set ohms [expr {[lindex [dict get $solved $key] 0 1] * $length}]
+            set expected [expr {[dict get $metals $metal rs] * $length / [dict get $entry width]}]
+            lappend rows [dict merge $entry [dict create length $length ohms $ohms expected $expected \
+                error [expr {100.0 * ($ohms - $expected) / $expected}]]]
+        }
+    }
+    return $rows
+}
+
+proc ::busladder::bench::tech_figures {outcome} {
+    return [dict get $outcome figures]
 }
 
 # worst figure of the sample
@@ -103,13 +155,31 @@ proc ::busladder::bench::ladder {corner folder {sample ci} {models ""}} {
     set results {}
     foreach entry $wires {
         lassign $entry metal width
+        set start [clock milliseconds]
         set wire [::busladder::study::wire $metals $metal $width [dict get $top top]]
         set name [::busladder::study::wire_name $metal $width]
         set result [::busladder::study::wire_model $wire [file join $folder $name]]
-        dict set result model [::busladder::study::write_model $result $corner $models]
+        set path [::busladder::study::write_model $result $corner $models]
+        dict set result model $path
+        if {$path ne ""} {
+            set result [dict merge $result [as_written $path [dict get $result reference] \
+                [dict get $result sets held] [file join $folder $name]]]
+        }
         lappend results [dict merge $result [section_rule $result [dict get $metals $metal]]]
+        ::busladder::study::progress ladder $name [dict get $corner name] \
+            [expr {$path ne "" ? "written" : "missed"}] [expr {([clock milliseconds] - $start) / 1000.0}]
     }
     return [dict create results $results top $top top_seconds $top_seconds unlisted [unlisted $results $pending]]
+}
+
+# held-out errors of a written file, solved as written at each length
+# these replace the errors of the tuning run, which placed the same text at one metre.
+proc ::busladder::bench::as_written {path reference frequencies folder} {
+    set solved [::busladder::study::solve_written $folder written $path $frequencies]
+    set errors [::busladder::study::written_errors $solved $path $reference $frequencies]
+    return [dict create r_err [dict get $errors r] r_at [dict get $errors r_at] \
+        l_err [dict get $errors l] l_at [dict get $errors l_at] \
+        written_lengths $::busladder::study::written_lengths]
 }
 
 # trunk sections from the reference at f_top
@@ -191,21 +261,28 @@ proc ::busladder::bench::slab {folder} {
 
     set ladder [::busladder::ladder::build slab $wire [dict get $slab half] [dict get $slab count]]
 
+    # written by the ladders' writer and solved from the file, as a sample wire is
+    set path [::busladder::study::write_model [dict create accepted 1 name slab candidate slab text [dict get $ladder text] \
+        wire $wire] $corner $folder]
     set sets [::busladder::band::sets $top]
+    set held [dict get $sets held]
     set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
-    set response [dict get [::busladder::filament::impedance $folder slab \
-        [::busladder::study::unit_texts [dict create slab $ladder]] $frequencies] slab]
+    set solved [::busladder::study::solve_written $folder slab $path $frequencies]
     set exact {}
-    foreach frequency $frequencies {
+    foreach frequency $held {
         lappend exact [list $frequency {*}[::busladder::inductance::slab $sigma $width $thickness $gap $frequency]]
     }
-    set errors [::busladder::study::errors $response $exact [dict get $sets held]]
+    set errors [::busladder::study::written_errors $solved $path $exact $held]
+    set points {}
+    foreach length $::busladder::study::written_lengths {
+        lappend points $length [::busladder::study::pointwise [dict get $solved [list $path $length]] $exact $held]
+    }
 
     return [dict create corner [dict get $corner name] sigma $sigma width $width thickness $thickness gap $gap \
         top $top kappa [dict get $ladder kappa] width_kappa [dict get $ladder width_kappa] \
-        branches [dict get $ladder branches] pivot [dict get $ladder pivot] \
+        branches [dict get $ladder branches] pivot [dict get $ladder pivot] model $path \
         r_err [dict get $errors r] r_at [dict get $errors r_at] l_err [dict get $errors l] l_at [dict get $errors l_at] \
-        response $response points [::busladder::study::pointwise $response $exact $frequencies]]
+        response [dict get $solved [list $path [lindex $::busladder::study::written_lengths 0]]] points $points]
 }
 
 proc ::busladder::bench::slab_figures {outcome} {
@@ -262,9 +339,16 @@ proc ::busladder::bench::wirefit {corner folder {sample ci} {models ""} {solved 
             [file join $folder $name]]
         dict set result metal $metal
         dict set result width $width
-        dict set result model [::busladder::loops::write_model $result $corner $top $models]
+        set path [::busladder::loops::write_model $result $corner $top $models]
+        dict set result model $path
+        if {$path ne ""} {
+            set result [dict merge $result [as_written $path [dict get $reference response] \
+                [dict get $reference sets held] [file join $folder $name]]]
+        }
         dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         lappend results $result
+        ::busladder::study::progress loops $name [dict get $corner name] \
+            [expr {$path ne "" ? "written" : "missed"}] [dict get $result seconds]
     }
     return [dict create results $results top $top unlisted [unlisted $results $pending .loops]]
 }

@@ -105,18 +105,48 @@ proc ::busladder::filament::subckt {name bars sigma} {
     return [dict create text $text pivot $pivot branches [llength $bars]]
 }
 
-# R(f) and L(f) in one AC run
-proc ::busladder::filament::impedance {folder name subckts frequencies} {
-    set lines [list "$name impedance per unit length"]
-    set vectors {}
-    set i 0
+# ports of a subcircuit, without its parameters
+proc ::busladder::filament::ports {text sub} {
+    if {![regexp -line "^\\.subckt $sub ((?:\\S+ ?)*?)(?: \\S+=\\S+)*\$" $text -> ports]} {
+        fail "no subcircuit $sub"
+    }
+    return $ports
+}
+
+# R(f) and L(f) per metre in one AC run
+# subckts pairs each subcircuit's name with its text. With a length in metres, every subcircuit is placed
+# at that length and its impedance divided by it.
+proc ::busladder::filament::impedance {folder name subckts frequencies {length ""}} {
+    set sources {}
+    set instances {}
     foreach {sub text} $subckts {
-        lappend lines [string trimright $text]
-        if {![regexp -line "^\\.subckt $sub ((?:\\S+ ?)*?)(?: \\S+=\\S+)*\$" $text -> ports]} {
+        if {[catch {ports $text $sub} ports]} {
             fail "$name: no subcircuit $sub"
         }
-        # the far end and any ground port are tied to the reference node
-        lappend lines "I$i 0 p$i dc 0 ac 1" "X$i p$i [lrepeat [expr {[llength $ports] - 1}] 0] $sub"
+        lappend sources [string trimright $text]
+        lappend instances [list $sub $sub [llength $ports] $length]
+    }
+    return [solve $folder $name $sources $instances $frequencies]
+}
+
+# AC run of placed subcircuits
+# an instance is {label subckt ports length}. Its first port is driven by 1 A and every other port is tied
+# to the reference node, and where it has a length its R and L come back per metre. ngspice reads
+# "1e-3x" or "1mm" as 1e-3 without a word, so a length must be a plain decimal number.
+proc ::busladder::filament::solve {folder name sources instances frequencies} {
+    set lines [list "$name impedance per unit length" {*}$sources]
+    set vectors {}
+    set i 0
+    foreach instance $instances {
+        lassign $instance label sub count length
+        set parameter ""
+        if {$length ne ""} {
+            if {![::busladder::ngspice::number $length] || !($length > 0.0)} {
+                fail "$name: the length '$length' of $label is not a positive number of metres"
+            }
+            set parameter " length=$length"
+        }
+        lappend lines "I$i 0 p$i dc 0 ac 1" "X$i p$i [lrepeat [expr {$count - 1}] 0] $sub$parameter"
         lappend vectors "v(p$i)"
         incr i
     }
@@ -141,15 +171,17 @@ proc ::busladder::filament::impedance {folder name subckts frequencies} {
     }
     set result {}
     set i 0
-    foreach {sub text} $subckts {
+    foreach instance $instances {
+        lassign $instance label sub count length
+        set scale [expr {$length eq "" ? 1.0 : double($length)}]
         set points {}
         foreach row $rows {
             set frequency [lindex $row 0]
             set real [lindex $row [expr {1 + 2 * $i}]]
             set imaginary [lindex $row [expr {2 + 2 * $i}]]
-            lappend points [list $frequency $real [expr {$imaginary / (2.0 * acos(-1.0) * $frequency)}]]
+            lappend points [list $frequency [expr {$real / $scale}] [expr {$imaginary / (2.0 * acos(-1.0) * $frequency * $scale)}]]
         }
-        dict set result $sub $points
+        dict set result $label $points
         incr i
     }
     return $result

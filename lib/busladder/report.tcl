@@ -124,12 +124,9 @@ proc ::busladder::report::metal_histograms {wires {models {held_errors ladder ex
 }
 
 # benches of one corner
+# the tech bench comes last, so that it holds the models that the ladder and wirefit benches wrote.
 proc ::busladder::report::corner_study {corner folder sample} {
     variable root
-    set start [clock milliseconds]
-    set tech [::busladder::bench::tech $corner [file join $folder tech] $sample]
-    set tech_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
     set start [clock milliseconds]
     set outcome [::busladder::bench::ladder $corner [file join $folder ladder] $sample $root]
     set ladder_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -143,6 +140,21 @@ proc ::busladder::report::corner_study {corner folder sample} {
     set fitted [::busladder::bench::wirefit $corner [file join $folder wirefit] $sample $root $solved [dict get $outcome top top]]
     set wirefit_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     wirefit_log [dict get $fitted results] [file join $folder wirefit wirefit.txt]
+
+    set written {}
+    foreach result [dict get $outcome results] fit [dict get $fitted results] {
+        foreach kind {ladder loops} entry [list $result $fit] {
+            if {[dict get $entry model] ne ""} {
+                lappend written [dict create name [dict get $result name] metal [dict get $result metal] \
+                    width [dict get $result width] kind $kind path [dict get $entry model]]
+            }
+        }
+    }
+    set start [clock milliseconds]
+    set tech [::busladder::bench::tech $corner [file join $folder tech] $sample $written]
+    set tech_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    tech_log $tech [file join $folder tech tech.txt]
+    ::busladder::study::progress tech - [dict get $corner name] checked $tech_seconds
 
     set wires {}
     set loops {}
@@ -158,6 +170,46 @@ proc ::busladder::report::corner_study {corner folder sample} {
         ladder_seconds $ladder_seconds top [dict get $outcome top] top_seconds [dict get $outcome top_seconds] \
         wires $wires unlisted [dict get $outcome unlisted] \
         loops $loops wirefit_seconds $wirefit_seconds loops_unlisted [dict get $fitted unlisted]]
+}
+
+# metal table of a corner
+proc ::busladder::report::metal_rows {corner metals} {
+    set rows {}
+    foreach metal $::busladder::bench::tech_metals {
+        set data [dict get $metals $metal]
+        lappend rows [format "| %s | %s | %.4f | %.4f | %.3f | %.4f | %.3f | %.3f |" $corner $metal \
+            [expr {[dict get $data thickness] * 1e6}] [expr {[dict get $data height] * 1e6}] \
+            [expr {[dict get $data rs] * 1e3}] [expr {[dict get $data sigma] * 1e-6}] \
+            [dict get $data rs_vs_lef_pct] [dict get $data thickness_vs_lef_pct]]
+    }
+    return $rows
+}
+
+proc ::busladder::report::metal_header {} {
+    return [list "| corner | metal | thickness (µm) | height (µm) | R_s (mΩ/sq) | σ (MS/m) | R_s,nom against LEF (%) | thickness against LEF (%) |" \
+        "|---|---|---|---|---|---|---|---|"]
+}
+
+# written files at DC
+proc ::busladder::report::dc_lines {rows} {
+    set lines [list "| file | length (mm) | R from ngspice (Ω) | R_s ℓ / w (Ω) | error (%) |" "|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines [format "| %s | %g | %.6g | %.6g | %+.2e |" [file tail [dict get $row path]] \
+            [expr {[dict get $row length] * 1e3}] [dict get $row ohms] [dict get $row expected] [dict get $row error]]
+    }
+    return $lines
+}
+
+# tech bench log
+proc ::busladder::report::tech_log {outcome path} {
+    set lines [list "Metals at [dict get $outcome corner], as read from the kit and used by every stage." ""]
+    lappend lines {*}[metal_header] {*}[metal_rows [dict get $outcome corner] [dict get $outcome metals]]
+    lappend lines "" "Written models solved from their files at DC (ngspice AC at 1 Hz) against R_s ℓ / w." "" \
+        {*}[dc_lines [dict get $outcome dc]]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 proc ::busladder::report::percent {value} {
@@ -324,10 +376,25 @@ proc ::busladder::report::loops_log {outcome path} {
 # slab bench log
 proc ::busladder::report::slab_log {outcome path} {
     set lines [slab_lines $outcome]
-    lappend lines "" "| frequency (Hz) | R error (%) | L error (%) |" "|---|---|---|"
-    foreach point [dict get $outcome points] {
-        lassign $point frequency r l
-        lappend lines [format "| %.4e | %s | %s |" $frequency [percent $r] [percent $l]]
+    lappend lines "" "Held-out errors of the written slab ladder, solved from its file at each length." ""
+    set header "| frequency (Hz) |"
+    set rule "|---|"
+    set rows {}
+    set frequencies {}
+    foreach {length points} [dict get $outcome points] {
+        append header " R error at [format %g [expr {$length * 1e3}]] mm (%) | L error at [format %g [expr {$length * 1e3}]] mm (%) |"
+        append rule "---|---|"
+        set i 0
+        foreach point $points {
+            lassign $point frequency r l
+            dict append rows $i " [percent $r] | [percent $l] |"
+            dict set frequencies $i $frequency
+            incr i
+        }
+    }
+    lappend lines $header $rule
+    dict for {i row} $rows {
+        lappend lines [format "| %.4e |%s" [dict get $frequencies $i] $row]
     }
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -336,7 +403,7 @@ proc ::busladder::report::slab_log {outcome path} {
 
 proc ::busladder::report::slab_lines {outcome} {
     return [list \
-        [format "The layered form of a plane %.0f um thick, %.0f mm wide and %.0f um over the ground plane, at the conductivity of met5 at %s (%.4g S/m), has %d branches with the layers growing by %.4f toward the middle. Against the exact one-sided slab up to %.4g GHz, where the skin depth is a twentieth of the thickness, its worst held-out errors are R %s percent at %.4g Hz and L %s percent at %.4g Hz." \
+        [format "The layered form of a plane %.0f um thick, %.0f mm wide and %.0f um over the ground plane, at the conductivity of met5 at %s (%.4g S/m), has %d branches with the layers growing by %.4f toward the middle. It is written by the ladders' writer and solved from its file at 1 mm and 3.7 mm. Against the exact one-sided slab up to %.4g GHz, where the skin depth is a twentieth of the thickness, its worst held-out errors are R %s percent at %.4g Hz and L %s percent at %.4g Hz." \
             [expr {[dict get $outcome thickness] * 1e6}] [expr {[dict get $outcome width] * 1e3}] \
             [expr {[dict get $outcome gap] * 1e6}] [dict get $outcome corner] [dict get $outcome sigma] \
             [dict get $outcome branches] [dict get $outcome kappa] [expr {[dict get $outcome top] / 1e9}] \
@@ -344,10 +411,11 @@ proc ::busladder::report::slab_lines {outcome} {
             [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
 }
 
-proc ::busladder::report::write {corners slab loops folder run sample wall} {
+proc ::busladder::report::write {corners slab loops folder run sample wall work} {
     file mkdir $folder
+    set candidates [file join work $run candidates.md]
     set lines [list "# busladder run $run" ""]
-    lappend lines "Produced by `bin/busladder run --name $run --sample $sample`, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A wire whose ladder misses 5 percent is not written." ""
+    lappend lines "Produced by `bin/busladder run --name $run --sample $sample`, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
 
     lappend lines "## Top frequency" "" "| corner | driver | rise 10-90 (ps) | fall 10-90 (ps) | f_top (GHz) |" "|---|---|---|---|---|"
     foreach corner $corners {
@@ -357,24 +425,48 @@ proc ::busladder::report::write {corners slab loops folder run sample wall} {
         }
     }
 
-    lappend lines "" "## Technology" "" "| corner | R_s against LEF, worst of met3 to met5 (%) | ladder DC resistance, worst candidate (%) |" "|---|---|---|"
+    lappend lines "" "## Technology" "" "The metal data that every stage of the run used. R_s is the sheet resistance at the corner's temperature, and σ = 1 / (R_s t). The two LEF columns compare the nominal sheet resistance and the thickness of Magic's technology file with the technology LEF." "" {*}[metal_header]
     foreach corner $corners {
-        lappend lines [format "| %s | %.3f | %.2e |" [dict get $corner corner] [dict get $corner tech rs_vs_lef_pct] [dict get $corner tech rdc_err_pct]]
+        lappend lines {*}[metal_rows [dict get $corner corner] [dict get $corner tech metals]]
+    }
+    lappend lines "" "Every written ladder and loop model was solved from its file in `models/<corner>/` at DC (ngspice AC at 1 Hz), at 1 mm and at 3.7 mm, against R_s ℓ / w." "" \
+        "| corner | files | ladder, worst DC error (%) | loop model, worst DC error (%) |" "|---|---|---|---|"
+    foreach corner $corners {
+        set figures [dict get $corner tech figures]
+        set worst {}
+        foreach kind {ladder loops} {
+            if {[dict exists $figures ${kind}_rdc_err_pct]} {
+                lappend worst [format %.2e [dict get $figures ${kind}_rdc_err_pct]]
+            } else {
+                lappend worst "none written"
+            }
+        }
+        lappend lines [format "| %s | %d | %s | %s |" [dict get $corner corner] [dict get $figures written_files] {*}$worst]
     }
 
     lappend lines "" "## Ladders" "" "The branch count of a ladder is m · N, one branch for each layer of each width cell of the folded half. The tuning error is the chosen candidate's worst R or L error over the tuning set, which picks the fewest branches within 1 percent. The peer columns give the worst held-out errors of the 1-D exponential peer against the same reference." ""
     foreach corner $corners {
         lappend lines "### [dict get $corner corner]" "" {*}[wire_header] {*}[wire_rows [dict get $corner wires]] ""
-        lappend lines {*}[dropped_lines [dict get $corner wires]] ""
     }
 
-    lappend lines "## Loop models" "" "Each wire's loop model is fitted to its filament reference on the tuning set, with the fewest loops whose tuning error is within 1 percent, and its written netlist is solved by ngspice on the held-out set. A model that is not passive is not written." ""
+    lappend lines "## Loop models" "" "Each wire's loop model is fitted to its filament reference on the tuning set, with the fewest loops whose tuning error is within 1 percent. A model that is not passive is not written." ""
     foreach corner $corners {
         lappend lines "### [dict get $corner corner]" "" {*}[wirefit_header] {*}[wirefit_rows [dict get $corner loops]] ""
-        lappend lines {*}[wirefit_dropped [dict get $corner loops]] ""
     }
 
-    lappend lines "## Error histograms" "" "The R and L errors of the written or missed ladder, of the exponential peer and of the loop model at every held-out frequency of every wire of a metal, over all corners, in bins of 1 percent. A bin holds its lower edge. The peer is reported beside the ladder and is never gated." ""
+    set dropped 0
+    set orders 0
+    foreach corner $corners {
+        foreach wire [dict get $corner wires] {
+            incr dropped [dict size [dict get $wire dropped]]
+        }
+        foreach fit [dict get $corner loops] {
+            incr orders [dict size [dict get $fit dropped]]
+        }
+    }
+    lappend lines "## Candidates" "" [format "%d ladder candidates failed their Cholesky check and %d loop counts gave no settled, passive fit. Both lists, and the held-out errors of every ladder candidate, are in `%s`, which stays in the work folder." $dropped $orders $candidates] ""
+
+    lappend lines "## Error histograms" "" "The R and L errors of the chosen ladder, of the exponential peer and of the loop model at every held-out frequency of every wire of a metal, over all corners, in bins of 1 percent, from the runs that chose them (one metre for the ladder, the per-metre netlist for the loop model). A bin holds its lower edge. The peer is reported beside the ladder and is never gated." ""
     set wires {}
     foreach corner $corners {
         lappend wires {*}[dict get $corner wires]
@@ -390,30 +482,24 @@ proc ::busladder::report::write {corners slab loops folder run sample wall} {
         lappend lines "### [dict get $corner corner]" "" {*}[section_lines [dict get $corner wires]] ""
     }
 
-    lappend lines "## Ladder candidates" "" "Held-out R and L errors in percent of every candidate, for the record only, since tuning sees the tuning set alone." ""
-    foreach corner $corners {
-        foreach wire [dict get $corner wires] {
-            lappend lines "### [dict get $wire name] at [dict get $corner corner]" "" \
-                "| N | m = 2 | m = 3 | m = 4 | m = 5 | m = 6 |" "|---|---|---|---|---|---|"
-            foreach row [candidate_rows [dict get $wire candidates]] {
-                lappend lines $row
-            }
-            lappend lines ""
-        }
-    }
-
     lappend lines {*}[time_lines $corners $slab $loops $wall]
 
     set handle [open [file join $folder summary.md] w]
     puts $handle [join $lines \n]
     close $handle
+    candidates_file $corners [file join $work candidates.md] $run
 
     set rows [list "corner,figure,value"]
     lappend rows "none,loops.table1_err_pct,[expr {abs([dict get $loops worst])}]" "none,loops.min_pivot_ratio,[dict get $loops pivot]"
     foreach corner $corners {
         set name [dict get $corner corner]
         foreach key {rs_vs_lef_pct rdc_err_pct} {
-            lappend rows "$name,tech.$key,[dict get $corner tech $key]"
+            lappend rows "$name,tech.$key,[dict get $corner tech figures $key]"
+        }
+        foreach metal $::busladder::bench::tech_metals {
+            foreach key {thickness height rs sigma} {
+                lappend rows "$name,$metal.$key,[dict get $corner tech metals $metal $key]"
+            }
         }
         foreach wire [dict get $corner wires] {
             foreach key {r_err l_err exp_r_err exp_l_err external tuning_error mesh_change m n branches kappa width_kappa accepted} {
@@ -432,6 +518,24 @@ proc ::busladder::report::write {corners slab loops folder run sample wall} {
     puts $handle [join $rows \n]
     close $handle
     return $folder
+}
+
+# candidate tables and dropped lists of a run
+proc ::busladder::report::candidates_file {corners path run} {
+    set lines [list "# Candidates of run $run" "" "Held-out R and L errors in percent of every ladder candidate, for the record only, since tuning sees the tuning set alone." ""]
+    foreach corner $corners {
+        lappend lines "## [dict get $corner corner]" "" {*}[dropped_lines [dict get $corner wires]] "" \
+            {*}[wirefit_dropped [dict get $corner loops]] ""
+        foreach wire [dict get $corner wires] {
+            lappend lines "### [dict get $wire name]" "" \
+                "| N | m = 2 | m = 3 | m = 4 | m = 5 | m = 6 |" "|---|---|---|---|---|---|" \
+                {*}[candidate_rows [dict get $wire candidates]] ""
+        }
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 # run times

@@ -25,6 +25,13 @@ namespace eval ::busladder::study {
 
     variable bound_pct 5.0
     variable tuning_pct 1.0
+
+    # a written model is solved at two lengths, so that neither a value left per metre nor a wrong length
+    # factor can pass
+    variable written_lengths {1e-3 3.7e-3}
+
+    # command prefix that hears of each finished stage
+    variable progress_hook {}
 }
 
 proc ::busladder::study::fail {message} {
@@ -271,7 +278,8 @@ proc ::busladder::study::reference {wire folder} {
 }
 
 # reference, refinement and tuned ladder
-proc ::busladder::study::wire_model {wire folder} {
+# without the refinement, which only the ladder bench needs, the mesh change is left empty.
+proc ::busladder::study::wire_model {wire folder {refine 1}} {
     variable bound_pct
     set name [wire_name [dict get $wire metal] [dict get $wire width]]
     set sets [::busladder::band::sets [dict get $wire top]]
@@ -287,12 +295,17 @@ proc ::busladder::study::wire_model {wire folder} {
     set reference [dict get $accepted_mesh response]
     set fine [::busladder::filament::mesh $w $t $h [expr {[dict get $accepted_mesh smallest] / $::busladder::filament::refinement}]]
 
-    set refined [timed times {
-        set sub [::busladder::filament::subckt refined $fine [dict get $wire sigma]]
-        dict get [::busladder::filament::impedance $folder refined [list refined [dict get $sub text]] [dict get $sets held]] refined
-    }]
-    set change [errors $refined $reference [dict get $sets held]]
-    set mesh_change [expr {max(abs([dict get $change r]), abs([dict get $change l]))}]
+    set mesh_change {}
+    if {$refine} {
+        set refined [timed times {
+            set sub [::busladder::filament::subckt refined $fine [dict get $wire sigma]]
+            dict get [::busladder::filament::impedance $folder refined [list refined [dict get $sub text]] [dict get $sets held]] refined
+        }]
+        set change [errors $refined $reference [dict get $sets held]]
+        set mesh_change [expr {max(abs([dict get $change r]), abs([dict get $change l]))}]
+    } else {
+        lappend times {}
+    }
 
     # exponential peer
     set external [::busladder::peer::external [::busladder::peer::ring $coarse $w $h $t]]
@@ -302,7 +315,7 @@ proc ::busladder::study::wire_model {wire folder} {
     set responses [timed times {
         set candidates [candidates $name $wire]
         set built [dict get $candidates built]
-        ::busladder::filament::impedance $folder ladders [unit_texts $built] $frequencies
+        ::busladder::filament::impedance $folder ladders [texts $built] $frequencies 1
     }]
 
     # nothing is chosen on the held-out set. its errors of every candidate are kept for the report only.
@@ -366,11 +379,11 @@ proc ::busladder::study::candidates {name wire} {
     return [dict create built $built dropped $dropped]
 }
 
-# candidate subcircuits of one metre
-proc ::busladder::study::unit_texts {built} {
+# candidate subcircuits by name
+proc ::busladder::study::texts {built} {
     set texts {}
     dict for {candidate ladder} $built {
-        lappend texts $candidate [string map {length=1e-4 length=1} [dict get $ladder text]]
+        lappend texts $candidate [dict get $ladder text]
     }
     return $texts
 }
@@ -435,6 +448,71 @@ proc ::busladder::study::write_model {result corner folder} {
     puts -nonewline $handle $text
     close $handle
     return $path
+}
+
+# written model files solved as written
+# each file is included as it stands and placed at every length, and its R and L per metre come back under
+# {path length}.
+proc ::busladder::study::solve_written {folder name paths frequencies {lengths ""}} {
+    variable written_lengths
+    if {$lengths eq ""} {
+        set lengths $written_lengths
+    }
+    if {![llength $paths]} {
+        fail "$name: no written model to solve"
+    }
+    set sources {}
+    set instances {}
+    set seen {}
+    foreach path $paths {
+        set text [slurp $path]
+        set found [regexp -all -inline -line {^\.subckt (\S+)} $text]
+        if {[llength $found] != 2} {
+            fail "[file tail $path] holds [expr {[llength $found] / 2}] subcircuits, not one"
+        }
+        set sub [lindex $found 1]
+
+        # ngspice keeps the first of two subcircuits of one name and only warns
+        if {[dict exists $seen $sub]} {
+            fail "[file tail $path] and [file tail [dict get $seen $sub]] both define $sub"
+        }
+        dict set seen $sub $path
+        set count [llength [::busladder::filament::ports $text $sub]]
+        lappend sources ".include \"[file normalize $path]\""
+        foreach length $lengths {
+            lappend instances [list [list $path $length] $sub $count $length]
+        }
+    }
+    return [::busladder::filament::solve $folder $name $sources $instances $frequencies]
+}
+
+# worst signed errors of a written model over its lengths
+proc ::busladder::study::written_errors {solved path reference frequencies} {
+    set worst {}
+    dict for {key points} $solved {
+        lassign $key where length
+        if {$where ne $path} continue
+        set found [errors $points $reference $frequencies]
+        foreach part {r l} {
+            if {![dict exists $worst $part] || abs([dict get $found $part]) > abs([dict get $worst $part])} {
+                dict set worst $part [dict get $found $part]
+                dict set worst ${part}_at [dict get $found ${part}_at]
+                dict set worst ${part}_length $length
+            }
+        }
+    }
+    if {![dict size $worst]} {
+        fail "[file tail $path] was not solved"
+    }
+    return $worst
+}
+
+# progress of a stage, heard by the run's job loop
+proc ::busladder::study::progress {stage wire corner result seconds} {
+    variable progress_hook
+    if {[llength $progress_hook]} {
+        {*}$progress_hook $stage $wire $corner $result $seconds
+    }
 }
 
 # pending rows by key

@@ -12,7 +12,7 @@ Every package that busladder uses is installed by one command, the same one that
 
     bin/install-packages
 
-ngspice, Magic, OpenSTA (`sta`), `signoff` and the sky130A kit under `$PDK_ROOT` come with the machine and are not installed by it. It only checks that they are present, and it fails with the name of each one that is missing.
+ngspice, Magic, OpenSTA (`sta`), `signoff` and the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` come with the machine and are not installed by it. It only checks that they are present, and it fails with the name of each one that is missing. On success it prints one line naming what it installed and what it found.
 
 Run the main job on the built-in default sample (met3, met4 and met5 each at its minimum width, at 2 µm and at 10 µm, and met5 3.2 µm, at the three corners of the specification):
 
@@ -22,7 +22,7 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
+The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
 
 ## Sign-off
 

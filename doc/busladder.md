@@ -116,6 +116,25 @@ The loops bench converts the table to SI units per metre, checks its passivity, 
 
 A wire's loop model has one conductor. It is fitted to the filament reference on the tuning set with 1, 2, 3 and 4 loops. L_s is chosen equal to the fitted L0, so each coupling coefficient is sqrt(r_i / L0). A loop count whose fit does not settle or is not passive is dropped and listed. The choice is the ladder's rule: the fewest loops whose worst R or L error on the tuning set is within 1 percent, or the least error where none is. The netlist that will be written is solved by ngspice at the held-out frequencies and compared with the reference. Within 5 percent it is written as `models/<corner>/<wire>.loops.sp`, beside the ladder, as the subcircuit `<wire>_loops` with the ports `in`, `out` and `gnd` and the length parameter of the ladder.
 
+## Written models
+
+The main job writes each accepted model of a wire into `models/<corner>/`, named after the wire. A model file begins with a comment that gives the wire, the corner and the f_top it was tuned for.
+
+| file | subcircuit | ports | parameter |
+|---|---|---|---|
+| `<wire>.sp` | `<wire>` | `in out gnd` | `length` in metres, default 1e-4 |
+| `<wire>.loops.sp` | `<wire>_loops` | `in out gnd` | `length` in metres, default 1e-4 |
+
+| port | use |
+|---|---|
+| `in` | near end of the wire, where the series current enters |
+| `out` | far end of the wire |
+| `gnd` | reference node of the subcircuit. The ladder leaves it unconnected, since its ground return is held in the loop inductances over the image plane. Each loop of a loop model starts and ends on it, so it carries no net current either. |
+
+Every resistance and inductance is written per metre and multiplied by `length`, and the coupling coefficients of the K lines are not scaled. The files hold the series impedance alone, with no capacitance to ground.
+
+A bench that holds a written model to a bound solves the file as written. It includes the file from `models/<corner>/`, places the subcircuit at lengths of 1 mm and 3.7 mm, and divides the solved impedance by the length. A value left per metre is right at 1 m and 1000 times too large at 1 mm, and a wrong length factor that passes at one length fails at the other. Each length must be a plain decimal number of metres, because ngspice reads `1e-3x` or `1mm` as 1e-3 without a word. A file that holds no subcircuit or more than one, and two files that define the same subcircuit, stop the solve.
+
 ## Trunk sections
 
 A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of the wavelength on the wire at f_top. β is the phase constant Im sqrt((R + jωL) · jωC), taken from the reference's R and L at f_top and from the capacitance C = CPERSQDIST · w + 2 · EDGECAPACITANCE of the technology LEF. On the narrow wires R exceeds ωL, and β is then larger than ω sqrt(LC), so a wavelength in the oxide would give too few sections. A trunk that needs more than 40 sections is listed and not run. The ladder bench log and the report give the count for each trunk length of the specification (0.75, 1.5, 3 and 5 mm).
@@ -133,14 +152,29 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 
 | command | does |
 |---|---|
-| `bin/install-packages` | installs the packages that busladder uses and checks the tools that come with the machine |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the tech, ladder and wirefit benches of every corner, one worker a corner, and the report |
+| `bin/install-packages` | installs the packages that busladder uses, checks the tools and kits that come with the machine, and prints one line naming both |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the ladder, wirefit and tech benches of every corner, one worker a corner, and the report |
 | `bin/busladder bench tech\|ladder\|wirefit ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
 | `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
+| `bin/busladder --help` | prints the usage on stdout and exits with 0 |
 
-`run` takes the `main` sample and a bench the `ci` sample unless told otherwise. busladder loads the package `cmdline` of tcllib before anything else, and stops with a message that names it where it is missing.
+`run` takes the `main` sample and a bench the `ci` sample unless told otherwise. busladder loads the package `cmdline` of tcllib before anything else, and stops with a message that names it where it is missing. An unknown command or option prints the usage on stderr and exits with 2.
+
+### Runs
+
+A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
+
+While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. At the end `run` prints where the models, the report and the work files went.
+
+| stage | once for | result |
+|---|---|---|
+| `slab` | the run | solved |
+| `Table I` | the run | refitted |
+| `ladder` | each wire and corner | written or missed |
+| `loops` | each wire and corner | written or missed |
+| `tech` | each corner | checked |
 
 ## Sign-off benches
 
@@ -149,25 +183,26 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | bench | figure | meaning |
 |---|---|---|
 | tech | `rs_vs_lef_pct` | worst R_s against the LEF's RPERSQ over met3 to met5 |
-| tech | `rdc_err_pct` | worst DC resistance (ngspice AC at 1 Hz, one run a wire) of every candidate ladder of every sample wire against R_s / w |
-| ladder | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written ladders |
+| tech | `rdc_err_pct` | worst DC resistance (ngspice AC at 1 Hz) of every written ladder and loop model, solved from its file at 1 mm and 3.7 mm, against R_s ℓ / w |
+| tech | `ladder_rdc_err_pct`, `loops_rdc_err_pct`, `written_files` | the same for the ladders and the loop models apart, and the count of files |
+| ladder | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written ladders, each solved from its file at 1 mm and 3.7 mm |
 | ladder | `mesh_change_pct` | worst change of any sample wire's reference on refinement |
 | ladder | `unlisted_misses` | sample wires that miss the bound and have no `miss:` row of their own |
 | ladder | `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_written` | each sample wire, written or not |
 | ladder | `exp_r_err_pct`, `exp_l_err_pct` | worst held-out R and L error of the exponential peer over every sample wire |
 | ladder | `WIRE_exp_r_err_pct`, `WIRE_exp_l_err_pct` | the peer's errors on each sample wire |
-| slab | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the layered slab against the exact slab |
+| slab | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the layered slab, written and solved from its file at 1 mm and 3.7 mm, against the exact slab |
 | slab | `kappa`, `branches`, `min_pivot_ratio`, `f_top_ghz` | the slab ladder's growth across the thickness, its size, its smallest Cholesky pivot over the largest diagonal entry and its top frequency |
 | loops | `table1_err_pct` | worst error of a recovered Table I parameter |
 | loops | `min_pivot_ratio` | smallest Cholesky pivot of the recovered Table I model over its largest diagonal entry, or the first pivot that is not positive |
 | loops | `indefinite_lines` | lines of the Table I ngspice log that find the written matrix not positive definite |
 | loops | `table1_fit_err_pct`, `table1_iterations` | worst held-out R or L error of the recovered model against the solved self impedances, and the iterations of the fit |
-| wirefit | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written loop models |
+| wirefit | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written loop models, each solved from its file at 1 mm and 3.7 mm |
 | wirefit | `min_pivot_ratio` | smallest Cholesky pivot of a written loop model |
 | wirefit | `unlisted_misses` | sample wires whose loop model is not written and that have no `miss:WIRE.loops` row |
 | wirefit | `WIRE_loops`, `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_pivot`, `WIRE_written` | each sample wire's loop count, errors, pivot and whether its model is written |
 
-The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. The wirefit bench builds each reference on its accepted mesh without the refinement, which the ladder bench alone runs. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
+The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner and the DC resistance of each written file at each length. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
 ## Faults
 
@@ -176,8 +211,11 @@ The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic
 | conductivity off by 1000 | the reader's milliohm to ohm conversion is dropped | tech bench, `tech_sheet_resistance` |
 | layer growth inverted | the geometric series returns its sizes in reverse order | slab bench, `slab_resistance` |
 | one mutual inductance negated | the K writer negates the first coupling it writes | loops bench, `table1_recovery` |
+| written resistance unscaled | the writer scales L by the length but leaves R per metre | tech bench, `tech_dc_resistance` |
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
+
+With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
 ## Differences from the architecture
 
