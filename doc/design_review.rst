@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - No met3 ladder was measured by the ladder rows, so a met3 model could be wrong or dropped while sign-off passed.
      - high
      - met3 0.3 µm joins the fixed sample of the ladder bench at every corner. The bench counts the sample wires that have neither a written ladder nor a ``miss:`` row of their own, and the project's spec row ``ladder_sample_listed`` holds that count to 0.
-     - Ladder bench (met3 0.3 µm reads L 19.2 percent high at every corner in run 20261219 and stands as ``miss:met3_w0p3``); ``tests/study.test`` on the unlisted-miss count.
+     - Ladder bench, where met3 0.3 µm is written at every corner, as it is in the main job (worst held-out R −0.02 percent and L −0.02 percent at tt_025C_1v80, run 20261220d). Under the thin-conductor form it read L 19.2 percent high at every corner in run 20261219 and stood as ``miss:met3_w0p3``, a row removed once the layered form met the bound. ``tests/study.test`` on the unlisted-miss count.
    * - 13
      - Thin-conductor form on trunk wires. The sheets on both faces and the layer ladder between them count the flux between the faces twice wherever a cell is narrower than the wire is thick, so the ladder resists crowding toward the ground plane. met5 10 µm at tt_025C_1v80 read R −4.71 percent at N = 4 and −6.43 percent at N = 12, and met3 0.3 µm read L +19.2 percent at every corner (run 20261219).
      - high
@@ -112,3 +112,18 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - medium
      - ``tests/all.tcl`` fails when ``runAllTests`` reports a test file error, and the ngspice runs of the loops tests sit in the setup of a test.
      - CI's test step.
+   * - 21
+     - Written models judged at one metre. The tech, ladder and slab benches placed the ladder text at ``length=1``, and the wirefit bench solved the per-metre loop netlist rather than the written file. A writer that scales L by the length but leaves R per metre is right at one metre, so sign-off passed it while a written 1 mm ladder gave the resistance of 1 m. Only unit tests of the writer caught it.
+     - high
+     - Every bench that holds a written model to a bound writes it with the models' own writer, includes the file from ``models/<corner>/`` and solves it at 1 mm and 3.7 mm, each result divided by its length. The tech bench writes the ladder and the loop model of each sample wire and holds both files at DC to R_s ℓ / w. A length must be a plain decimal number, since ngspice reads ``1e-3x`` and ``1mm`` as 1e-3 without a word. The fault ``written_resistance_unscaled`` plants the writer of the finding.
+     - Tech bench, row ``tech_dc_resistance``, which catches the fault at every corner; ladder, slab and wirefit benches; ``tests/written.test`` (both files of met5 3.2 µm at 1 mm and 3.7 mm against R_s times 312.5 and 1156.25 squares, the per-metre R and L of both lengths against the text at one metre, garbled lengths, missing and doubled subcircuits).
+   * - 22
+     - A run overwrote the history of earlier runs. ``bin/busladder run`` named its run after the date alone, so a second run on 2026-12-20 rewrote the committed report ``reports/20261220`` in place without a word, and ``--name`` took any existing name.
+     - medium
+     - The default name is the date with the next free letter, and a name is taken when its report or work folder exists. A ``--name`` that is taken, or that holds a path, is refused with a message that names it before anything is written.
+     - ``tests/jobs.test`` (no earlier run, one and two, a work folder alone, every letter taken); ``tests/setup.test`` (``--name 20261220`` refused with the committed report unchanged); the main job of run 20261220d.
+   * - 23
+     - A new user's first run. The main job printed nothing for minutes and did not say where its models went, ``--help`` went to stderr with exit 2, ``bin/install-packages`` printed nothing on success, the metal data in use were printed nowhere, the manual did not give the ports and the unit of the written subcircuits, and report 20261220c ran to 767 lines, mostly candidate tables.
+     - low
+     - The run prints a progress line on stderr as each stage of each wire and corner finishes, counted as the stages finish, and at the end where the models, the report and the work files went. ``--help`` prints on stdout with exit 0. The install command prints one line. The report and the tech bench log give the thickness, height, sheet resistance and conductivity of each metal at each corner. The manual gives the ports, the unit and the default of each written subcircuit. The candidate tables and the dropped candidates move to ``candidates.md`` in the run's work folder, which the summary names.
+     - ``tests/jobs.test`` (workers finishing in either order, a failed worker); ``tests/setup.test`` (``--help``); ``tests/written.test`` (the tech log's metal row); report 20261220d.

@@ -121,14 +121,14 @@ namespace eval ::jobs_test {
     # progress of the job loop
 
     test jobs-3.1 {the second worker finishes first and is counted first} -body {
-        progress [list [list slow [worker slow 600]] [list quick [worker quick 0]]] 2 5
+        progress [list [list slow [worker slow 1500]] [list quick [worker quick 0]]] 2 5
     } -cleanup {
         removeFile worker_slow.tcl
         removeFile worker_quick.tcl
     } -result {{busladder: ladder quick at tt_025C_1v80 written in 0.5 s (1 of 5)} {busladder: ladder slow at tt_025C_1v80 written in 0.5 s (2 of 5)}}
 
     test jobs-3.2 {the first worker finishes first and is counted first} -body {
-        progress [list [list quick [worker quick 0]] [list slow [worker slow 600]]] 2 5
+        progress [list [list quick [worker quick 0]] [list slow [worker slow 1500]]] 2 5
     } -cleanup {
         removeFile worker_slow.tcl
         removeFile worker_quick.tcl

@@ -411,11 +411,11 @@ proc ::busladder::report::slab_lines {outcome} {
             [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
 }
 
-proc ::busladder::report::write {corners slab loops folder run sample wall work} {
+proc ::busladder::report::write {corners slab loops folder run sample wall work command} {
     file mkdir $folder
     set candidates [file join work $run candidates.md]
     set lines [list "# busladder run $run" ""]
-    lappend lines "Produced by `bin/busladder run --name $run --sample $sample`, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
+    lappend lines "Produced by `$command` as run $run, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
 
     lappend lines "## Top frequency" "" "| corner | driver | rise 10-90 (ps) | fall 10-90 (ps) | f_top (GHz) |" "|---|---|---|---|---|"
     foreach corner $corners {

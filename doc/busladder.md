@@ -24,7 +24,7 @@ All metal properties are read from the kit at run time. Heights, thicknesses and
 
 The sheet resistance at a corner is R_s(T) = R_s,nom · (rs_corner / rs_nom) · (1 + tc1 ΔT + tc2 ΔT²), with ΔT from the models' reference temperature of 30 °C. The conductivity is σ = 1 / (R_s(T) · t). The signoff headers include the nominal resistor parameters at all three corners, so the corner ratio is 1 and the corners differ by temperature alone.
 
-The LEF thickness differs from Magic's by 5.6 percent on met3 and met4 and by 5.0 percent on met5. Magic's thickness is used, and the difference is reported by the tech bench without a limit.
+The LEF thickness differs from Magic's by 5.6 percent on met3 and met4 and by 5.0 percent on met5. Magic's thickness is used, and the difference is reported by the tech bench without a limit. The thickness, height, sheet resistance and conductivity that a run used for each metal at each corner are printed in the Technology table of its report and in the tech bench log `tech.txt`.
 
 ## Band
 
@@ -229,7 +229,9 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220c`, made by `bin/busladder run --name 20261220c` on the main sample. Its ladders, slab and trunk sections are the same as those of runs 20261220 and 20261220b to every printed digit.
+The figures below are from the report `reports/20261220d`, made by `bin/busladder run` on the main sample, which named it after the date with the next free letter. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm, and they agree with those of run 20261220c, which solved the same texts at one metre, to within 10⁻⁶ of each value. Its slab and trunk sections are the same as those of runs 20261220 to 20261220c to every printed digit.
+
+Every written file reads its DC resistance against R_s ℓ / w at both lengths. The ladders agree within 2 × 10⁻¹³ percent. The loop models read up to 0.013 percent high (met5 10 µm at ff_100C_1v95), because their R0 is the value of the rational fit at zero frequency rather than the reference's DC resistance.
 
 Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
 
@@ -237,7 +239,7 @@ The layers are equal on every wire at every corner, because δ(f_top) / 2 exceed
 
 The exponential peer misses the 5 percent of the stretch row `peer_resistance` wherever the skin depth at f_top is small beside the width. It reads R −27.2 percent on met5 10 µm at tt_025C_1v80, −18.6 percent at ss_n40C_1v44 and −23.7 percent at ff_100C_1v95, and −16.0 percent on met4 10 µm. The 1-D model spreads the current evenly around the faces, where the reference crowds it toward the ground plane and the edges. Its L is 6 to 11.2 percent low at every held-out frequency, because below the frequency where 2δ reaches the thickness it has no internal inductance. The row stands in `signoff/pending` with these figures.
 
-Every wire of the main sample has a passive loop model at every corner, 30 in all. Each takes one loop but met5 10 µm at tt_025C_1v80, which takes two. The worst held-out errors are R −2.15 percent and L −0.33 percent, both on met5 10 µm at ff_100C_1v95, where one loop meets the tuning bound with 0.95 percent. The next worst R is −0.71 percent on met4 10 µm at tt_025C_1v80. The smallest pivot ratio is 0.937 (met3 2 µm). Loop counts above the chosen one mostly fail to settle within 50 iterations, because the reference holds no more poles for them to fit. They are dropped and listed in the report and do not bear on the choice.
+Every wire of the main sample has a passive loop model at every corner, 30 in all. Each takes one loop but met5 10 µm at tt_025C_1v80, which takes two. The worst held-out errors are R −2.15 percent and L −0.33 percent, both on met5 10 µm at ff_100C_1v95, where one loop meets the tuning bound with 0.95 percent. The next worst R is −0.71 percent on met4 10 µm at tt_025C_1v80. The smallest pivot ratio is 0.937 (met3 2 µm). Loop counts above the chosen one mostly fail to settle within 50 iterations, because the reference holds no more poles for them to fit. They are dropped, counted in the report and listed in the run's `candidates.md`, and they do not bear on the choice.
 
 The loops bench recovers Table I in 2 iterations with a worst error of 9.3 × 10⁻¹³ percent (M_1s,3), so 15 printed digits are far more than the fit needs. Rounded to 9 and to 7 digits, the same data come back within 1.8 × 10⁻⁶ and 2.6 × 10⁻⁴ percent (tests loops-2.2 and loops-2.3), against the 2.85 percent on R_s,1 that the review predicted at 7 digits.
 
