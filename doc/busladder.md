@@ -229,9 +229,9 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220d`, made by `bin/busladder run` on the main sample, which named it after the date with the next free letter. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm, and they agree with those of run 20261220c, which solved the same texts at one metre, to within 10⁻⁶ of each value. Its slab and trunk sections are the same as those of runs 20261220 to 20261220c to every printed digit.
+The figures below are from the report `reports/20261220d`, made by `bin/busladder run --jobs 3` on the main sample, which named it after the date with the next free letter. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm, and they agree with those of run 20261220c, which solved the same texts at one metre, to within 10⁻⁶ of each value. Its slab and trunk sections are the same as those of runs 20261220 to 20261220c to every printed digit.
 
-Every written file reads its DC resistance against R_s ℓ / w at both lengths. The ladders agree within 2 × 10⁻¹³ percent. The loop models read up to 0.013 percent high (met5 10 µm at ff_100C_1v95), because their R0 is the value of the rational fit at zero frequency rather than the reference's DC resistance.
+Every written file reads its DC resistance against R_s ℓ / w at both lengths. The ladders agree within 1.01 × 10⁻¹³ percent. The loop models read up to 0.013 percent high (met5 10 µm at ff_100C_1v95), because their R0 is the value of the rational fit at zero frequency rather than the reference's DC resistance.
 
 Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
 
