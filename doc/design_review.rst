@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,28 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - low
      - The run prints a progress line on stderr as each stage of each wire and corner finishes, counted as the stages finish, and at the end where the models, the report and the work files went. ``--help`` prints on stdout with exit 0. The install command prints one line. The report and the tech bench log give the thickness, height, sheet resistance and conductivity of each metal at each corner. The manual gives the ports, the unit and the default of each written subcircuit. The candidate tables and the dropped candidates move to ``candidates.md`` in the run's work folder, which the summary names.
      - ``tests/jobs.test`` (workers finishing in either order, a failed worker); ``tests/setup.test`` (``--help``); ``tests/written.test`` (the tech log's metal row); report 20261220d.
+   * - 24
+     - Wide user widths (review finding 18). On met5 100 µm the accepted reference mesh holds one layer in each half of the thickness, and so does its refinement, so the refinement check passes while the reference reads R 6.5 percent low (the review's runs).
+     - high
+     - The accepted mesh must hold at least two layers a half and its refinement more, within the caps of 128 and 288 branches. The rule is part of every reference, samples included, and it sets the largest width, found by bisection in whole nanometres before any run: 25.997 µm for met3 and met4 and 38.765 µm for met5. The ``wire`` command refuses a wider wire before anything runs.
+     - ``tests/wire.test`` (two layers a half passing and one failing, met5 100 µm failing, the largest width passing and one nanometre more failing on met3 and met5, the command just over the largest width of met5); every bench's references.
+   * - 25
+     - The whole-wire file read by no bench (review finding 19). A writer that gives every section the whole length writes ten times the DC resistance of met5 3.2 µm at 3.7 mm, and one that drops the capacitors or puts all of C ℓ at every node passes as well.
+     - high
+     - The tech bench writes the whole wire of each written sample ladder at 1 mm and 3.7 mm with the command's writer and reads it back. The rows ``wire_section_length``, ``wire_capacitance`` and ``wire_dc_resistance`` hold the sum of the section lengths against ℓ, the sum of the capacitors against C ℓ and the DC resistance from ngspice against R_s ℓ / w to 0.1 percent. The fault ``wire_section_whole_length`` plants the writer of the finding.
+     - Tech bench at every corner and the fault; ``tests/wire.test`` (section count and one section's capacitance by hand, a 3.7 mm whole wire against R_s times 1156.25 squares and the LEF formula, unread lines, a missing ``.ends``, other ports and an undefined section).
+   * - 26
+     - No maximum width in the technology LEF (review finding 20). The LEF gives met3 to met5 a minimum width only, so a check against a LEF maximum either fails every wire or has no upper limit.
+     - medium
+     - Only the minimum comes from the LEF. The maximum is the mesh rule of row 24, checked in Tcl before any run.
+     - ``tests/wire.test`` (the command just under the minimum and just over the largest width, and the minimum and the largest themselves taken).
+   * - 27
+     - A user's wire overwriting a sample model (review finding 21). A met5 3.2 µm wire for the hdll buf_8 (f_top 16.26 GHz at tt) would write over the sample model tuned to 17.62 GHz, and a whole-wire file that carried its section under the wire's name would be shadowed by the ladder in a deck that includes both, with only a warning from ngspice.
+     - medium
+     - A named driver joins the model's name. Every writer reads the f_top in the header of a file it would replace and stops when it differs. The whole wire's section has a name of its own, and ngspice's warning on a redefined subcircuit now fails the run.
+     - ``tests/wire.test`` (a ladder of another f_top refused in both orders and left unchanged, the same f_top replaced, a header without f_top, the named driver's model beside the sample's, the whole-wire writer, ngspice's warning, a ladder and two whole wires cut from it in one run).
+   * - 28
+     - No bound on the length once the 40-section cap is lifted (review finding 22). met3 0.3 µm at ff with a length of "2m", meant as millimetres and read as metres, gives 7,518 sections and 210,504 K lines, written without an error.
+     - medium
+     - Widths and lengths carry the unit ``um`` or ``mm``, a bare number and a SPICE ``m`` are refused, and lengths run from 1 µm to 25 mm.
+     - ``tests/wire.test`` (7.5um, 4.2mm, 4.2m, 4.2e-3 and garbled values in the parser, and the command on 2m, 4.2e-3, 7,5um, 25.001mm and 0.999um).

@@ -207,7 +207,7 @@ namespace eval ::written_test {
     test written-5.1 {the tech log gives each metal's thickness, height, R_s and conductivity} -setup {
         set folder [makeDirectory written_log]
     } -body {
-        set outcome [dict create corner tt_025C_1v80 metals $metals dc {}]
+        set outcome [dict create corner tt_025C_1v80 metals $metals dc {} wholes {}]
         ::busladder::report::tech_log $outcome [file join $folder tech.txt]
         set handle [open [file join $folder tech.txt]]
         set lines [split [read $handle] \n]

@@ -2,10 +2,10 @@ package provide busladder::bench 0.1
 package require busladder::study
 package require busladder::trunk
 package require busladder::loops
+package require busladder::wire
 
 namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
-    variable dc_frequency 1.0
 
     # a plane as thick as the seven-layer example of "Skin-Effect Loss Models for Time- and Frequency-Domain
     # PEEC Solver", Section IV-B, wide enough that its edges move the inductance by about 0.4 percent
@@ -62,7 +62,39 @@ proc ::busladder::bench::tech {corner folder {sample ci} {written ""}} {
     dict set figures rdc_err_pct [::busladder::study::greatest [concat {*}[dict values $errors]] \
         "written model DC resistance error"]
     dict set figures written_files [llength $written]
-    return [dict create corner [dict get $corner name] metals $metals figures $figures dc $rows]
+
+    set wholes [whole_wires $corner $folder $metals $written]
+    dict for {key value} [::busladder::wire::worst $wholes] {
+        dict set figures wire_${key}_pct $value
+    }
+    dict set figures wire_files [llength $wholes]
+    dict set figures wire_sections [::busladder::study::greatest [lmap row $wholes {dict get $row sections}] \
+        "whole-wire sections"]
+    return [dict create corner [dict get $corner name] metals $metals figures $figures dc $rows wholes $wholes]
+}
+
+# whole wires of the written ladders, written beside them at each length of the written-model solve and
+# read back
+proc ::busladder::bench::whole_wires {corner folder metals written} {
+    set entries {}
+    foreach entry $written {
+        if {[dict get $entry kind] ne "ladder"} continue
+        foreach key {top top_r top_l} {
+            if {![dict exists $entry $key]} {
+                fail "[file tail [dict get $entry path]] comes without its $key"
+            }
+        }
+        lassign [lmap key {metal width path top top_r top_l} {dict get $entry $key}] metal width path top resistance inductance
+        set capacitance [::busladder::trunk::capacitance [dict get $metals $metal] $width]
+        foreach length $::busladder::study::written_lengths {
+            set names [::busladder::wire::names $metal $width $length]
+            set whole [::busladder::wire::write_whole $path $names [file dirname $path] [dict get $corner name] \
+                $length $top $resistance $inductance $capacitance]
+            lappend entries [dict create name [dict get $entry name] path [dict get $whole path] \
+                whole [dict get $names whole] metal $metal width $width length $length]
+        }
+    }
+    return [::busladder::wire::check [file join $folder whole] $entries $metals]
 }
 
 # ladders and loop models of the sample, written as the main job writes them
@@ -75,7 +107,8 @@ proc ::busladder::bench::write_models {corner folder sample metals top} {
         set result [::busladder::study::wire_model $wire [file join $folder $name] 0]
         set path [::busladder::study::write_model $result $corner $folder]
         if {$path ne ""} {
-            lappend written [dict create name $name metal $metal width $width kind ladder path $path]
+            lappend written [dict create name $name metal $metal width $width kind ladder path $path \
+                top $top top_r [dict get $result top_r] top_l [dict get $result top_l]]
         }
         set fit [::busladder::loops::wire_fit $name [dict get $result reference] [dict get $result sets] \
             [file join $folder $name]]
@@ -90,12 +123,11 @@ proc ::busladder::bench::write_models {corner folder sample metals top} {
 # written files at DC against R_s l / w
 # written holds {name metal width kind path} for each file. All run in one ngspice run at each length.
 proc ::busladder::bench::written_dc {folder metals written} {
-    variable dc_frequency
     if {![llength $written]} {
         fail "no written model to hold to R_s l / w"
     }
     set solved [::busladder::study::solve_written $folder dc [lmap entry $written {dict get $entry path}] \
-        [list $dc_frequency]]
+        [list $::busladder::wire::dc_frequency]]
     set rows {}
     foreach entry $written {
         set metal [dict get $entry metal]
@@ -374,4 +406,136 @@ proc ::busladder::bench::wirefit_figures {outcome} {
     dict set figures min_pivot_ratio [::busladder::study::least $pivots "written loop model pivot"]
     dict set figures unlisted_misses [llength [dict get $outcome unlisted]]
     return $figures
+}
+
+# f_top of a user's wire
+# the study's drivers set it, or the one driver named with the clkbuf_4 of its library as receiver
+proc ::busladder::bench::user_top {request corner folder} {
+    set header [::busladder::study::header $corner $folder]
+    set pairs ""
+    set driver [dict get $request driver]
+    if {$driver ne ""} {
+        set pairs [list [list $driver [regsub {__\w+$} $driver __clkbuf_4]]]
+    }
+    return [::busladder::study::top_frequency $corner $header $folder $pairs]
+}
+
+# files of a user's wire that an earlier run wrote for another f_top
+proc ::busladder::bench::user_guard {request corner root top} {
+    set directory [file join $root models [dict get $corner name]]
+    set names [dict get $request names]
+    foreach file [list [dict get $names model].sp [dict get $names model].loops.sp [dict get $names whole].sp] {
+        ::busladder::study::guard [file join $directory $file] $top
+    }
+}
+
+# a user's wire at one corner
+# a model that misses is not written, and one whose file misses when solved as written is removed again.
+proc ::busladder::bench::user_wire {request corner root folder top} {
+    set name [dict get $corner name]
+    set names [dict get $request names]
+    set model [dict get $names model]
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set wire [::busladder::study::wire $metals [dict get $request metal] [dict get $request width] $top]
+    set row [dict create corner $name f_top $top model $model files {} missed {} sections ""]
+
+    # reference, its refinement and the ladder
+    set start [clock milliseconds]
+    set result [::busladder::study::wire_model $wire [file join $folder ladder] 1]
+    dict set result name $model
+    dict set row mesh_change [dict get $result mesh_change]
+    foreach key {m n branches reference_branches refined_branches r_err r_at l_err l_at} {
+        dict set row $key [dict get $result $key]
+    }
+    if {[dict get $result mesh_change] > $::busladder::wire::mesh_change_pct} {
+        dict lappend row missed [format "the reference moves by %.3g %% on refining its mesh, more than %g %%" \
+            [dict get $result mesh_change] $::busladder::wire::mesh_change_pct]
+        ::busladder::study::progress reference $model $name missed [seconds $start]
+        return $row
+    }
+    set ladder [::busladder::study::write_model $result $corner $root]
+    if {$ladder ne ""} {
+        set errors [as_written $ladder [dict get $result reference] [dict get $result sets held] [file join $folder ladder]]
+        set row [dict merge $row $errors]
+        if {![::busladder::study::within [dict create r [dict get $errors r_err] l [dict get $errors l_err]]]} {
+            file delete $ladder
+            set ladder ""
+        }
+    }
+    if {$ladder eq ""} {
+        dict lappend row missed "the ladder [miss_text $row]"
+        ::busladder::study::progress ladder $model $name missed [seconds $start]
+    } else {
+        dict lappend row files [file tail $ladder]
+        ::busladder::study::progress ladder $model $name written [seconds $start]
+    }
+
+    # loop model
+    set start [clock milliseconds]
+    set fit [::busladder::loops::wire_fit $model [dict get $result reference] [dict get $result sets] [file join $folder loops]]
+    dict set row loops [dict get $fit loops]
+    set loops ""
+    if {[dict get $fit failure] eq ""} {
+        foreach key {r_err r_at l_err l_at} {
+            dict set row loops_$key [dict get $fit $key]
+        }
+        set loops [::busladder::loops::write_model $fit $corner $top $root]
+    }
+    if {$loops ne ""} {
+        set errors [as_written $loops [dict get $result reference] [dict get $result sets held] [file join $folder loops]]
+        foreach key {r_err r_at l_err l_at} {
+            dict set row loops_$key [dict get $errors $key]
+        }
+        if {![::busladder::study::within [dict create r [dict get $errors r_err] l [dict get $errors l_err]]]} {
+            file delete $loops
+            set loops ""
+        }
+    }
+    if {$loops ne ""} {
+        dict lappend row files [file tail $loops]
+        ::busladder::study::progress loops $model $name written [seconds $start]
+    } else {
+        if {[dict get $fit failure] ne ""} {
+            dict lappend row missed "the loop model: [dict get $fit failure]"
+        } else {
+            dict lappend row missed "the loop model [miss_text $row loops_]"
+        }
+        ::busladder::study::progress loops $model $name missed [seconds $start]
+    }
+
+    # whole wire, from the written ladder
+    if {$ladder eq ""} {
+        return $row
+    }
+    set start [clock milliseconds]
+    set capacitance [::busladder::trunk::capacitance [dict get $metals [dict get $request metal]] [dict get $request width]]
+    set whole [::busladder::wire::write_whole $ladder $names [file dirname $ladder] $name [dict get $request length] \
+        $top [dict get $result top_r] [dict get $result top_l] $capacitance]
+    dict set row sections [dict get $whole count]
+    set check [::busladder::wire::check [file join $folder whole] [list [dict create path [dict get $whole path] \
+        whole [dict get $whole whole] metal [dict get $request metal] width [dict get $request width] \
+        length [dict get $request length]]] $metals]
+    dict set row readback [::busladder::wire::worst $check]
+    if {![::busladder::wire::within $check]} {
+        file delete [dict get $whole path]
+        dict lappend row missed [format "the whole wire, read back with errors of %.3g %% in length, %.3g %% in C and %.3g %% in DC resistance" \
+            {*}[dict values [dict get $row readback]]]
+        ::busladder::study::progress whole [dict get $whole whole] $name missed [seconds $start]
+    } else {
+        dict lappend row files [file tail [dict get $whole path]]
+        ::busladder::study::progress whole [dict get $whole whole] $name written [seconds $start]
+    }
+    return $row
+}
+
+proc ::busladder::bench::seconds {start} {
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+# worst held-out errors as words
+proc ::busladder::bench::miss_text {row {prefix ""}} {
+    return [format "misses 5 %%, with R %+.2f %% at %.4g GHz and L %+.2f %% at %.4g GHz held out" \
+        [dict get $row ${prefix}r_err] [expr {[dict get $row ${prefix}r_at] / 1e9}] \
+        [dict get $row ${prefix}l_err] [expr {[dict get $row ${prefix}l_at] / 1e9}]]
 }

@@ -92,6 +92,60 @@ proc ::busladder::filament::choose {width thickness height} {
     return $chosen
 }
 
+# layer counts of a mesh and its refinement
+# at least two layers in each half of the thickness, and more in the refinement. A one-layer mesh of a very
+# wide wire passes its own refinement check while it reads R several percent low.
+proc ::busladder::filament::layers {thickness smallest} {
+    variable refinement
+    set coarse [llength [split [expr {$thickness / 2.0}] $smallest]]
+    set fine [llength [split [expr {$thickness / 2.0}] [expr {$smallest / $refinement}]]]
+    if {$coarse < 2 || $fine <= $coarse} {
+        fail "a mesh of [format %.4g [expr {$smallest * 1e6}]] um cells holds $coarse layers in each half of the thickness and its refinement $fine, where at least 2 and then more are needed"
+    }
+    return [list $coarse $fine]
+}
+
+# accepted mesh
+proc ::busladder::filament::accepted {width thickness height} {
+    set smallest [choose $width $thickness $height]
+    if {[catch {layers $thickness $smallest} message]} {
+        fail "width [format %.6g [expr {$width * 1e6}]] um: [regsub {^filament: } $message {}]"
+    }
+    return $smallest
+}
+
+# largest width whose accepted mesh keeps the layer rule
+# the search runs in whole nanometres upward from a width that must pass, so the limit is itself a width
+# that passes and one nanometre more fails.
+proc ::busladder::filament::largest_width {thickness height narrowest} {
+    set nanometre 1e-9
+    set low [expr {entier(ceil($narrowest / $nanometre - 1e-6))}]
+    if {![passes [expr {$low * $nanometre}] $thickness $height]} {
+        fail "width [format %.6g [expr {$narrowest * 1e6}]] um already fails the mesh rule"
+    }
+    set high [expr {2 * $low}]
+    while {[passes [expr {$high * $nanometre}] $thickness $height]} {
+        set low $high
+        set high [expr {2 * $high}]
+        if {$high * $nanometre > 1e-2} {
+            fail "no width up to a centimetre fails the mesh rule"
+        }
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[passes [expr {$middle * $nanometre}] $thickness $height]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$low * $nanometre}]
+}
+
+proc ::busladder::filament::passes {width thickness height} {
+    return [expr {![catch {accepted $width $thickness $height}]}]
+}
+
 # folded loop inductance matrix
 proc ::busladder::filament::folded_inductance {bars} {
     return [::busladder::inductance::matrix bar $bars 1]

@@ -294,11 +294,12 @@ proc ::busladder::loops::write_model {result corner top folder} {
         return ""
     }
     set directory [file join $folder models [dict get $corner name]]
-    file mkdir $directory
     set name [dict get $result name]
     set path [file join $directory $name.loops.sp]
+    ::busladder::study::guard $path $top
+    file mkdir $directory
     set model [dict get $result model]
-    set comments [list "$name at [dict get $corner name], f_top [format %.4g $top] Hz" \
+    set comments [list "$name at [dict get $corner name], [::busladder::study::top_text $top]" \
         "[dict get $result loops] current loops fitted to the filament reference, smallest Cholesky pivot [format %.4g [dict get $result pivot]]" \
         "values per metre, scaled by the length parameter in metres"]
     set text [::busladder::levy::subckt ${name}_loops $model {in out gnd} $comments]

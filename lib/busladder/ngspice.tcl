@@ -18,6 +18,7 @@ namespace eval ::busladder::ngspice {
         {[Ff]atal}
         {[Uu]ndefined}
         {[Aa]borted}
+        {redefinition of \.subckt}
     }
 }
 

@@ -146,7 +146,8 @@ proc ::busladder::report::corner_study {corner folder sample} {
         foreach kind {ladder loops} entry [list $result $fit] {
             if {[dict get $entry model] ne ""} {
                 lappend written [dict create name [dict get $result name] metal [dict get $result metal] \
-                    width [dict get $result width] kind $kind path [dict get $entry model]]
+                    width [dict get $result width] kind $kind path [dict get $entry model] \
+                    top [dict get $result wire top] top_r [dict get $result top_r] top_l [dict get $result top_l]]
             }
         }
     }
@@ -200,12 +201,26 @@ proc ::busladder::report::dc_lines {rows} {
     return $lines
 }
 
+# whole wires read back
+proc ::busladder::report::whole_lines {rows} {
+    set lines [list "| file | length (mm) | sections | length error (%) | C (fF) | C error (%) | R from ngspice (Ω) | R error (%) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines [format "| %s | %g | %d | %+.1e | %.4g | %+.1e | %.6g | %+.1e |" [file tail [dict get $row path]] \
+            [expr {[dict get $row length] * 1e3}] [dict get $row sections] [dict get $row length_err] \
+            [expr {[dict get $row capacitance] * 1e15}] [dict get $row cap_err] [dict get $row ohms] [dict get $row rdc_err]]
+    }
+    return $lines
+}
+
 # tech bench log
 proc ::busladder::report::tech_log {outcome path} {
     set lines [list "Metals at [dict get $outcome corner], as read from the kit and used by every stage." ""]
     lappend lines {*}[metal_header] {*}[metal_rows [dict get $outcome corner] [dict get $outcome metals]]
     lappend lines "" "Written models solved from their files at DC (ngspice AC at 1 Hz) against R_s ℓ / w." "" \
         {*}[dc_lines [dict get $outcome dc]]
+    lappend lines "" "Whole wires written from each ladder and read back. The section lengths are summed against ℓ, the capacitors against C ℓ, and the DC resistance from ngspice is held against R_s ℓ / w." "" \
+        {*}[whole_lines [dict get $outcome wholes]]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -443,6 +458,14 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         }
         lappend lines [format "| %s | %d | %s | %s |" [dict get $corner corner] [dict get $figures written_files] {*}$worst]
     }
+    lappend lines "" "Each written ladder was also written as a whole wire of 1 mm and of 3.7 mm, in sections by the β(f_top) rule, and read back. The columns give the worst errors over those files." "" \
+        "| corner | whole wires | most sections | section lengths against ℓ (%) | capacitors against C ℓ (%) | DC resistance against R_s ℓ / w (%) |" "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set figures [dict get $corner tech figures]
+        lappend lines [format "| %s | %d | %d | %.1e | %.1e | %.1e |" [dict get $corner corner] [dict get $figures wire_files] \
+            [dict get $figures wire_sections] [dict get $figures wire_length_err_pct] [dict get $figures wire_cap_err_pct] \
+            [dict get $figures wire_rdc_err_pct]]
+    }
 
     lappend lines "" "## Ladders" "" "The branch count of a ladder is m · N, one branch for each layer of each width cell of the folded half. The tuning error is the chosen candidate's worst R or L error over the tuning set, which picks the fewest branches within 1 percent. The peer columns give the worst held-out errors of the 1-D exponential peer against the same reference." ""
     foreach corner $corners {
@@ -493,7 +516,7 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
     lappend rows "none,loops.table1_err_pct,[expr {abs([dict get $loops worst])}]" "none,loops.min_pivot_ratio,[dict get $loops pivot]"
     foreach corner $corners {
         set name [dict get $corner corner]
-        foreach key {rs_vs_lef_pct rdc_err_pct} {
+        foreach key {rs_vs_lef_pct rdc_err_pct wire_length_err_pct wire_cap_err_pct wire_rdc_err_pct} {
             lappend rows "$name,tech.$key,[dict get $corner tech figures $key]"
         }
         foreach metal $::busladder::bench::tech_metals {
@@ -561,5 +584,28 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
     lappend lines [format "| all | run, wall time | %.1f |" $wall]
+    return $lines
+}
+
+# table of a user's wire
+proc ::busladder::report::user_lines {request rows} {
+    set lines [list [format "%s, %g um wide and %g mm long. The errors are the worst over the held-out frequencies of each file, solved as written at 1 mm and 3.7 mm. The mesh change is that of the reference on refining its mesh by 1.5." \
+        [dict get $request metal] [expr {[dict get $request width] * 1e6}] [expr {[dict get $request length] * 1e3}]] "" \
+        "| corner | f_top (GHz) | reference branches | mesh change (%) | m | N | branches | sections | ladder R (%) | ladder L (%) | loops | loop model R (%) | loop model L (%) | files written |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        set cells [list [dict get $row corner] [format %.2f [expr {[dict get $row f_top] / 1e9}]] \
+            [dict get $row reference_branches] [format %.3f [dict get $row mesh_change]] \
+            [dict get $row m] [dict get $row n] [dict get $row branches] \
+            [expr {[dict get $row sections] eq "" ? "-" : [dict get $row sections]}] \
+            [format %+.2f [dict get $row r_err]] [format %+.2f [dict get $row l_err]]]
+        if {[dict exists $row loops_r_err]} {
+            lappend cells [dict get $row loops] [format %+.2f [dict get $row loops_r_err]] [format %+.2f [dict get $row loops_l_err]]
+        } else {
+            lappend cells - - -
+        }
+        lappend cells [expr {[llength [dict get $row files]] ? [join [dict get $row files] ", "] : "none"}]
+        lappend lines "| [join $cells { | }] |"
+    }
     return $lines
 }

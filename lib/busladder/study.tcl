@@ -150,18 +150,24 @@ proc ::busladder::study::timed {variable script} {
     return $result
 }
 
-# top frequency of the first drivers
-proc ::busladder::study::top_frequency {corner header folder} {
-    variable drivers
+# top frequency of the first drivers, or of the driver and receiver pairs given
+proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
+    if {$pairs eq ""} {
+        set pairs $::busladder::study::drivers
+    }
     set cells {}
-    foreach pair $drivers {
-        lappend cells {*}$pair
+    foreach pair $pairs {
+        foreach cell $pair {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
     }
     set name [dict get $corner name]
     set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
     set edges {}
     set tops {}
-    foreach pair $drivers {
+    foreach pair $pairs {
         lassign $pair driver receiver
         set edge [::busladder::cells::edge $driver $receiver $name $header $netlist [file join $folder edge_$driver]]
         dict set edges $driver $edge
@@ -270,7 +276,7 @@ proc ::busladder::study::reference {wire folder} {
     set sets [::busladder::band::sets [dict get $wire top]]
     set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
     lassign [list [dict get $wire width] [dict get $wire thickness] [dict get $wire height]] w t h
-    set smallest [::busladder::filament::choose $w $t $h]
+    set smallest [::busladder::filament::accepted $w $t $h]
     set bars [::busladder::filament::mesh $w $t $h $smallest]
     set sub [::busladder::filament::subckt reference $bars [dict get $wire sigma]]
     set response [dict get [::busladder::filament::impedance $folder reference [list reference [dict get $sub text]] $frequencies] reference]
@@ -428,14 +434,47 @@ proc ::busladder::study::choose {scores} {
     return $chosen
 }
 
+# f_top in a written model's header
+proc ::busladder::study::made_for {path} {
+    set handle [open $path]
+    set head [read $handle 2000]
+    close $handle
+    if {![regexp -line {^\*.*\mf_top (\S+) Hz} $head -> top] || ![::busladder::ngspice::number $top]} {
+        fail "$path gives no f_top in its header"
+    }
+    return $top
+}
+
+# a model is never replaced by one made for another f_top
+# the two are compared to the digits that the header gives, so that a rewrite at the same f_top matches
+# whatever precision an earlier writer printed.
+proc ::busladder::study::guard {path top} {
+    if {![file exists $path]} {
+        return
+    }
+    if {[catch {made_for $path} found]} {
+        fail "[regsub {^study: } $found {}], so it is not replaced"
+    }
+    regexp {^[-+]?([0-9.]*)} $found -> mantissa
+    set digits [string length [string trimleft [string map {. {}} $mantissa] 0]]
+    if {double([format %.${digits}g $top]) != double([format %.${digits}g $found])} {
+        fail "$path was made for f_top [format %.6g $found] Hz and is not replaced by a model for [format %.6g $top] Hz"
+    }
+}
+
+proc ::busladder::study::top_text {top} {
+    return "f_top [format %.6g $top] Hz"
+}
+
 # accepted ladders only
 proc ::busladder::study::write_model {result corner folder} {
     if {![dict get $result accepted]} {
         return ""
     }
     set directory [file join $folder models [dict get $corner name]]
-    file mkdir $directory
     set path [file join $directory [dict get $result name].sp]
+    guard $path [dict get $result wire top]
+    file mkdir $directory
 
     # the subcircuit takes the wire's name, as the candidate's own name only served the tuning deck
     set text [dict get $result text]
@@ -444,7 +483,7 @@ proc ::busladder::study::write_model {result corner folder} {
         fail "[dict get $result name]: the chosen ladder has no subcircuit $candidate"
     }
     set handle [open $path w]
-    puts $handle "* [dict get $result name] at [dict get $corner name], f_top [format %.4g [dict get $result wire top]] Hz"
+    puts $handle "* [dict get $result name] at [dict get $corner name], [top_text [dict get $result wire top]]"
     puts -nonewline $handle $text
     close $handle
     return $path

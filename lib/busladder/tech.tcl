@@ -520,6 +520,21 @@ proc ::busladder::tech::metals {header temperature {kit sky130A}} {
     return $result
 }
 
+# cross-section data that no corner changes
+# a wire's width is checked with these before any corner header is written.
+proc ::busladder::tech::geometry {{kit sky130A}} {
+    variable metals
+    set root [kit_root $kit]
+    set magic [magic_metals [file join $root libs.tech magic $kit.tech] ngspice()]
+    set lef [lef_metals [file join $root libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]]
+    set result {}
+    foreach metal $metals {
+        dict set result $metal [dict create thickness [dict get $magic $metal thickness] \
+            height [dict get $magic $metal height] minwidth [dict get $lef $metal minwidth]]
+    }
+    return $result
+}
+
 proc ::busladder::tech::skin_depth {sigma frequency} {
     variable mu0
     foreach {name value} [list conductivity $sigma frequency $frequency] {

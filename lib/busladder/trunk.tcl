@@ -50,9 +50,13 @@ proc ::busladder::trunk::beta {resistance inductance capacitance frequency} {
 }
 
 # sections of one trunk
-proc ::busladder::trunk::sections {resistance inductance capacitance frequency length} {
+# most caps the count, and the whole-wire writer lifts the cap with Inf.
+proc ::busladder::trunk::sections {resistance inductance capacitance frequency length {most ""}} {
     variable fraction
     variable most_sections
+    if {$most eq ""} {
+        set most $most_sections
+    }
     set beta [beta $resistance $inductance $capacitance $frequency]
     positive length $length
     set section [expr {2.0 * acos(-1) / ($fraction * $beta)}]
@@ -64,9 +68,9 @@ proc ::busladder::trunk::sections {resistance inductance capacitance frequency l
     # the ceiling is taken 1e-9 short, so that a length of a whole number of sections counts that number.
     # The section itself is rounded, and the bare ceiling could add one.
     set count [expr {max(1, entier(ceil($ratio * (1.0 - 1e-9))))}]
-    if {$count > $most_sections} {
+    if {$count > $most} {
         return -code error -errorcode {BUSLADDER SECTIONS} \
-            "trunk: length $length m needs $count sections, more than $most_sections"
+            "trunk: length $length m needs $count sections, more than $most"
     }
     return [dict create beta $beta section $section count $count]
 }

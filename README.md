@@ -24,6 +24,12 @@ Run the tests:
 
 The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
 
+Model one wire of your own, here met5 7.5 µm wide and 4.2 mm long at the typical corner (widths and lengths take the unit `um` or `mm`):
+
+    bin/busladder wire --metal met5 --width 7.5um --length 4.2mm --corner tt_025C_1v80
+
+It writes the ladder, the loop model and the whole wire of that length to `models/tt_025C_1v80/` and prints their errors. Without `--corner` it runs every corner of the specification. `decks/wire_example.sp` shows how a deck includes the whole wire.
+
 ## Sign-off
 
     signoff run signoff/busladder.toml

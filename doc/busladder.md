@@ -38,6 +38,8 @@ Loop inductances are taken over an ideal ground plane at the substrate surface t
 
 The finest mesh is chosen whose branches stay at or under 128 and whose refinement by 1.5 stays at or under 288. Each loop inductance matrix must pass a Cholesky factorisation before its netlist is written, and the warning "is not positive definite" in an ngspice log fails the run. The reference is accepted when refinement changes R and L by less than 1 percent at every held-out frequency.
 
+The accepted mesh must also hold at least two layers in each half of the thickness, and its refinement more layers than it. On a very wide wire the branch caps leave one layer a half in both meshes, and the refinement check then passes while the reference reads R several percent low (6.5 percent on met5 100 µm in the design review). A wire whose accepted mesh breaks the rule stops before its reference is solved, whether it is a sample wire or a user's. The rule sets the largest width of each metal, which is found by bisection in whole nanometres upward from the minimum width. It is 25.997 µm for met3 and met4 and 38.765 µm for met5 (tests/wire.test, wire-3.3).
+
 ## Reduced ladder
 
 The ladder is the layered form of the skin-effect macromodel of Section IV-B of the PEEC skin-effect paper. The width is cut into 2m cells and the thickness into N layers. The first cell at each edge and the first layer at each face are δ(f_top) / 2, and further cells and layers grow toward the middle by the factor κ of the finite geometric series of eq. 29, κ ≥ 1. Where n · d1 ≥ t / 2 the sizes are equal. On met3 to met5 the layers are equal at every corner, while the width cells of the wide wires are graded.
@@ -124,6 +126,7 @@ The main job writes each accepted model of a wire into `models/<corner>/`, named
 |---|---|---|---|
 | `<wire>.sp` | `<wire>` | `in out gnd` | `length` in metres, default 1e-4 |
 | `<wire>.loops.sp` | `<wire>_loops` | `in out gnd` | `length` in metres, default 1e-4 |
+| `<wire>_<length>.sp` | `<wire>_<length>` | `in out gnd` | none, the whole wire of the length in its name |
 
 | port | use |
 |---|---|
@@ -133,11 +136,70 @@ The main job writes each accepted model of a wire into `models/<corner>/`, named
 
 Every resistance and inductance is written per metre and multiplied by `length`, and the coupling coefficients of the K lines are not scaled. The files hold the series impedance alone, with no capacitance to ground.
 
+A model file is never replaced by one made for another f_top. Before a writer writes over a file, it reads the f_top in the file's header and compares it with its own to the digits that the header gives (six in the files written now). Where the two differ, it stops with a message that names the file, and the file is left as it was.
+
 A bench that holds a written model to a bound solves the file as written. It includes the file from `models/<corner>/`, places the subcircuit at lengths of 1 mm and 3.7 mm, and divides the solved impedance by the length. A value left per metre is right at 1 m and 1000 times too large at 1 mm, and a wrong length factor that passes at one length fails at the other. Each length must be a plain decimal number of metres, because ngspice reads `1e-3x` or `1mm` as 1e-3 without a word. A file that holds no subcircuit or more than one, and two files that define the same subcircuit, stop the solve.
 
 ## Trunk sections
 
 A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of the wavelength on the wire at f_top. β is the phase constant Im sqrt((R + jωL) · jωC), taken from the reference's R and L at f_top and from the capacitance C = CPERSQDIST · w + 2 · EDGECAPACITANCE of the technology LEF. On the narrow wires R exceeds ωL, and β is then larger than ω sqrt(LC), so a wavelength in the oxide would give too few sections. A trunk that needs more than 40 sections is listed and not run. The ladder bench log and the report give the count for each trunk length of the specification (0.75, 1.5, 3 and 5 mm).
+
+## A user's wire
+
+`bin/busladder wire` models one wire of the user's metal, width and length. The wire goes through the stages of a sample wire at each corner: the driver edges for f_top, the reference on its accepted mesh with the mesh rule and the refinement check, the ladder tuned and held out, and the loop model fitted and held out. Each accepted model is written to `models/<corner>/` and solved from its file at 1 mm and 3.7 mm, and the ladder is then written once more as the whole wire of the given length.
+
+| option | value | default |
+|---|---|---|
+| `--metal` | met3, met4 or met5 | required |
+| `--width` | a decimal number with the unit `um` or `mm` (7.5um) | required |
+| `--length` | a decimal number with the unit `um` or `mm` (4.2mm) | required |
+| `--corner` | a corner of the specification | every corner |
+| `--driver` | a cell of sky130_fd_sc_hd or sky130_fd_sc_hdll with the input A and the output X | the hd and hdll buf_8 |
+| `--name` | the run's name, as for `run` | the date with the next free letter |
+
+Thickness, height and conductivity come from the kit as for the sample wires. f_top is that of the study's drivers at the corner, or that of the named driver, loaded by the clkbuf_4 of its own library. The edge stage drives a cell from A to X, so an inverter or a gate with side inputs cannot be named yet.
+
+### Limits
+
+| argument | limit |
+|---|---|
+| width | at least the minimum width of the technology LEF, 0.3 µm for met3 and met4 and 1.6 µm for met5 |
+| width | at most the largest width of the mesh rule, 25.997 µm for met3 and met4 and 38.765 µm for met5 |
+| length | from 1 µm to 25 mm |
+
+A width or length must carry its unit. A bare number and a SPICE `m` are refused, since many users read either as metres, and at 2 m a narrow wire would need thousands of sections. Every argument is checked before anything runs or is written. An unknown metal, corner or driver, a value out of range, and a value without a unit or with one that cannot be read each stop the command with a message that names the argument, and with exit status 1. The f_top of every corner is then measured, and a model file that an earlier run made for another f_top stops the command before the long runs.
+
+### Outputs
+
+| file | contents |
+|---|---|
+| `models/<corner>/<model>.sp` | the ladder, as for a sample wire |
+| `models/<corner>/<model>.loops.sp` | the loop model |
+| `models/<corner>/<model>_<length>.sp` | the whole wire |
+| `work/<run>/wire.md` | the table that the command prints |
+| `work/<run>/<corner>/` | work files of the edge, ladder, loop and whole-wire runs |
+
+The model is named after the cross-section (`met5_w7p5`). With `--driver` the library and the cell follow (`met5_w3p2_hdll_buf_8`), so that a model made for one driver's f_top never takes the place of the study's. The whole wire adds its length in millimetres, with `p` for the decimal point (`met5_w7p5_4p2mm`).
+
+The whole wire is one subcircuit with the ports `in`, `out` and `gnd` and no parameter. It is cut into N equal sections by the rule of the trunk sections, with no cap on N. Each section places the written ladder at ℓ / N and carries C ℓ / N, half at each end, from its nodes to `gnd`. The ladder is copied into the file as the subcircuit `<model>_<length>_section`, because ngspice keeps the first of two subcircuits of one name and only warns (a warning that now fails every busladder run). Once written, the file is read back. Its section lengths must add up to ℓ, its capacitors to C ℓ and its DC resistance from ngspice to R_s ℓ / w, each within 0.1 percent.
+
+The command prints one progress line on stderr for each stage of each corner (`edge`, `ladder`, `loops` and `whole`), with the result and the seconds it took. At the end it prints a table on stdout.
+
+| column | meaning |
+|---|---|
+| corner, f_top | the corner and its top frequency |
+| reference branches, mesh change | the accepted mesh and the largest change of R or L on refining it |
+| m, N, branches | the chosen ladder |
+| sections | the whole wire's section count |
+| ladder R, ladder L | the worst held-out errors of the written ladder |
+| loops, loop model R, loop model L | the loop count and the worst held-out errors of the written loop model |
+| files written | the files of this corner |
+
+A model that misses its 5 percent is not written, and a written file whose solve misses is removed again. A reference that moves by more than 1 percent on refinement, or a whole wire that misses its read-back, writes nothing more at that corner. The command finishes the other corners, prints the table and then exits with 1, naming each miss with its worst error.
+
+### Example deck
+
+`decks/wire_example.sp` includes the whole wire `models/tt_025C_1v80/met5_w7p5_4p2mm.sp`, drives it with a 1.8 V step through 1 kΩ, loads its far end with 10 fF and measures the delay at half the swing. It is run from the project's root with `ngspice -b decks/wire_example.sp` after the command has written that wire. For another wire, the include line, the subcircuit name and the stop time are changed.
 
 ## Samples
 
@@ -156,6 +218,7 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the ladder, wirefit and tech benches of every corner, one worker a corner, and the report |
 | `bin/busladder bench tech\|ladder\|wirefit ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
 | `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
+| `bin/busladder wire --metal NAME --width W --length L ?--corner NAME? ?--driver CELL? ?--name RUN?` | one wire of the user's, its ladder, loop model and whole wire at every corner or at one |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 | `bin/busladder --help` | prints the usage on stdout and exits with 0 |
@@ -185,6 +248,8 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | tech | `rs_vs_lef_pct` | worst R_s against the LEF's RPERSQ over met3 to met5 |
 | tech | `rdc_err_pct` | worst DC resistance (ngspice AC at 1 Hz) of every written ladder and loop model, solved from its file at 1 mm and 3.7 mm, against R_s ℓ / w |
 | tech | `ladder_rdc_err_pct`, `loops_rdc_err_pct`, `written_files` | the same for the ladders and the loop models apart, and the count of files |
+| tech | `wire_length_err_pct`, `wire_cap_err_pct`, `wire_rdc_err_pct` | worst error of the whole wires cut from each written ladder at 1 mm and 3.7 mm and read back, in the sum of their section lengths against ℓ, of their capacitors against C ℓ and of their DC resistance from ngspice against R_s ℓ / w |
+| tech | `wire_files`, `wire_sections` | the count of whole wires and the most sections of any |
 | ladder | `r_err_pct`, `l_err_pct` | worst held-out R and L error of the written ladders, each solved from its file at 1 mm and 3.7 mm |
 | ladder | `mesh_change_pct` | worst change of any sample wire's reference on refinement |
 | ladder | `unlisted_misses` | sample wires that miss the bound and have no `miss:` row of their own |
@@ -202,7 +267,7 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | wirefit | `unlisted_misses` | sample wires whose loop model is not written and that have no `miss:WIRE.loops` row |
 | wirefit | `WIRE_loops`, `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_pivot`, `WIRE_written` | each sample wire's loop count, errors, pivot and whether its model is written |
 
-The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner and the DC resistance of each written file at each length. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
+The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. It also writes the whole wire of each written ladder at 1 mm and 3.7 mm with the writer of the `wire` command, beside the ladder, and reads it back. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner, the DC resistance of each written file at each length, and the read-back of each whole wire. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `wire_section_length`, `wire_capacitance` and `wire_dc_resistance` hold the whole wires' read-back to 0.1 percent. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
 ## Faults
 
@@ -212,6 +277,7 @@ The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic
 | layer growth inverted | the geometric series returns its sizes in reverse order | slab bench, `slab_resistance` |
 | one mutual inductance negated | the K writer negates the first coupling it writes | loops bench, `table1_recovery` |
 | written resistance unscaled | the writer scales L by the length but leaves R per metre | tech bench, `tech_dc_resistance` |
+| section takes the whole length | the whole-wire writer gives every section the whole length | tech bench, `wire_dc_resistance` |
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
