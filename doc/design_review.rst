@@ -133,20 +133,20 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - The accepted mesh must hold at least two layers a half and its refinement more, within the caps of 128 and 288 branches. The rule is part of every reference, samples included, and it sets the largest width, found by bisection in whole nanometres before any run: 25.997 µm for met3 and met4 and 38.765 µm for met5. The ``wire`` command refuses a wider wire before anything runs.
      - ``tests/wire.test`` (two layers a half passing and one failing, met5 100 µm failing, the largest width passing and one nanometre more failing on met3 and met5, the command just over the largest width of met5); every bench's references.
    * - 25
-     - The whole-wire file read by no bench (review finding 19). A writer that gives every section the whole length writes ten times the DC resistance of met5 3.2 µm at 3.7 mm, and one that drops the capacitors or puts all of C ℓ at every node passes as well.
+     - The whole-wire file read by no bench (review finding 19). A writer that gives every section the whole length writes ten times the DC resistance of met5 3.2 µm at 3.7 mm (10 sections at tt_025C_1v80), and one that drops the capacitors or puts all of C ℓ at every node passes as well.
      - high
      - The tech bench writes the whole wire of each written sample ladder at 1 mm and 3.7 mm with the command's writer and reads it back. The rows ``wire_section_length``, ``wire_capacitance`` and ``wire_dc_resistance`` hold the sum of the section lengths against ℓ, the sum of the capacitors against C ℓ and the DC resistance from ngspice against R_s ℓ / w to 0.1 percent. The fault ``wire_section_whole_length`` plants the writer of the finding.
-     - Tech bench at every corner and the fault; ``tests/wire.test`` (section count and one section's capacitance by hand, a 3.7 mm whole wire against R_s times 1156.25 squares and the LEF formula, unread lines, a missing ``.ends``, other ports and an undefined section).
+     - Tech bench at every corner, which reads the fault as +600 to +1300 percent in ``wire_dc_resistance``; ``tests/wire.test`` (section count and one section's capacitance by hand, a 3.7 mm whole wire against R_s times 1156.25 squares and the LEF formula, unread lines, a missing ``.ends``, other ports and an undefined section).
    * - 26
      - No maximum width in the technology LEF (review finding 20). The LEF gives met3 to met5 a minimum width only, so a check against a LEF maximum either fails every wire or has no upper limit.
      - medium
      - Only the minimum comes from the LEF. The maximum is the mesh rule of row 24, checked in Tcl before any run.
      - ``tests/wire.test`` (the command just under the minimum and just over the largest width, and the minimum and the largest themselves taken).
    * - 27
-     - A user's wire overwriting a sample model (review finding 21). A met5 3.2 µm wire for the hdll buf_8 (f_top 16.26 GHz at tt) would write over the sample model tuned to 17.62 GHz, and a whole-wire file that carried its section under the wire's name would be shadowed by the ladder in a deck that includes both, with only a warning from ngspice.
+     - A user's wire overwriting a sample model (review finding 21). A met5 3.2 µm wire for the hdll buf_8 (f_top 16.26 GHz at tt_025C_1v80, run 20261220g) would write over the sample model tuned to 17.62 GHz, and a whole-wire file that carried its section under the wire's name would be shadowed by the ladder in a deck that includes both, with only a warning from ngspice.
      - medium
      - A named driver joins the model's name. Every writer reads the f_top in the header of a file it would replace and stops when it differs. The whole wire's section has a name of its own, and ngspice's warning on a redefined subcircuit now fails the run.
-     - ``tests/wire.test`` (a ladder of another f_top refused in both orders and left unchanged, the same f_top replaced, a header without f_top, the named driver's model beside the sample's, the whole-wire writer, ngspice's warning, a ladder and two whole wires cut from it in one run).
+     - ``tests/wire.test`` (a ladder of another f_top refused in both orders and left unchanged, the same f_top replaced, a header without f_top, the named driver's model beside the sample's, the whole-wire writer, ngspice's warning, a ladder and two whole wires cut from it in one run); run 20261220g, which wrote ``met5_w3p2_hdll_buf_8`` at every corner beside the sample model of run 20261220e.
    * - 28
      - No bound on the length once the 40-section cap is lifted (review finding 22). met3 0.3 µm at ff with a length of "2m", meant as millimetres and read as metres, gives 7,518 sections and 210,504 K lines, written without an error.
      - medium

@@ -118,6 +118,25 @@ namespace eval ::jobs_test {
         removeDirectory jobs_given
     } -result {20261220b 1 {jobs: the run name '../20261220' must be letters, digits, '_', '.' and '-'}}
 
+    test jobs-2.4 {a name is claimed once, and a run that finds it claimed takes the next letter} -setup {
+        set root [root_with jobs_claim {} {}]
+    } -body {
+        list [::busladder::jobs::claim $root 20261220] [::busladder::jobs::claim $root 20261220] \
+            [::busladder::jobs::run_name $root 20261220] [::busladder::jobs::run_name $root 20261220] \
+            [file exists [file join $root work 20261220b .claimed]]
+    } -cleanup {
+        removeDirectory jobs_claim
+    } -result {1 0 20261220b 20261220c 1}
+
+    test jobs-2.5 {a free name that is given is claimed, so a second run cannot take it} -setup {
+        set root [root_with jobs_claim {} {}]
+    } -body {
+        list [::busladder::jobs::check_name $root trial] [file exists [file join $root work trial .claimed]] \
+            [catch {::busladder::jobs::check_name $root trial}]
+    } -cleanup {
+        removeDirectory jobs_claim
+    } -result {trial 1 1}
+
     # progress of the job loop
 
     test jobs-3.1 {the second worker finishes first and is counted first} -body {

@@ -22,13 +22,24 @@ proc ::busladder::jobs::taken {root run} {
     return [expr {[file exists [file join $root reports $run]] || [file exists [file join $root work $run]]}]
 }
 
+# a name is claimed by a marker file in its work folder
+# two runs started together may both find a name free, and only one of them can create the marker.
+proc ::busladder::jobs::claim {root run} {
+    set folder [file join $root work $run]
+    file mkdir $folder
+    if {[catch {close [open [file join $folder .claimed] {WRONLY CREAT EXCL}]}]} {
+        return 0
+    }
+    return 1
+}
+
 proc ::busladder::jobs::run_name {root date} {
     variable letters
     if {![regexp {^[0-9]{8}$} $date]} {
         fail "the date '$date' is not eight digits"
     }
     foreach run [concat [list $date] [lmap letter $letters {string cat $date $letter}]] {
-        if {![taken $root $run]} {
+        if {![taken $root $run] && [claim $root $run]} {
             return $run
         }
     }
@@ -43,6 +54,9 @@ proc ::busladder::jobs::check_name {root run} {
         if {[file exists [file join $root $folder $run]]} {
             fail "run $run exists ([file join $folder $run]); a run never writes over an earlier one, so give another --name"
         }
+    }
+    if {![claim $root $run]} {
+        fail "run $run was claimed by a run started at the same time; give another --name"
     }
     return $run
 }

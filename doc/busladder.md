@@ -176,7 +176,7 @@ A width or length must carry its unit. A bare number and a SPICE `m` are refused
 | `models/<corner>/<model>.sp` | the ladder, as for a sample wire |
 | `models/<corner>/<model>.loops.sp` | the loop model |
 | `models/<corner>/<model>_<length>.sp` | the whole wire |
-| `work/<run>/wire.md` | the table that the command prints |
+| `reports/<run>/wire.md` | the command line and the table that the command prints |
 | `work/<run>/<corner>/` | work files of the edge, ladder, loop and whole-wire runs |
 
 The model is named after the cross-section (`met5_w7p5`). With `--driver` the library and the cell follow (`met5_w3p2_hdll_buf_8`), so that a model made for one driver's f_top never takes the place of the study's. The whole wire adds its length in millimetres, with `p` for the decimal point (`met5_w7p5_4p2mm`).
@@ -227,7 +227,7 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 
 ### Runs
 
-A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
+A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A run claims its name by creating a marker file in its work folder, which only one of two runs started together can do, so the other takes the next letter. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
 
 While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. At the end `run` prints where the models, the report and the work files went.
 
@@ -281,6 +281,8 @@ The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
+With every section placed at the whole length, a whole wire of N sections holds N times its series impedance, while its capacitors keep their shares. The 1 mm wires of the CI sample take 2 to 4 sections and the 3.7 mm wires 5 to 14 (run 20261220e), and the row `wire_dc_resistance` reads +1300 percent at ff_100C_1v95, +1200 percent at tt_025C_1v80 and +600 percent at ss_n40C_1v44 (the faults check of signoff on the CI sample).
+
 With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
 ## Differences from the architecture
@@ -295,11 +297,15 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220d`, made by `bin/busladder run --jobs 3` on the main sample, which named it after the date with the next free letter. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm, and they agree with those of run 20261220c, which solved the same texts at one metre, to within 10⁻⁶ of each value. Its slab and trunk sections are the same as those of runs 20261220 to 20261220c to every printed digit.
+The figures below are from the report `reports/20261220e`, made by `bin/busladder run --jobs 3` on the main sample while a sign-off run shared the machine, which lengthened its run times. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm. They are those of run 20261220d to every printed digit, and they agree with those of run 20261220c, which solved the same texts at one metre, to within 10⁻⁶ of each value. Its slab and trunk sections are the same as those of runs 20261220 to 20261220d to every printed digit.
 
 Every written file reads its DC resistance against R_s ℓ / w at both lengths. The ladders agree within 1.01 × 10⁻¹³ percent. The loop models read up to 0.013 percent high (met5 10 µm at ff_100C_1v95), because their R0 is the value of the rational fit at zero frequency rather than the reference's DC resistance.
 
+Every written ladder of the main sample is also written whole at 1 mm and 3.7 mm and read back. The section lengths, the capacitors and the DC resistance from ngspice agree with ℓ, C ℓ and R_s ℓ / w within 1.3 × 10⁻¹² percent. The most sections are 14, for 3.7 mm of met3 0.3 µm or met4 0.3 µm at ff_100C_1v95.
+
 Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
+
+A user's wire goes through the same stages and bounds. Run 20261220f, `bin/busladder wire --metal met5 --width 7.5um --length 4.2mm --corner tt_025C_1v80`, took a width that no sample holds. Its ladder (m = 3, N = 4, 12 branches) reads R −0.53 percent and L +0.21 percent held out, its loop model (one loop) R −1.42 percent and L −0.30 percent, and its whole wire takes 10 sections. The example deck, run on that whole wire, prints a delay of 374.7 ps, against 374.1 ps from the Elmore time constant of the source, the wire and the load. Run 20261220h took met3 at its largest width, 25.997 µm, and the longest length, 25 mm, at every corner. Its worst held-out errors are R +0.30 percent and L +0.39 percent for the ladder and R −1.48 percent for the loop model, its reference moves by at most 0.28 percent on refinement, and its whole wire takes 28 to 62 sections. Run 20261220g wrote met5 3.2 µm for the hdll buf_8 at every corner beside the sample model, at f_top 16.26, 7.17 and 18.38 GHz, with a worst ladder error of R −1.00 percent. Each corner of a wire runs after the other, and at the largest width one takes about two minutes.
 
 The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is exercised by the slab alone, which reads R −1.29 percent and L +1.27 percent at its top frequency of 4.04 GHz.
 
