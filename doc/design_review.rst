@@ -145,7 +145,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 27
      - A user's wire overwriting a sample model (review finding 21). A met5 3.2 µm wire for the hdll buf_8 (f_top 16.26 GHz at tt_025C_1v80, run 20261220g) would write over the sample model tuned to 17.62 GHz, and a whole-wire file that carried its section under the wire's name would be shadowed by the ladder in a deck that includes both, with only a warning from ngspice.
      - medium
-     - A named driver joins the model's name. Every writer reads the f_top in the header of a file it would replace and stops when it differs. The whole wire's section has a name of its own, and ngspice's warning on a redefined subcircuit now fails the run.
+     - A named driver joins the model's name. Every writer reads the f_top in the header of a file it would replace and stops when it differs. The whole wire's section has a name of its own, and ngspice's warning on a redefined subcircuit fails the run.
      - ``tests/wire.test`` (a ladder of another f_top refused in both orders and left unchanged, the same f_top replaced, a header without f_top, the named driver's model beside the sample's, the whole-wire writer, ngspice's warning, a ladder and two whole wires cut from it in one run); run 20261220g, which wrote ``met5_w3p2_hdll_buf_8`` at every corner beside the sample model of run 20261220e.
    * - 28
      - No bound on the length once the 40-section cap is lifted (review finding 22). met3 0.3 µm at ff with a length of "2m", meant as millimetres and read as metres, gives 7,518 sections and 210,504 K lines, written without an error.

@@ -14,7 +14,8 @@ namespace eval ::wire_test {
     # of the same name left by another test file
     variable folder {} metals {} geometry {} largest {} path {} other {} text {} result {} found {} rows {}
     variable names {} whole {} ladder {} before {} copy {} lines {} log {} deck {} request {} values {}
-    variable first {} second {} handle {} row {} metres {} value {} metal {} cases {} k {} section {} estimate {} delay {} capacitance {} rs {}
+    variable first {} second {} handle {} row {} metres {} value {} metal {} cases {} k {} section {}
+    variable held {} solved {} own {} far {} removed {} heard {} estimate {} delay {} capacitance {} rs {}
 }
 
 proc ::wire_test::metals {} {
@@ -435,6 +436,40 @@ namespace eval ::wire_test {
     } -cleanup {
         removeDirectory wire_twice
     } -result 1
+
+    # files kept or removed by the command
+
+    test wire-12.1 {a written file whose solve misses its reference by 10 percent is removed, and one that meets it is kept} -setup {
+        set folder [makeDirectory wire_kept]
+    } -body {
+        set path [ladder $metals $folder]
+        set held {1e8 1e10}
+        set solved [::busladder::study::solve_written [file join $folder run] own [list $path] $held {1e-3}]
+        set own [dict get $solved [list $path 1e-3]]
+        set far [lmap point $own {lassign $point f r l; list $f [expr {$r * 1.1}] $l}]
+        set first [::busladder::bench::kept $path [dict create reference $far sets [dict create held $held]] [file join $folder run]]
+        set removed [file exists $path]
+        set path [ladder $metals $folder]
+        set second [::busladder::bench::kept $path [dict create reference $own sets [dict create held $held]] [file join $folder run]]
+        list [lindex $first 0] $removed [format %.2f [dict get [lindex $first 1] r_err]] \
+            [expr {[lindex $second 0] eq $path}] [file exists $path]
+    } -cleanup {
+        removeDirectory wire_kept
+    } -result {{} 0 -9.09 1 1}
+
+    test wire-12.2 {a stage's file or its miss goes into the row and is told as progress} -body {
+        set heard {}
+        set ::busladder::study::progress_hook [list apply {{args} {lappend ::wire_test::heard [lrange $args 0 3]}}]
+        set row [dict create files {} missed {}]
+        set row [::busladder::bench::settled $row ladder met5_w7p5 tt_025C_1v80 /a/met5_w7p5.sp "unused" [clock milliseconds]]
+        set row [::busladder::bench::settled $row loops met5_w7p5 tt_025C_1v80 "" "the loop model misses" [clock milliseconds]]
+        set ::busladder::study::progress_hook {}
+        list $row $heard
+    } -result {{files met5_w7p5.sp missed {{the loop model misses}}} {{ladder met5_w7p5 tt_025C_1v80 written} {loops met5_w7p5 tt_025C_1v80 missed}}}
+
+    test wire-12.3 {a miss is told with its worst errors and where they fall} -body {
+        ::busladder::bench::miss_text {loops_r_err -6.123 loops_r_at 1.762e10 loops_l_err 0.5 loops_l_at 1e9} loops_
+    } -result {misses 5 %, with R -6.12 % at 17.62 GHz and L +0.50 % at 1 GHz held out}
 
     # example deck
 

@@ -456,52 +456,27 @@ proc ::busladder::bench::user_wire {request corner root folder top} {
     }
     set ladder [::busladder::study::write_model $result $corner $root]
     if {$ladder ne ""} {
-        set errors [as_written $ladder [dict get $result reference] [dict get $result sets held] [file join $folder ladder]]
+        lassign [kept $ladder $result [file join $folder ladder]] ladder errors
         set row [dict merge $row $errors]
-        if {![::busladder::study::within [dict create r [dict get $errors r_err] l [dict get $errors l_err]]]} {
-            file delete $ladder
-            set ladder ""
-        }
     }
-    if {$ladder eq ""} {
-        dict lappend row missed "the ladder [miss_text $row]"
-        ::busladder::study::progress ladder $model $name missed [seconds $start]
-    } else {
-        dict lappend row files [file tail $ladder]
-        ::busladder::study::progress ladder $model $name written [seconds $start]
-    }
+    set row [settled $row ladder $model $name $ladder "the ladder [miss_text $row]" $start]
 
     # loop model
     set start [clock milliseconds]
     set fit [::busladder::loops::wire_fit $model [dict get $result reference] [dict get $result sets] [file join $folder loops]]
     dict set row loops [dict get $fit loops]
-    set loops ""
-    if {[dict get $fit failure] eq ""} {
-        foreach key {r_err r_at l_err l_at} {
-            dict set row loops_$key [dict get $fit $key]
-        }
+    if {[dict get $fit failure] ne ""} {
+        set row [settled $row loops $model $name "" "the loop model: [dict get $fit failure]" $start]
+    } else {
         set loops [::busladder::loops::write_model $fit $corner $top $root]
-    }
-    if {$loops ne ""} {
-        set errors [as_written $loops [dict get $result reference] [dict get $result sets held] [file join $folder loops]]
+        set errors $fit
+        if {$loops ne ""} {
+            lassign [kept $loops $result [file join $folder loops]] loops errors
+        }
         foreach key {r_err r_at l_err l_at} {
             dict set row loops_$key [dict get $errors $key]
         }
-        if {![::busladder::study::within [dict create r [dict get $errors r_err] l [dict get $errors l_err]]]} {
-            file delete $loops
-            set loops ""
-        }
-    }
-    if {$loops ne ""} {
-        dict lappend row files [file tail $loops]
-        ::busladder::study::progress loops $model $name written [seconds $start]
-    } else {
-        if {[dict get $fit failure] ne ""} {
-            dict lappend row missed "the loop model: [dict get $fit failure]"
-        } else {
-            dict lappend row missed "the loop model [miss_text $row loops_]"
-        }
-        ::busladder::study::progress loops $model $name missed [seconds $start]
+        set row [settled $row loops $model $name $loops "the loop model [miss_text $row loops_]" $start]
     }
 
     # whole wire, from the written ladder
@@ -517,15 +492,37 @@ proc ::busladder::bench::user_wire {request corner root folder top} {
         whole [dict get $whole whole] metal [dict get $request metal] width [dict get $request width] \
         length [dict get $request length]]] $metals]
     dict set row readback [::busladder::wire::worst $check]
+    set path [dict get $whole path]
     if {![::busladder::wire::within $check]} {
-        file delete [dict get $whole path]
-        dict lappend row missed [format "the whole wire, read back with errors of %.3g %% in length, %.3g %% in C and %.3g %% in DC resistance" \
-            {*}[dict values [dict get $row readback]]]
-        ::busladder::study::progress whole [dict get $whole whole] $name missed [seconds $start]
-    } else {
-        dict lappend row files [file tail [dict get $whole path]]
-        ::busladder::study::progress whole [dict get $whole whole] $name written [seconds $start]
+        file delete $path
+        set path ""
     }
+    set row [settled $row whole [dict get $whole whole] $name $path \
+        [format "the whole wire, read back with errors of %.3g %% in length, %.3g %% in C and %.3g %% in DC resistance" \
+            {*}[dict values [dict get $row readback]]] $start]
+    return $row
+}
+
+# a written file solved as written, and removed again where it misses
+proc ::busladder::bench::kept {path result folder} {
+    set errors [as_written $path [dict get $result reference] [dict get $result sets held] $folder]
+    if {![::busladder::study::within [dict create r [dict get $errors r_err] l [dict get $errors l_err]]]} {
+        file delete $path
+        set path ""
+    }
+    return [list $path $errors]
+}
+
+# the file of a stage or its miss, told as progress
+proc ::busladder::bench::settled {row stage wire corner path miss start} {
+    if {$path eq ""} {
+        dict lappend row missed $miss
+        set result missed
+    } else {
+        dict lappend row files [file tail $path]
+        set result written
+    }
+    ::busladder::study::progress $stage $wire $corner $result [seconds $start]
     return $row
 }
 

@@ -181,7 +181,7 @@ A width or length must carry its unit. A bare number and a SPICE `m` are refused
 
 The model is named after the cross-section (`met5_w7p5`). With `--driver` the library and the cell follow (`met5_w3p2_hdll_buf_8`), so that a model made for one driver's f_top never takes the place of the study's. The whole wire adds its length in millimetres, with `p` for the decimal point (`met5_w7p5_4p2mm`).
 
-The whole wire is one subcircuit with the ports `in`, `out` and `gnd` and no parameter. It is cut into N equal sections by the rule of the trunk sections, with no cap on N. Each section places the written ladder at ℓ / N and carries C ℓ / N, half at each end, from its nodes to `gnd`. The ladder is copied into the file as the subcircuit `<model>_<length>_section`, because ngspice keeps the first of two subcircuits of one name and only warns (a warning that now fails every busladder run). Once written, the file is read back. Its section lengths must add up to ℓ, its capacitors to C ℓ and its DC resistance from ngspice to R_s ℓ / w, each within 0.1 percent.
+The whole wire is one subcircuit with the ports `in`, `out` and `gnd` and no parameter. It is cut into N equal sections by the rule of the trunk sections, with no cap on N. Each section places the written ladder at ℓ / N and carries C ℓ / N, half at each end, from its nodes to `gnd`. The ladder is copied into the file as the subcircuit `<model>_<length>_section`, because ngspice keeps the first of two subcircuits of one name and only warns. busladder fails any ngspice run whose log holds that warning. Once written, the file is read back. Its section lengths must add up to ℓ, its capacitors to C ℓ and its DC resistance from ngspice to R_s ℓ / w, each within 0.1 percent.
 
 The command prints one progress line on stderr for each stage of each corner (`edge`, `ladder`, `loops` and `whole`), with the result and the seconds it took. At the end it prints a table on stdout.
 
