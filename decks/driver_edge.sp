@@ -1,5 +1,5 @@
 driver edge of {driver} into {receiver} at {corner}
-.include "{header}"
+{models}
 .include "{cells}"
 
 * supplies and input
@@ -15,8 +15,8 @@ cload out 0 {load}
 tran {step} {stop} 0 {step}
 meas tran rise_edge trig v(out) val={low} rise=1 targ v(out) val={high} rise=1
 meas tran fall_edge trig v(out) val={high} fall=1 targ v(out) val={low} fall=1
-meas tran settled_high find v(out) at={high_at}
-meas tran settled_low find v(out) at={low_at}
+meas tran settled_first find v(out) at={first_at}
+meas tran settled_last find v(out) at={last_at}
 wrdata {wave} v(out)
 .endc
 .end

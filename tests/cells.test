@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require busladder::cells
+package require busladder::study
 
 namespace eval ::cells_test {
     variable cases [file join [file dirname [file normalize [info script]]] cases cells]
@@ -35,12 +36,13 @@ proc ::cells_test::fill {source target fields} {
     return $target
 }
 
-proc ::cells_test::header {corner process temp vdd} {
-    variable cases
-    variable work
-    fill [file join $cases header.spice] [file join $work header_$corner.spice] [list \
-        corner $corner process $process temp $temp vdd $vdd \
-        models [file join $::env(PDK_ROOT) sky130A libs.tech combined]]
+# model lines of a deck without transistors
+proc ::cells_test::models {vdd} {
+    return [dict create text ".temp 25\n.param vdd=$vdd\n" vdd $vdd temp 25 process tt]
+}
+
+proc ::cells_test::device_models {corner} {
+    return [::busladder::models::deck_lines [::busladder::study::corner $corner] {nfet_01v8 pfet_01v8_hvt}]
 }
 
 proc ::cells_test::rc_cells {name gain r_rise r_fall} {
@@ -293,7 +295,7 @@ test cells-4.1 {hd buf_8 from its layout has the kit's ports and transistors} -b
         }
     }
     list [file dirname $path] [dict get $found ports] $same \
-        [regexp {\mC\d+ } [dict get $found text]]
+        [regexp {\mCx\d+ } [dict get $found text]]
 } -cleanup {
     unset -nocomplain width
 } -result [list [file join $::cells_test::work extract] {A VGND VNB VPB VPWR X} 1 1]
@@ -373,7 +375,7 @@ test cells-4.10 {a signoff netlist of another corner fails} -setup {
 # as the 16.7 ps input ramp ends before the 10 percent crossing
 test cells-5.1 {rising and falling edges of an RC stage by hand} -body {
     set result [::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        [::cells_test::header tt_025C_1v80 tt 25 1.8] [::cells_test::rc_cells rc_rise_fast 1 90e3 120e3] \
+        [::cells_test::models 1.8] [::cells_test::rc_cells rc_rise_fast 1 90e3 120e3] \
         [file join $::cells_test::work rc_rise_fast]]
     list [::cells_test::close_to [dict get $result rise] [expr {90e-12 * log(9)}] 0.002] \
         [::cells_test::close_to [dict get $result fall] [expr {120e-12 * log(9)}] 0.002] \
@@ -384,7 +386,7 @@ test cells-5.1 {rising and falling edges of an RC stage by hand} -body {
 
 test cells-5.2 {a faster falling stage gives the falling edge} -body {
     set result [::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        [::cells_test::header tt_025C_1v80 tt 25 1.8] [::cells_test::rc_cells rc_fall_fast 1 120e3 90e3] \
+        [::cells_test::models 1.8] [::cells_test::rc_cells rc_fall_fast 1 120e3 90e3] \
         [file join $::cells_test::work rc_fall_fast]]
     list [::cells_test::close_to [dict get $result rise] [expr {120e-12 * log(9)}] 0.002] \
         [expr {[dict get $result edge] == [dict get $result fall]}] \
@@ -396,34 +398,28 @@ test cells-5.2 {a faster falling stage gives the falling edge} -body {
 test cells-5.3 {a falling output that has not settled fails} -body {
     set ohms [expr {$::busladder::cells::hold / 4.4 / 1e-15}]
     ::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        [::cells_test::header tt_025C_1v80 tt 25 1.8] [::cells_test::rc_cells rc_slow 1 90e3 $ohms] \
+        [::cells_test::models 1.8] [::cells_test::rc_cells rc_slow 1 90e3 $ohms] \
         [file join $::cells_test::work rc_slow]
 } -returnCodes error -match glob -result {*output fell only to * V by the end of the run*}
 
 test cells-5.4 {a rising output that has not settled fails} -body {
     set ohms [expr {$::busladder::cells::hold / 4.4 / 1e-15}]
     ::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        [::cells_test::header tt_025C_1v80 tt 25 1.8] [::cells_test::rc_cells rc_slow_rise 1 $ohms 90e3] \
+        [::cells_test::models 1.8] [::cells_test::rc_cells rc_slow_rise 1 $ohms 90e3] \
         [file join $::cells_test::work rc_slow_rise]
 } -returnCodes error -match glob -result {*output reached only * V of 1.8 V before the falling input*}
 
 test cells-5.5 {an output that never reaches 90 percent fails its measure} -body {
     ::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        [::cells_test::header tt_025C_1v80 tt 25 1.8] [::cells_test::rc_cells rc_short 0.85 90e3 120e3] \
+        [::cells_test::models 1.8] [::cells_test::rc_cells rc_short 0.85 90e3 120e3] \
         [file join $::cells_test::work rc_short]
 } -returnCodes error -match glob -result {ngspice: *rise_edge*}
-
-test cells-5.6 {a header without vdd fails} -body {
-    set path [::cells_test::garble [::cells_test::header tt_025C_1v80 tt 25 1.8] no_vdd.spice ".param vdd=1.8" ""]
-    ::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        $path [::cells_test::rc_cells rc_rise_fast 1 90e3 120e3] [file join $::cells_test::work no_vdd]
-} -returnCodes error -match glob -result {*corner header no_vdd.spice must set vdd once, not 0 times*}
 
 # edge bench on the extracted hd buf_8
 
 test cells-6.1 {hd buf_8 at tt: ngspice's measures against crossings of the waveform} -body {
     set result [::busladder::cells::edge sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
-        [::cells_test::header tt_025C_1v80 tt 25 1.8] [::cells_test::magic_netlist] \
+        [::cells_test::device_models tt_025C_1v80] [::cells_test::magic_netlist] \
         [file join $::cells_test::work hd_buf_8_tt]]
     set rows [::busladder::ngspice::table [dict get $result wave] 2]
     set low [expr {0.1 * 1.8}]
@@ -439,6 +435,70 @@ test cells-6.1 {hd buf_8 at tt: ngspice's measures against crossings of the wave
         [::cells_test::close_to [dict get $result fall] $fall 0.01] \
         [::cells_test::close_to [dict get $result f_top] [expr {0.5 / min($rise, $fall)}] 0.01]
 } -result {1 1 1}
+
+
+# the resistor network carrying the capacitors of the extraction with capacitance only
+
+test cells-7.1 {the extracted network holds resistors and exactly the capacitance of the C-only extraction} -body {
+    set folder [file join $::cells_test::work extract]
+    set path [::busladder::cells::extract sky130_fd_sc_hd__buf_8 $folder]
+    set text [dict get [::busladder::cells::subckt $path sky130_fd_sc_hd__buf_8] text]
+    set only [dict get [::busladder::cells::subckt [file join $folder sky130_fd_sc_hd__buf_8.c sky130_fd_sc_hd__buf_8.spice] \
+        sky130_fd_sc_hd__buf_8] text]
+    list [expr {[regexp -all -line {^R\S* } $text] > 50}] \
+        [::cells_test::close_to [::busladder::cells::capacitance $text] [::busladder::cells::capacitance $only] 1e-9] \
+        [regexp {\.[tn][0-9]} $text]
+} -result {1 1 0}
+
+test cells-7.2 {a capacitor on a net that the resistor network lacks fails} -body {
+    set rc [file join $::cells_test::work ghost_rc.spice]
+    set c [file join $::cells_test::work ghost_c.spice]
+    set handle [open $rc w]
+    puts $handle ".subckt cell A Y\nX0 Y.t0 A.t0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.t0 10\nR1 Y Y.t0 10\n.ends"
+    close $handle
+    set handle [open $c w]
+    puts $handle ".subckt cell A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A ghost 1f\n.ends"
+    close $handle
+    ::busladder::cells::combine cell $rc $c {A Y}
+} -returnCodes error -match glob -result {*capacitor C0 reaches net ghost, which the resistor network does not hold*}
+
+test cells-7.3 {a coupling capacitor is shared among the inner nodes of both nets} -body {
+    set rc [file join $::cells_test::work share_rc.spice]
+    set c [file join $::cells_test::work share_c.spice]
+    set handle [open $rc w]
+    puts $handle ".subckt cell A Y\nX0 Y.t0 A.t0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.n0 10\nR1 A.n0 A.n1 10\nR2 A.n1 A.t0 10\nR3 Y Y.n0 10\nR4 Y.n0 Y.n1 10\nR5 Y.n1 Y.t0 10\nC9 A Y 5f\n.ends"
+    close $handle
+    set handle [open $c w]
+    puts $handle ".subckt cell A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A Y 2f\n.ends"
+    close $handle
+    set combined [::busladder::cells::combine cell $rc $c {A Y}]
+    list [regexp -all -inline -line {^C.*$} [dict get $combined text]] [dict get $combined capacitance]
+} -result {{{Cx0 A__n0 Y__n0 1.000000e-15} {Cx1 A__n1 Y__n1 1.000000e-15}} 2e-15}
+
+# signoff's netlist is the same extraction, and the two must give the same edge on both buf_8 cells
+test cells-7.4 {the standalone and signoff netlists within 2 percent on hd and hdll buf_8 at tt and ss} -body {
+    set signoff [file join [file dirname $::cells_test::cases] .. fixtures signoff_rc_cells.spice]
+    set wrong {}
+    foreach corner {tt_025C_1v80 ss_n40C_1v44} {
+        set models [::cells_test::device_models $corner]
+        foreach library {hd hdll} {
+            set driver sky130_fd_sc_${library}__buf_8
+            set receiver sky130_fd_sc_${library}__clkbuf_4
+            set own [::busladder::cells::netlist_for $corner [list $driver $receiver] [file join $::cells_test::work own_$library]]
+            set a [::busladder::cells::edge $driver $receiver $corner $models $own [file join $::cells_test::work own_${corner}_$library]]
+            set b [::busladder::cells::edge $driver $receiver $corner $models $signoff [file join $::cells_test::work signoff_${corner}_$library]]
+            foreach edge {rise fall} {
+                set difference [expr {100.0 * ([dict get $a $edge] - [dict get $b $edge]) / [dict get $b $edge]}]
+                puts [format "    %s %s %s: standalone %.2f ps, signoff %.2f ps, %+.2f %%" $corner $library $edge \
+                    [expr {[dict get $a $edge] * 1e12}] [expr {[dict get $b $edge] * 1e12}] $difference]
+                if {abs($difference) > 2.0} {
+                    lappend wrong "$corner $library $edge [format %+.2f $difference] %"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 namespace eval ::cells_test {
     dict for {name value} $saved {

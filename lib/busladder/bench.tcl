@@ -3,9 +3,16 @@ package require busladder::study
 package require busladder::trunk
 package require busladder::loops
 package require busladder::wire
+package require busladder::drivers
 
 namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
+
+    # drivers measured against the kit's tables, both libraries of each
+    variable driver_sets {
+        ci {clkbuf_4 buf_8}
+        main {clkbuf_4 buf_8 inv_6 nand2_4 mux2i_2 einvp_4}
+    }
 
     # a plane as thick as the seven-layer example of "Skin-Effect Loss Models for Time- and Frequency-Domain
     # PEEC Solver", Section IV-B, wide enough that its edges move the inductance by about 0.4 percent
@@ -172,7 +179,8 @@ proc ::busladder::bench::worst {results key {only accepted}} {
 }
 
 # ladder bench
-proc ::busladder::bench::ladder {corner folder {sample ci} {models ""}} {
+# a band given as {top F edges {DRIVER EDGE ...}} is taken as it is, and the buf_8 pair's is measured otherwise
+proc ::busladder::bench::ladder {corner folder {sample ci} {models ""} {top ""}} {
     if {$models eq ""} {
         set models $folder
     }
@@ -180,7 +188,9 @@ proc ::busladder::bench::ladder {corner folder {sample ci} {models ""}} {
     set metals [::busladder::tech::metals $header [dict get $corner temp]]
     set wires [::busladder::study::sample $sample $metals]
     set start [clock milliseconds]
-    set top [::busladder::study::top_frequency $corner $header $folder]
+    if {$top eq ""} {
+        set top [::busladder::study::top_frequency $corner $header $folder]
+    }
     set top_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set pending [::busladder::study::pending]
 
@@ -535,4 +545,117 @@ proc ::busladder::bench::miss_text {row {prefix ""}} {
     return [format "misses 5 %%, with R %+.2f %% at %.4g GHz and L %+.2f %% at %.4g GHz held out" \
         [dict get $row ${prefix}r_err] [expr {[dict get $row ${prefix}r_at] / 1e9}] \
         [dict get $row ${prefix}l_err] [expr {[dict get $row ${prefix}l_at] / 1e9}]]
+}
+
+# drivers bench
+# the twin check covers all twelve drivers at the corner, and the kit comparison the drivers of the sample,
+# one ngspice session for the two libraries of each. Every driver's f_top comes from its fastest edge into
+# the clkbuf_4 of its library, and the band of the corner from the fastest driver that passed.
+proc ::busladder::bench::drivers {corner folder {sample ci}} {
+    variable driver_sets
+    if {![dict exists $driver_sets $sample]} {
+        fail "no driver set for the sample '$sample'"
+    }
+    set name [dict get $corner name]
+    set pending [::busladder::study::pending]
+    set start [clock milliseconds]
+    set missing [::busladder::drivers::twins $name]
+    set absent [lmap row $missing {lindex $row 0}]
+
+    set bases {}
+    set cells {}
+    foreach base [dict get $driver_sets $sample] {
+        set pair {}
+        foreach library $::busladder::drivers::libraries {
+            set cell [::busladder::drivers::name $library $base]
+            if {$cell ni $absent} {
+                lappend pair $cell
+            }
+        }
+        if {[llength $pair]} {
+            dict set bases $base $pair
+            lappend cells {*}$pair
+        }
+    }
+    set receivers {}
+    foreach library $::busladder::drivers::libraries {
+        set receiver [::busladder::drivers::name $library clkbuf_4]
+        if {$receiver ni $absent} {
+            dict set receivers $library $receiver
+        }
+    }
+    set wanted [lsort -unique [concat $cells [dict values $receivers]]]
+    set netlist [::busladder::cells::netlist_for $name $wanted [file join $folder cells]]
+    set devices [::busladder::cells::device_names [lmap cell $wanted {dict get [::busladder::cells::subckt $netlist $cell] text}]]
+    set models [::busladder::models::deck_lines $corner $devices]
+
+    set results {}
+    dict for {base pair} $bases {
+        set begin [clock milliseconds]
+        set found [::busladder::drivers::compare $pair $name $models $netlist [file join $folder $base]]
+        foreach result $found {
+            set cell [dict get $result cell]
+            set library [::busladder::cells::library $cell]
+            if {![dict exists $receivers $library]} {
+                fail "$cell has no clkbuf_4 of its library to drive for its edge"
+            }
+            set pins [dict merge [::busladder::drivers::pins $cell] [dict create sense [dict get $result sense]]]
+            set edge [::busladder::cells::edge $cell [dict get $receivers $library] $name $models $netlist \
+                [file join $folder edge_$cell] $pins]
+            dict set result edge $edge
+            dict set result output_stage [::busladder::drivers::output_stage $netlist $cell]
+            lappend results $result
+            ::busladder::study::progress drivers $cell $name [expr {[dict get $result passed] ? "passed" : "missed"}] \
+                [seconds $begin]
+        }
+    }
+
+    set passed [lmap result $results {expr {[dict get $result passed] ? [dict get $result edge f_top] : [continue]}}]
+    set top ""
+    if {[llength $passed]} {
+        set top [::busladder::study::greatest $passed "driver f_top"]
+    }
+    set edges {}
+    foreach result $results {
+        if {[dict get $result passed]} {
+            dict set edges [dict get $result cell] [dict get $result edge]
+        }
+    }
+    return [dict create corner $name sample $sample results $results missing $missing top $top edges $edges \
+        unlisted [::busladder::drivers::unlisted $results $pending] \
+        unlisted_twins [::busladder::drivers::unlisted_twins $missing $pending] \
+        vdd [dict get $models vdd] process [dict get $models process] seconds [seconds $start]]
+}
+
+proc ::busladder::bench::drivers_figures {outcome} {
+    set results [dict get $outcome results]
+    if {![llength $results]} {
+        fail "no driver was measured"
+    }
+    set figures {}
+    dict set figures kit_median_pct [::busladder::drivers::overall $results]
+    foreach table $::busladder::drivers::tables {
+        dict set figures ${table}_median_pct [::busladder::drivers::overall $results $table]
+    }
+    foreach result $results {
+        set cell [regsub {^sky130_fd_sc_} [dict get $result cell] ""]
+        if {[dict get $result median] ne ""} {
+            dict set figures ${cell}_median_pct [dict get $result median]
+        }
+        set worst [::busladder::drivers::worst_table $result]
+        if {$worst ne ""} {
+            dict set figures ${cell}_worst_table_median_pct [dict get $result medians $worst]
+        }
+        dict set figures ${cell}_f_top_ghz [expr {[dict get $result edge f_top] / 1e9}]
+        dict set figures ${cell}_passed [dict get $result passed]
+    }
+    if {[dict get $outcome top] ne ""} {
+        dict set figures f_top_ghz [expr {[dict get $outcome top] / 1e9}]
+    }
+    dict set figures measured_cells [llength $results]
+    dict set figures missed_cells [llength [lmap result $results {expr {[dict get $result passed] ? [continue] : 1}}]]
+    dict set figures missing_twins [llength [dict get $outcome missing]]
+    dict set figures unlisted_twins [llength [dict get $outcome unlisted_twins]]
+    dict set figures unlisted_misses [llength [dict get $outcome unlisted]]
+    return $figures
 }

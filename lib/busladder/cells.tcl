@@ -241,9 +241,156 @@ proc ::busladder::cells::gds_cell {source cell target} {
 
 # Magic extraction
 
-proc ::busladder::cells::extract {cell folder} {
+proc ::busladder::cells::magic_script {path read cell folder output resistance} {
+    set handle [open $path w]
+    puts $handle "crashbackups stop"
+    puts $handle "if {\[catch {"
+    puts $handle "drc off"
+    puts $handle $read
+    puts $handle "load $cell"
+    puts $handle "select top cell"
+    puts $handle "expand"
+    puts $handle "extract path [list $folder]"
+    puts $handle "extract do local"
+    puts $handle "ext2spice lvs"
+    puts $handle "ext2spice hierarchy off"
+    puts $handle "ext2spice subcircuit top on"
+    puts $handle "ext2spice cthresh 0"
+    if {$resistance} {
+        puts $handle "port makeall"
+        puts $handle "extract all"
+        puts $handle "extresist threshold 0"
+        puts $handle "extresist tolerance 1e-6"
+        puts $handle "extresist all"
+        puts $handle "ext2spice extresist on"
+    } else {
+        puts $handle "extract no resistance"
+        puts $handle "extract do aliases"
+        puts $handle "extract all"
+    }
+    puts $handle "ext2spice -p [list $folder] -o [list $output]"
+    puts $handle "} message\]} {puts \"extraction failed: \$message\"}"
+    puts $handle "quit -noprompt"
+    close $handle
+}
+
+proc ::busladder::cells::magic_run {cell folder script output} {
     set root [kit]
     set rc [readable [file join $root sky130A libs.tech magic sky130A.magicrc] "Magic startup file"]
+    set log [file rootname $script].log
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log < /dev/null} message]
+    cd $here
+    if {$status} {
+        fail "Magic failed on $cell: [lindex [split $message \n] 0] (see $log)"
+    }
+    set text [slurp [readable $log "Magic log"]]
+    if {[regexp -line {^extraction failed: (.*)$} $text -> reason]} {
+        fail "Magic failed on $cell: $reason (see $log)"
+    }
+    readable $output "extracted netlist of $cell,"
+    return $output
+}
+
+# piece of an extracted net, its net and the device terminal or inner node it stands for
+proc ::busladder::cells::net_of {node} {
+    regsub {\.[tn][0-9]+$} $node "" net
+    return [string trimright $net #]
+}
+
+# the resistor network of one extraction carrying the capacitors of the other
+# each capacitor between two nets is shared equally among as many pairs of their inner nodes as the
+# smaller net has, so that no piece of a net holds all of its capacitance. A net without inner nodes
+# takes its device terminals.
+proc ::busladder::cells::combine {cell rc_path c_path ports} {
+    set resistive [subckt $rc_path $cell]
+    set capacitive [subckt $c_path $cell]
+    set kept {}
+    set pieces {}
+    foreach line [lines [dict get $resistive text]] {
+        set line [string trimright [lindex [split $line \$] 0]]
+        set words [regexp -all -inline {\S+} $line]
+        set first [string toupper [string index [lindex $words 0] 0]]
+        if {$first eq "C"} continue
+        if {$first in {X M R}} {
+            set count [expr {$first eq "R" ? 2 : 4}]
+            foreach node [lrange $words 1 $count] {
+                dict set pieces [net_of $node] $node 1
+            }
+        }
+        lappend kept $line
+    }
+    set terminals {}
+    dict for {net nodes} $pieces {
+        set chosen [lsearch -all -inline -regexp [dict keys $nodes] {\.n[0-9]+$}]
+        if {![llength $chosen]} {
+            set chosen [dict keys $nodes]
+        }
+        dict set terminals $net [lsort -dictionary $chosen]
+    }
+
+    set added {}
+    set total 0.0
+    set index 0
+    foreach line [lines [dict get $capacitive text]] {
+        set line [string trimright [lindex [split $line \$] 0]]
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [string index [lindex $words 0] 0]] ne "C"} continue
+        if {[llength $words] != 4} {
+            fail "$cell: unreadable capacitor line '$line' in [file tail $c_path]"
+        }
+        lassign $words name a b value
+        set farads [number $value]
+        set total [expr {$total + $farads}]
+        set ends {}
+        foreach node [list $a $b] {
+            set net [net_of $node]
+            if {[dict exists $terminals $net]} {
+                lappend ends [dict get $terminals $net]
+            } elseif {$net eq "0" || $net in $ports} {
+                lappend ends [list $net]
+            } else {
+                fail "$cell: capacitor $name reaches net $node, which the resistor network does not hold"
+            }
+        }
+        lassign $ends first second
+        set shares [expr {min([llength $first], [llength $second])}]
+        for {set k 0} {$k < $shares} {incr k} {
+            set left [lindex $first [expr {$k * [llength $first] / $shares}]]
+            set right [lindex $second [expr {$k * [llength $second] / $shares}]]
+            lappend added [format "Cx%d %s %s %.6e" $index $left $right [expr {$farads / $shares}]]
+            incr index
+        }
+    }
+    if {!($total > 0)} {
+        fail "$cell: the extraction with capacitance only holds no capacitor"
+    }
+    set last [lsearch -regexp $kept {^\s*\.[Ee][Nn][Dd][Ss]}]
+    if {$last < 0} {
+        fail "$cell: the resistor network in [file tail $rc_path] has no .ends"
+    }
+    set text "[join [concat [lrange $kept 0 $last-1] $added [list [lindex $kept $last]]] \n]\n"
+
+    # ngspice reads a dot in a node name as a hierarchy separator
+    set text [regsub -all {([A-Za-z0-9_#]+)\.([tn][0-9]+)} $text {\1__\2}]
+    return [dict create text $text capacitance $total]
+}
+
+# total of a subcircuit's capacitors
+proc ::busladder::cells::capacitance {text} {
+    set total 0.0
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        if {[string toupper [string index [lindex $words 0] 0]] eq "C" && [llength $words] >= 4} {
+            set total [expr {$total + [number [lindex $words 3]]}]
+        }
+    }
+    return $total
+}
+
+proc ::busladder::cells::extract {cell folder} {
+    set root [kit]
     if {[auto_execok magic] eq ""} {
         fail "the magic command is not on PATH"
     }
@@ -269,55 +416,42 @@ proc ::busladder::cells::extract {cell folder} {
     set handle [open $order w]
     puts $handle ".subckt $cell $ports\n.ends"
     close $handle
+    append read "\nreadspice [list $order]"
 
+    # one extraction with capacitance only, and one resistor network at threshold 0 in a folder of its own
+    set results {}
+    foreach {kind resistance} {c 0 rc 1} {
+        set place [file join $folder $cell.$kind]
+        file delete -force $place
+        file mkdir $place
+        set output [file join $place $cell.spice]
+        set script [file join $place $cell.magic.tcl]
+        magic_script $script $read $cell $place $output $resistance
+        dict set results $kind [magic_run $cell $place $script $output]
+    }
+    foreach kind {c rc} {
+        set netlist [subckt [dict get $results $kind] $cell]
+        if {[dict get $netlist ports] ne $ports} {
+            fail "$cell extracted with ports [dict get $netlist ports], not the kit's $ports"
+        }
+        if {[regexp -nocase -line {^\s*\.option.*scale} [slurp [dict get $results $kind]]]} {
+            fail "$cell was extracted with a scale option, which the kit's models do not expect"
+        }
+        if {![llength [devices [dict get $netlist text]]]} {
+            fail "$cell extracted with no transistor (see [file dirname [dict get $results $kind]])"
+        }
+    }
+
+    set combined [combine $cell [dict get $results rc] [dict get $results c] $ports]
     set output [file join $folder $cell.spice]
-    file delete $output
-    set script [file join $folder $cell.magic.tcl]
-    set handle [open $script w]
-    puts $handle "if {\[catch {"
-    puts $handle $read
-    puts $handle "readspice [list $order]"
-    puts $handle "load $cell"
-    puts $handle "select top cell"
-    puts $handle "extract path [list $folder]"
-    puts $handle "extract no resistance"
-    puts $handle "extract do capacitance"
-    puts $handle "extract do coupling"
-    puts $handle "extract all"
-    puts $handle "ext2spice format ngspice"
-    puts $handle "ext2spice scale off"
-    puts $handle "ext2spice cthresh 0"
-    puts $handle "ext2spice merge none"
-    puts $handle "ext2spice extresist off"
-    puts $handle "ext2spice subcircuit top on"
-    puts $handle "ext2spice -p [list $folder] -o [list $output]"
-    puts $handle "} message\]} {puts \"extraction failed: \$message\"}"
-    puts $handle "quit -noprompt"
+    set handle [open $output w]
+    puts -nonewline $handle [dict get $combined text]
     close $handle
 
-    set log [file join $folder $cell.magic.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log < /dev/null} message]
-    cd $here
-    if {$status} {
-        fail "Magic failed on $cell: [lindex [split $message \n] 0] (see $log)"
-    }
-    set text [slurp [readable $log "Magic log"]]
-    if {[regexp -line {^extraction failed: (.*)$} $text -> reason]} {
-        fail "Magic failed on $cell: $reason (see $log)"
-    }
-    readable $output "extracted netlist of $cell,"
-
-    set netlist [subckt $output $cell]
-    if {[dict get $netlist ports] ne $ports} {
-        fail "$cell extracted with ports [dict get $netlist ports], not the kit's $ports"
-    }
-    if {[regexp -nocase -line {^\s*\.option.*scale} [slurp $output]]} {
-        fail "$cell was extracted with a scale option, which the kit's models do not expect"
-    }
-    if {![llength [devices [dict get $netlist text]]]} {
-        fail "$cell extracted with no transistor (see $log)"
+    # the written subcircuit is read back, so that a capacitor outside it cannot go unseen
+    set carried [capacitance [dict get [subckt $output $cell] text]]
+    if {abs($carried - [dict get $combined capacitance]) > 1e-6 * [dict get $combined capacitance]} {
+        fail "$cell: the written netlist carries [format %.4g $carried] F of the extraction's [format %.4g [dict get $combined capacitance]] F"
     }
     return $output
 }
@@ -335,10 +469,14 @@ proc ::busladder::cells::netlist_for {corner cells folder} {
         return $path
     }
 
+    # the extraction does not depend on the corner, so a folder shared by corners extracts once
     file mkdir $folder
-    set text "* cells extracted by Magic with coupling capacitance, used at $corner\n"
+    set text "* cells extracted by Magic as a resistor network carrying the capacitors of the extraction with capacitance only, used at $corner\n"
     foreach cell $cells {
-        set extracted [extract $cell $folder]
+        set extracted [file join $folder $cell.spice]
+        if {![file exists $extracted]} {
+            set extracted [extract $cell $folder]
+        }
         append text \n [dict get [subckt $extracted $cell] text]
     }
     set path [file join $folder cells.spice]
@@ -430,7 +568,7 @@ proc ::busladder::cells::ramp {index derate lower upper} {
 }
 
 # smallest input transition, derate, and full rising and falling input ramps
-proc ::busladder::cells::input_ramp {path cell} {
+proc ::busladder::cells::input_ramp {path cell {input A} {output X}} {
     set text [liberty_text $path]
     set where "Liberty [file tail $path]"
 
@@ -453,13 +591,13 @@ proc ::busladder::cells::input_ramp {path cell} {
     if {[llength $cells] != 1} {
         fail "$where does not hold cell $cell once"
     }
-    set pins [groups [lindex $cells 0] pin X]
+    set pins [groups [lindex $cells 0] pin $output]
     if {[llength $pins] != 1} {
-        fail "$where: $cell has no single pin X"
+        fail "$where: $cell has no single pin $output"
     }
     set table ""
     foreach timing [groups [lindex $pins 0] timing ""] {
-        if {[regexp {related_pin\s*:\s*"?A"?\s*;} $timing]} {
+        if {[regexp "related_pin\\s*:\\s*\"?$input\"?\\s*;" $timing]} {
             if {[regexp -indices {cell_rise\s*\(\s*"?([^")]*)"?\s*\)\s*\{} $timing match name]} {
                 set table [group $timing [lindex $match 1]]
                 set template [string range $timing {*}$name]
@@ -468,7 +606,7 @@ proc ::busladder::cells::input_ramp {path cell} {
         }
     }
     if {$table eq ""} {
-        fail "$where: $cell has no cell_rise table of pin X from A"
+        fail "$where: $cell has no cell_rise table of pin $output from $input"
     }
 
     # the table's own index, checked against its template's variables
@@ -513,20 +651,6 @@ proc ::busladder::cells::fastest {rise fall} {
     return [dict create rise $rise fall $fall edge $edge f_top [expr {0.5 / $edge}]]
 }
 
-proc ::busladder::cells::header_vdd {path} {
-    set values {}
-    foreach line [split [slurp [readable $path "corner header"]] \n] {
-        if {[regexp -nocase {^\s*\.param\s} $line]
-            && [regexp -nocase {(?:^|\s)vdd\s*=\s*([^\s]+)} $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        fail "corner header [file tail $path] must set vdd once, not [llength $values] times"
-    }
-    return [number [lindex $values 0]]
-}
-
 proc ::busladder::cells::instance {name cell ports nets} {
     set line $name
     foreach port $ports {
@@ -538,58 +662,130 @@ proc ::busladder::cells::instance {name cell ports nets} {
     return "$line $cell"
 }
 
-proc ::busladder::cells::edge {driver receiver corner header netlist folder} {
+# device names of a subcircuit's transistors, such as nfet_01v8
+proc ::busladder::cells::device_names {texts} {
+    set names {}
+    foreach text $texts {
+        foreach device [devices $text] {
+            set name [regsub {^sky130_fd_pr__} [lindex $device 1] ""]
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    return [lsort $names]
+}
+
+# a subcircuit with every transistor's w and l written afresh as plain microns
+proc ::busladder::cells::sized {text} {
+    set result {}
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        set device [expr {[regexp -nocase {^[xm]} [lindex $words 0]] ? [devices $line] : ""}]
+        if {![llength $device]} {
+            lappend result $line
+            continue
+        }
+        lassign [lindex $device 0] name model width length
+        set width [expr {$width * 1e6}]
+        set length [expr {$length * 1e6}]
+        set line [regsub -nocase {(\s)w=\S+} $line [format {\1w=%.6g} $width]]
+        set line [regsub -nocase {(\s)l=\S+} $line [format {\1l=%.6g} $length]]
+        lappend result $line
+    }
+    return "[join $result \n]\n"
+}
+
+# subcircuits of the cells, written into the run folder for the deck to include
+proc ::busladder::cells::copy {netlist cells path} {
+    set text ""
+    set found {}
+    foreach cell $cells {
+        if {[dict exists $found $cell]} continue
+        set sub [subckt $netlist $cell]
+        dict set found $cell $sub
+        append text [sized [dict get $sub text]]
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $found
+}
+
+# pins of a buffer, the default of the edge bench
+proc ::busladder::cells::buffer_pins {} {
+    return {input A output X sense positive sides {}}
+}
+
+# nets of a driver: supplies, its input and output, and each side input tied to its level
+proc ::busladder::cells::driver_nets {pins input output} {
+    set nets [dict create VPWR vpwr VPB vpwr VGND 0 VNB 0 [dict get $pins input] $input [dict get $pins output] $output]
+    dict for {pin level} [dict get $pins sides] {
+        dict set nets $pin [expr {$level ? "vpwr" : "0"}]
+    }
+    return $nets
+}
+
+proc ::busladder::cells::edge {driver receiver corner models netlist folder {pins ""}} {
     variable extra_load
     variable start
     variable hold
     variable step
     variable settle
 
+    if {$pins eq ""} {
+        set pins [buffer_pins]
+    }
     file mkdir $folder
     set folder [file normalize $folder]
     set name edge_${corner}_$driver
-    set vdd [header_vdd $header]
-    set ramps [input_ramp [liberty $driver $corner] $driver]
+    set vdd [dict get $models vdd]
+    set ramps [input_ramp [liberty $driver $corner] $driver [dict get $pins input] [dict get $pins output]]
 
     # the subcircuits are copied into the run folder and included from there
-    set power {VPWR vpwr VPB vpwr VGND 0 VNB 0}
-    set text ""
-    set lines {}
-    foreach {role cell nets} [list \
-            driver $driver [dict merge $power {A in X out}] \
-            receiver $receiver [dict merge $power {A out X far}]] {
-        set netlist_cell [subckt $netlist $cell]
-        if {$role eq "driver" || $cell ne $driver} {
-            append text [dict get $netlist_cell text] \n
-        }
-        lappend lines [instance x$role $cell [dict get $netlist_cell ports] $nets]
-    }
     set cells [file join $folder $name.cells.sp]
-    set handle [open $cells w]
-    puts -nonewline $handle $text
-    close $handle
+    set found [copy $netlist [list $driver $receiver] $cells]
+    set lines {}
+    foreach {cell nets} [list \
+            $driver [driver_nets $pins in out] \
+            $receiver [driver_nets [buffer_pins] out far]] {
+        lappend lines [instance x[llength $lines] $cell [dict get $found $cell ports] $nets]
+    }
 
+    # an inverting driver starts high and ends high
+    set positive [expr {[dict get $pins sense] eq "positive"}]
     set stop [expr {$start + 2 * $hold}]
     set wave $name.wave
     set deck [::busladder::ngspice::fill driver_edge.sp [list \
         driver $driver receiver $receiver corner $corner \
-        header [file normalize $header] cells $cells \
+        models [dict get $models text] cells $cells \
         vdd $vdd load $extra_load \
         start $start ramp_rise [dict get $ramps rise] ramp_fall [dict get $ramps fall] \
         width [expr {$hold - [dict get $ramps rise]}] period [expr {4 * $hold}] \
         driver_line [lindex $lines 0] receiver_line [lindex $lines 1] \
         step $step stop $stop \
         low [expr {0.1 * $vdd}] high [expr {0.9 * $vdd}] \
-        high_at [expr {$start + $hold}] low_at [expr {$stop - $step}] \
+        first_at [expr {$start + $hold}] last_at [expr {$stop - $step}] \
         wave $wave]]
     set log [::busladder::ngspice::run $folder $name $deck]
-    set found [::busladder::ngspice::measures $log {rise_edge fall_edge settled_high settled_low}]
+    set found [::busladder::ngspice::measures $log {rise_edge fall_edge settled_first settled_last}]
 
-    if {[dict get $found settled_high] < (1 - $settle) * $vdd} {
-        fail "$driver at $corner: the output reached only [dict get $found settled_high] V of $vdd V before the falling input"
-    }
-    if {[dict get $found settled_low] > $settle * $vdd} {
-        fail "$driver at $corner: the output fell only to [dict get $found settled_low] V by the end of the run"
+    set first [dict get $found settled_first]
+    set last [dict get $found settled_last]
+    if {$positive} {
+        if {$first < (1 - $settle) * $vdd} {
+            fail "$driver at $corner: the output reached only $first V of $vdd V before the falling input"
+        }
+        if {$last > $settle * $vdd} {
+            fail "$driver at $corner: the output fell only to $last V by the end of the run"
+        }
+    } else {
+        if {$first > $settle * $vdd} {
+            fail "$driver at $corner: the output fell only to $first V before the falling input"
+        }
+        if {$last < (1 - $settle) * $vdd} {
+            fail "$driver at $corner: the output reached only $last V of $vdd V by the end of the run"
+        }
     }
 
     set result [fastest [dict get $found rise_edge] [dict get $found fall_edge]]

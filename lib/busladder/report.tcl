@@ -128,7 +128,17 @@ proc ::busladder::report::metal_histograms {wires {models {held_errors ladder ex
 proc ::busladder::report::corner_study {corner folder sample} {
     variable root
     set start [clock milliseconds]
-    set outcome [::busladder::bench::ladder $corner [file join $folder ladder] $sample $root]
+    set drivers [::busladder::bench::drivers $corner [file join $folder drivers] $sample]
+    set drivers_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    drivers_log $drivers [file join $folder drivers drivers.txt]
+    if {[dict get $drivers top] eq ""} {
+        fail "no driver passed the kit comparison at [dict get $corner name], so the corner has no band"
+    }
+
+    # the band of the corner is the fastest driver that passed
+    set band [dict create top [dict get $drivers top] edges [dict get $drivers edges]]
+    set start [clock milliseconds]
+    set outcome [::busladder::bench::ladder $corner [file join $folder ladder] $sample $root $band]
     set ladder_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     wire_log [dict get $outcome results] [file join $folder ladder ladder.txt]
 
@@ -167,7 +177,8 @@ proc ::busladder::report::corner_study {corner folder sample} {
         lappend wires $wire
         lappend loops [dict remove $fit model text]
     }
-    return [dict create corner [dict get $corner name] tech $tech tech_seconds $tech_seconds \
+    return [dict create corner [dict get $corner name] drivers $drivers drivers_seconds $drivers_seconds \
+        tech $tech tech_seconds $tech_seconds \
         ladder_seconds $ladder_seconds top [dict get $outcome top] top_seconds [dict get $outcome top_seconds] \
         wires $wires unlisted [dict get $outcome unlisted] \
         loops $loops wirefit_seconds $wirefit_seconds loops_unlisted [dict get $fitted unlisted]]
@@ -221,6 +232,115 @@ proc ::busladder::report::tech_log {outcome path} {
         {*}[dc_lines [dict get $outcome dc]]
     lappend lines "" "Whole wires written from each ladder and read back. The section lengths are summed against ℓ, the capacitors against C ℓ, and the DC resistance from ngspice is held against R_s ℓ / w." "" \
         {*}[whole_lines [dict get $outcome wholes]]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# drivers of a corner
+
+# a number in a format, or a dash for none
+proc ::busladder::report::figure {value pattern} {
+    if {$value eq ""} {
+        return -
+    }
+    return [format $pattern $value]
+}
+
+proc ::busladder::report::driver_header {} {
+    return [list "| cell | median (%) | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | worst table | output stage n / p (um) | f_top (GHz) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+proc ::busladder::report::driver_rows {results} {
+    set rows {}
+    foreach result $results {
+        set cells [list [dict get $result cell] [figure [dict get $result median] %.2f]]
+        foreach table $::busladder::drivers::tables {
+            if {[dict exists $result medians $table]} {
+                lappend cells [format %.2f [dict get $result medians $table]]
+            } else {
+                lappend cells -
+            }
+        }
+        set worst [::busladder::drivers::worst_table $result]
+        lappend cells [expr {$worst eq "" ? "-" : $worst}]
+        lappend cells [format "%.2f / %.2f" [expr {[dict get $result output_stage n] * 1e6}] [expr {[dict get $result output_stage p] * 1e6}]]
+        lappend cells [format %.2f [expr {[dict get $result edge f_top] / 1e9}]]
+        lappend cells [expr {[dict get $result passed] ? "passed" : "missed: [join [dict get $result misses] {, }]"}]
+        lappend rows "| [join $cells { | }] |"
+    }
+    return $rows
+}
+
+# hd against hdll at the shared point
+proc ::busladder::report::pair_rows {corner results} {
+    set by {}
+    foreach result $results {
+        dict set by [dict get $result cell] $result
+    }
+    set rows {}
+    foreach base [lsort -unique [lmap result $results {regsub {^sky130_fd_sc_\w+?__} [dict get $result cell] ""}]] {
+        set cells [list $corner $base]
+        foreach library $::busladder::drivers::libraries {
+            set cell [::busladder::drivers::name $library $base]
+            if {![dict exists $by $cell]} {
+                lappend cells - - - - - -
+                continue
+            }
+            set result [dict get $by $cell]
+            set values {}
+            foreach point [dict get $result points] {
+                if {[dict get $point kind] eq "shared"} {
+                    set values [dict get $point simulated]
+                }
+            }
+            foreach edge {rise fall} {
+                foreach kind [list cell_$edge ${edge}_transition] {
+                    if {[dict exists $values $kind]} {
+                        lappend cells [format %.1f [expr {[dict get $values $kind] * 1e12}]]
+                    } else {
+                        lappend cells -
+                    }
+                }
+            }
+            lappend cells [format %.2f [expr {[dict get $result edge f_top] / 1e9}]] [figure [dict get $result median] %.2f]
+        }
+        lappend rows "| [join $cells { | }] |"
+    }
+    return $rows
+}
+
+proc ::busladder::report::pair_header {} {
+    set point [format "%g ps into %g fF" [expr {[lindex $::busladder::drivers::shared 0] * 1e12}] [expr {[lindex $::busladder::drivers::shared 1] * 1e15}]]
+    return [list "Delays and transitions in ps at the shared point, $point, as each library's tables define the input transition." "" \
+        "| corner | cell | hd delay rise | hd transition rise | hd delay fall | hd transition fall | hd f_top (GHz) | hd median (%) | hdll delay rise | hdll transition rise | hdll delay fall | hdll transition fall | hdll f_top (GHz) | hdll median (%) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+proc ::busladder::report::drivers_log {outcome path} {
+    set corner [dict get $outcome corner]
+    set lines [list "Drivers at $corner, process [dict get $outcome process] at [dict get $outcome vdd] V, against the kit's tables. Each median is of the absolute errors over the 3 x 3 grid and the point off the grid." ""]
+    lappend lines {*}[driver_header] {*}[driver_rows [dict get $outcome results]] "" {*}[pair_header] \
+        {*}[pair_rows $corner [dict get $outcome results]] ""
+    lappend lines {*}[listing [lmap row [dict get $outcome missing] {join $row " at "}] "Every twin is present in Liberty and netlist." "Missing twins:"] ""
+    foreach result [dict get $outcome results] {
+        lappend lines "[dict get $result cell], signed errors (%)" "" \
+            "| input transition (ps) | load (fF) | kind | cell_rise | cell_fall | rise_transition | fall_transition |" "|---|---|---|---|---|---|---|"
+        foreach point [dict get $result points] {
+            set cells [list [format %.2f [expr {[dict get $point slew] * 1e12}]] [format %.3f [expr {[dict get $point load] * 1e15}]] [dict get $point kind]]
+            foreach table $::busladder::drivers::tables {
+                if {[dict exists $point errors $table]} {
+                    lappend cells [format %+.2f [dict get $point errors $table]]
+                } else {
+                    lappend cells unsettled
+                }
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+        lappend lines ""
+    }
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -432,7 +552,21 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
     set lines [list "# busladder run $run" ""]
     lappend lines "Produced by `$command` as run $run, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
 
-    lappend lines "## Top frequency" "" "| corner | driver | rise 10-90 (ps) | fall 10-90 (ps) | f_top (GHz) |" "|---|---|---|---|---|"
+    lappend lines "## Drivers" "" "Every driver is simulated from the kit's layout extracted as a resistor network carrying the capacitors of the extraction with capacitance only, on the kit's ngspice models of the corner's process, and compared with the kit's tables at a 3 x 3 grid inside each table and one point off the grid. The medians are of the absolute errors in percent. A driver whose median, or the median of any one of its four tables, misses 10 percent, or whose output does not settle, is left out of the corner's band. The output stage gives the summed widths of the NMOS and PMOS on the output net." ""
+    foreach corner $corners {
+        set drivers [dict get $corner drivers]
+        lappend lines "### [dict get $corner corner]" "" [format "Median over every delay and transition of the drivers %.2f percent, of the rise transitions %.2f percent." \
+            [::busladder::drivers::overall [dict get $drivers results]] [::busladder::drivers::overall [dict get $drivers results] rise_transition]] "" \
+            {*}[driver_header] {*}[driver_rows [dict get $drivers results]] "" \
+            {*}[listing [lmap row [dict get $drivers missing] {join $row " at "}] "Every twin is present in Liberty and netlist at this corner." "Missing twins:"] ""
+    }
+    lappend lines "### hd against hdll" "" {*}[pair_header]
+    foreach corner $corners {
+        lappend lines {*}[pair_rows [dict get $corner corner] [dict get $corner drivers results]]
+    }
+    lappend lines ""
+
+    lappend lines "## Top frequency" "" "The band of each corner ends at the fastest f_top of the drivers that passed, each measured from 10 to 90 percent of its fastest output edge into the clkbuf_4 of its library and 2 fF." "" "| corner | driver | rise 10-90 (ps) | fall 10-90 (ps) | f_top (GHz) |" "|---|---|---|---|---|"
     foreach corner $corners {
         dict for {driver edge} [dict get $corner top edges] {
             lappend lines [format "| %s | %s | %.2f | %.2f | %.2f |" [dict get $corner corner] $driver \
@@ -516,6 +650,9 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
     lappend rows "none,loops.table1_err_pct,[expr {abs([dict get $loops worst])}]" "none,loops.min_pivot_ratio,[dict get $loops pivot]"
     foreach corner $corners {
         set name [dict get $corner corner]
+        dict for {key value} [::busladder::bench::drivers_figures [dict get $corner drivers]] {
+            lappend rows "$name,drivers.$key,$value"
+        }
         foreach key {rs_vs_lef_pct rdc_err_pct wire_length_err_pct wire_cap_err_pct wire_rdc_err_pct} {
             lappend rows "$name,tech.$key,[dict get $corner tech figures $key]"
         }
@@ -573,14 +710,15 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
         set name [dict get $corner corner]
         lappend lines [format "| %s | tech bench | %.1f |" $name [dict get $corner tech_seconds]]
         lappend lines [format "| %s | ladder bench | %.1f |" $name [dict get $corner ladder_seconds]]
-        lappend lines [format "| %s | ladder bench, driver edges | %.1f |" $name [dict get $corner top_seconds]]
+        lappend lines [format "| %s | drivers bench, kit tables and edges | %.1f |" $name [dict get $corner drivers_seconds]]
         foreach wire [dict get $corner wires] {
             foreach stage {reference refined ladder} label {reference refinement "candidate tuning"} {
                 lappend lines [format "| %s | ladder bench, %s %s | %.1f |" $name [dict get $wire name] $label [dict get $wire ${stage}_seconds]]
             }
         }
         lappend lines [format "| %s | wirefit bench | %.1f |" $name [dict get $corner wirefit_seconds]]
-        set total [expr {$total + [dict get $corner tech_seconds] + [dict get $corner ladder_seconds] + [dict get $corner wirefit_seconds]}]
+        set total [expr {$total + [dict get $corner drivers_seconds] + [dict get $corner tech_seconds] \
+            + [dict get $corner ladder_seconds] + [dict get $corner wirefit_seconds]}]
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
     lappend lines [format "| all | run, wall time | %.1f |" $wall]

@@ -1,6 +1,7 @@
 package provide busladder::study 0.1
 package require busladder::tech
 package require busladder::cells
+package require busladder::models
 package require busladder::band
 package require busladder::filament
 package require busladder::ladder
@@ -151,13 +152,14 @@ proc ::busladder::study::timed {variable script} {
 }
 
 # top frequency of the first drivers, or of the driver and receiver pairs given
+# a pair may carry the driver's pins as a third element, and the buffer's pins are taken otherwise.
 proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     if {$pairs eq ""} {
         set pairs $::busladder::study::drivers
     }
     set cells {}
     foreach pair $pairs {
-        foreach cell $pair {
+        foreach cell [lrange $pair 0 1] {
             if {$cell ni $cells} {
                 lappend cells $cell
             }
@@ -165,11 +167,13 @@ proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     }
     set name [dict get $corner name]
     set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
+    set devices [::busladder::cells::device_names [lmap cell $cells {dict get [::busladder::cells::subckt $netlist $cell] text}]]
+    set models [::busladder::models::deck_lines $corner $devices]
     set edges {}
     set tops {}
     foreach pair $pairs {
-        lassign $pair driver receiver
-        set edge [::busladder::cells::edge $driver $receiver $name $header $netlist [file join $folder edge_$driver]]
+        lassign $pair driver receiver pins
+        set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver] $pins]
         dict set edges $driver $edge
         lappend tops [dict get $edge f_top]
     }

@@ -7,7 +7,8 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | stage | package | reads | gives |
 |---|---|---|---|
 | technology | `tech` | Magic technology file, technology LEF, the corner header's resistor models | metal table |
-| driver edge | `cells` | extracted cell netlists, kit Liberty, corner header | 10 to 90 percent edges, f_top |
+| device models | `models` | the kit's ngspice model library | model, temperature and supply lines of every transistor deck |
+| drivers | `cells`, `liberty`, `drivers` | the kit's layouts extracted with R and C, kit Liberty, device models | delays and transitions against the kit's tables, 10 to 90 percent edges, f_top |
 | band | `band` | f_top | tuning and held-out frequency sets |
 | filament reference | `filament` | cross-section, metal table, band | R(f) and L(f) per metre |
 | reduced ladder | `ladder` | cross-section, metal table, f_top | ladder subcircuit |
@@ -16,7 +17,7 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | trunk sections | `trunk` | R and L at f_top, metal table, trunk lengths | section count a trunk |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
-The base packages are `tech`, `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
+The base packages are `tech`, `models` (the device model lines), `liberty` (the kit's Liberty, its tables and their lookup), `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
 
 ## Technology data
 
@@ -26,9 +27,60 @@ The sheet resistance at a corner is R_s(T) = R_s,nom · (rs_corner / rs_nom) · 
 
 The LEF thickness differs from Magic's by 5.6 percent on met3 and met4 and by 5.0 percent on met5. Magic's thickness is used, and the difference is reported by the tech bench without a limit. The thickness, height, sheet resistance and conductivity that a run used for each metal at each corner are printed in the Technology table of its report and in the tech bench log `tech.txt`.
 
+## Device models
+
+Every deck that holds a transistor reads the kit's ngspice model library, `libs.tech/ngspice/sky130.lib.spice`, at the section of the corner's process (tt, ss or ff), at the corner's temperature and supply. The kit's tables are reproduced best by its layouts extracted with resistance and capacitance on these models. A model study over the twelve drivers, nine points of each table and the four tables of each arc read median errors of 3.2 to 4.9 percent in each library at each corner with that pairing, and every other pairing missed 10 percent somewhere. The `libs.tech/combined` models read every hd driver 12 to 23 percent fast at ss_n40C_1v44 with capacitance only, and 21 to 24.5 percent slow at ff_100C_1v95 with resistance (shared design review, rows 23 to 28).
+
+signoff's corner header includes the combined models. Under signoff the transistor decks therefore write their own model lines from `SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` in place of the header's, and the header serves the technology reader alone, which takes the metal data from its resistor models. An unset value, a process that the library has no section for, and a temperature or supply that is not a number stop the deck with a message that names it.
+
+The whole section loads in about 30 s, against well under a second for the files that the drivers need, and every bench that needs f_top pays it at every corner. The `models` package therefore writes only the device files that the cells use, nfet_01v8 and pfet_01v8_hvt, taken from the section's own include list. It keeps the section's parameters, follows its MOSFET file `corners/<process>.spice` one level, and keeps of it the files named after each device (the binned models and their mismatch parameters) and, of the shared file `all.spice`, the scale option, the parameters and the parameter files. A path is never retyped. An edge of hdll buf_8 at tt_025C_1v80 with these lines equals that of the whole section to every printed digit, 42.202 ps (tests/models.test, models-4.1).
+
+ngspice reads `set ngbehavior=hsa` from the `.spiceinit` that busladder writes into every run folder, which is read before the deck. Set in the control section it comes too late. Without it the same hdll edge reads 46.288 ps, 9.7 percent slower (models-4.2).
+
+## Extraction
+
+Each driver and receiver is simulated from the kit's layout extracted with resistance and capacitance. Under signoff each `[[cell]]` takes `parasitics = "rc"` and the netlist is `$SIGNOFF_NETLIST`. Standalone, busladder extracts the layout with Magic into its work folder by signoff's recipe. The hd cells are read from their `.mag` files, and the hdll cells are cut from the library's GDS, since Magic reads every structure of a stream.
+
+| step | Magic |
+|---|---|
+| capacitance only | `extract no resistance`, `extract do aliases`, `ext2spice cthresh 0` |
+| resistor network | `port makeall`, `extresist threshold 0`, `extresist tolerance 1e-6`, `ext2spice extresist on` |
+
+The netlist keeps the transistors and resistors of the resistor network and drops its capacitors. It takes instead the capacitors of the extraction with capacitance only, 7.01 fF on hd buf_8 where the resistance extraction puts 12.07 fF on its own network (shared design review, row 26). Each capacitor between two nets is shared equally among as many pairs of their inner nodes as the smaller net has, and a net without inner nodes takes its device terminals. The netlist is read back, and its capacitors must add up to the extraction's within 10⁻⁶. A dot in a node name becomes a double underscore, since ngspice reads a dot as a hierarchy separator.
+
+signoff's netlist spreads the same capacitors over fewer nodes of a reduced network, and the two give the same 10 to 90 percent edges within 2 percent on hd and hdll buf_8 at tt_025C_1v80 and ss_n40C_1v44. The largest difference is −1.91 percent, on the rise of hd buf_8 at tt_025C_1v80 (tests/cells.test, cells-7.4, against signoff's netlist kept in `tests/fixtures/signoff_rc_cells.spice`).
+
+## Drivers
+
+The drivers are clkbuf_4, buf_8, inv_6, nand2_4, mux2i_2 and einvp_4, each in sky130_fd_sc_hd and in sky130_fd_sc_hdll, at the corners that both libraries ship.
+
+| driver | input | output | side inputs |
+|---|---|---|---|
+| clkbuf_4, buf_8 | A | X | none |
+| inv_6 | A | Y | none |
+| nand2_4 | A | Y | B high |
+| mux2i_2 | A0 | Y | S low, A1 low |
+| einvp_4 | A | Z | TE high |
+
+The twin check reads both libraries' Liberty at the corner and their netlists (the hd SPICE netlist and the hdll CDL), and each of the twelve must be present in both with its input, output and side-input pins. A missing one is listed as `twin:CELL/CORNER` and is not measured.
+
+### Kit comparison
+
+Each driver is compared with the arc of its Liberty from the input to the output whose `when` holds at the side-input levels. A `when` that asks for a pin whose level the bench does not set fails, and so does a state under which no arc, or more than one, holds. The arc must be unate, and its sense decides which tables each input edge is held to. The four tables of the arc are cell_rise, cell_fall, rise_transition and fall_transition. A lookup interpolates bilinearly inside a table and extrapolates linearly from its first or last interval outside it.
+
+The points are a 3 × 3 grid at the second, fourth and sixth index of each axis of the cell_rise table and one point off the grid in both axes, at the geometric mean of the third and fourth index of each. Delays are measured from 50 percent of the input to 50 percent of the output. Transitions are the 20 to 80 percent time divided by the library's `slew_derate_from_library`, 1.0 for hd and 0.75 for hdll. The input is a linear ramp whose full swing lasts the table's input transition times the derate over 0.6, so a table slew of 0.1224740 ns is a ramp of 204.12 ps in hd and 153.09 ps in hdll. The load is a capacitor of the table's load index. einvp_4's Z pin carries its own capacitance, and its tables' load index holds it (0.0053944 pF is 0.0005 pF and Z's 0.0048940 pF in hd), so the capacitor is the index less the pin's capacitance, since the extracted netlist already holds the output's own.
+
+Each point holds the input high and then low for the input ramp, twice the table's delay and four full-swing output ramps, which leaves a first-order output well within 1 percent. An output not within 1 percent of its rail when the next edge starts, or one that never crosses its thresholds, is a measured miss of that cell and is listed with its value. It does not stop the bench. One ngspice session a driver pair and corner runs both libraries' cells side by side and steps through the points with `alter`, writing the waveforms of each point. Crossings are read from the waveforms by linear interpolation, and the time step follows a twentieth of the table's output transition, since ngspice takes a breakpoint at each corner of the input ramp.
+
+The error of a delay or transition is (ngspice − table) / |table| in percent, since a slow input into a light load gives a negative delay at ff_100C_1v95. A cell's median is that of the absolute errors of its four tables over the ten points, and each table has its own median. A cell whose median, or the median of any one table, is above 10 percent, or that has an unsettled point, misses at that corner. It is left out of every later study there and must stand in `signoff/pending` as `miss:CELL/CORNER` with the figure that missed. A table matters on its own because a path adds arcs. hd clkbuf_4 reads its median within the bound at ss_n40C_1v44 while its cell_fall misses (shared design review, row 24).
+
+### Shared point and output stage
+
+A further point, 100 ps into 50 fF by each library's own definition of its input transition, sets hd and hdll side by side in the report. It is compared with the tables too and counts in no median. The output stage of a driver is the sum of the widths of the NMOS and of the PMOS on its output net in the extracted netlist.
+
 ## Band
 
-f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
+f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. The drivers bench measures the f_top of every driver it compares. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll buf_8, as the CI sample's drivers. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
 
 ## Filament reference
 
@@ -215,8 +267,8 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses, checks the tools and kits that come with the machine, and prints one line naming both |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the ladder, wirefit and tech benches of every corner, one worker a corner, and the report |
-| `bin/busladder bench tech\|ladder\|wirefit ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, and the report |
+| `bin/busladder bench tech\|ladder\|wirefit\|drivers ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
 | `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
 | `bin/busladder wire --metal NAME --width W --length L ?--corner NAME? ?--driver CELL? ?--name RUN?` | one wire of the user's, its ladder, loop model and whole wire at every corner or at one |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
@@ -235,6 +287,7 @@ While it runs, `run` prints one line on stderr as each stage of each wire and co
 |---|---|---|
 | `slab` | the run | solved |
 | `Table I` | the run | refitted |
+| `drivers` | each driver and corner | passed or missed |
 | `ladder` | each wire and corner | written or missed |
 | `loops` | each wire and corner | written or missed |
 | `tech` | each corner | checked |
@@ -266,8 +319,17 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | wirefit | `min_pivot_ratio` | smallest Cholesky pivot of a written loop model |
 | wirefit | `unlisted_misses` | sample wires whose loop model is not written and that have no `miss:WIRE.loops` row |
 | wirefit | `WIRE_loops`, `WIRE_r_err_pct`, `WIRE_l_err_pct`, `WIRE_pivot`, `WIRE_written` | each sample wire's loop count, errors, pivot and whether its model is written |
+| drivers | `kit_median_pct` | median absolute error of every delay and transition of the bench's drivers against the kit's tables |
+| drivers | `cell_rise_median_pct`, `cell_fall_median_pct`, `rise_transition_median_pct`, `fall_transition_median_pct` | the same over one table of every driver |
+| drivers | `CELL_median_pct`, `CELL_worst_table_median_pct`, `CELL_f_top_ghz`, `CELL_passed` | each driver's median, its worst table's median, its f_top and whether it passed, with the cell named as `hd__buf_8` |
+| drivers | `f_top_ghz` | the fastest f_top of the drivers that passed |
+| drivers | `measured_cells`, `missed_cells` | drivers compared and drivers that missed |
+| drivers | `missing_twins`, `unlisted_twins` | drivers of either library missing at the corner, and those without a `twin:CELL/CORNER` row |
+| drivers | `unlisted_misses` | drivers that missed without a `miss:CELL/CORNER` row |
 
 The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. It also writes the whole wire of each written ladder at 1 mm and 3.7 mm with the writer of the `wire` command, beside the ladder, and reads it back. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner, the DC resistance of each written file at each length, and the read-back of each whole wire. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `wire_section_length`, `wire_capacitance` and `wire_dc_resistance` hold the whole wires' read-back to 0.1 percent. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
+
+The drivers bench runs the twin check of all twelve drivers and compares the hd and hdll clkbuf_4 and buf_8 with the kit's tables, the main job all twelve. The locked row `drivers_kit_median` holds `kit_median_pct` to 10 percent at every corner. The project's rows `drivers_twins_listed` and `drivers_listed` hold `unlisted_twins` and `unlisted_misses` to 0, and `drivers_rise_transition_median` holds `rise_transition_median_pct` to 10 percent, the row that catches the PMOS fault. Under signoff the four cells take `parasitics = "rc"`, and the bench writes its log `drivers.txt` with every driver's medians, output stage and f_top, the hd against hdll table and each point's signed errors.
 
 ## Faults
 
@@ -278,6 +340,7 @@ The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic
 | one mutual inductance negated | the K writer negates the first coupling it writes | loops bench, `table1_recovery` |
 | written resistance unscaled | the writer scales L by the length but leaves R per metre | tech bench, `tech_dc_resistance` |
 | section takes the whole length | the whole-wire writer gives every section the whole length | tech bench, `wire_dc_resistance` |
+| driver PMOS length doubled | the cell netlist reader doubles l on every pfet as it writes a driver into the run folder | drivers bench, `drivers_rise_transition_median` |
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
