@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,13 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 6
      - Driver edges compared at 10 to 90 percent pass hdll buf_8 where like-for-like thresholds fail it.
      - high
-     - Edges at each library's thresholds and derate, with the input ramp built from the table index.
-     - The input ramp of the edge bench and its conversion test in ``tests/cells.test``; the drivers bench is not built yet.
+     - Delays at each library's 50 percent points and transitions at its 20 and 80 percent points divided by its ``slew_derate_from_library``, with the input ramp built from the table index the same way. The 10 to 90 percent edge serves only f_top.
+     - Drivers bench at every corner; ``tests/liberty.test`` (a 0.1224740 ns table slew as a 153.09 ps hdll ramp, a 30 ps measured time as a 40 ps hdll transition, the kit's derates of 1.0 and 0.75); ``tests/drivers.test`` (a linear waveform by hand, both edges of an RC stage against its ramp response by hand within 0.5 percent).
    * - 7
      - Plain SPICE netlists switch 25 to 40 percent faster than the kit's tables.
      - high
-     - Every driver and receiver is simulated from its layout extracted with capacitance, by signoff under sign-off and by Magic standalone.
-     - Tech and ladder benches (both read signoff's extracted netlists); the comparison of both netlist sources and the drivers bench median are not built yet.
+     - Every driver and receiver is simulated from its layout extracted with resistance and capacitance (rows 29 and 32), by signoff under sign-off and by Magic standalone by signoff's recipe.
+     - Drivers bench, locked row ``drivers_kit_median`` at every corner; ``tests/cells.test`` (cells-7.4, the two netlist sources within 2 percent on hd and hdll buf_8 at tt_025C_1v80 and ss_n40C_1v44).
    * - 8
      - SPEF with near and far ends swapped passes the 10 percent arrival check.
      - high
@@ -152,3 +152,33 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - medium
      - Widths and lengths carry the unit ``um`` or ``mm``, a bare number and a SPICE ``m`` are refused, and lengths run from 1 µm to 25 mm.
      - ``tests/wire.test`` (7.5um, 4.2mm, 4.2m, 4.2e-3 and garbled values in the parser, and the command on 2m, 4.2e-3, 7,5um, 25.001mm and 0.999um).
+   * - 29
+     - Device models (review finding 23). Layouts extracted with capacitance only on the ``libs.tech/combined`` models read every hd driver 12 to 23 percent fast at ss_n40C_1v44, and with resistance on the same models 21 to 24.5 percent slow at ff_100C_1v95, so no extraction passed all three corners.
+     - high
+     - Every transistor deck reads the kit's ``libs.tech/ngspice`` library at the corner's process, temperature and supply, on layouts extracted with R and C. Under signoff the process, temperature and supply come from ``SIGNOFF_PROCESS``, ``SIGNOFF_TEMP`` and ``SIGNOFF_VDD`` in place of the header's combined models, and an unset or unknown value fails.
+     - Drivers bench, locked row ``drivers_kit_median``, which reads 3.07, 4.66 and 2.87 percent at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 on the CI drivers (sign-off run on the CI sample); ``tests/models.test`` (the typical and slow sections' files, the process nokit, an unset ``SIGNOFF_PROCESS``, an empty ``SIGNOFF_TEMP``, a supply that is no number).
+   * - 30
+     - A table that misses while the cell's median passes (review finding 24). hd clkbuf_4 reads its median at 5.8 percent at ss_n40C_1v44 while its cell_fall reads 16 to 22 percent slow at 1.6 to 16 fF, and a path through it read 14.5 percent long.
+     - high
+     - Each of a cell's four tables is judged by its own median as well as the cell's, and a cell that misses on any table is listed as ``miss:CELL/CORNER`` and left out of every later study at that corner. The project's row ``drivers_listed`` holds the unlisted misses to 0.
+     - Drivers bench. At ss_n40C_1v44 hd clkbuf_4 reads cell_fall 13.00 and fall_transition 10.66 percent with its own median at 5.97 percent, hdll clkbuf_4 12.52 and 10.45 percent, and hdll buf_8 fall_transition 10.74 percent, all three listed (sign-off run on the CI sample). ``tests/drivers.test`` (a table just past 10 percent with the median within, the bound itself, a missed cell with and without its row).
+   * - 31
+     - CI budget (review finding 25). The whole ``libs.tech/ngspice`` section loads in about 30 s, and some 66 sessions of it would take CI to 64 to 67 minutes on two cores.
+     - high
+     - Decks include only the device files of nfet_01v8 and pfet_01v8_hvt from the section's own include list, which load in well under a second. Both cells of a driver pair run in one session, stepping through their points with ``alter``.
+     - ``tests/models.test`` (models-4.1, one edge with the device files equal to that of the whole section, 42.202 ps on hdll buf_8 at tt_025C_1v80); CI time on two cores and the bench times of every report.
+   * - 32
+     - Extra capacitance in the study's RC netlists (review finding 26). They kept the capacitors of Magic's resistance extraction, 12.07 fF on hd buf_8 against the 7.01 fF of the extraction with capacitance only, and their edges differed from signoff's by 3 to 9.8 percent.
+     - medium
+     - The standalone extraction repeats signoff's recipe. The resistor network at threshold 0 carries the capacitors of the extraction with capacitance only, shared among the inner nodes of each net, and its capacitors are read back against the extraction's total.
+     - ``tests/cells.test`` (cells-7.1, the network's resistors and its 7.01 fF equal to the extraction with capacitance only; cells-7.3, a coupling shared by hand; cells-7.4, the standalone and signoff netlists within 2 percent on hd and hdll buf_8 at tt_025C_1v80 and ss_n40C_1v44, worst −1.91 percent on the hd rise at tt_025C_1v80).
+   * - 33
+     - einvp_4 slow at every corner (review finding 27). The model study read it 16 to 22 percent slow in both libraries, and at its first point the RC output did not settle within 1 percent, which would have stopped the main job.
+     - medium
+     - An output that has not settled within its hold, or that never crosses its thresholds, is a measured miss of that cell with its value and does not stop the bench. einvp_4's tables count its Z pin's own capacitance in their load index (0.0053944 pF is 0.0005 pF and the pin's 0.0048940 pF in hd), so the bench's load is the index less that capacitance, which the extracted netlist already holds.
+     - ``tests/drivers.test`` (an output 0.9 and 1.1 percent short of its rail on both edges, an RC stage too slow for its hold listed as a miss); ``tests/liberty.test`` (a three-state arc with its own capacitance); main job, run 20261220i.
+   * - 34
+     - The tech reader and the transistor model lines (review finding 28). A ``.lib`` line of the ngspice library in the corner header stops the reader with "unparsed line", and that library names the resistor parameters differently.
+     - low
+     - The metal data stay on signoff's corner header, and the transistor decks write their own model lines, which the reader never sees.
+     - ``tests/models.test`` (models-3.1, R_s unchanged when the transistor model line changes; models-4.1, no edge deck that includes a combined model file).

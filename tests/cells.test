@@ -150,58 +150,52 @@ test cells-1.4 {an edge that is not a positive time fails} -body {
 
 # input ramp from the Liberty index
 
-test cells-2.1 {hdll ramp with derate 0.75} -body {
-    # 0.01 ns at 20 to 80 percent is 7.5 ps of swing 0.6, so the whole ramp is 12.5 ps
-    ::cells_test::close_to [::busladder::cells::ramp 0.01e-9 0.75 20 80] 12.5e-12 1e-12
-} -result 1
-
-test cells-2.2 {hd ramp with derate 1.0} -body {
-    # 0.01 ns over swing 0.6 is 16.667 ps
-    ::cells_test::close_to [::busladder::cells::ramp 0.01e-9 1.0 20 80] 16.6667e-12 1e-5
-} -result 1
-
-test cells-2.3 {thresholds out of order fail} -body {
-    ::busladder::cells::ramp 0.01e-9 1.0 80 20
-} -returnCodes error -match glob -result {*thresholds 80 and 20 percent are out of order*}
-
-test cells-2.4 {the smallest cell_rise index from A, with each edge's own thresholds} -body {
+test cells-2.1 {the smallest input transition of the arc from A, with each edge's own thresholds} -body {
     set ramp [::busladder::cells::input_ramp [file join $::cells_test::cases derated.lib] sky130_fd_sc_hdll__buf_8]
-    # smallest index 0.02 ns, derate 0.75, rise 20 to 80, fall 10 to 90
+    # smallest index 0.02 ns, derate 0.75, rise 20 to 80 percent, fall 10 to 90 percent
     list [::cells_test::close_to [dict get $ramp index] 0.02e-9 1e-12] \
         [dict get $ramp derate] \
         [::cells_test::close_to [dict get $ramp rise] 25e-12 1e-12] \
         [::cells_test::close_to [dict get $ramp fall] 18.75e-12 1e-12]
 } -result {1 0.75 1 1}
 
-test cells-2.5 {a cell_rise table without index_1 fails} -body {
+test cells-2.2 {a cell_rise table without index_1 fails} -body {
     ::busladder::cells::input_ramp [file join $::cells_test::cases garbled.lib] sky130_fd_sc_hdll__buf_8
-} -returnCodes error -match glob -result {*garbled.lib: the cell_rise table of sky130_fd_sc_hdll__buf_8 has no index_1*}
+} -returnCodes error -match glob -result {*garbled.lib, sky130_fd_sc_hdll__buf_8 cell_rise has no index_1*}
 
-test cells-2.6 {a Liberty without slew derate fails} -body {
+test cells-2.3 {a Liberty without slew derate fails} -body {
     set path [::cells_test::garble [file join $::cells_test::cases derated.lib] no_derate.lib \
         "slew_derate_from_library : 0.7500000000;" ""]
     ::busladder::cells::input_ramp $path sky130_fd_sc_hdll__buf_8
 } -returnCodes error -match glob -result {*no_derate.lib has no slew_derate_from_library*}
 
-test cells-2.7 {a template whose first index is the load fails} -body {
+test cells-2.4 {a template whose first index is the load fails} -body {
     set path [::cells_test::garble [file join $::cells_test::cases derated.lib] swapped_template.lib \
         {variable_1 : "input_net_transition";} {variable_1 : "total_output_net_capacitance";}]
     ::busladder::cells::input_ramp $path sky130_fd_sc_hdll__buf_8
-} -returnCodes error -match glob -result {*index_1 of template del_1_3_2 is not the input transition*}
+} -returnCodes error -match glob -result {*template del_1_3_2 has the variables 'total_output_net_capacitance total_output_net_capacitance'*}
 
-test cells-2.8 {a cell missing from the Liberty fails} -body {
+test cells-2.5 {a cell missing from the Liberty fails} -body {
     ::busladder::cells::input_ramp [file join $::cells_test::cases derated.lib] sky130_fd_sc_hdll__buf_4
-} -returnCodes error -match glob -result {*does not hold cell sky130_fd_sc_hdll__buf_4 once*}
+} -returnCodes error -match glob -result {*has no cell sky130_fd_sc_hdll__buf_4*}
 
-test cells-2.9 {the kit's two libraries carry derates 1.0 and 0.75} -body {
+test cells-2.6 {the kit's two libraries carry derates 1.0 and 0.75} -body {
     set result {}
     foreach cell {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__buf_8} {
-        set ramp [::busladder::cells::input_ramp [::busladder::cells::liberty $cell tt_025C_1v80] $cell]
+        set ramp [::busladder::cells::input_ramp [::busladder::liberty::path $cell tt_025C_1v80] $cell]
         lappend result [dict get $ramp derate] \
             [::cells_test::close_to [dict get $ramp rise] [expr {[dict get $ramp index] * [dict get $ramp derate] / 0.6}] 1e-12]
     }
     set result
 } -result {1.0 1 0.75 1}
+
+test cells-2.7 {the edge hold of a buffer is the least one, that of a slow gate comes from its tables} -body {
+    set buffer [::busladder::cells::input_ramp [::busladder::liberty::path sky130_fd_sc_hd__buf_8 tt_025C_1v80] sky130_fd_sc_hd__buf_8]
+    set gate [::busladder::cells::input_ramp [::busladder::liberty::path sky130_fd_sc_hdll__mux2i_2 tt_025C_1v80] \
+        sky130_fd_sc_hdll__mux2i_2 {input A0 output Y sides {S 0 A1 0}}]
+    list [expr {[::busladder::cells::edge_hold $buffer sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80] == $::busladder::cells::hold}] \
+        [expr {[::busladder::cells::edge_hold $gate sky130_fd_sc_hdll__clkbuf_4 tt_025C_1v80] > 2 * $::busladder::cells::hold}]
+} -result {1 1}
 
 # netlist reader
 

@@ -178,6 +178,10 @@ test liberty-6.3 {an unreadable time unit fails} -body {
     ::busladder::liberty::library [::liberty_test::garble bad_unit {time_unit : "1ns";} {time_unit : "1parsec";}]
 } -returnCodes error -match glob -result {*unreadable time unit '1parsec'*}
 
+test liberty-6.11 {slew thresholds out of order fail} -body {
+    ::busladder::liberty::library [::liberty_test::garble swapped_thresholds "slew_lower_threshold_pct_rise : 20.000000000;" "slew_lower_threshold_pct_rise : 90.000000000;"]
+} -returnCodes error -match glob -result {*slew thresholds 90.0 and 80.0 percent of the rise are out of order*}
+
 test liberty-6.4 {a cell that is never closed fails} -body {
     set library [::busladder::liberty::library [::liberty_test::garble open_cell "\n    \}\n\}\n" "\n"]]
     ::busladder::liberty::cell $library case__einvp_1

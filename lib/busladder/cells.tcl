@@ -1,11 +1,12 @@
 package provide busladder::cells 0.1
 package require busladder::ngspice
+package require busladder::liberty
 
 namespace eval ::busladder::cells {
     # load beside the receiver input
     variable extra_load 2e-15
 
-    # edge deck timing
+    # edge deck timing, the hold being the least one
     variable start 50e-12
     variable hold 600e-12
     variable step 0.5e-12
@@ -488,153 +489,41 @@ proc ::busladder::cells::netlist_for {corner cells folder} {
 
 # Liberty
 
-proc ::busladder::cells::liberty {cell corner} {
-    set root [kit]
-    switch -- [library $cell] {
-        hd { set path [file join $root sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib] }
-        hdll { set path [file join $root sky130_fd_sc_hdll nldm sky130_fd_sc_hdll__$corner.lib.gz] }
+# smallest input transition of a driver's arc, its derate, and the full rising and falling input ramps
+proc ::busladder::cells::input_ramp {path cell {pins ""}} {
+    if {$pins eq ""} {
+        set pins [buffer_pins]
     }
-    return [readable $path "Liberty"]
+    set library [::busladder::liberty::library $path]
+    set arc [::busladder::liberty::arc $library $cell [dict get $pins input] [dict get $pins output] [dict get $pins sides]]
+    set smallest [lindex [dict get $arc cell_rise slews] 0]
+    return [dict create index $smallest derate [dict get $library thresholds slew_derate_from_library] \
+        rise [::busladder::liberty::ramp $library $smallest rise] fall [::busladder::liberty::ramp $library $smallest fall] \
+        library $library arc $arc]
 }
 
-proc ::busladder::cells::liberty_text {path} {
-    readable $path "Liberty"
-    if {[file extension $path] eq ".gz"} {
-        set handle [open $path rb]
-        set packed [read $handle]
-        close $handle
-        if {[catch {zlib gunzip $packed} text]} {
-            fail "Liberty [file tail $path] does not unpack: $text"
-        }
-        return [encoding convertfrom utf-8 $text]
+# the hold of each edge from the driver's tables at the edge's load, the fixed hold at least
+# the input ramp, twice the delay and four full-swing output ramps leave a first-order output well settled.
+proc ::busladder::cells::edge_hold {ramps receiver corner} {
+    variable extra_load
+    variable hold
+    set library [::busladder::liberty::library [::busladder::liberty::path $receiver $corner]]
+    set pin [::busladder::liberty::pin [::busladder::liberty::cell $library $receiver] A "receiver $receiver"]
+    if {![dict exists $pin attributes capacitance]} {
+        fail "receiver $receiver has no input capacitance in its Liberty"
     }
-    return [slurp $path]
-}
-
-# the body of the group whose opening brace ends at index
-proc ::busladder::cells::group {text open} {
-    set depth 0
-    set position $open
-    while {[regexp -indices -start $position {[{}]} $text brace]} {
-        set position [lindex $brace 0]
-        if {[string index $text $position] eq "\{"} {
-            incr depth
-        } else {
-            incr depth -1
-            if {$depth == 0} {
-                return [string range $text [expr {$open + 1}] [expr {$position - 1}]]
-            }
-        }
-        incr position
+    set load [expr {$extra_load + [::busladder::liberty::value [dict get $pin attributes capacitance] "receiver $receiver"] \
+        * [dict get $library units capacitance]}]
+    set arc [dict get $ramps arc]
+    set slew [dict get $ramps index]
+    set values {}
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        dict set values $table [::busladder::liberty::lookup [dict get $arc $table] $slew $load]
     }
-    fail "a Liberty group has unbalanced braces"
-}
-
-proc ::busladder::cells::groups {text kind name} {
-    set pattern [string map [list @kind $kind @name $name] {\m@kind\s*\(\s*"?@name"?\s*\)\s*\{}]
-    set bodies {}
-    foreach match [regexp -all -indices -inline $pattern $text] {
-        lappend bodies [group $text [lindex $match 1]]
-    }
-    return $bodies
-}
-
-proc ::busladder::cells::attribute {text name where} {
-    if {![regexp "(?:^|\[\\s;\])$name\\s*:\\s*\"?(\[^\";\]+)\"?\\s*;" $text -> value]} {
-        fail "$where has no $name"
-    }
-    return [string trim $value]
-}
-
-proc ::busladder::cells::seconds {unit where} {
-    if {![regexp {^\s*([\d.]+)\s*(ps|ns|us)\s*$} $unit -> count prefix]} {
-        fail "$where has an unreadable time_unit '$unit'"
-    }
-    return [expr {$count * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $prefix]}]
-}
-
-proc ::busladder::cells::ramp {index derate lower upper} {
-    if {!([string is double -strict $index] && $index > 0)} {
-        fail "input transition '$index' is not a positive time"
-    }
-    if {!([string is double -strict $derate] && $derate > 0)} {
-        fail "slew derate '$derate' is not positive"
-    }
-    if {!([string is double -strict $lower] && [string is double -strict $upper]
-          && 0 <= $lower && $lower < $upper && $upper <= 100)} {
-        fail "slew thresholds $lower and $upper percent are out of order"
-    }
-    return [expr {$index * $derate / (($upper - $lower) / 100.0)}]
-}
-
-# smallest input transition, derate, and full rising and falling input ramps
-proc ::busladder::cells::input_ramp {path cell {input A} {output X}} {
-    set text [liberty_text $path]
-    set where "Liberty [file tail $path]"
-
-    if {![regexp -indices {\mcell\s*\(} $text first]} {
-        fail "$where holds no cell"
-    }
-    set header [string range $text 0 [lindex $first 0]]
-    set unit [seconds [attribute $header time_unit $where] $where]
-    set derate [attribute $header slew_derate_from_library $where]
-    if {![string is double -strict $derate]} {
-        fail "$where has an unreadable slew_derate_from_library '$derate'"
-    }
-    set derate [expr {double($derate)}]
-    foreach edge {rise fall} {
-        set lower($edge) [attribute $header slew_lower_threshold_pct_$edge $where]
-        set upper($edge) [attribute $header slew_upper_threshold_pct_$edge $where]
-    }
-
-    set cells [groups $text cell $cell]
-    if {[llength $cells] != 1} {
-        fail "$where does not hold cell $cell once"
-    }
-    set pins [groups [lindex $cells 0] pin $output]
-    if {[llength $pins] != 1} {
-        fail "$where: $cell has no single pin $output"
-    }
-    set table ""
-    foreach timing [groups [lindex $pins 0] timing ""] {
-        if {[regexp "related_pin\\s*:\\s*\"?$input\"?\\s*;" $timing]} {
-            if {[regexp -indices {cell_rise\s*\(\s*"?([^")]*)"?\s*\)\s*\{} $timing match name]} {
-                set table [group $timing [lindex $match 1]]
-                set template [string range $timing {*}$name]
-            }
-            break
-        }
-    }
-    if {$table eq ""} {
-        fail "$where: $cell has no cell_rise table of pin $output from $input"
-    }
-
-    # the table's own index, checked against its template's variables
-    set variables [groups $text lu_table_template $template]
-    if {[llength $variables] != 1} {
-        fail "$where has no single template $template"
-    }
-    if {[attribute [lindex $variables 0] variable_1 "template $template of $where"] ne "input_net_transition"} {
-        fail "$where: index_1 of template $template is not the input transition"
-    }
-    if {![regexp {index_1\s*\(\s*"([^"]*)"\s*\)} $table -> values]} {
-        fail "$where: the cell_rise table of $cell has no index_1"
-    }
-    set index {}
-    foreach value [split $values ,] {
-        set value [string trim $value]
-        if {![string is double -strict $value]} {
-            fail "$where: unreadable index_1 value '$value' of $cell"
-        }
-        lappend index [expr {$value * $unit}]
-    }
-    set smallest [tcl::mathfunc::min {*}$index]
-
-    set result [dict create index $smallest derate $derate]
-    foreach edge {rise fall} {
-        dict set result $edge [ramp $smallest $derate $lower($edge) $upper($edge)]
-    }
-    return $result
+    set delay [expr {max([dict get $values cell_rise], [dict get $values cell_fall])}]
+    set swing [::busladder::liberty::ramp [dict get $ramps library] \
+        [expr {max([dict get $values rise_transition], [dict get $values fall_transition])}] rise]
+    return [expr {max($hold, max([dict get $ramps rise], [dict get $ramps fall]) + 2 * $delay + 4 * $swing)}]
 }
 
 # edges and top frequency
@@ -729,7 +618,6 @@ proc ::busladder::cells::driver_nets {pins input output} {
 proc ::busladder::cells::edge {driver receiver corner models netlist folder {pins ""}} {
     variable extra_load
     variable start
-    variable hold
     variable step
     variable settle
 
@@ -740,7 +628,8 @@ proc ::busladder::cells::edge {driver receiver corner models netlist folder {pin
     set folder [file normalize $folder]
     set name edge_${corner}_$driver
     set vdd [dict get $models vdd]
-    set ramps [input_ramp [liberty $driver $corner] $driver [dict get $pins input] [dict get $pins output]]
+    set ramps [input_ramp [::busladder::liberty::path $driver $corner] $driver $pins]
+    set hold [edge_hold $ramps $receiver $corner]
 
     # the subcircuits are copied into the run folder and included from there
     set cells [file join $folder $name.cells.sp]
@@ -791,6 +680,7 @@ proc ::busladder::cells::edge {driver receiver corner models netlist folder {pin
     set result [fastest [dict get $found rise_edge] [dict get $found fall_edge]]
     dict set result input_ramp [dict get $ramps rise]
     dict set result input_ramp_fall [dict get $ramps fall]
+    dict set result hold $hold
     dict set result wave [file join $folder $wave]
     return $result
 }

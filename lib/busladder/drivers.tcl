@@ -171,7 +171,7 @@ proc ::busladder::drivers::setup {cell corner} {
         set rise [::busladder::liberty::ramp $library $slew rise]
         set fall [::busladder::liberty::ramp $library $slew fall]
         set delay [expr {max([dict get $table cell_rise], [dict get $table cell_fall])}]
-        set swing [expr {max([dict get $table rise_transition], [dict get $table fall_transition]) * $derate / 0.6}]
+        set swing [::busladder::liberty::ramp $library [expr {max([dict get $table rise_transition], [dict get $table fall_transition])}] rise]
         set hold [expr {max($least_hold, max($rise, $fall) + $delays * $delay + $ramps * $swing)}]
         set step [expr {max($least_step, min([dict get $table rise_transition], [dict get $table fall_transition]) * $derate / $steps_per_ramp)}]
         lappend rows [dict create slew $slew load $load applied $applied kind $kind table $table \

@@ -126,8 +126,8 @@ proc ::busladder::wire::check_driver {driver corners} {
         fail "--driver $driver has the ports $ports, and the edge stage drives a cell with one input A and an output X"
     }
     foreach corner $corners {
-        if {[catch {::busladder::cells::input_ramp [::busladder::cells::liberty $driver [dict get $corner name]] $driver} message]} {
-            fail "--driver $driver has no usable Liberty at [dict get $corner name]: [regsub {^cells: } $message {}]"
+        if {[catch {::busladder::cells::input_ramp [::busladder::liberty::path $driver [dict get $corner name]] $driver} message]} {
+            fail "--driver $driver has no usable Liberty at [dict get $corner name]: [regsub {^\w+: } $message {}]"
         }
     }
 }

@@ -1,6 +1,6 @@
 # busladder
 
-busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The top frequency of the band comes from the fastest edge of the drivers, simulated from their layouts extracted with capacitance.
+busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The twelve drivers are simulated from the kit's layouts extracted with resistance and capacitance, on the kit's ngspice models, and held to the kit's own timing tables. The top frequency of the band comes from the fastest edge of the drivers that pass.
 
 The flow reads every metal property from the kit at run time, computes closed-form partial inductances in Tcl, and leaves all circuit solutions to ngspice. The design is described in `doc/busladder.md`, and the findings of its review are tracked in `doc/design_review.rst`.
 
@@ -14,7 +14,7 @@ Every package that busladder uses is installed by one command, the same one that
 
 ngspice, Magic, OpenSTA (`sta`), `signoff` and the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` come with the machine and are not installed by it. It only checks that they are present, and it fails with the name of each one that is missing. On success it prints one line naming what it installed and what it found.
 
-Run the main job on the built-in default sample (met3, met4 and met5 each at its minimum width, at 2 µm and at 10 µm, and met5 3.2 µm, at the three corners of the specification):
+Run the main job on the built-in default sample (the twelve drivers, and met3, met4 and met5 each at its minimum width, at 2 µm and at 10 µm, and met5 3.2 µm, at the three corners of the specification):
 
     bin/busladder run
 
@@ -22,7 +22,7 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm), which `bin/busladder run --sample ci` also takes.
+The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm) and the hd and hdll buf_8 and clkbuf_4, which `bin/busladder run --sample ci` also takes.
 
 Model one wire of your own, here met5 7.5 µm wide and 4.2 mm long at the typical corner (widths and lengths take the unit `um` or `mm`):
 
@@ -34,7 +34,7 @@ It writes the ladder, the loop model and the whole wire of that length to `model
 
     signoff run signoff/busladder.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose ladder or loop model misses its bound and is therefore not written. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose ladder or loop model misses its bound and is therefore not written, and each driver and corner whose timing misses the kit's tables and is therefore left out. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
 
 ## Layout
 

@@ -354,7 +354,6 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 | subject | architecture | as built | reason |
 |---|---|---|---|
-| f_top at tt_025C_1v80 | about 16 GHz from a 31 ps edge of hd buf_8 | 17.62 GHz | 31 ps is the rise of hd buf_8 (30.87 ps). Its fall is 28.38 ps, and the fastest edge sets f_top (run 20261219). |
 | LEF thickness check | a cross-check beside RPERSQ | reported, not held to a limit | Magic and the LEF differ by 5.6 percent in thickness on met3 and met4 and by 5.0 percent on met5, while R_s agrees within 1.8 percent (tech bench). |
 | corner ratio of R_s | rs_corner over rs_nom per corner | 1 at every corner | The corner headers include the nominal resistor parameters at tt, ss and ff alike, so the corners differ by temperature alone. |
 
