@@ -337,6 +337,39 @@ test drivers-6.2 {points where the RC stage has not settled make it a listed mis
         [string match "not settled: *" [lindex [dict get $result misses] end]]
 } -result {0 1 1}
 
+# the f_top edge of the bench
+
+test drivers-7.1 {a driver whose f_top edge never crosses its thresholds is a listed miss and the bench goes on} -body {
+    package require busladder::bench
+    set netlist [file join $::drivers_test::work slow_stage.spice]
+    set handle [open [file join $::drivers_test::cases cells rc_cells.spice]]
+    set text [string map [list "{gain}" 1 "{r_rise}" 90e3 "{r_fall}" 1e6] [read $handle]]
+    close $handle
+    set handle [open $netlist w]
+    puts -nonewline $handle $text
+    close $handle
+    set models [dict create text ".temp 25\n.param vdd=1.8\n" vdd 1.8 temp 25 process tt]
+    set result [dict create cell sky130_fd_sc_hd__buf_8 sense positive passed 1 misses {}]
+    set result [::busladder::bench::driver_edge $result sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 $models $netlist \
+        [file join $::drivers_test::work slow_edge]]
+    list [dict get $result passed] [dict get $result edge] [lindex [dict get $result misses] 0]
+} -match glob -result {0 {} {no f_top edge: *fall_edge*out of interval*}}
+
+test drivers-7.2 {a driver whose f_top edge settles keeps its result and gains its edge} -body {
+    set netlist [file join $::drivers_test::work fast_stage.spice]
+    set handle [open [file join $::drivers_test::cases cells rc_cells.spice]]
+    set text [string map [list "{gain}" 1 "{r_rise}" 90e3 "{r_fall}" 120e3] [read $handle]]
+    close $handle
+    set handle [open $netlist w]
+    puts -nonewline $handle $text
+    close $handle
+    set models [dict create text ".temp 25\n.param vdd=1.8\n" vdd 1.8 temp 25 process tt]
+    set result [dict create cell sky130_fd_sc_hd__buf_8 sense positive passed 1 misses {}]
+    set result [::busladder::bench::driver_edge $result sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 $models $netlist \
+        [file join $::drivers_test::work fast_edge]]
+    list [dict get $result passed] [format %.3g [expr {[dict get $result edge rise] * 1e12}]]
+} -result {1 198}
+
 namespace eval ::drivers_test {
     dict for {name value} $saved {
         set ::env($name) $value

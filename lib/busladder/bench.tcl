@@ -599,10 +599,7 @@ proc ::busladder::bench::drivers {corner folder {sample ci}} {
             if {![dict exists $receivers $library]} {
                 fail "$cell has no clkbuf_4 of its library to drive for its edge"
             }
-            set pins [dict merge [::busladder::drivers::pins $cell] [dict create sense [dict get $result sense]]]
-            set edge [::busladder::cells::edge $cell [dict get $receivers $library] $name $models $netlist \
-                [file join $folder edge_$cell] $pins]
-            dict set result edge $edge
+            set result [driver_edge $result [dict get $receivers $library] $name $models $netlist [file join $folder edge_$cell]]
             dict set result output_stage [::busladder::drivers::output_stage $netlist $cell]
             lappend results $result
             ::busladder::study::progress drivers $cell $name [expr {[dict get $result passed] ? "passed" : "missed"}] \
@@ -627,6 +624,23 @@ proc ::busladder::bench::drivers {corner folder {sample ci}} {
         vdd [dict get $models vdd] process [dict get $models process] seconds [seconds $start]]
 }
 
+# f_top edge of a compared driver
+# an edge that does not settle or cross makes a miss of the driver, as a table point does.
+proc ::busladder::bench::driver_edge {result receiver corner models netlist folder} {
+    set cell [dict get $result cell]
+    set pins [dict merge [::busladder::drivers::pins $cell] [dict create sense [dict get $result sense]]]
+    if {[catch {::busladder::cells::edge $cell $receiver $corner $models $netlist $folder $pins} edge options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ni {{BUSLADDER CELLS} {BUSLADDER NGSPICE}}} {
+            return -options $options $edge
+        }
+        dict lappend result misses "no f_top edge: [regsub {^\w+: } $edge {}]"
+        dict set result passed 0
+        set edge ""
+    }
+    dict set result edge $edge
+    return $result
+}
+
 proc ::busladder::bench::drivers_figures {outcome} {
     set results [dict get $outcome results]
     if {![llength $results]} {
@@ -646,7 +660,9 @@ proc ::busladder::bench::drivers_figures {outcome} {
         if {$worst ne ""} {
             dict set figures ${cell}_worst_table_median_pct [dict get $result medians $worst]
         }
-        dict set figures ${cell}_f_top_ghz [expr {[dict get $result edge f_top] / 1e9}]
+        if {[dict get $result edge] ne ""} {
+            dict set figures ${cell}_f_top_ghz [expr {[dict get $result edge f_top] / 1e9}]
+        }
         dict set figures ${cell}_passed [dict get $result passed]
     }
     if {[dict get $outcome top] ne ""} {

@@ -240,6 +240,14 @@ proc ::busladder::report::tech_log {outcome path} {
 
 # drivers of a corner
 
+# f_top of an edge in GHz, or a dash where the edge gave none
+proc ::busladder::report::top_text {edge} {
+    if {$edge eq ""} {
+        return -
+    }
+    return [format %.2f [expr {[dict get $edge f_top] / 1e9}]]
+}
+
 # a number in a format, or a dash for none
 proc ::busladder::report::figure {value pattern} {
     if {$value eq ""} {
@@ -267,7 +275,7 @@ proc ::busladder::report::driver_rows {results} {
         set worst [::busladder::drivers::worst_table $result]
         lappend cells [expr {$worst eq "" ? "-" : $worst}]
         lappend cells [format "%.2f / %.2f" [expr {[dict get $result output_stage n] * 1e6}] [expr {[dict get $result output_stage p] * 1e6}]]
-        lappend cells [format %.2f [expr {[dict get $result edge f_top] / 1e9}]]
+        lappend cells [top_text [dict get $result edge]]
         lappend cells [expr {[dict get $result passed] ? "passed" : "missed: [join [dict get $result misses] {, }]"}]
         lappend rows "| [join $cells { | }] |"
     }
@@ -305,7 +313,7 @@ proc ::busladder::report::pair_rows {corner results} {
                     }
                 }
             }
-            lappend cells [format %.2f [expr {[dict get $result edge f_top] / 1e9}]] [figure [dict get $result median] %.2f]
+            lappend cells [top_text [dict get $result edge]] [figure [dict get $result median] %.2f]
         }
         lappend rows "| [join $cells { | }] |"
     }

@@ -80,7 +80,7 @@ A further point, 100 ps into 50 fF by each library's own definition of its input
 
 ## Band
 
-f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. The drivers bench measures the f_top of every driver it compares. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll buf_8, as the CI sample's drivers. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
+f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 292 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220j). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, and a driver whose edge fails there is a miss of that driver with the reason. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll buf_8, as the CI sample's drivers. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
 
 ## Filament reference
 
