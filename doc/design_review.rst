@@ -166,7 +166,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - CI budget (review finding 25). The whole ``libs.tech/ngspice`` section loads in about 30 s, and some 66 sessions of it would take CI to 64 to 67 minutes on two cores.
      - high
      - Decks include only the device files of nfet_01v8 and pfet_01v8_hvt from the section's own include list, which load in well under a second. Both cells of a driver pair run in one session, stepping through their points with ``alter``.
-     - ``tests/models.test`` (models-4.1, one edge with the device files equal to that of the whole section, 42.202 ps on hdll buf_8 at tt_025C_1v80); CI time on two cores and the bench times of every report.
+     - ``tests/models.test`` (models-4.1, one edge with the device files equal to that of the whole section, 42.202 ps on hdll buf_8 at tt_025C_1v80); ``.ci/run`` on a clean clone pinned to two cores in 1786 s, 756 s of it the spec rows and 770 s the faults; the bench times of report 20261220k.
    * - 32
      - Extra capacitance in the study's RC netlists (review finding 26). They kept the capacitors of Magic's resistance extraction, 12.07 fF on hd buf_8 against the 7.01 fF of the extraction with capacitance only, and their edges differed from signoff's by 3 to 9.8 percent.
      - medium
@@ -176,7 +176,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - einvp_4 slow at every corner (review finding 27). The model study read it 16 to 22 percent slow in both libraries, and at its first point the RC output did not settle within 1 percent, which would have stopped the main job.
      - medium
      - An output that has not settled within its hold, or that never crosses its thresholds, is a measured miss of that cell with its value and does not stop the bench. einvp_4's tables count its Z pin's own capacitance in their load index (0.0053944 pF is 0.0005 pF and the pin's 0.0048940 pF in hd), so the bench's load is the index less that capacitance, which the extracted netlist already holds.
-     - ``tests/drivers.test`` (an output 0.9 and 1.1 percent short of its rail on both edges, an RC stage too slow for its hold listed as a miss); ``tests/liberty.test`` (a three-state arc with its own capacitance); main job, run 20261220i.
+     - Main job, run 20261220k, where einvp_4 passes at every corner in both libraries with medians of 1.26 to 3.07 percent and its worst table at 4.55 percent (hdll cell_fall at ff_100C_1v95). The study's 16 to 22 percent was not seen, and no driver left a point unsettled. ``tests/drivers.test`` (an output 0.9 and 1.1 percent short of its rail on both edges, an RC stage too slow for its hold listed as a miss, an f_top edge that never crosses listed as a miss); ``tests/liberty.test`` (a three-state arc with its own capacitance).
    * - 34
      - The tech reader and the transistor model lines (review finding 28). A ``.lib`` line of the ngspice library in the corner header stops the reader with "unparsed line", and that library names the resistor parameters differently.
      - low

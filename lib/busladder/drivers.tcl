@@ -359,7 +359,7 @@ proc ::busladder::drivers::compare {cells corner models netlist folder} {
     return $results
 }
 
-# pulse values of a point: one rise, held, one fall, held
+# pulse values of a point, one rise and one fall, each held
 proc ::busladder::drivers::pulse {vdd start point} {
     set hold [dict get $point hold]
     set rise [dict get $point ramp_rise]

@@ -92,9 +92,9 @@ proc ::busladder::models::section {process} {
 }
 
 # model lines for the given devices, such as nfet_01v8
-# the section's MOSFET file is followed one level: of its includes only the files named after a device
-# are kept, and of the shared file that sets the scale only its options, parameters and parameter files.
-# Every path is the kit's own, never retyped.
+# the section's MOSFET file is followed one level. Of its includes only the files named after a device are
+# kept, and of the shared file that sets the scale only its options, parameters and parameter files. Every
+# path is the kit's own, never retyped.
 proc ::busladder::models::device_lines {process devices} {
     if {![llength $devices]} {
         fail "no device to take models for"

@@ -80,7 +80,7 @@ A further point, 100 ps into 50 fF by each library's own definition of its input
 
 ## Band
 
-f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 292 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220j). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, and a driver whose edge fails there is a miss of that driver with the reason. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll buf_8, as the CI sample's drivers. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
+f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 291.8 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220k). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, and a driver whose edge fails there is a miss of that driver with the reason. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll buf_8, as the CI sample's drivers. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
 
 ## Filament reference
 
@@ -255,10 +255,10 @@ A model that misses its 5 percent is not written, and a written file whose solve
 
 ## Samples
 
-| sample | wires | used by |
-|---|---|---|
-| `ci` | met4 2 µm, met5 3.2 µm, met5 10 µm, met3 0.3 µm | the sign-off benches |
-| `main` | met3, met4 and met5 each at its minimum width from the technology LEF, at 2 µm and at 10 µm, and met5 3.2 µm | the main job |
+| sample | wires | drivers compared | used by |
+|---|---|---|---|
+| `ci` | met4 2 µm, met5 3.2 µm, met5 10 µm, met3 0.3 µm | clkbuf_4 and buf_8 of both libraries | the sign-off benches |
+| `main` | met3, met4 and met5 each at its minimum width from the technology LEF, at 2 µm and at 10 µm, and met5 3.2 µm | all twelve | the main job |
 
 The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the main sample holds ten wires. A minimum width that equals 2 µm or 10 µm is run once.
 
@@ -348,6 +348,19 @@ With every section placed at the whole length, a whole wire of N sections holds 
 
 With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
+## Budget
+
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of this tree, beside a copy of the shared folder, with an empty HOME and pinned to two cores, took 1786 s, with the package check, the tests and the whole sign-off run as below.
+
+| step | seconds |
+|---|---|
+| `bin/install-packages` with its packages already on the machine, the pending list and its check | 10 |
+| `tclsh tests/all.tcl`, 616 tests | 250 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit and drivers benches at three corners | 756 |
+| signoff, the six faults, each re-running the bench behind its row | 770 |
+
+The drivers bench is the longest of the sign-off benches at ss_n40C_1v44, where the buf_8 pair took 188 s in run 20261220k, whose report gives every bench's time. The whole `libs.tech/ngspice` section would add about 30 s to every session that holds a transistor, and the benches make one such session for each driver edge and each driver pair.
+
 ## Differences from the architecture
 
 The architecture was followed except where a measurement contradicted it. Each difference below names the run that showed it.
@@ -359,25 +372,49 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220e`, made by `bin/busladder run --jobs 3` on the main sample while a sign-off run shared the machine, which lengthened its run times. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm. They are those of run 20261220d to every printed digit, and they agree with those of run 20261220c, which solved the same texts at one metre, to within 10⁻⁶ of each value. Its slab and trunk sections are the same as those of runs 20261220 to 20261220d to every printed digit.
+The figures below are from the report `reports/20261220k`, made by `bin/busladder run --jobs 3` on the main sample with all twelve drivers, on six cores while a CI run took the other two. Its drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed, so its figures replace those of the earlier runs 20261220 to 20261220e. Those took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
-Every written file reads its DC resistance against R_s ℓ / w at both lengths. The ladders agree within 1.01 × 10⁻¹³ percent. The loop models read up to 0.013 percent high (met5 10 µm at ff_100C_1v95), because their R0 is the value of the rational fit at zero frequency rather than the reference's DC resistance.
+### Drivers
 
-Every written ladder of the main sample is also written whole at 1 mm and 3.7 mm and read back. The section lengths, the capacitors and the DC resistance from ngspice agree with ℓ, C ℓ and R_s ℓ / w within 1.3 × 10⁻¹² percent. The most sections are 14, for 3.7 mm of met3 0.3 µm or met4 0.3 µm at ff_100C_1v95.
+The median over every delay and transition of the twelve drivers is 2.02 percent at tt_025C_1v80, 2.35 percent at ss_n40C_1v44 and 2.26 percent at ff_100C_1v95, and that of the rise transitions 2.19, 3.68 and 2.23 percent. Five driver-corners miss on one table or two, while every cell's own median is within 6.1 percent.
 
-Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.18 percent on met5 2 µm and L +0.35 percent on met3 10 µm and met4 10 µm, all at tt_025C_1v80. Tuning picks N = 4 on every wire at every corner, and m from 2 to 4. met5 2 µm at tt_025C_1v80 is chosen with a tuning error of 0.99 percent, just inside the 1 percent of the tuning choice, so a small change of the reference can move it to a candidate with more branches.
+| driver | corner | missed table medians | own median |
+|---|---|---|---|
+| hd mux2i_2 | tt_025C_1v80 | cell_rise 12.08 percent | 2.81 percent |
+| hd mux2i_2 | ff_100C_1v95 | cell_fall 11.33 percent | 1.99 percent |
+| hd clkbuf_4 | ss_n40C_1v44 | cell_fall 12.93, fall_transition 10.71 percent | 6.06 percent |
+| hdll clkbuf_4 | ss_n40C_1v44 | cell_fall 12.47, fall_transition 10.62 percent | 5.89 percent |
+| hdll buf_8 | ss_n40C_1v44 | fall_transition 11.25 percent | 3.13 percent |
 
-A user's wire goes through the same stages and bounds. Run 20261220f, `bin/busladder wire --metal met5 --width 7.5um --length 4.2mm --corner tt_025C_1v80`, took a width that no sample holds. Its ladder (m = 3, N = 4, 12 branches) reads R −0.53 percent and L +0.21 percent held out, its loop model (one loop) R −1.42 percent and L −0.30 percent, and its whole wire takes 10 sections. The example deck, run on that whole wire, prints a delay of 374.7 ps, against 374.1 ps from the Elmore time constant of the source, the wire and the load. Run 20261220h took met3 at its largest width, 25.997 µm, and the longest length, 25 mm, at every corner. Its worst held-out errors are R +0.30 percent and L +0.39 percent for the ladder and R −1.48 percent for the loop model, its reference moves by at most 0.28 percent on refinement, and its whole wire takes 28 to 62 sections. Run 20261220g wrote met5 3.2 µm for the hdll buf_8 at every corner beside the sample model, at f_top 16.26, 7.17 and 18.38 GHz, with a worst ladder error of R −1.00 percent. Each corner of a wire runs after the other, and at the largest width one takes about two minutes.
+The same three cells miss at ss_n40C_1v44 on signoff's RC netlist in the sign-off run of the CI sample, with the figures that `signoff/pending` gives. In this run hd clkbuf_4 falls 6 to 22 percent slower than its table at every point at ss_n40C_1v44, and the most at the smallest loads. einvp_4 passes at every corner in both libraries, with medians of 1.26 to 3.07 percent, once its load index is taken less the Z pin's own capacitance. The model study behind the plan had read it 16 to 22 percent slow.
 
-The layers are equal on every wire at every corner, because δ(f_top) / 2 exceeds a quarter of the thickness of each top metal. The grading across the thickness is exercised by the slab alone, which reads R −1.29 percent and L +1.27 percent at its top frequency of 4.04 GHz.
+The band ends at 43.39 GHz at tt_025C_1v80 and 25.29 GHz at ss_n40C_1v44, the f_top of hd inv_6, and at 48.06 GHz at ff_100C_1v95, that of hdll inv_6. A single stage edges far faster than a buffer, whose f_top is 14.94 GHz for hd buf_8 at tt_025C_1v80, the band of the sign-off benches.
 
-The exponential peer misses the 5 percent of the stretch row `peer_resistance` wherever the skin depth at f_top is small beside the width. It reads R −27.2 percent on met5 10 µm at tt_025C_1v80, −18.6 percent at ss_n40C_1v44 and −23.7 percent at ff_100C_1v95, and −16.0 percent on met4 10 µm. The 1-D model spreads the current evenly around the faces, where the reference crowds it toward the ground plane and the edges. Its L is 6 to 11.2 percent low at every held-out frequency, because below the frequency where 2δ reaches the thickness it has no internal inductance. The row stands in `signoff/pending` with these figures.
+### Wire models
 
-Every wire of the main sample has a passive loop model at every corner, 30 in all. Each takes one loop but met5 10 µm at tt_025C_1v80, which takes two. The worst held-out errors are R −2.15 percent and L −0.33 percent, both on met5 10 µm at ff_100C_1v95, where one loop meets the tuning bound with 0.95 percent. The next worst R is −0.71 percent on met4 10 µm at tt_025C_1v80. The smallest pivot ratio is 0.937 (met3 2 µm). Loop counts above the chosen one mostly fail to settle within 50 iterations, because the reference holds no more poles for them to fit. They are dropped, counted in the report and listed in the run's `candidates.md`, and they do not bear on the choice.
+Every written file reads its DC resistance against R_s ℓ / w at both lengths. The ladders agree within 7.2 × 10⁻¹⁴ percent. The loop models read up to 0.0051 percent high (tt_025C_1v80), because their R0 is the value of the rational fit at zero frequency rather than the reference's DC resistance.
+
+Every written ladder of the main sample is also written whole at 1 mm and 3.7 mm and read back. The section lengths, the capacitors and the DC resistance from ngspice agree with ℓ, C ℓ and R_s ℓ / w within 1.1 × 10⁻¹¹ percent. The most sections are 30, at ff_100C_1v95.
+
+Every wire of the main sample is written at every corner, with a wide margin to the bound. The worst held-out errors are R −1.09 percent on met3 2 µm and met4 2 µm and L +0.53 percent on met3 10 µm, all at tt_025C_1v80. The reference moves by at most 0.40 percent on refinement (met5 10 µm at tt_025C_1v80). Tuning picks m from 2 to 5 and N from 4 to 10, and four of the 30 choices have a tuning error within 0.1 point of the 1 percent of the tuning choice (0.99 percent on met4 10 µm at ss_n40C_1v44), so a small change of the reference can move them to a candidate with more branches.
+
+At the bands of this run the first layer, δ(f_top) / 2, is thinner than a quarter of met5's thickness, so the layers of met5 10 µm grow toward the middle by 1.40 to 1.75. On every other wire the chosen layers are equal. The slab still exercises a steeper grading, and it reads R −1.29 percent and L +1.27 percent at its top frequency of 4.04 GHz.
+
+The exponential peer misses the 5 percent of the stretch row `peer_resistance` wherever the skin depth at f_top is small beside the width. It reads R −32.1 percent on met5 10 µm at ss_n40C_1v44, −31.8 percent at tt_025C_1v80 and −31.7 percent at ff_100C_1v95, and −30.5 percent on met4 10 µm at tt_025C_1v80. The 1-D model spreads the current evenly around the faces, where the reference crowds it toward the ground plane and the edges. Its L is 6.6 to 11.2 percent low, because below the frequency where 2δ reaches the thickness it has no internal inductance. The row stands in `signoff/pending` with the figures of the sign-off sample at its own band.
+
+Every wire of the main sample has a passive loop model at every corner, 30 in all. Twenty-one take one loop and the 10 µm wires two. The worst held-out errors are R −0.67 percent and L −0.23 percent, both on met5 3.2 µm at tt_025C_1v80. The smallest pivot ratio is 0.936 (met3 2 µm at tt_025C_1v80). Loop counts above the chosen one mostly fail to settle within 50 iterations, because the reference holds no more poles for them to fit. They are dropped, counted in the report and listed in the run's `candidates.md`, and they do not bear on the choice.
 
 The loops bench recovers Table I in 2 iterations with a worst error of 9.3 × 10⁻¹³ percent (M_1s,3), so 15 printed digits are far more than the fit needs. Rounded to 9 and to 7 digits, the same data come back within 1.8 × 10⁻⁶ and 2.6 × 10⁻⁴ percent (tests loops-2.2 and loops-2.3), against the 2.85 percent on R_s,1 that the review predicted at 7 digits.
 
-The trunk sections are counted for every wire, and the trunk benches that will use them are not built yet. The most sections are 19, for a 5 mm trunk of met3 0.3 µm or met4 0.3 µm at ff_100C_1v95, so no trunk of the main sample is past 40.
+The trunk sections are counted for every wire, and the trunk benches that will use them are not built yet. At the inv_6 band a 5 mm trunk of met3 0.3 µm at ff_100C_1v95 takes 40 sections, the most that a trunk bench runs, and the same trunk of met4 0.3 µm takes 39.
+
+### A user's wire
+
+A user's wire goes through the same stages and bounds. Runs 20261220f to 20261220h were made before the drivers moved to the kit's ngspice models and R and C extraction, at the buf_8 pair's band of that time, and are kept as they were. Run 20261220f, `bin/busladder wire --metal met5 --width 7.5um --length 4.2mm --corner tt_025C_1v80`, took a width that no sample holds. Its ladder (m = 3, N = 4, 12 branches) reads R −0.53 percent and L +0.21 percent held out, its loop model (one loop) R −1.42 percent and L −0.30 percent, and its whole wire takes 10 sections. The example deck, run on that whole wire, prints a delay of 374.7 ps, against 374.1 ps from the Elmore time constant of the source, the wire and the load. Run 20261220h took met3 at its largest width, 25.997 µm, and the longest length, 25 mm, at every corner. Its worst held-out errors are R +0.30 percent and L +0.39 percent for the ladder and R −1.48 percent for the loop model, its reference moves by at most 0.28 percent on refinement, and its whole wire takes 28 to 62 sections. Run 20261220g wrote met5 3.2 µm for the hdll buf_8 at every corner beside the sample model. Each corner of a wire runs after the other, and at the largest width one takes about two minutes. `--driver` still takes only a cell with the input A and the output X.
+
+A model file is never replaced by one made for another f_top, and the bands of this run differ from those of the earlier runs. Models written before must therefore be moved out of `models/` before the main job writes its own, and a run that meets one stops with a message that names the file.
+
+### Older runs
 
 Run 20261219 was made with the thin-conductor form that the layered form replaced (row 13 of the review table). Its report is kept as it was.
 
