@@ -370,6 +370,23 @@ test drivers-7.2 {a driver whose f_top edge settles keeps its result and gains i
     list [dict get $result passed] [format %.3g [expr {[dict get $result edge rise] * 1e12}]]
 } -result {1 198}
 
+test drivers-7.3 {the bench's figures over a passed driver and one that missed without an edge} -body {
+    package require busladder::bench
+    set passed [dict merge [::busladder::drivers::judge sky130_fd_sc_hd__buf_8 tt [list [::drivers_test::even 2.0]] 0] \
+        [dict create edge {f_top 1.5e10}]]
+    set missed [dict merge [::busladder::drivers::judge sky130_fd_sc_hdll__buf_8 tt [list [::drivers_test::even 12.0]] 0] \
+        [dict create edge {}]]
+    set figures [::busladder::bench::drivers_figures [dict create results [list $passed $missed] top 1.5e10 \
+        missing {} unlisted {miss:sky130_fd_sc_hdll__buf_8/tt} unlisted_twins {}]]
+    lmap key {kit_median_pct rise_transition_median_pct f_top_ghz hd__buf_8_f_top_ghz missed_cells unlisted_misses} {
+        format %.6g [dict get $figures $key]
+    }
+} -result {7 7 15 15 1 1}
+
+test drivers-7.4 {figures of no measured driver fail} -body {
+    ::busladder::bench::drivers_figures {results {} top {} missing {} unlisted {} unlisted_twins {}}
+} -returnCodes error -match glob -result {*no driver was measured*}
+
 namespace eval ::drivers_test {
     dict for {name value} $saved {
         set ::env($name) $value

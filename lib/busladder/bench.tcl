@@ -607,16 +607,15 @@ proc ::busladder::bench::drivers {corner folder {sample ci}} {
         }
     }
 
-    set passed [lmap result $results {expr {[dict get $result passed] ? [dict get $result edge f_top] : [continue]}}]
-    set top ""
-    if {[llength $passed]} {
-        set top [::busladder::study::greatest $passed "driver f_top"]
-    }
     set edges {}
     foreach result $results {
         if {[dict get $result passed]} {
             dict set edges [dict get $result cell] [dict get $result edge]
         }
+    }
+    set top ""
+    if {[dict size $edges]} {
+        set top [::busladder::study::greatest [lmap edge [dict values $edges] {dict get $edge f_top}] "driver f_top"]
     }
     return [dict create corner $name sample $sample results $results missing $missing top $top edges $edges \
         unlisted [::busladder::drivers::unlisted $results $pending] \

@@ -294,9 +294,11 @@ proc ::busladder::cells::magic_run {cell folder script output} {
     return $output
 }
 
-# piece of an extracted net, its net and the device terminal or inner node it stands for
+# the net of a piece of an extracted net
+# Magic writes a piece as X.t12 and the netlists written from it as X__t12, and no net name of the kit's
+# cells holds a dot or a double underscore.
 proc ::busladder::cells::net_of {node} {
-    regsub {\.[tn][0-9]+$} $node "" net
+    regsub {(__|\.).*$} $node "" net
     return [string trimright $net #]
 }
 

@@ -468,7 +468,6 @@ proc ::busladder::drivers::unlisted_twins {missing pending} {
 }
 
 # output stage of a cell, the transistors that drive its output net
-# a piece of an extracted net carries its suffix after a dot or a double underscore, as in X__t12.
 proc ::busladder::drivers::output_stage {netlist cell} {
     set sub [::busladder::cells::subckt $netlist $cell]
     set output [dict get [pins $cell] output]
@@ -478,7 +477,7 @@ proc ::busladder::drivers::output_stage {netlist cell} {
         if {![regexp -nocase {^[xm]} [lindex $words 0]]} continue
         set device [lindex [::busladder::cells::devices $line] 0]
         if {$device eq ""} continue
-        set ends [lmap node [list [lindex $words 1] [lindex $words 3]] {regsub {(__|\.).*$} $node ""}]
+        set ends [lmap node [list [lindex $words 1] [lindex $words 3]] {::busladder::cells::net_of $node}]
         if {$output ni $ends} continue
         set kind [expr {[string match *pfet* [lindex $device 1]] ? "p" : "n"}]
         dict set stage $kind [expr {([dict exists $stage $kind] ? [dict get $stage $kind] : 0.0) + [lindex $device 2]}]

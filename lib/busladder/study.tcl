@@ -152,14 +152,13 @@ proc ::busladder::study::timed {variable script} {
 }
 
 # top frequency of the first drivers, or of the driver and receiver pairs given
-# a pair may carry the driver's pins as a third element, and the buffer's pins are taken otherwise.
 proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     if {$pairs eq ""} {
         set pairs $::busladder::study::drivers
     }
     set cells {}
     foreach pair $pairs {
-        foreach cell [lrange $pair 0 1] {
+        foreach cell $pair {
             if {$cell ni $cells} {
                 lappend cells $cell
             }
@@ -172,8 +171,8 @@ proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     set edges {}
     set tops {}
     foreach pair $pairs {
-        lassign $pair driver receiver pins
-        set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver] $pins]
+        lassign $pair driver receiver
+        set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver]]
         dict set edges $driver $edge
         lappend tops [dict get $edge f_top]
     }

@@ -48,6 +48,8 @@ Each driver and receiver is simulated from the kit's layout extracted with resis
 
 The netlist keeps the transistors and resistors of the resistor network and drops its capacitors. It takes instead the capacitors of the extraction with capacitance only, 7.01 fF on hd buf_8 where the resistance extraction puts 12.07 fF on its own network (shared design review, row 26). Each capacitor between two nets is shared equally among as many pairs of their inner nodes as the smaller net has, and a net without inner nodes takes its device terminals. The netlist is read back, and its capacitors must add up to the extraction's within 10⁻⁶. A dot in a node name becomes a double underscore, since ngspice reads a dot as a hierarchy separator.
 
+Magic numbers the pieces of an hdll cell's network, read from the GDS, differently from one extraction to the next, so the capacitors land on other pieces. Against the extraction of run 20261220k, a second extraction of hdll clkbuf_4, nand2_4, einvp_4 and mux2i_2 moved a cell's median at tt_025C_1v80 by at most 0.033 points (mux2i_2, 2.078 against 2.045 percent, with one session a cell), while the two extractions of each hd cell, read from its `.mag` file, held the same elements.
+
 signoff's netlist spreads the same capacitors over fewer nodes of a reduced network, and the two give the same 10 to 90 percent edges within 2 percent on hd and hdll buf_8 at tt_025C_1v80 and ss_n40C_1v44. The largest difference is −1.91 percent, on the rise of hd buf_8 at tt_025C_1v80 (tests/cells.test, cells-7.4, against signoff's netlist kept in `tests/fixtures/signoff_rc_cells.spice`).
 
 ## Drivers
