@@ -166,7 +166,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - CI budget (review finding 25). The whole ``libs.tech/ngspice`` section loads in about 30 s, and some 66 sessions of it would take CI to 64 to 67 minutes on two cores.
      - high
      - Decks include only the device files of nfet_01v8 and pfet_01v8_hvt from the section's own include list, which load in well under a second. Both cells of a driver pair run in one session, stepping through their points with ``alter``.
-     - ``tests/models.test`` (models-4.1, one edge with the device files equal to that of the whole section, 42.202 ps on hdll buf_8 at tt_025C_1v80); ``.ci/run`` on a clean clone pinned to two cores in 1786 s, 756 s of it the spec rows and 770 s the faults; the bench times of report 20261220k.
+     - ``tests/models.test`` (models-4.1, one edge with the device files equal to that of the whole section, 42.202 ps on hdll buf_8 at tt_025C_1v80); ``.ci/run`` on a clean clone pinned to two cores in 1758 s, 790 s of it the spec rows and 715 s the faults; the bench times of report 20261220k.
    * - 32
      - Extra capacitance in the study's RC netlists (review finding 26). They kept the capacitors of Magic's resistance extraction, 12.07 fF on hd buf_8 against the 7.01 fF of the extraction with capacitance only, and their edges differed from signoff's by 3 to 9.8 percent.
      - medium

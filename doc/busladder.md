@@ -352,14 +352,14 @@ With the resistance left unscaled, every written file is right at one metre, whe
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of this tree, beside a copy of the shared folder, with an empty HOME and pinned to two cores, took 1786 s, with the package check, the tests and the whole sign-off run as below.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added the bench figure tests, beside a copy of the shared folder, with an empty HOME and pinned to two cores, took 1758 s, with the package check, the tests and the whole sign-off run as below.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, the pending list and its check | 10 |
-| `tclsh tests/all.tcl`, 616 tests | 250 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit and drivers benches at three corners | 756 |
-| signoff, the six faults, each re-running the bench behind its row | 770 |
+| `bin/install-packages` with its packages already on the machine, the pending list and its check | 8 |
+| `tclsh tests/all.tcl`, 618 tests | 245 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit and drivers benches at three corners | 790 |
+| signoff, the six faults, each re-running the bench behind its row | 715 |
 
 The drivers bench is the longest of the sign-off benches at ss_n40C_1v44, where the buf_8 pair took 188 s in run 20261220k, whose report gives every bench's time. The whole `libs.tech/ngspice` section would add about 30 s to every session that holds a transistor, and the benches make one such session for each driver edge and each driver pair.
 
