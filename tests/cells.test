@@ -456,6 +456,22 @@ test cells-7.2 {a capacitor on a net that the resistor network lacks fails} -bod
     ::busladder::cells::combine cell $rc $c {A Y}
 } -returnCodes error -match glob -result {*capacitor C0 reaches net ghost, which the resistor network does not hold*}
 
+test cells-7.5 {an extraction with capacitance only that holds no capacitor fails} -body {
+    set rc [file join $::cells_test::work bare_rc.spice]
+    set c [file join $::cells_test::work bare_c.spice]
+    set handle [open $rc w]
+    puts $handle ".subckt cell A Y\nX0 Y.t0 A.t0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.t0 10\nR1 Y Y.t0 10\n.ends"
+    close $handle
+    set handle [open $c w]
+    puts $handle ".subckt cell A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends"
+    close $handle
+    ::busladder::cells::combine cell $rc $c {A Y}
+} -returnCodes error -match glob -result {*the extraction with capacitance only holds no capacitor*}
+
+test cells-7.6 {a net's pieces as Magic writes them and as the written netlists name them} -body {
+    lmap node {X.t12 X__t12 X a_27_47# a_27_47.n3 a_27_47__a_27_47t11} {::busladder::cells::net_of $node}
+} -result {X X X a_27_47 a_27_47 a_27_47}
+
 test cells-7.3 {a coupling capacitor is shared among the inner nodes of both nets} -body {
     set rc [file join $::cells_test::work share_rc.spice]
     set c [file join $::cells_test::work share_c.spice]

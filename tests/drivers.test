@@ -175,6 +175,35 @@ test drivers-2.4 {an output 1.1 percent short of its rail has not settled, on ei
         [dict keys [dict get $falling values]]
 } -result {1 {cell_fall fall_transition} 1 {cell_rise rise_transition}}
 
+test drivers-2.6 {an output that never reaches its upper threshold leaves both edges unsettled} -body {
+    # the output stops at 1.3 V, short of 80 percent, so neither edge crosses it
+    set thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50
+        output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1.0}
+    set rows {{0 0 0} {10 1.8 0} {20 1.8 0.9} {40 1.8 1.3} {100 1.8 1.3} {110 0 1.3} {120 0 0.9} {140 0 0} {200 0 0}}
+    set found [::busladder::drivers::measure $rows 1 2 [dict create sense positive library [dict create thresholds $thresholds]] \
+        {hold 100} 1.8 0]
+    list [llength [dict get $found unsettled]] [string match "rise output does not cross its thresholds*" \
+        [lindex [dict get $found unsettled] 0]] [dict get $found values]
+} -result {2 1 {}}
+
+test drivers-2.7 {a waveform that ends before the last check fails} -body {
+    set thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50
+        output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1.0}
+    set rows {{0 0 0} {10 1.8 0} {20 1.8 0.9} {40 1.8 1.8} {100 1.8 1.8} {110 0 1.8} {120 0 0.9} {140 0 0}}
+    ::busladder::drivers::measure $rows 1 2 [dict create sense positive library [dict create thresholds $thresholds]] \
+        {hold 100} 1.8 0
+} -returnCodes error -match glob -result {*the run ends before the output is checked*}
+
+test drivers-2.8 {the hold by hand, and the least hold where the rule asks less} -body {
+    set library [::busladder::liberty::library [file join $::drivers_test::cases liberty case.lib]]
+    set values {cell_rise 30e-12 cell_fall 40e-12 rise_transition 12e-12 fall_transition 9e-12}
+    # 50 ps ramp, twice 40 ps, and four ramps of 12 ps at derate 0.75 over 0.6, 15 ps each
+    list [format %.6g [expr {[::busladder::cells::settle_time $library $values 50e-12 45e-12 0] * 1e12}]] \
+        [format %.6g [expr {[::busladder::cells::settle_time $library $values 50e-12 45e-12 1e-9] * 1e12}]]
+} -result {190 1000}
+
 test drivers-2.5 {the delay and transition of the linear waveform by hand} -body {
     set values [dict get [::drivers_test::measure_case 1.8 0.0] values]
     # the input crosses 0.9 V at 5 and 105, the output at 20 and 120, and it passes 0.36 and 1.44 V at

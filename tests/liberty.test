@@ -139,6 +139,18 @@ test liberty-4.3 {a side state that the when does not allow leaves no arc and fa
     ::busladder::liberty::arc [::liberty_test::case] case__einvp_1 A Z {TE 0}
 } -returnCodes error -match glob -result {*0 combinational arcs from A to Z whose when holds*}
 
+test liberty-4.7 {two arcs whose when both hold fail} -body {
+    set path [::liberty_test::garble two_arcs {when : "TE";} {when : "TE | A";}]
+    set text [read [set handle [open $path]]]
+    close $handle
+    set arc [string range $text [string first "            timing () \{\n                related_pin : \"A\";\n                timing_sense : \"negative_unate\"" $text] end]
+    set arc [string range $arc 0 [string first "            timing () \{\n                related_pin : \"TE\"" $arc]-1]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $arc "$arc$arc"] $text]
+    close $handle
+    ::busladder::liberty::arc [::busladder::liberty::library $path] case__einvp_1 A Z {TE 1 A 0}
+} -returnCodes error -match glob -result {*has 2 combinational arcs from A to Z whose when holds*}
+
 test liberty-4.4 {a when that asks for a pin the bench does not set fails} -body {
     ::busladder::liberty::arc [::liberty_test::case] case__einvp_1 A Z {}
 } -returnCodes error -match glob -result {*asks for pin TE, whose level the bench does not set*}

@@ -84,6 +84,53 @@ test models-1.7 {a missing kit fails} -setup {
     set ::env(PDK_ROOT) $saved
 } -returnCodes error -match glob -result {*model library * is missing*}
 
+# a library of the kit's layout whose section and corner file are written here
+proc ::models_test::small_library {section corner} {
+    variable work
+    set root [file join $work small_kit]
+    file delete -force $root
+    set folder [file join $root sky130A libs.tech ngspice]
+    file mkdir [file join $folder corners] [file join $folder parameters]
+    foreach {name text} [list sky130.lib.spice $section corners/tt.spice $corner all.spice ".option scale=1.0u\n" \
+            corners/sky130_fd_pr__nfet_01v8__tt.pm3.spice "* model\n"] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $root
+}
+
+test models-1.8 {a section without .endl fails} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [::models_test::small_library ".lib tt\n.include \"corners/tt.spice\"\n" ""]
+} -body {
+    ::busladder::models::deck_lines $::models_test::typical nfet_01v8
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*section tt of sky130.lib.spice has no .endl*}
+
+test models-1.9 {a MOSFET file that does not include the shared file fails} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [::models_test::small_library ".lib tt\n.include \"corners/tt.spice\"\n.endl tt\n" \
+        ".include \"sky130_fd_pr__nfet_01v8__tt.pm3.spice\"\n"]
+} -body {
+    ::busladder::models::deck_lines $::models_test::typical nfet_01v8
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*tt.spice includes all.spice 0 times, not once*}
+
+test models-1.10 {the small library gives its device file and the shared scale} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [::models_test::small_library ".lib tt\n.param mc_mm_switch=0\n.include \"corners/tt.spice\"\n.endl tt\n" \
+        ".include \"sky130_fd_pr__nfet_01v8__tt.pm3.spice\"\n.include \"../all.spice\"\n"]
+} -body {
+    set text [dict get [::busladder::models::deck_lines $::models_test::typical nfet_01v8] text]
+    list [regexp -all -line {^\.param mc_mm_switch=0$} $text] [regexp -all -line {^\.option scale=1.0u$} $text] \
+        [regexp -all {nfet_01v8__tt.pm3.spice} $text]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {1 1 1}
+
 # under signoff
 
 test models-2.1 {under signoff the process, temperature and supply are signoff's own} -body {

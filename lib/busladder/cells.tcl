@@ -504,8 +504,17 @@ proc ::busladder::cells::input_ramp {path cell {pins ""}} {
         library $library arc $arc]
 }
 
+# time an edge is held, from a driver's table values at a point and its input ramps
+# the input ramp, twice the delay and four full-swing output ramps leave a first-order output well within
+# the settling fraction.
+proc ::busladder::cells::settle_time {library values rise fall least} {
+    set delay [expr {max([dict get $values cell_rise], [dict get $values cell_fall])}]
+    set swing [::busladder::liberty::ramp $library \
+        [expr {max([dict get $values rise_transition], [dict get $values fall_transition])}] rise]
+    return [expr {max($least, max($rise, $fall) + 2 * $delay + 4 * $swing)}]
+}
+
 # the hold of each edge from the driver's tables at the edge's load, the fixed hold at least
-# the input ramp, twice the delay and four full-swing output ramps leave a first-order output well settled.
 proc ::busladder::cells::edge_hold {ramps receiver corner} {
     variable extra_load
     variable hold
@@ -517,15 +526,11 @@ proc ::busladder::cells::edge_hold {ramps receiver corner} {
     set load [expr {$extra_load + [::busladder::liberty::value [dict get $pin attributes capacitance] "receiver $receiver"] \
         * [dict get $library units capacitance]}]
     set arc [dict get $ramps arc]
-    set slew [dict get $ramps index]
     set values {}
     foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        dict set values $table [::busladder::liberty::lookup [dict get $arc $table] $slew $load]
+        dict set values $table [::busladder::liberty::lookup [dict get $arc $table] [dict get $ramps index] $load]
     }
-    set delay [expr {max([dict get $values cell_rise], [dict get $values cell_fall])}]
-    set swing [::busladder::liberty::ramp [dict get $ramps library] \
-        [expr {max([dict get $values rise_transition], [dict get $values fall_transition])}] rise]
-    return [expr {max($hold, max([dict get $ramps rise], [dict get $ramps fall]) + 2 * $delay + 4 * $swing)}]
+    return [settle_time [dict get $ramps library] $values [dict get $ramps rise] [dict get $ramps fall] $hold]
 }
 
 # edges and top frequency

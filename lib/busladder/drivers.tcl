@@ -23,14 +23,8 @@ namespace eval ::busladder::drivers {
     variable shared {100e-12 50e-15}
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 
-    # an output this fraction of the supply away from its rail when the next edge starts has not settled
-    variable settle 0.01
-
-    # each edge is held for the input ramp, twice the table's delay and four full-swing output ramps,
-    # which leaves a first-order output well within the settling fraction. The time step follows the
-    # output transition, since ngspice takes a breakpoint at each corner of the input ramp.
-    variable delays 2.0
-    variable ramps 4.0
+    # each edge is held by the rule of the edge bench, at least this long. The time step follows the output
+    # transition, since ngspice takes a breakpoint at each corner of the input ramp.
     variable least_hold 100e-12
     variable start 50e-12
     variable steps_per_ramp 20.0
@@ -143,8 +137,6 @@ proc ::busladder::drivers::edge_tables {sense} {
 
 # one cell's arc, points and deck values
 proc ::busladder::drivers::setup {cell corner} {
-    variable delays
-    variable ramps
     variable least_hold
     variable steps_per_ramp
     variable least_step
@@ -170,9 +162,7 @@ proc ::busladder::drivers::setup {cell corner} {
         }
         set rise [::busladder::liberty::ramp $library $slew rise]
         set fall [::busladder::liberty::ramp $library $slew fall]
-        set delay [expr {max([dict get $table cell_rise], [dict get $table cell_fall])}]
-        set swing [::busladder::liberty::ramp $library [expr {max([dict get $table rise_transition], [dict get $table fall_transition])}] rise]
-        set hold [expr {max($least_hold, max($rise, $fall) + $delays * $delay + $ramps * $swing)}]
+        set hold [::busladder::cells::settle_time $library $table $rise $fall $least_hold]
         set step [expr {max($least_step, min([dict get $table rise_transition], [dict get $table fall_transition]) * $derate / $steps_per_ramp)}]
         lappend rows [dict create slew $slew load $load applied $applied kind $kind table $table \
             ramp_rise $rise ramp_fall $fall hold $hold step $step]
@@ -223,7 +213,7 @@ proc ::busladder::drivers::at {rows column time} {
 # an edge that never crosses, or an output not within the settling fraction of its rail when the next edge
 # starts or at the end, leaves the point unsettled with the value that was found.
 proc ::busladder::drivers::measure {rows input output setup point vdd start} {
-    variable settle
+    set settle $::busladder::cells::settle
     set library [dict get $setup library]
     set thresholds [dict get $library thresholds]
     set hold [dict get $point hold]
