@@ -258,10 +258,6 @@ proc ::busladder::liberty::library {path} {
     return $result
 }
 
-proc ::busladder::liberty::cell_names {library} {
-    return [dict keys [dict get $library cells]]
-}
-
 proc ::busladder::liberty::cell {library name} {
     set where "Liberty [dict get $library name]"
     if {![dict exists $library cells $name]} {
