@@ -262,6 +262,17 @@ test drivers-3.9 {the worst table by median, with unequal values in both orders}
         [::busladder::drivers::worst_table {medians {cell_rise 7.0 cell_fall 2.0}}]
 } -result {cell_fall cell_rise}
 
+test drivers-3.12 {the signed median of each table, with unequal values in both orders and an even count} -body {
+    set points {}
+    foreach value {3.0 -1.0 7.0 -5.0} {
+        lappend points [::drivers_test::point [dict create cell_rise $value cell_fall [expr {-$value}] rise_transition 1.0 fall_transition 2.0]]
+    }
+    set forward [::busladder::drivers::judge cell tt $points 0]
+    set backward [::busladder::drivers::judge cell tt [lreverse $points] 0]
+    list [dict get $forward signed cell_rise] [dict get $backward signed cell_rise] [dict get $forward signed cell_fall] \
+        [dict get $backward signed cell_fall] [dict get $forward medians cell_rise]
+} -result {1.0 1.0 -1.0 -1.0 4.0}
+
 test drivers-3.10 {the overall median of one table over several cells} -body {
     set first [::busladder::drivers::judge a tt [list [::drivers_test::point {rise_transition 4.0 cell_rise 1.0}]] 0]
     set second [::busladder::drivers::judge b tt [list [::drivers_test::point {rise_transition -8.0 cell_rise 1.0}]] 0]
@@ -365,6 +376,175 @@ test drivers-6.2 {points where the RC stage has not settled make it a listed mis
     list [dict get $result passed] [expr {[llength [dict get $result unsettled]] > 0}] \
         [string match "not settled: *" [lindex [dict get $result misses] end]]
 } -result {0 1 1}
+
+# the exponential input of the cause probes on the same stage
+# an edge 1 - exp(-t / a) into a first-order stage of time constant b gives
+# 1 - (a exp(-t / a) - b exp(-t / b)) / (a - b), and the input crosses half the supply at a ln 2.
+proc ::drivers_test::exponential_response {t a b} {
+    return [expr {1.0 - ($a * exp(-$t / $a) - $b * exp(-$t / $b)) / ($a - $b)}]
+}
+
+proc ::drivers_test::exponential_crossing {level a b} {
+    set low 0.0
+    set high [expr {50 * ($a + $b)}]
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {($low + $high) / 2}]
+        if {[exponential_response $middle $a $b] < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+test drivers-6.3 {delays and transitions of the RC stage behind exponential input edges, by hand} -body {
+    set models [dict create text ".temp 25\n.param vdd=1.8\n" vdd 1.8 temp 25 process tt]
+    set result [lindex [::busladder::drivers::compare sky130_fd_sc_hd__buf_8 tt_025C_1v80 $models \
+        [file join $::drivers_test::work rc_stage.spice] [file join $::drivers_test::work rc_exponential] {shape exponential}] 0]
+    set checked 0
+    set wrong {}
+    foreach point [dict get $result points] {
+        set values [dict get $point simulated]
+        if {![dict exists $values cell_rise] || ![dict exists $values cell_fall]} continue
+        if {[dict get $point step] > 4.5e-12} continue
+        foreach edge {rise fall} tau {90e-12 120e-12} {
+            set a [dict get $point tau_$edge]
+            set delay [expr {[::drivers_test::exponential_crossing 0.5 $a $tau] - $a * log(2.0)}]
+            set transition [expr {[::drivers_test::exponential_crossing 0.8 $a $tau] - [::drivers_test::exponential_crossing 0.2 $a $tau]}]
+            foreach {name expected} [list cell_$edge $delay ${edge}_transition $transition] {
+                if {![::drivers_test::close_to [dict get $values $name] $expected 0.005]} {
+                    lappend wrong [format "%s at %.4g ps: %.4g ps against %.4g ps" $name [expr {[dict get $point slew] * 1e12}] \
+                        [expr {[dict get $values $name] * 1e12}] [expr {$expected * 1e12}]]
+                }
+            }
+        }
+        incr checked
+    }
+    list [expr {$checked > 1}] $wrong
+} -result {1 {}}
+
+test drivers-6.4 {an exponential edge crosses 20 and 80 percent the table's transition apart} -body {
+    set setup [::busladder::drivers::setup sky130_fd_sc_hdll__buf_8 tt_025C_1v80 {shape exponential}]
+    set point [lindex [dict get $setup points] 0]
+    list [format %.6g [expr {[dict get $point tau_rise] * log(4.0) / ([dict get $point slew] * 0.75)}]] \
+        [format %.6g [expr {[dict get $point tau_fall] * log(4.0) / ([dict get $point slew] * 0.75)}]]
+} -result {1 1}
+
+test drivers-6.5 {an input shape that is not known fails} -body {
+    ::busladder::drivers::setup sky130_fd_sc_hd__buf_8 tt_025C_1v80 {shape square}
+} -returnCodes error -result {drivers: no input shape 'square'}
+
+# side states and a switched-off output on a case kit
+
+# a kit whose hd Liberty holds the case cells of the state tests
+proc ::drivers_test::state_kit {} {
+    variable work
+    variable cases
+    set root [file join $work state_kit]
+    set path [file join $root sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    file mkdir [file dirname $path]
+    file copy -force [file join $cases drivers states.lib] $path
+    return $root
+}
+
+test drivers-8.1 {the free side input of a mux is its one other state, and a state against the when is not} -setup {
+    set ::env(PDK_ROOT) [::drivers_test::state_kit]
+} -body {
+    list [::busladder::drivers::side_states sky130_fd_sc_hd__mux2i_2 tt_025C_1v80] \
+        [::busladder::drivers::side_states sky130_fd_sc_hd__einvp_4 tt_025C_1v80]
+} -cleanup {
+    set ::env(PDK_ROOT) $::drivers_test::kit
+} -result {{{S 0 A1 1}} {}}
+
+test drivers-8.2 {a side state that the when does not allow fails} -setup {
+    set ::env(PDK_ROOT) [::drivers_test::state_kit]
+} -body {
+    list [catch {::busladder::drivers::setup sky130_fd_sc_hd__einvp_4 tt_025C_1v80 {sides {TE 0}}} one] $one \
+        [catch {::busladder::drivers::setup sky130_fd_sc_hd__mux2i_2 tt_025C_1v80 {sides {S 1 A1 0}}} two] \
+        [string match "*0 combinational arcs from A0 to Y*" $two]
+} -cleanup {
+    set ::env(PDK_ROOT) $::drivers_test::kit
+} -match glob -result {1 {liberty: *has 0 combinational arcs from A to Z whose when holds at {TE 0}, not one} 1 1}
+
+test drivers-8.3 {a side state that the when allows sets the cell's levels} -setup {
+    set ::env(PDK_ROOT) [::drivers_test::state_kit]
+} -body {
+    set setup [::busladder::drivers::setup sky130_fd_sc_hd__mux2i_2 tt_025C_1v80 {sides {S 0 A1 1}}]
+    list [dict get $setup pins sides] [dict get [::busladder::cells::driver_nets [dict get $setup pins] in out] A1]
+} -cleanup {
+    set ::env(PDK_ROOT) $::drivers_test::kit
+} -result {{S 0 A1 1} vpwr}
+
+test drivers-8.4 {side inputs other than the driver's own, and a level that is not 0 or 1, fail} -body {
+    list [catch {::busladder::drivers::with_sides sky130_fd_sc_hd__mux2i_2 {S 0}} one] $one \
+        [catch {::busladder::drivers::with_sides sky130_fd_sc_hd__mux2i_2 {S 0 A1 2}} two] $two
+} -result {1 {drivers: sky130_fd_sc_hd__mux2i_2 takes the side inputs {S A1}, not S} 1 {drivers: sky130_fd_sc_hd__mux2i_2: side input A1 at '2', not 0 or 1}}
+
+test drivers-8.5 {the state that switches a three-state output off, and an output that is not three-state} -setup {
+    set ::env(PDK_ROOT) [::drivers_test::state_kit]
+} -body {
+    set library [::busladder::liberty::library [::busladder::liberty::path sky130_fd_sc_hd__einvp_4 tt_025C_1v80]]
+    set inverter [::busladder::liberty::arc $library sky130_fd_sc_hd__einvp_4 A Z {TE 1}]
+    set mux [::busladder::liberty::arc $library sky130_fd_sc_hd__mux2i_2 A0 Y {S 0 A1 0}]
+    list [::busladder::drivers::off_state $inverter {TE 1}] \
+        [catch {::busladder::drivers::off_state $mux {S 0 A1 0}} message] $message
+} -cleanup {
+    set ::env(PDK_ROOT) $::drivers_test::kit
+} -result {{TE 0} 1 {drivers: sky130_fd_sc_hd__mux2i_2 pin Y is not a three-state output}}
+
+test drivers-8.6 {an enable that never switches the output off fails} -body {
+    set arc [dict create cell case output Z input A enable "(!TE&A)"]
+    ::busladder::drivers::off_state $arc {TE 1}
+} -returnCodes error -result {drivers: case pin Z is never switched off by TE}
+
+# charge over swing
+
+proc ::drivers_test::charge_models {} {
+    return [dict create text ".temp 25\n.param vdd=1.8\n" vdd 1.8 temp 25 process tt]
+}
+
+test drivers-9.1 {a plain capacitor and one behind 20 kOhm, 10 fF by hand within 1 percent on both edges} -body {
+    set netlist [file join $::drivers_test::cases cells charge_cells.spice]
+    set found {}
+    foreach cell {case_plain case_behind} {
+        set charge [::busladder::cells::charge $cell A {VGND 0 VNB 0 VPB vpwr VPWR vpwr X 0} tt \
+            [::drivers_test::charge_models] $netlist [file join $::drivers_test::work charge] $cell]
+        lappend found [::drivers_test::close_to [dict get $charge rise] 10e-15 0.01] \
+            [::drivers_test::close_to [dict get $charge fall] 10e-15 0.01]
+    }
+    set found
+} -result {1 1 1 1}
+
+test drivers-9.2 {a pin that the cell does not have, and a cell missing from the netlist, fail} -body {
+    set netlist [file join $::drivers_test::cases cells charge_cells.spice]
+    list [catch {::busladder::cells::charge case_plain Q {VGND 0 VNB 0 VPB vpwr VPWR vpwr X 0 A 0} tt \
+            [::drivers_test::charge_models] $netlist [file join $::drivers_test::work charge] missing_pin} one] $one \
+        [catch {::busladder::cells::charge case_none A {} tt \
+            [::drivers_test::charge_models] $netlist [file join $::drivers_test::work charge] missing_cell} two] $two
+} -result {1 {cells: case_plain has no port Q to sweep} 1 {cells: case_none is not in netlist charge_cells.spice}}
+
+test drivers-9.3 {a pin that holds only a resistance to ground gives back less charge than it took, and fails} -body {
+    set netlist [file join $::drivers_test::cases cells charge_cells.spice]
+    ::busladder::cells::charge case_behind X {VGND 0 VNB 0 VPB vpwr VPWR vpwr A 0} tt \
+        [::drivers_test::charge_models] $netlist [file join $::drivers_test::work charge] open_pin
+} -returnCodes error -match glob -result {cells: case_behind pin X at tt takes a charge of -* C on its fall}
+
+test drivers-9.4 {the off capacitance of the case inverter is its 6 fF at both input levels, beside the Liberty's} -setup {
+    set ::env(PDK_ROOT) [::drivers_test::state_kit]
+} -body {
+    set off [::busladder::drivers::off_capacitance sky130_fd_sc_hd__einvp_4 tt_025C_1v80 [::drivers_test::charge_models] \
+        [file join $::drivers_test::cases drivers off_cell.spice] [file join $::drivers_test::work off]]
+    set found [list [dict get $off state] [format %.3g [expr {[dict get $off liberty] * 1e15}]]]
+    foreach level {low high} {
+        foreach edge {rise fall} {
+            lappend found [::drivers_test::close_to [dict get $off $level $edge] 6e-15 0.01]
+        }
+    }
+    set found
+} -cleanup {
+    set ::env(PDK_ROOT) $::drivers_test::kit
+} -result {{TE 0} 4.9 1 1 1 1}
 
 # the f_top edge of the bench
 

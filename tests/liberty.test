@@ -139,6 +139,31 @@ test liberty-4.3 {a side state that the when does not allow leaves no arc and fa
     ::busladder::liberty::arc [::liberty_test::case] case__einvp_1 A Z {TE 0}
 } -returnCodes error -match glob -result {*0 combinational arcs from A to Z whose when holds*}
 
+test liberty-4.8 {a state that leaves no arc fails with an error code of its own} -body {
+    catch {::busladder::liberty::arc [::liberty_test::case] case__einvp_1 A Z {TE 0}} message options
+    dict get $options -errorcode
+} -result {BUSLADDER LIBERTY STATE}
+
+test liberty-4.9 {the function and three-state condition of an output travel with its arc} -body {
+    set arc [::busladder::liberty::arc [::liberty_test::case] case__einvp_1 A Z {TE 1}]
+    list [dict get $arc function] [dict get $arc enable]
+} -result {(!A) (!TE)}
+
+test liberty-4.10 {an enabled output follows its input, a switched-off one does not} -body {
+    set arc [::busladder::liberty::arc [::liberty_test::case] case__einvp_1 A Z {TE 1}]
+    list [::busladder::liberty::sensitized $arc {TE 1}] [::busladder::liberty::sensitized $arc {TE 0}]
+} -result {1 0}
+
+test liberty-4.11 {a mux follows its selected input only, at either level of the other} -body {
+    set arc [dict create cell case output Y input A0 function "(!A0&!S) | (!A1&S)" enable ""]
+    lmap state {{S 0 A1 0} {S 0 A1 1} {S 1 A1 0} {S 1 A1 1}} {::busladder::liberty::sensitized $arc $state}
+} -result {1 1 0 0}
+
+test liberty-4.12 {an output without a function, or with a pin the state does not set, fails} -body {
+    list [catch {::busladder::liberty::sensitized [dict create cell case output Y input A function "" enable ""] {}} one] $one \
+        [catch {::busladder::liberty::sensitized [dict create cell case output Y input A function "(A&B)" enable ""] {}} two] $two
+} -result {1 {liberty: case pin Y has no function} 1 {liberty: case pin Y function: when '(A&B)' asks for pin B, whose level the bench does not set}}
+
 test liberty-4.7 {two arcs whose when both hold fail} -body {
     set path [::liberty_test::garble two_arcs {when : "TE";} {when : "TE | A";}]
     set text [read [set handle [open $path]]]

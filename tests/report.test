@@ -75,6 +75,29 @@ namespace eval ::report_test {
         list [lsearch -all -inline -glob $lines "#### *"] [lsearch -all -inline -glob $lines "*held-out points."] \
             [lsearch -all -inline -glob $lines "| -9 to -8 |*"] [lsearch -all -inline -glob $lines "| -6 to -5 |*"]
     } -result {{{#### met3} {#### met5}} {{1 held-out points.} {3 held-out points.}} {{| -9 to -8 | 0 | 0 | 0 | 1 |}} {{| -6 to -5 | 0 | 0 | 0 | 1 |} {| -6 to -5 | 0 | 0 | 0 | 0 |}}}
+
+    # drivers and their causes
+
+    test report-4.1 {a table's median with its signed median, and a table without points} -body {
+        set result {medians {cell_rise 12.93 cell_fall 1.5} signed {cell_rise -12.74 cell_fall 0.2}}
+        list [::busladder::report::table_medians $result cell_rise] [::busladder::report::table_medians $result cell_fall] \
+            [::busladder::report::table_medians $result rise_transition]
+    } -result {{12.93 (-12.74)} {1.50 (+0.20)} -}
+
+    test report-4.2 {a switched-off output's least and greatest capacitance beside the Liberty's, in either order} -body {
+        set off {state {TE 0} liberty 4.894e-15 low {rise 9.781e-15 fall 9.008e-15} high {rise 7.825e-15 fall 7.816e-15}}
+        set swapped {state {TE 0} liberty 4.894e-15 low {rise 7.825e-15 fall 7.816e-15} high {rise 9.008e-15 fall 9.781e-15}}
+        list [::busladder::report::off_text [dict create off $off]] [::busladder::report::off_text [dict create off $swapped]] \
+            [::busladder::report::off_text {off {}}]
+    } -result {{7.82 to 9.78 / 4.89} {7.82 to 9.78 / 4.89} -}
+
+    test report-4.3 {the causes table starts with the cell as compared and names the nearest} -body {
+        set probe [dict create cell sky130_fd_sc_hd__clkbuf_4 corner ss_n40C_1v44 above {{cell_fall 12.74 % (signed +12.74 %)}} \
+            median 6.07 signed {cell_rise 2.3 cell_fall 12.74 rise_transition 5.58 fall_transition 10.71} strongest stage_A_p \
+            runs [list [dict create name stage_A_p description "PMOS widened" median 2.94 \
+                signed {cell_rise 3.22 cell_fall 2.51 rise_transition 5.62 fall_transition 0.41}]]]
+        lrange [::busladder::report::causes_lines [list $probe]] 2 end
+    } -result {{Above the aim: cell_fall 12.74 % (signed +12.74 %). The nearest to the kit on every table is stage_A_p.} {} {| candidate | median (%) | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | change |} |---|---|---|---|---|---|---| {| none | 6.07 | +2.30 | +12.74 | +5.58 | +10.71 | the cell as compared |} {| stage_A_p | 2.94 | +3.22 | +2.51 | +5.62 | +0.41 | PMOS widened |} {}}
 }
 
 namespace delete ::report_test

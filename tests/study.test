@@ -335,13 +335,13 @@ namespace eval ::study_test {
 
     # run times
 
-    test study-11.1 {the bench total adds the slab and loops benches and the drivers, tech, ladder and wirefit benches of every corner} -body {
+    test study-11.1 {the bench total adds the slab and loops benches and the drivers, causes, tech, ladder and wirefit benches of every corner} -body {
         set lines [::busladder::report::time_lines {
-            {corner tt drivers_seconds 40.0 tech_seconds 10.5 ladder_seconds 200.0 top_seconds 3.0 wirefit_seconds 2.5 wires {}}
-            {corner ss drivers_seconds 60.0 tech_seconds 9.5 ladder_seconds 180.25 top_seconds 4.0 wirefit_seconds 1.5 wires {}}
+            {corner tt drivers_seconds 40.0 causes_seconds 12.0 tech_seconds 10.5 ladder_seconds 200.0 top_seconds 3.0 wirefit_seconds 2.5 wires {}}
+            {corner ss drivers_seconds 60.0 causes_seconds 30.5 tech_seconds 9.5 ladder_seconds 180.25 top_seconds 4.0 wirefit_seconds 1.5 wires {}}
         } {seconds 5.0} {seconds 0.75} 215.0]
-        concat [lsearch -all -inline -glob $lines "| none |*"] [lsearch -all -inline -glob $lines "| ss | drivers*"] [lrange $lines end-1 end]
-    } -result {{| none | slab bench | 5.0 |} {| none | loops bench | 0.8 |} {| ss | drivers bench, kit tables and edges | 60.0 |} {| all | benches, total | 510.0 |} {| all | run, wall time | 215.0 |}}
+        concat [lsearch -all -inline -glob $lines "| none |*"] [lsearch -all -inline -glob $lines "| ss | d*"] [lrange $lines end-1 end]
+    } -result {{| none | slab bench | 5.0 |} {| none | loops bench | 0.8 |} {| ss | drivers bench, kit tables and edges | 60.0 |} {| ss | driver causes | 30.5 |} {| all | benches, total | 552.5 |} {| all | run, wall time | 215.0 |}}
 
     test study-12.1 {a wire model fails when the reference does not end at f_top} -setup {
         set saved [list $::busladder::ladder::halves $::busladder::ladder::layer_counts]

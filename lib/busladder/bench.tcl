@@ -601,6 +601,11 @@ proc ::busladder::bench::drivers {corner folder {sample ci}} {
             }
             set result [driver_edge $result [dict get $receivers $library] $name $models $netlist [file join $folder edge_$cell]]
             dict set result output_stage [::busladder::drivers::output_stage $netlist $cell]
+            set off ""
+            if {[dict get $result three_state]} {
+                set off [::busladder::drivers::off_capacitance $cell $name $models $netlist [file join $folder off_$cell]]
+            }
+            dict set result off $off
             lappend results $result
             ::busladder::study::progress drivers $cell $name [expr {[dict get $result passed] ? "passed" : "missed"}] \
                 [seconds $begin]
@@ -620,7 +625,7 @@ proc ::busladder::bench::drivers {corner folder {sample ci}} {
     return [dict create corner $name sample $sample results $results missing $missing top $top edges $edges \
         unlisted [::busladder::drivers::unlisted $results $pending] \
         unlisted_twins [::busladder::drivers::unlisted_twins $missing $pending] \
-        vdd [dict get $models vdd] process [dict get $models process] seconds [seconds $start]]
+        vdd [dict get $models vdd] process [dict get $models process] netlist $netlist seconds [seconds $start]]
 }
 
 # f_top edge of a compared driver
@@ -663,6 +668,17 @@ proc ::busladder::bench::drivers_figures {outcome} {
             dict set figures ${cell}_f_top_ghz [expr {[dict get $result edge f_top] / 1e9}]
         }
         dict set figures ${cell}_passed [dict get $result passed]
+        dict for {table median} [dict get $result signed] {
+            dict set figures ${cell}_${table}_signed_median_pct $median
+        }
+        if {[dict exists $result off] && [dict get $result off] ne ""} {
+            foreach level {low high} {
+                foreach edge {rise fall} {
+                    dict set figures ${cell}_off_${level}_${edge}_ff [expr {[dict get $result off $level $edge] * 1e15}]
+                }
+            }
+            dict set figures ${cell}_off_liberty_ff [expr {[dict get $result off liberty] * 1e15}]
+        }
     }
     if {[dict get $outcome top] ne ""} {
         dict set figures f_top_ghz [expr {[dict get $outcome top] / 1e9}]

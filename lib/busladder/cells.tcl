@@ -14,6 +14,13 @@ namespace eval ::busladder::cells {
     # an output still this fraction of the supply away from its rail when the next edge starts
     # fails the run, since the next edge would then start short of a full swing
     variable settle 0.01
+
+    # pin charge deck timing
+    # each half of the sweep is held long enough for a capacitance behind tens of kilohms to charge.
+    variable charge_start 50e-12
+    variable charge_ramp 100e-12
+    variable charge_hold 4e-9
+    variable charge_step 1e-12
 }
 
 proc ::busladder::cells::fail {message} {
@@ -690,4 +697,44 @@ proc ::busladder::cells::edge {driver receiver corner models netlist folder {pin
     dict set result hold $hold
     dict set result wave [file join $folder $wave]
     return $result
+}
+
+# capacitance of a pin by charge over swing
+# a source sweeps the pin from 0 to the supply and back, and the charge that it gives in each half, taken
+# over the supply, is the capacitance of that edge. nets ties every other port of the cell.
+proc ::busladder::cells::charge {cell pin nets corner models netlist folder name} {
+    variable charge_start
+    variable charge_ramp
+    variable charge_hold
+    variable charge_step
+    file mkdir $folder
+    set folder [file normalize $folder]
+    set vdd [dict get $models vdd]
+    set cells [file join $folder $name.cells.sp]
+    set found [copy $netlist [list $cell] $cells]
+    set ports [dict get $found $cell ports]
+    if {$pin ni $ports} {
+        fail "$cell has no port $pin to sweep"
+    }
+    dict set nets $pin swept
+    set rise_end [expr {$charge_start + $charge_ramp}]
+    set fall_start [expr {$charge_start + $charge_hold}]
+    set fall_end [expr {$fall_start + $charge_ramp}]
+    set stop [expr {$fall_start + $charge_hold}]
+    set deck [::busladder::ngspice::fill pin_charge.sp [list cell $cell pin $pin corner $corner \
+        models [dict get $models text] netlist $cells vdd $vdd \
+        start $charge_start rise_end $rise_end fall_start $fall_start fall_end $fall_end \
+        instance [instance x0 $cell $ports $nets] step $charge_step stop $stop]]
+    set log [::busladder::ngspice::run $folder $name $deck]
+    set found [::busladder::ngspice::measures $log {charge_rise charge_fall}]
+
+    # the source's current runs into its positive node, so it gives a negative charge on the rise
+    set rise [expr {-[dict get $found charge_rise] / $vdd}]
+    set fall [expr {[dict get $found charge_fall] / $vdd}]
+    foreach edge {rise fall} value [list $rise $fall] {
+        if {!($value > 0)} {
+            fail "$cell pin $pin at $corner takes a charge of [format %.4g [expr {$value * $vdd}]] C on its $edge"
+        }
+    }
+    return [dict create rise $rise fall $fall]
 }

@@ -29,6 +29,9 @@ namespace eval ::busladder::drivers {
     variable start 50e-12
     variable steps_per_ramp 20.0
     variable least_step 0.05e-12
+
+    # an exponential input edge is held until it is this fraction of the supply from its rail
+    variable exponential_settle 1e-3
 }
 
 proc ::busladder::drivers::fail {message} {
@@ -135,15 +138,51 @@ proc ::busladder::drivers::edge_tables {sense} {
     return {{cell_fall fall_transition fall} {cell_rise rise_transition rise}}
 }
 
+# side-input levels in place of a driver's own, the same pins at 0 or 1
+proc ::busladder::drivers::with_sides {cell sides} {
+    set pins [pins $cell]
+    if {$sides eq ""} {
+        return $pins
+    }
+    if {[lsort [dict keys $sides]] ne [lsort [dict keys [dict get $pins sides]]]} {
+        fail "$cell takes the side inputs [list [dict keys [dict get $pins sides]]], not [list [dict keys $sides]]"
+    }
+    dict for {pin level} $sides {
+        if {$level ni {0 1}} {
+            fail "$cell: side input $pin at '$level', not 0 or 1"
+        }
+    }
+    dict set pins sides $sides
+    return $pins
+}
+
 # one cell's arc, points and deck values
-proc ::busladder::drivers::setup {cell corner} {
+# a variant may set other side-input levels (sides) or an exponential input (shape). Side levels under which
+# no arc's when holds, or at which the output does not follow the input, fail.
+proc ::busladder::drivers::setup {cell corner {variant {}}} {
     variable least_hold
     variable steps_per_ramp
     variable least_step
-    set pins [pins $cell]
+    variable exponential_settle
+    set sides [expr {[dict exists $variant sides] ? [dict get $variant sides] : ""}]
+    set shape [expr {[dict exists $variant shape] ? [dict get $variant shape] : "linear"}]
+    if {$shape ni {linear exponential}} {
+        fail "no input shape '$shape'"
+    }
+    set pins [with_sides $cell $sides]
     set library [::busladder::liberty::library [::busladder::liberty::path $cell $corner]]
     set arc [::busladder::liberty::arc $library $cell [dict get $pins input] [dict get $pins output] [dict get $pins sides]]
+    if {![::busladder::liberty::sensitized $arc [dict get $pins sides]]} {
+        fail "$cell at $corner: output [dict get $pins output] does not follow [dict get $pins input] with [dict get $pins sides]"
+    }
     set derate [dict get $library thresholds slew_derate_from_library]
+    set thresholds [dict get $library thresholds]
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
+    set rise_span [expr {log((1.0 - $lower) / (1.0 - $upper))}]
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_fall] / 100.0}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_fall] / 100.0}]
+    set fall_span [expr {log($upper / $lower)}]
 
     # a three-state output's own capacitance is part of its table's load index, and the extracted netlist
     # already holds it
@@ -164,11 +203,22 @@ proc ::busladder::drivers::setup {cell corner} {
         set fall [::busladder::liberty::ramp $library $slew fall]
         set hold [::busladder::cells::settle_time $library $table $rise $fall $least_hold]
         set step [expr {max($least_step, min([dict get $table rise_transition], [dict get $table fall_transition]) * $derate / $steps_per_ramp)}]
-        lappend rows [dict create slew $slew load $load applied $applied kind $kind table $table \
+        set row [dict create slew $slew load $load applied $applied kind $kind table $table \
             ramp_rise $rise ramp_fall $fall hold $hold step $step]
+
+        # an exponential edge crosses the slew thresholds in the table's time, and the hold grows until it
+        # is within the settling fraction of its rail
+        if {$shape eq "exponential"} {
+            set tau_rise [expr {$slew * $derate / $rise_span}]
+            set tau_fall [expr {$slew * $derate / $fall_span}]
+            dict set row tau_rise $tau_rise
+            dict set row tau_fall $tau_fall
+            dict set row hold [expr {$hold + max($tau_rise, $tau_fall) * log(1.0 / $exponential_settle)}]
+        }
+        lappend rows $row
     }
     return [dict create cell $cell pins $pins library $library arc $arc sense [dict get $arc sense] \
-        derate $derate own $own points $rows]
+        derate $derate own $own points $rows shape $shape]
 }
 
 # crossings of a sampled waveform
@@ -267,7 +317,7 @@ proc ::busladder::drivers::error_pct {simulated table} {
 }
 
 # kit comparison of the cells of one ngspice session, all points stepped through with alter
-proc ::busladder::drivers::compare {cells corner models netlist folder} {
+proc ::busladder::drivers::compare {cells corner models netlist folder {variant {}}} {
     variable start
     file mkdir $folder
     set folder [file normalize $folder]
@@ -276,7 +326,7 @@ proc ::busladder::drivers::compare {cells corner models netlist folder} {
 
     set setups {}
     foreach cell $cells {
-        lappend setups [setup $cell $corner]
+        lappend setups [setup $cell $corner $variant]
     }
     set counts [lsort -unique [lmap setup $setups {llength [dict get $setup points]}]]
     if {[llength $counts] != 1} {
@@ -291,7 +341,8 @@ proc ::busladder::drivers::compare {cells corner models netlist folder} {
         set cell [dict get $setup cell]
         set first [lindex [dict get $setup points] 0]
         set pins [dict get $setup pins]
-        lappend instances "vin$index in$index 0 pulse([join [pulse $vdd $start $first] { }])"
+        lassign [source [dict get $setup shape] $vdd $start $first] kind values
+        lappend instances "vin$index in$index 0 $kind\([join $values { }]\)"
         lappend instances [::busladder::cells::instance x$index $cell [dict get $found $cell ports] \
             [::busladder::cells::driver_nets $pins in$index out$index]]
         lappend instances [format "cload%d out%d 0 %.6e" $index $index [dict get $first applied]]
@@ -310,7 +361,8 @@ proc ::busladder::drivers::compare {cells corner models netlist folder} {
         set index 0
         foreach setup $setups {
             set point [lindex [dict get $setup points] $k]
-            lappend steps "alter @vin$index\[pulse\] = \[ [join [pulse $vdd $start $point] { }] \]"
+            lassign [source [dict get $setup shape] $vdd $start $point] kind values
+            lappend steps "alter @vin$index\[$kind\] = \[ [join $values { }] \]"
             lappend steps [format "alter cload%d = %.6e" $index [dict get $point applied]]
             set stop [expr {max($stop, $start + 2 * [dict get $point hold])}]
             set step [expr {min($step, [dict get $point step])}]
@@ -343,7 +395,8 @@ proc ::busladder::drivers::compare {cells corner models netlist folder} {
                 unsettled [dict get $measured unsettled]]]
         }
         lappend results [dict merge [judge [dict get $setup cell] $corner $points [dict get $setup own]] \
-            [dict create sense [dict get $setup sense] derate [dict get $setup derate]]]
+            [dict create sense [dict get $setup sense] derate [dict get $setup derate] \
+                three_state [dict get $setup arc three_state]]]
         incr index
     }
     return $results
@@ -357,24 +410,45 @@ proc ::busladder::drivers::pulse {vdd start point} {
         [format %.6e [expr {$hold - $rise}]] [format %.6e [expr {4 * $hold}]]]
 }
 
+# source of a point, its kind and values
+# the exponential edges are placed so that they cross half the supply where the linear ramp does.
+proc ::busladder::drivers::source {shape vdd start point} {
+    switch -- $shape {
+        linear {
+            return [list pulse [pulse $vdd $start $point]]
+        }
+        exponential {
+            set rise_at [expr {$start + [dict get $point ramp_rise] / 2.0 - [dict get $point tau_rise] * log(2.0)}]
+            set fall_at [expr {$start + [dict get $point hold] + [dict get $point ramp_fall] / 2.0
+                - [dict get $point tau_fall] * log(2.0)}]
+            return [list exp [list 0 [format %.6g $vdd] [format %.6e $rise_at] [format %.6e [dict get $point tau_rise]] \
+                [format %.6e $fall_at] [format %.6e [dict get $point tau_fall]]]]
+        }
+    }
+    fail "no input shape '$shape'"
+}
+
 # medians of a cell and of each of its tables, and its miss
 proc ::busladder::drivers::judge {cell corner points own} {
     variable bound_pct
     variable tables
     set all {}
     set medians {}
+    set signed {}
     set unsettled {}
     foreach table $tables {
-        set magnitudes {}
+        set values {}
         foreach point $points {
             if {[dict get $point kind] eq "shared"} continue
             if {[dict exists $point errors $table]} {
-                lappend magnitudes [expr {abs([dict get $point errors $table])}]
+                lappend values [dict get $point errors $table]
             }
         }
+        set magnitudes [lmap value $values {expr {abs($value)}}]
         lappend all {*}$magnitudes
         if {[llength $magnitudes]} {
             dict set medians $table [::busladder::liberty::median $magnitudes "$cell $table error"]
+            dict set signed $table [::busladder::liberty::median $values "$cell $table error"]
         }
     }
     foreach point $points {
@@ -402,7 +476,7 @@ proc ::busladder::drivers::judge {cell corner points own} {
     if {[llength $unsettled]} {
         lappend misses "not settled: [join $unsettled {; }]"
     }
-    return [dict create cell $cell corner $corner points $points median $median medians $medians \
+    return [dict create cell $cell corner $corner points $points median $median medians $medians signed $signed \
         unsettled $unsettled misses $misses passed [expr {![llength $misses]}] own_capacitance $own]
 }
 
@@ -478,4 +552,88 @@ proc ::busladder::drivers::output_stage {netlist cell} {
         }
     }
     return $stage
+}
+
+# side states
+
+# every level of the side inputs other than the driver's own under which an arc's when holds and the output
+# follows the input
+proc ::busladder::drivers::side_states {cell corner} {
+    set pins [pins $cell]
+    set own [dict get $pins sides]
+    set library [::busladder::liberty::library [::busladder::liberty::path $cell $corner]]
+    set states {}
+    foreach state [levels [dict keys $own]] {
+        if {$state eq $own} continue
+        if {[catch {::busladder::liberty::arc $library $cell [dict get $pins input] [dict get $pins output] $state} arc options]} {
+            if {[dict get $options -errorcode] eq {BUSLADDER LIBERTY STATE}} continue
+            return -options $options $arc
+        }
+        if {[::busladder::liberty::sensitized $arc $state]} {
+            lappend states $state
+        }
+    }
+    return $states
+}
+
+# every assignment of 0 and 1 to some pins, in their order
+proc ::busladder::drivers::levels {names} {
+    set states [list {}]
+    foreach name $names {
+        set grown {}
+        foreach state $states {
+            foreach level {0 1} {
+                lappend grown [dict merge $state [dict create $name $level]]
+            }
+        }
+        set states $grown
+    }
+    return $states
+}
+
+# off capacitance of a three-state output
+
+# the side levels nearest the driver's own that switch its output off at both input levels
+proc ::busladder::drivers::off_state {arc sides} {
+    set where "[dict get $arc cell] pin [dict get $arc output]"
+    if {[dict get $arc enable] eq ""} {
+        fail "$where is not a three-state output"
+    }
+    set best ""
+    foreach state [levels [dict keys $sides]] {
+        set off 1
+        foreach level {0 1} {
+            set levels [dict merge $state [dict create [dict get $arc input] $level]]
+            if {![::busladder::liberty::holds [dict get $arc enable] $levels "$where three_state"]} {
+                set off 0
+            }
+        }
+        if {!$off} continue
+        set flips [llength [lmap pin [dict keys $sides] {expr {[dict get $state $pin] == [dict get $sides $pin] ? [continue] : 1}}]]
+        if {$best eq "" || $flips < $best_flips} {
+            set best $state
+            set best_flips $flips
+        }
+    }
+    if {$best eq ""} {
+        fail "$where is never switched off by [list [dict keys $sides]]"
+    }
+    return $best
+}
+
+# the output's capacitance switched off, by charge over swing, with the input low and high, beside the
+# Liberty's pin capacitance
+proc ::busladder::drivers::off_capacitance {cell corner models netlist folder} {
+    set pins [pins $cell]
+    set library [::busladder::liberty::library [::busladder::liberty::path $cell $corner]]
+    set arc [::busladder::liberty::arc $library $cell [dict get $pins input] [dict get $pins output] [dict get $pins sides]]
+    set off [off_state $arc [dict get $pins sides]]
+    set result [dict create state $off liberty [dict get $arc output_capacitance]]
+    foreach level {0 1} key {low high} {
+        set nets [::busladder::cells::driver_nets [dict merge $pins [dict create sides $off]] \
+            [expr {$level ? "vpwr" : "0"}] swept]
+        dict set result $key [::busladder::cells::charge $cell [dict get $pins output] $nets $corner $models $netlist \
+            $folder off_${corner}_[regsub {^sky130_fd_sc_} $cell ""]_$key]
+    }
+    return $result
 }

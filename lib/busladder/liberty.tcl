@@ -440,7 +440,8 @@ proc ::busladder::liberty::arc {library cellname input output state} {
         lappend found $timing
     }
     if {[llength $found] != 1} {
-        fail "$where has [llength $found] combinational arcs from $input to $output whose when holds at [list $state], not one"
+        return -code error -errorcode {BUSLADDER LIBERTY STATE} \
+            "liberty: $where has [llength $found] combinational arcs from $input to $output whose when holds at [list $state], not one"
     }
     set timing [lindex $found 0]
     set sense [attribute $timing timing_sense "$where arc $input to $output"]
@@ -461,7 +462,27 @@ proc ::busladder::liberty::arc {library cellname input output state} {
     }
     dict set result output_capacitance $capacitance
     dict set result three_state [dict exists $pin attributes three_state]
+    foreach {key name} {function function enable three_state} {
+        dict set result $key [expr {[dict exists $pin attributes $name] ? [dict get $pin attributes $name] : ""}]
+    }
     return $result
+}
+
+# whether the output follows the input at the side-input levels, driven at both input levels
+proc ::busladder::liberty::sensitized {arc state} {
+    set where "[dict get $arc cell] pin [dict get $arc output]"
+    if {[dict get $arc function] eq ""} {
+        fail "$where has no function"
+    }
+    set values {}
+    foreach level {0 1} {
+        set levels [dict merge $state [dict create [dict get $arc input] $level]]
+        if {[dict get $arc enable] ne "" && [holds [dict get $arc enable] $levels "$where three_state"]} {
+            return 0
+        }
+        lappend values [holds [dict get $arc function] $levels "$where function"]
+    }
+    return [expr {[lindex $values 0] != [lindex $values 1]}]
 }
 
 # lookup and medians

@@ -1,5 +1,6 @@
 package provide busladder::report 0.1
 package require busladder::bench
+package require busladder::causes
 package require busladder::trunk
 
 namespace eval ::busladder::report {
@@ -135,6 +136,18 @@ proc ::busladder::report::corner_study {corner folder sample} {
         fail "no driver passed the kit comparison at [dict get $corner name], so the corner has no band"
     }
 
+    # causes of every driver above the aim
+    set start [clock milliseconds]
+    set causes {}
+    foreach result [dict get $drivers results] {
+        if {![llength [::busladder::causes::above $result]]} continue
+        lappend causes [::busladder::causes::probe $result $corner [dict get $drivers netlist] \
+            [file join $folder causes [dict get $result cell]]]
+    }
+    set causes_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    causes_log $causes [file join $folder causes causes.txt]
+    ::busladder::study::progress causes - [dict get $corner name] probed $causes_seconds
+
     # the band of the corner is the fastest driver that passed
     set band [dict create top [dict get $drivers top] edges [dict get $drivers edges]]
     set start [clock milliseconds]
@@ -178,6 +191,7 @@ proc ::busladder::report::corner_study {corner folder sample} {
         lappend loops [dict remove $fit model text]
     }
     return [dict create corner [dict get $corner name] drivers $drivers drivers_seconds $drivers_seconds \
+        causes $causes causes_seconds $causes_seconds \
         tech $tech tech_seconds $tech_seconds \
         ladder_seconds $ladder_seconds top [dict get $outcome top] top_seconds [dict get $outcome top_seconds] \
         wires $wires unlisted [dict get $outcome unlisted] \
@@ -257,8 +271,31 @@ proc ::busladder::report::figure {value pattern} {
 }
 
 proc ::busladder::report::driver_header {} {
-    return [list "| cell | median (%) | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | worst table | output stage n / p (um) | f_top (GHz) | result |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+    return [list "| cell | median (%) | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | worst table | output stage n / p (um) | output off / Liberty (fF) | f_top (GHz) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+# a table's median of magnitudes with its signed median
+proc ::busladder::report::table_medians {result table} {
+    if {![dict exists $result medians $table]} {
+        return -
+    }
+    return [format "%.2f (%+.2f)" [dict get $result medians $table] [dict get $result signed $table]]
+}
+
+# the least and greatest charge capacitance of a switched-off output, beside the Liberty's
+proc ::busladder::report::off_text {result} {
+    if {![dict exists $result off] || [dict get $result off] eq ""} {
+        return -
+    }
+    set values {}
+    foreach level {low high} {
+        foreach edge {rise fall} {
+            lappend values [expr {[dict get $result off $level $edge] * 1e15}]
+        }
+    }
+    return [format "%.2f to %.2f / %.2f" [::tcl::mathfunc::min {*}$values] [::tcl::mathfunc::max {*}$values] \
+        [expr {[dict get $result off liberty] * 1e15}]]
 }
 
 proc ::busladder::report::driver_rows {results} {
@@ -266,15 +303,12 @@ proc ::busladder::report::driver_rows {results} {
     foreach result $results {
         set cells [list [dict get $result cell] [figure [dict get $result median] %.2f]]
         foreach table $::busladder::drivers::tables {
-            if {[dict exists $result medians $table]} {
-                lappend cells [format %.2f [dict get $result medians $table]]
-            } else {
-                lappend cells -
-            }
+            lappend cells [table_medians $result $table]
         }
         set worst [::busladder::drivers::worst_table $result]
         lappend cells [expr {$worst eq "" ? "-" : $worst}]
         lappend cells [format "%.2f / %.2f" [expr {[dict get $result output_stage n] * 1e6}] [expr {[dict get $result output_stage p] * 1e6}]]
+        lappend cells [off_text $result]
         lappend cells [top_text [dict get $result edge]]
         lappend cells [expr {[dict get $result passed] ? "passed" : "missed: [join [dict get $result misses] {, }]"}]
         lappend rows "| [join $cells { | }] |"
@@ -327,11 +361,36 @@ proc ::busladder::report::pair_header {} {
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 }
 
+# capacitance of each switched-off output by charge over swing
+proc ::busladder::report::off_lines {results} {
+    set rows {}
+    foreach result $results {
+        if {![dict exists $result off] || [dict get $result off] eq ""} continue
+        set off [dict get $result off]
+        set cells [list [dict get $result cell] [join [lmap {pin level} [dict get $off state] {string cat "$pin " $level}] {, }]]
+        foreach level {low high} {
+            foreach edge {rise fall} {
+                lappend cells [format %.3f [expr {[dict get $off $level $edge] * 1e15}]]
+            }
+        }
+        lappend cells [format %.3f [expr {[dict get $off liberty] * 1e15}]]
+        lappend rows "| [join $cells { | }] |"
+    }
+    if {![llength $rows]} {
+        return {}
+    }
+    set sweep [format "a %g ps ramp held %g ns" [expr {$::busladder::cells::charge_ramp * 1e12}] \
+        [expr {$::busladder::cells::charge_hold * 1e9}]]
+    return [list "Three-state outputs switched off, their capacitance in fF by charge over swing of $sweep, with the input low and high, beside the Liberty's pin capacitance." "" \
+        "| cell | side inputs | input low, rise | input low, fall | input high, rise | input high, fall | Liberty |" \
+        "|---|---|---|---|---|---|---|" {*}$rows ""]
+}
+
 proc ::busladder::report::drivers_log {outcome path} {
     set corner [dict get $outcome corner]
-    set lines [list "Drivers at $corner, process [dict get $outcome process] at [dict get $outcome vdd] V, against the kit's tables. Each median is of the absolute errors over the 3 x 3 grid and the point off the grid." ""]
-    lappend lines {*}[driver_header] {*}[driver_rows [dict get $outcome results]] "" {*}[pair_header] \
-        {*}[pair_rows $corner [dict get $outcome results]] ""
+    set lines [list "Drivers at $corner, process [dict get $outcome process] at [dict get $outcome vdd] V, against the kit's tables. Each median is of the absolute errors over the 3 x 3 grid and the point off the grid, and each table's signed median stands beside it in brackets." ""]
+    lappend lines {*}[driver_header] {*}[driver_rows [dict get $outcome results]] "" {*}[off_lines [dict get $outcome results]] \
+        {*}[pair_header] {*}[pair_rows $corner [dict get $outcome results]] ""
     lappend lines {*}[listing [lmap row [dict get $outcome missing] {join $row " at "}] "Every twin is present in Liberty and netlist." "Missing twins:"] ""
     foreach result [dict get $outcome results] {
         lappend lines "[dict get $result cell], signed errors (%)" "" \
@@ -349,6 +408,45 @@ proc ::busladder::report::drivers_log {outcome path} {
         }
         lappend lines ""
     }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# candidate causes of each probed driver, with the signed median of every table
+proc ::busladder::report::causes_lines {probes} {
+    set lines {}
+    foreach probe $probes {
+        lappend lines "#### [dict get $probe cell] at [dict get $probe corner]" "" \
+            "Above the aim: [join [dict get $probe above] {, }]. The nearest to the kit on every table is [dict get $probe strongest]." "" \
+            "| candidate | median (%) | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | change |" \
+            "|---|---|---|---|---|---|---|"
+        set rows [concat [list [dict create name none median [dict get $probe median] signed [dict get $probe signed] \
+            description "the cell as compared"]] [dict get $probe runs]]
+        foreach run $rows {
+            set cells [list [dict get $run name] [figure [dict get $run median] %.2f]]
+            foreach table $::busladder::drivers::tables {
+                if {[dict exists $run signed $table]} {
+                    lappend cells [format %+.2f [dict get $run signed $table]]
+                } else {
+                    lappend cells -
+                }
+            }
+            lappend cells [dict get $run description]
+            lappend lines "| [join $cells { | }] |"
+        }
+        lappend lines ""
+    }
+    return $lines
+}
+
+proc ::busladder::report::causes_log {probes path} {
+    set lines [list "Drivers whose median or any table's median is above [format %g $::busladder::causes::aim_pct] percent, each candidate run on its own against the kit's tables. Each table column is the signed median of that table." ""]
+    if {![llength $probes]} {
+        lappend lines "No driver is above the aim at this corner."
+    }
+    lappend lines {*}[causes_lines $probes]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -560,12 +658,12 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
     set lines [list "# busladder run $run" ""]
     lappend lines "Produced by `$command` as run $run, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
 
-    lappend lines "## Drivers" "" "Every driver is simulated from the kit's layout extracted as a resistor network carrying the capacitors of the extraction with capacitance only, on the kit's ngspice models of the corner's process, and compared with the kit's tables at a 3 x 3 grid inside each table and one point off the grid. The medians are of the absolute errors in percent. A driver whose median, or the median of any one of its four tables, misses 10 percent, or whose output does not settle, is left out of the corner's band. The output stage gives the summed widths of the NMOS and PMOS on the output net." ""
+    lappend lines "## Drivers" "" "Every driver is simulated from the kit's layout extracted as a resistor network carrying the capacitors of the extraction with capacitance only, on the kit's ngspice models of the corner's process, and compared with the kit's tables at a 3 x 3 grid inside each table and one point off the grid. The medians are of the absolute errors in percent, and each table's signed median stands beside it in brackets, positive where ngspice is slower than the table. A driver whose median, or the median of any one of its four tables, misses 10 percent, or whose output does not settle, is left out of the corner's band. The output stage gives the summed widths of the NMOS and PMOS on the output net. A three-state output is also switched off and its capacitance measured by charge over swing, with the input low and high, the least and greatest of those four values standing beside the Liberty's pin capacitance." ""
     foreach corner $corners {
         set drivers [dict get $corner drivers]
         lappend lines "### [dict get $corner corner]" "" [format "Median over every delay and transition of the drivers %.2f percent, of the rise transitions %.2f percent." \
             [::busladder::drivers::overall [dict get $drivers results]] [::busladder::drivers::overall [dict get $drivers results] rise_transition]] "" \
-            {*}[driver_header] {*}[driver_rows [dict get $drivers results]] "" \
+            {*}[driver_header] {*}[driver_rows [dict get $drivers results]] "" {*}[off_lines [dict get $drivers results]] \
             {*}[listing [lmap row [dict get $drivers missing] {join $row " at "}] "Every twin is present in Liberty and netlist at this corner." "Missing twins:"] ""
     }
     lappend lines "### hd against hdll" "" {*}[pair_header]
@@ -573,6 +671,17 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         lappend lines {*}[pair_rows [dict get $corner corner] [dict get $corner drivers results]]
     }
     lappend lines ""
+
+    lappend lines "### Causes" "" [format "Every driver whose median or any table's median is above %g percent at a corner is run again once for each candidate cause, one change at a time, against the same points of the kit's tables. Each table column is the signed median of that table, positive where ngspice is slower than the table. The nearest to the kit is the run whose largest signed table median, in magnitude, is least, and it is none where no candidate improves on the cell as compared. A stage step widens one group of transistors, those with their gate on one net, by %g, with their junctions. A bin candidate joins that group's fingers in pairs of equal width, so that the total width stays and the model takes the bin of the wider transistor. A flavour candidate gives a high-threshold group the standard-threshold model." \
+        $::busladder::causes::aim_pct $::busladder::causes::step] ""
+    set probed 0
+    foreach corner $corners {
+        lappend lines {*}[causes_lines [dict get $corner causes]]
+        incr probed [llength [dict get $corner causes]]
+    }
+    if {!$probed} {
+        lappend lines "No driver is above the aim at any corner." ""
+    }
 
     lappend lines "## Top frequency" "" "The band of each corner ends at the fastest f_top of the drivers that passed, each measured from 10 to 90 percent of its fastest output edge into the clkbuf_4 of its library and 2 fF." "" "| corner | driver | rise 10-90 (ps) | fall 10-90 (ps) | f_top (GHz) |" "|---|---|---|---|---|"
     foreach corner $corners {
@@ -661,6 +770,14 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         dict for {key value} [::busladder::bench::drivers_figures [dict get $corner drivers]] {
             lappend rows "$name,drivers.$key,$value"
         }
+        foreach probe [dict get $corner causes] {
+            set cell [regsub {^sky130_fd_sc_} [dict get $probe cell] ""]
+            foreach run [dict get $probe runs] {
+                dict for {table median} [dict get $run signed] {
+                    lappend rows "$name,causes.$cell.[dict get $run name].${table}_signed_median_pct,$median"
+                }
+            }
+        }
         foreach key {rs_vs_lef_pct rdc_err_pct wire_length_err_pct wire_cap_err_pct wire_rdc_err_pct} {
             lappend rows "$name,tech.$key,[dict get $corner tech figures $key]"
         }
@@ -719,13 +836,14 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
         lappend lines [format "| %s | tech bench | %.1f |" $name [dict get $corner tech_seconds]]
         lappend lines [format "| %s | ladder bench | %.1f |" $name [dict get $corner ladder_seconds]]
         lappend lines [format "| %s | drivers bench, kit tables and edges | %.1f |" $name [dict get $corner drivers_seconds]]
+        lappend lines [format "| %s | driver causes | %.1f |" $name [dict get $corner causes_seconds]]
         foreach wire [dict get $corner wires] {
             foreach stage {reference refined ladder} label {reference refinement "candidate tuning"} {
                 lappend lines [format "| %s | ladder bench, %s %s | %.1f |" $name [dict get $wire name] $label [dict get $wire ${stage}_seconds]]
             }
         }
         lappend lines [format "| %s | wirefit bench | %.1f |" $name [dict get $corner wirefit_seconds]]
-        set total [expr {$total + [dict get $corner drivers_seconds] + [dict get $corner tech_seconds] \
+        set total [expr {$total + [dict get $corner drivers_seconds] + [dict get $corner causes_seconds] + [dict get $corner tech_seconds] \
             + [dict get $corner ladder_seconds] + [dict get $corner wirefit_seconds]}]
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
