@@ -98,6 +98,12 @@ namespace eval ::report_test {
                 signed {cell_rise 3.22 cell_fall 2.51 rise_transition 5.62 fall_transition 0.41}]]]
         lrange [::busladder::report::causes_lines [list $probe]] 2 end
     } -result {{Above the aim: cell_fall 12.74 % (signed +12.74 %). The nearest to the kit on every table is stage_A_p.} {} {| candidate | median (%) | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | change |} |---|---|---|---|---|---|---| {| none | 6.07 | +2.30 | +12.74 | +5.58 | +10.71 | the cell as compared |} {| stage_A_p | 2.94 | +3.22 | +2.51 | +5.62 | +0.41 | PMOS widened |} {}}
+
+    test report-4.4 {a candidate with unsettled points says so} -body {
+        set probe [dict create cell c corner tt above {} median 6.0 signed {cell_rise 1.0} strongest none \
+            runs [list [dict create name slow description "a change" median 7.0 signed {cell_rise 2.0} unsettled 2]]]
+        lindex [::busladder::report::causes_lines [list $probe]] end-1
+    } -result {| slow | 7.00 | +2.00 | - | - | - | a change, 2 points unsettled and left out |}
 }
 
 namespace delete ::report_test

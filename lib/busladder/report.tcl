@@ -433,7 +433,11 @@ proc ::busladder::report::causes_lines {probes} {
                     lappend cells -
                 }
             }
-            lappend cells [dict get $run description]
+            set description [dict get $run description]
+            if {[dict exists $run unsettled] && [dict get $run unsettled]} {
+                append description ", [dict get $run unsettled] points unsettled and left out"
+            }
+            lappend cells $description
             lappend lines "| [join $cells { | }] |"
         }
         lappend lines ""

@@ -1,6 +1,6 @@
 # busladder
 
-busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The twelve drivers are simulated from the kit's layouts extracted with resistance and capacitance, on the kit's ngspice models, and held to the kit's own timing tables. The top frequency of the band comes from the fastest edge of the drivers that pass.
+busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The twelve drivers are simulated from the kit's layouts extracted with resistance and capacitance, on the kit's ngspice models, and held to the kit's own timing tables. A driver that reads more than 5 percent from a table at a corner is run again once for each candidate cause, one change at a time, and the report gives how each table moves. The top frequency of the band comes from the fastest edge of the drivers that pass.
 
 The flow reads every metal property from the kit at run time, computes closed-form partial inductances in Tcl, and leaves all circuit solutions to ngspice. The design is described in `doc/busladder.md`, and the findings of its review are tracked in `doc/design_review.rst`.
 
