@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +176,39 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - einvp_4 slow at every corner (review finding 27). The model study read it 16 to 22 percent slow in both libraries, and at its first point the RC output did not settle within 1 percent, which would have stopped the main job.
      - medium
      - An output that has not settled within its hold, or that never crosses its thresholds, is a measured miss of that cell with its value and does not stop the bench. einvp_4's tables count its Z pin's own capacitance in their load index (0.0053944 pF is 0.0005 pF and the pin's 0.0048940 pF in hd), so the bench's load is the index less that capacitance, which the extracted netlist already holds.
-     - Main job, run 20261220k, where einvp_4 passes at every corner in both libraries with medians of 1.26 to 3.07 percent and its worst table at 4.55 percent (hdll cell_fall at ff_100C_1v95). The study's 16 to 22 percent was not seen, and no driver left a point unsettled. ``tests/drivers.test`` (an output 0.9 and 1.1 percent short of its rail on both edges, an RC stage too slow for its hold listed as a miss, an f_top edge that never crosses listed as a miss); ``tests/liberty.test`` (a three-state arc with its own capacitance).
+     - Main job, runs 20261220k and 20261220l, where einvp_4 passes at every corner in both libraries with medians of 1.26 to 3.07 percent and its worst table at 4.55 percent (hdll cell_fall at ff_100C_1v95). The study's 16 to 22 percent was not seen, and no driver left a point unsettled. Switched off with TE low, the Z pin takes 7.09 to 10.64 fF by charge over swing, 1.52 to 1.95 times its Liberty capacitance, in both libraries at every corner (run 20261220l). The extracted output therefore holds a capacitance of its own, as the subtraction assumes, but not the Liberty's value, which is what the tables' load index adds to its 0.0005 pF. Taking the measured value off instead would leave a negative load at the first index. ``tests/drivers.test`` (an output 0.9 and 1.1 percent short of its rail on both edges, an RC stage too slow for its hold listed as a miss, an f_top edge that never crosses listed as a miss, a plain capacitor and one behind 20 kΩ by charge over swing within 1 percent, the case inverter switched off at 6 fF on both edges and levels); ``tests/liberty.test`` (a three-state arc with its own capacitance, its function and three-state condition).
    * - 34
      - The tech reader and the transistor model lines (review finding 28). A ``.lib`` line of the ngspice library in the corner header stops the reader with "unparsed line", and that library names the resistor parameters differently.
      - low
      - The metal data stay on signoff's corner header, and the transistor decks write their own model lines, which the reader never sees.
      - ``tests/models.test`` (models-3.1, R_s unchanged when the transistor model line changes; models-4.1, no edge deck that includes a combined model file).
+   * - 35
+     - Medians of magnitudes hide which way a table errs. hd buf_8 reads fall_transition 6.55 percent at tt_025C_1v80 while its errors with their signs have a median of +0.09 percent, since its light loads read slow and its heaviest fast.
+     - low
+     - Every table's signed median is reported beside its median of magnitudes, in the report's drivers tables, the bench log and the bench figures ``CELL_TABLE_signed_median_pct``. The bound still judges the median of magnitudes.
+     - ``tests/drivers.test`` (drivers-3.12, signed medians of unequal values in both orders and of an even count); ``tests/report.test`` (report-4.1); report 20261220l.
+   * - 36
+     - clkbuf_4 slow on cell_fall in both libraries at every corner, +7.20 to +12.93 percent, and on fall_transition, +3.57 to +10.71 percent, with cell_rise within +2.45 percent. Both cells miss at ss_n40C_1v44.
+     - high
+     - No fix in the bench. The miss lies in the first stage's rise, a single 1 µm pfet_01v8_hvt charging the gates of the output stage: widening it by 1.25 brings hd cell_fall to −0.16, +2.51 and +1.20 percent at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95. The output NMOS of 0.42 µm in fingers of twice the width moves cell_fall by −2.96 to +1.81 points, an exponential input moves it 4.9 to 26.9 points further slow, resistance scaled by 0.01 leaves it at +8.33 percent in hd at ss_n40C_1v44, and removing the capacitors takes cell_rise to −7.65 to −11.68 percent. The kit's layout and netlists give that transistor as pfet_01v8_hvt. Both cells stay listed at ss_n40C_1v44 with the measured reason.
+     - Causes of the main job, run 20261220l; ``tests/causes.test`` (the stage step, the joined fingers, the flavour, the scaled resistors and the removed capacitors on a case netlist, every candidate of a two-stage buffer run on the kit's models); rows ``miss:`` of both clkbuf_4 at ss_n40C_1v44.
+   * - 37
+     - hdll clkbuf_4 at ss_n40C_1v44 needs more than the 1.25 step of its first-stage PMOS (cell_fall +9.94 percent with it). With that transistor as the standard-threshold pfet_01v8 all four tables fall within 5 percent (+2.32, −1.32, +4.96 and +3.20 percent), while hd overshoots to −12.94 percent on cell_fall.
+     - medium
+     - None. The flavour is a measurement of how far the first stage is from the kit's tables, and it does not say which circuit the kit characterised. The candidate is kept in every probe of a cell that holds pfet_01v8_hvt.
+     - Causes of the main job, run 20261220l; ``tests/causes.test`` (causes-2.8 and causes-2.9).
+   * - 38
+     - hd mux2i_2 follows the level of A1, which does not select its output while S is low. A1 high moves cell_rise from −12.08 to +3.53 percent and cell_fall from −2.01 to −16.35 percent at tt_025C_1v80, and at ff_100C_1v95 cell_fall from +11.33 to −2.75 percent and cell_rise from +0.98 to +14.69 percent. The kit's A0 arc has no ``when``.
+     - medium
+     - None in the bench. Each table is met by one level of A1 or the other, and the level differs between the two corners, so no static state reproduces the kit's tables and the cause lies in its characterisation. The bench keeps A1 low, and the probes try every side state that an arc's ``when`` allows and under which the Liberty's ``function`` still follows the input. A state against the ``when`` or the function fails. hd mux2i_2 stays listed at tt_025C_1v80 and ff_100C_1v95.
+     - ``tests/drivers.test`` (drivers-8.1 to drivers-8.4 on a case Liberty, A1 taken high and S high or TE low refused); ``tests/liberty.test`` (liberty-4.10 to liberty-4.12); causes of the main job, run 20261220l.
+   * - 39
+     - buf_8 reads fast at its heaviest loads and slow at its lightest, and hdll buf_8 misses on fall_transition at ss_n40C_1v44, +11.25 percent.
+     - medium
+     - No cause found. Its output NMOS in fingers of twice the width brings that table to +7.67 percent, its first-stage PMOS widened to +8.76 percent, and that PMOS as pfet_01v8 to +1.15 percent while cell_fall then reads −11.36 percent. No single change removes the spread with load. hdll buf_8 stays listed at ss_n40C_1v44.
+     - Causes of the main job, run 20261220l; row ``miss:sky130_fd_sc_hdll__buf_8/ss_n40C_1v44``.
+   * - 40
+     - The input ramp's shape. The kit's characterisation may have driven its cells with a curved edge rather than the bench's linear ramp.
+     - low
+     - None needed. An exponential edge with the table's 20 to 80 percent time and the ramp's 50 percent crossing reads slower on 54 of the 56 tables probed, by up to 26.88 points, and faster by less than 0.5 point on the other two, so the linear ramp stays.
+     - ``tests/drivers.test`` (drivers-6.3, the RC stage behind exponential edges against the response by hand within 0.5 percent; drivers-6.4 and drivers-6.5); causes of the main job, run 20261220l.

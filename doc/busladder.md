@@ -74,11 +74,31 @@ The points are a 3 × 3 grid at the second, fourth and sixth index of each axis 
 
 Each point holds the input high and then low for the input ramp, twice the table's delay and four full-swing output ramps, which leaves a first-order output well within 1 percent. An output not within 1 percent of its rail when the next edge starts, or one that never crosses its thresholds, is a measured miss of that cell and is listed with its value. It does not stop the bench. One ngspice session a driver pair and corner runs both libraries' cells side by side and steps through the points with `alter`, writing the waveforms of each point. Crossings are read from the waveforms by linear interpolation, and the time step follows a twentieth of the table's output transition, since ngspice takes a breakpoint at each corner of the input ramp.
 
-The error of a delay or transition is (ngspice − table) / |table| in percent, since a slow input into a light load gives a negative delay at ff_100C_1v95. A cell's median is that of the absolute errors of its four tables over the ten points, and each table has its own median. A cell whose median, or the median of any one table, is above 10 percent, or that has an unsettled point, misses at that corner. It is left out of every later study there and must stand in `signoff/pending` as `miss:CELL/CORNER` with the figure that missed. A table matters on its own because a path adds arcs. hd clkbuf_4 reads its median within the bound at ss_n40C_1v44 while its cell_fall misses (shared design review, row 24).
+The error of a delay or transition is (ngspice − table) / |table| in percent, since a slow input into a light load gives a negative delay at ff_100C_1v95. A cell's median is that of the absolute errors of its four tables over the ten points, and each table has its own median. Each table's signed median, the median of the errors with their signs, is reported beside it, so that a table read slow is told apart from one read fast. The two can differ widely. hd buf_8's fall_transition reads slow at light loads and fast at heavy ones, so its median of magnitudes stands well above its signed median. A cell whose median, or the median of any one table, is above 10 percent, or that has an unsettled point, misses at that corner. It is left out of every later study there and must stand in `signoff/pending` as `miss:CELL/CORNER` with the figure that missed. A table matters on its own because a path adds arcs. hd clkbuf_4 reads its median within the bound at ss_n40C_1v44 while its cell_fall misses (shared design review, row 24).
 
 ### Shared point and output stage
 
 A further point, 100 ps into 50 fF by each library's own definition of its input transition, sets hd and hdll side by side in the report. It is compared with the tables too and counts in no median. The output stage of a driver is the sum of the widths of the NMOS and of the PMOS on its output net in the extracted netlist.
+
+### Switched-off output
+
+A three-state output is also measured switched off. The bench takes the side-input levels nearest the driver's own under which the Liberty's `three_state` condition holds at both input levels (TE low for einvp_4), ties the input low and then high, and sweeps the output with a source from 0 to the supply and back. The ramp lasts 100 ps and each level is held 4 ns, so that a capacitance behind tens of kilohms charges fully. The charge that the source gives on each edge, over the supply, is the capacitance of that edge. A charge that is not positive on either edge, as from a resistance to a rail, fails the measurement. The least and greatest of the four values stand beside the Liberty's pin capacitance in the drivers table, and all four in the bench log `drivers.txt` and the report.
+
+### Causes
+
+A driver whose median, or the median of any one table, is above 5 percent at a corner is probed in the main job. Each candidate below changes one thing, and the driver is compared again with the same points of the kit's tables in an ngspice session of its own. Every candidate's deck takes the model files of its own devices.
+
+| candidate | change | applies to |
+|---|---|---|
+| `stage_NET_KIND`, KIND n or p | the transistors of one kind with their gate on one net widened by 1.25, with their junction areas and perimeters | every net that switches, the input and the inner nets |
+| `bin_NET_KIND` | the fingers of that group joined in pairs of equal width into one transistor of twice the width, so that the total width stays and the model takes the bin of the wider transistor | groups on the output with at least two fingers of one width |
+| `flavour_NET_p` | the group's pfet_01v8_hvt given the standard-threshold pfet_01v8 | groups that hold pfet_01v8_hvt |
+| `side_S0_A11` and the like, each pin with its level | the side inputs at another level under which an arc's `when` holds and the Liberty's `function` still follows the input | mux2i_2 (A1 high) |
+| `ramp_exponential` | exponential input edges whose 20 to 80 percent time is the table's transition and whose 50 percent crossing is the linear ramp's, each held until it is within 10⁻³ of its rail | every driver |
+| `resistance` | every extracted resistor scaled by 0.01 | netlists with resistors |
+| `capacitance` | every extracted capacitor removed | netlists with capacitors |
+
+Gates on a supply or a side input are static and are not stepped. A side state that no arc's `when` allows, or one under which the output does not follow the input, fails. A point that does not settle under a candidate is left out of that candidate's medians, and the report counts it. The report gives for each probed driver the signed median of each table under each candidate, beside the cell as compared, and names the run nearest to the kit: the one whose largest signed table median, in magnitude, is least, or none where no candidate does better than the cell as compared. A candidate is a measurement of how a table moves and is not a fix. The causes that the runs point to are given under Known limits.
 
 ## Band
 
@@ -290,6 +310,7 @@ While it runs, `run` prints one line on stderr as each stage of each wire and co
 | `slab` | the run | solved |
 | `Table I` | the run | refitted |
 | `drivers` | each driver and corner | passed or missed |
+| `causes` | each corner | probed |
 | `ladder` | each wire and corner | written or missed |
 | `loops` | each wire and corner | written or missed |
 | `tech` | each corner | checked |
@@ -326,6 +347,8 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | drivers | `CELL_median_pct`, `CELL_worst_table_median_pct`, `CELL_f_top_ghz`, `CELL_passed` | each driver's median, its worst table's median, its f_top and whether it passed, with the cell named as `hd__buf_8` |
 | drivers | `f_top_ghz` | the fastest f_top of the drivers that passed |
 | drivers | `measured_cells`, `missed_cells` | drivers compared and drivers that missed |
+| drivers | `CELL_TABLE_signed_median_pct` | each table's signed median, positive where ngspice is slower than the table |
+| drivers | `CELL_off_LEVEL_EDGE_ff`, `CELL_off_liberty_ff` | a three-state output's capacitance switched off, with the input low or high, on the rising or falling sweep, and the Liberty's pin capacitance |
 | drivers | `missing_twins`, `unlisted_twins` | drivers of either library missing at the corner, and those without a `twin:CELL/CORNER` row |
 | drivers | `unlisted_misses` | drivers that missed without a `miss:CELL/CORNER` row |
 
@@ -374,23 +397,41 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the report `reports/20261220k`, made by `bin/busladder run --jobs 3` on the main sample with all twelve drivers, on six cores while a CI run took the other two. Its drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed, so its figures replace those of the earlier runs 20261220 to 20261220e. Those took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. Its ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
+The figures below are from the report `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l` on the main sample with all twelve drivers. Its drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in it within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
 ### Drivers
 
-The median over every delay and transition of the twelve drivers is 2.02 percent at tt_025C_1v80, 2.35 percent at ss_n40C_1v44 and 2.26 percent at ff_100C_1v95, and that of the rise transitions 2.19, 3.68 and 2.23 percent. Five driver-corners miss on one table or two, while every cell's own median is within 6.1 percent.
+The median over every delay and transition of the twelve drivers is 2.02 percent at tt_025C_1v80, 2.35 percent at ss_n40C_1v44 and 2.26 percent at ff_100C_1v95, and that of the rise transitions 2.19, 3.68 and 2.23 percent. Five driver-corners miss on one table or two, while every cell's own median is within 6.1 percent. The signs are those of the table's signed median, positive where ngspice is slower.
 
 | driver | corner | missed table medians | own median |
 |---|---|---|---|
-| hd mux2i_2 | tt_025C_1v80 | cell_rise 12.08 percent | 2.81 percent |
-| hd mux2i_2 | ff_100C_1v95 | cell_fall 11.33 percent | 1.99 percent |
-| hd clkbuf_4 | ss_n40C_1v44 | cell_fall 12.93, fall_transition 10.71 percent | 6.06 percent |
-| hdll clkbuf_4 | ss_n40C_1v44 | cell_fall 12.47, fall_transition 10.62 percent | 5.89 percent |
-| hdll buf_8 | ss_n40C_1v44 | fall_transition 11.25 percent | 3.13 percent |
+| hd mux2i_2 | tt_025C_1v80 | cell_rise 12.08 percent, fast | 2.81 percent |
+| hd mux2i_2 | ff_100C_1v95 | cell_fall 11.33 percent, slow | 1.99 percent |
+| hd clkbuf_4 | ss_n40C_1v44 | cell_fall 12.93, fall_transition 10.71 percent, both slow | 6.06 percent |
+| hdll clkbuf_4 | ss_n40C_1v44 | cell_fall 12.47, fall_transition 10.62 percent, both slow | 5.89 percent |
+| hdll buf_8 | ss_n40C_1v44 | fall_transition 11.25 percent, slow | 3.13 percent |
 
-The same three cells miss at ss_n40C_1v44 on signoff's RC netlist in the sign-off run of the CI sample, with the figures that `signoff/pending` gives. In this run hd clkbuf_4 falls 6 to 22 percent slower than its table at every point at ss_n40C_1v44, and the most at the smallest loads. einvp_4 passes at every corner in both libraries, with medians of 1.26 to 3.07 percent, once its load index is taken less the Z pin's own capacitance. The model study behind the plan had read it 16 to 22 percent slow.
+The same three cells miss at ss_n40C_1v44 on signoff's RC netlist in the sign-off run of the CI sample, with the figures that `signoff/pending` gives. einvp_4 passes at every corner in both libraries, with medians of 1.26 to 3.07 percent, once its load index is taken less the Z pin's Liberty capacitance. The model study behind the plan had read it 16 to 22 percent slow.
 
 The band ends at 43.39 GHz at tt_025C_1v80 and 25.29 GHz at ss_n40C_1v44, the f_top of hd inv_6, and at 48.06 GHz at ff_100C_1v95, that of hdll inv_6. A single stage edges far faster than a buffer, whose f_top is 14.94 GHz for hd buf_8 at tt_025C_1v80, the band of the sign-off benches.
+
+### Causes of the drivers above 5 percent
+
+Fourteen driver-corners have a median or a table's median above 5 percent. Each was probed with every candidate of its cell (Causes under Drivers), and the report gives the signed median of every table under every candidate. No cause was found in the bench, so the bench is unchanged and every miss stays listed. The findings below come from those runs.
+
+clkbuf_4 reads slow on cell_fall in both libraries at every corner, +7.20 to +12.93 percent, and on fall_transition by +3.57 to +10.71 percent, while cell_rise stays within +2.45 percent. The miss lies in the first stage's rise, one 1 µm pfet_01v8_hvt that charges the gates of the four output fingers. Widening that transistor by 1.25 brings cell_fall to −0.16, +2.51 and +1.20 percent in hd at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and to −0.66, +9.94 and −1.72 percent in hdll. At ss_n40C_1v44 hdll needs more, and the same transistor as the standard-threshold pfet_01v8 puts all four of its tables within 5 percent there (+2.32, −1.32, +4.96 and +3.20 percent), while in hd that flavour overshoots to −12.94 percent. The kit's layouts and netlists both give that transistor as pfet_01v8_hvt, so the simulated circuit differs from the one that the kit's tables describe in its first stage, and not in the bench. The other candidates were ruled out. The output NMOS of 0.42 µm in fingers of twice the width moves cell_fall by −2.96 to +1.81 points, so the narrow width bin is not the cause. Widening the output NMOS by 1.25 corrects fall_transition but leaves cell_fall at +11.86 percent in hd at ss_n40C_1v44. An exponential input moves cell_fall 4.9 to 26.9 points further slow. Extracted resistance scaled by 0.01 leaves cell_fall at +8.33 percent in hd at ss_n40C_1v44 and takes rise_transition to −16.59 percent at tt_025C_1v80, and removing the extracted capacitors speeds every table and takes cell_rise to −7.65 to −11.68 percent.
+
+hd mux2i_2 depends on the level of A1, which does not select its output while S is low. Its Liberty gives the A0 arc no `when`, so the state in which the kit characterised it is not stated. With A1 high, cell_rise moves from −12.08 to +3.53 percent at tt_025C_1v80 while cell_fall moves from −2.01 to −16.35 percent. At ff_100C_1v95 cell_fall moves from +11.33 to −2.75 percent while cell_rise moves from +0.98 to +14.69 percent. Each table is met by one level of A1 or the other, and the level that meets each table differs between the two corners, so no static state reproduces the kit's tables. hdll mux2i_2, probed at ss_n40C_1v44, moves by at most 0.88 points with A1. The cause lies in the kit's characterisation of hd mux2i_2, and the bench keeps A1 low. Of the other candidates at tt_025C_1v80 only the exponential input brings cell_rise within 10 percent, to −1.34 percent, and it takes rise_transition to +19.87 percent.
+
+buf_8 reads fast at the heaviest loads and slow at the lightest (the bench log `drivers.txt` of run 20261220l gives each point), so its medians of magnitudes stand above its signed medians. hd buf_8's fall_transition reads 6.55 percent at tt_025C_1v80 with a signed median of +0.09 percent. At ss_n40C_1v44 hd buf_8 reads rise_transition −5.29 and fall_transition +5.20 percent signed, and widening its output NMOS by 1.25 brings every signed median within 3.78 percent. hdll buf_8's fall_transition at ss_n40C_1v44, +11.25 percent, falls to +7.67 percent with its output NMOS of 0.65 µm in fingers of twice the width and to +8.76 percent with its first-stage PMOS widened, and to +1.15 percent with that PMOS as pfet_01v8 while its cell_fall then reads −11.36 percent. No candidate removes the spread with load, and no cause is found.
+
+hdll mux2i_2 at ss_n40C_1v44 reads cell_rise +6.73 and rise_transition +7.45 percent. Only removing the extracted capacitors brings it nearer, to a largest signed median of 6.42 percent, and it passes the 10 percent bound. hd mux2i_2 at ss_n40C_1v44 reads cell_rise −5.07 percent, and no candidate moves it by more than 1.6 points toward the kit. The rule of the nearest run takes the least value however small the margin, so it names flavour_a_27_47_p there for a change of 0.002 point.
+
+The input shape was ruled out for every driver. An exponential edge with the table's 20 to 80 percent time reads slower than the linear ramp on 54 of the 56 tables probed, by up to 26.88 points (hd clkbuf_4's cell_fall at ss_n40C_1v44), and faster by less than 0.5 point on the other two.
+
+### Switched-off output of einvp_4
+
+With TE low, einvp_4's Z pin takes 7.09 to 10.64 fF by charge over swing across both libraries, both input levels and all three corners, 1.52 to 1.95 times its Liberty capacitance (4.183 to 5.460 fF). With the input low it reads up to 2.30 fF more on the rise than with the input high, since the PMOS that A then turns on join the node between the stacked PMOS to Z. With the input low the rise also takes up to 0.97 fF more than the fall, since those PMOS stop conducting as Z falls toward their threshold and leave that node partly charged. The tables' first load index is 0.0005 pF plus the Liberty's pin capacitance at every corner in both libraries, so the bench takes the Liberty's value off the index, and einvp_4 then reads 1.26 to 3.07 percent. The charge shows that the extracted output holds a capacitance of its own, which the netlist carries, but not that it equals the Liberty's value. Taking the measured capacitance off instead would leave a negative load at the first index.
 
 ### Wire models
 
