@@ -42,7 +42,7 @@ proc ::busladder::causes::above {result} {
 
 # transistors of a subcircuit
 
-# each transistor line's name, nodes, kind (n or p) and sizes, with its line index
+# each transistor's name, model, kind (n or p), width and drain, gate and source nets, with its line index
 proc ::busladder::causes::transistors {lines} {
     set found {}
     set index 0
@@ -217,7 +217,7 @@ proc ::busladder::causes::uncapacitated {text} {
 
 # candidates of a driver
 
-# each candidate is a name, a description, and either a netlist text or a variant of the comparison
+# each candidate is a name, a description, its netlist text and a variant of the comparison
 proc ::busladder::causes::candidates {cell corner text} {
     variable step
     variable resistance

@@ -375,14 +375,15 @@ With the resistance left unscaled, every written file is right at one metre, whe
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added the bench figure tests, beside a copy of the shared folder, with an empty HOME and pinned to two cores, took 1758 s, with the package check, the tests and the whole sign-off run as below.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added the causes to the manual, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 904 s, with the package check, the tests and the whole sign-off run as below. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, the pending list and its check | 8 |
-| `tclsh tests/all.tcl`, 618 tests | 245 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit and drivers benches at three corners | 790 |
-| signoff, the six faults, each re-running the bench behind its row | 715 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 671 tests, the pending list and its check | 167 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit and drivers benches at three corners | 350 |
+| signoff, the six faults, each re-running the bench behind its row | 387 |
+
+The causes of the drivers run in the main job and not in CI. In run 20261220l they took 283 s at tt_025C_1v80, 769 s at ss_n40C_1v44 and 241 s at ff_100C_1v95, for four, six and four drivers, and the whole run took 1373 s in three workers.
 
 The drivers bench is the longest of the sign-off benches at ss_n40C_1v44, where the buf_8 pair took 188 s in run 20261220k, whose report gives every bench's time. The whole `libs.tech/ngspice` section would add about 30 s to every session that holds a transistor, and the benches make one such session for each driver edge and each driver pair.
 
