@@ -424,7 +424,7 @@ clkbuf_4 reads slow on cell_fall in both libraries at every corner, +7.20 to +12
 
 hd mux2i_2 depends on the level of A1, which does not select its output while S is low. Its Liberty gives the A0 arc no `when`, so the state in which the kit characterised it is not stated. With A1 high, cell_rise moves from −12.08 to +3.53 percent at tt_025C_1v80 while cell_fall moves from −2.01 to −16.35 percent. At ff_100C_1v95 cell_fall moves from +11.33 to −2.75 percent while cell_rise moves from +0.98 to +14.69 percent. Each table is met by one level of A1 or the other, and the level that meets each table differs between the two corners, so no static state reproduces the kit's tables. hdll mux2i_2, probed at ss_n40C_1v44, moves by at most 0.88 points with A1. The cause lies in the kit's characterisation of hd mux2i_2, and the bench keeps A1 low. Of the other candidates at tt_025C_1v80 only the exponential input brings cell_rise within 10 percent, to −1.34 percent, and it takes rise_transition to +19.87 percent.
 
-buf_8 reads fast at the heaviest loads and slow at the lightest (the bench log `drivers.txt` of run 20261220l gives each point), so its medians of magnitudes stand above its signed medians. hd buf_8's fall_transition reads 6.55 percent at tt_025C_1v80 with a signed median of +0.09 percent. At ss_n40C_1v44 hd buf_8 reads rise_transition −5.29 and fall_transition +5.20 percent signed, and widening its output NMOS by 1.25 brings every signed median within 3.78 percent. hdll buf_8's fall_transition at ss_n40C_1v44, +11.25 percent, falls to +7.67 percent with its output NMOS of 0.65 µm in fingers of twice the width and to +8.76 percent with its first-stage PMOS widened, and to +1.15 percent with that PMOS as pfet_01v8 while its cell_fall then reads −11.36 percent. No candidate removes the spread with load, and no cause is found.
+buf_8 reads fast at the heaviest loads and slow at the lightest (the bench log `drivers.txt` of run 20261220l gives each point), so its medians of magnitudes stand above its signed medians. hd buf_8's fall_transition reads 6.55 percent at tt_025C_1v80 with a signed median of +0.09 percent. At tt_025C_1v80 and ff_100C_1v95 every signed median of hd buf_8 is within 4.81 percent already, and the nearest run, its output PMOS in fingers of twice the width, moves its median of magnitudes only from 3.43 to 3.34 and from 3.56 to 3.19 percent. At ss_n40C_1v44 hd buf_8 reads rise_transition −5.29 and fall_transition +5.20 percent signed, and widening its output NMOS by 1.25 brings every signed median within 3.78 percent. hdll buf_8's fall_transition at ss_n40C_1v44, +11.25 percent, falls to +7.67 percent with its output NMOS of 0.65 µm in fingers of twice the width and to +8.76 percent with its first-stage PMOS widened, and to +1.15 percent with that PMOS as pfet_01v8 while its cell_fall then reads −11.36 percent. No candidate removes the spread with load, and no cause is found.
 
 hdll mux2i_2 at ss_n40C_1v44 reads cell_rise +6.73 and rise_transition +7.45 percent. Only removing the extracted capacitors brings it nearer, to a largest signed median of 6.42 percent, and it passes the 10 percent bound. hd mux2i_2 at ss_n40C_1v44 reads cell_rise −5.07 percent, and no candidate moves it by more than 1.6 points toward the kit. The rule of the nearest run takes the least value however small the margin, so it names flavour_a_27_47_p there for a change of 0.002 point.
 
