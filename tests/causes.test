@@ -163,6 +163,18 @@ test causes-3.2 {a mux takes its free side input at the other level, and never o
     set found
 } -result {side_S0_A11 {sides {S 0 A1 1}}}
 
+test causes-3.3 {a garbled resistor stops the candidates instead of leaving the candidate out} -body {
+    ::busladder::causes::candidates sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 \
+        [string map {{R1 mid__n0 mid__t2 1k} {R1 mid__n0 mid__t2 1q}} $::causes_test::text]
+} -returnCodes error -result {cells: unreadable number '1q'}
+
+test causes-3.4 {a netlist without resistors or capacitors has no candidate for them} -body {
+    set bare [regsub -all -line {^[RC].*$} $::causes_test::text ""]
+    lrange [lmap candidate [::busladder::causes::candidates sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 $bare] {
+        dict get $candidate name
+    }] end-1 end
+} -result {bin_mid_p ramp_exponential}
+
 # nearest to the kit
 
 test causes-4.1 {the run with the least largest signed median, in both orders} -body {

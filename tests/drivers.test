@@ -493,6 +493,11 @@ test drivers-8.5 {the state that switches a three-state output off, and an outpu
     set ::env(PDK_ROOT) $::drivers_test::kit
 } -result {{TE 0} 1 {drivers: sky130_fd_sc_hd__mux2i_2 pin Y is not a three-state output}}
 
+test drivers-8.7 {the off state with the fewest side inputs changed, in both orders of the side inputs} -body {
+    set arc [dict create cell case output Z input A enable "(!TE) | (!E2 & !E3)"]
+    list [::busladder::drivers::off_state $arc {TE 1 E2 1 E3 1}] [::busladder::drivers::off_state $arc {E2 1 E3 1 TE 1}]
+} -result {{TE 0 E2 1 E3 1} {E2 1 E3 1 TE 0}}
+
 test drivers-8.6 {an enable that never switches the output off fails} -body {
     set arc [dict create cell case output Z input A enable "(!TE&A)"]
     ::busladder::drivers::off_state $arc {TE 1}

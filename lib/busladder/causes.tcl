@@ -91,13 +91,25 @@ proc ::busladder::causes::groups {text pins} {
     return $groups
 }
 
+# a size keyword of a line, or "" where the line has none
+proc ::busladder::causes::size_of {line key} {
+    if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
+        return ""
+    }
+    return [::busladder::cells::number $value]
+}
+
+proc ::busladder::causes::with_size {line key value} {
+    return [regsub -nocase "(\\s)$key=\\S+" $line "\\1$key=[format %.6g $value]"]
+}
+
 # a size keyword of a line multiplied, where the line has it
 proc ::busladder::causes::scale_size {line key factor} {
-    if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
+    set value [size_of $line $key]
+    if {$value eq ""} {
         return $line
     }
-    set scaled [format %.6g [expr {[::busladder::cells::number $value] * $factor}]]
-    return [regsub -nocase "(\\s)$key=\\S+" $line "\\1$key=$scaled"]
+    return [with_size $line $key [expr {$value * $factor}]]
 }
 
 # the subcircuit with one group's transistors widened, their junction areas and perimeters with them
@@ -139,9 +151,10 @@ proc ::busladder::causes::merged {text gate kind} {
             set other [lindex $lines [dict get $second index]]
             set line [scale_size $line w 2.0]
             foreach key {ad as pd ps} {
-                if {[regexp -nocase "\\s$key=(\\S+)" $line -> mine] && [regexp -nocase "\\s$key=(\\S+)" $other -> theirs]} {
-                    set sum [format %.6g [expr {[::busladder::cells::number $mine] + [::busladder::cells::number $theirs]}]]
-                    set line [regsub -nocase "(\\s)$key=\\S+" $line "\\1$key=$sum"]
+                set mine [size_of $line $key]
+                set theirs [size_of $other $key]
+                if {$mine ne "" && $theirs ne ""} {
+                    set line [with_size $line $key [expr {$mine + $theirs}]]
                 }
             }
             lset lines [dict get $first index] $line
@@ -237,12 +250,9 @@ proc ::busladder::causes::candidates {cell corner text} {
                     text [flavoured $text $gate $kind $from $to] variant {}]
             }
         }
-        if {[dict get $group output] && [dict get $group count] > 1} {
-            if {[catch {merged $text $gate $kind} wider options]} {
-                if {[dict get $options -errorcode] ne {BUSLADDER CAUSES}} {
-                    return -options $options $wider
-                }
-            } else {
+        if {[dict get $group output]} {
+            set wider [applicable merged $text $gate $kind]
+            if {$wider ne ""} {
                 lappend found [dict create name bin_${gate}_$kind \
                     description "[string toupper $kind]MOS with the gate on $gate ($size) in fingers of twice the width" \
                     text $wider variant {}]
@@ -257,15 +267,25 @@ proc ::busladder::causes::candidates {cell corner text} {
     lappend found [dict create name ramp_exponential \
         description "exponential input edges with the table's 20 to 80 percent time" \
         text $text variant {shape exponential}]
-    if {[regexp -line -nocase {^\s*R} $text]} {
-        lappend found [dict create name resistance description "extracted resistance scaled by $resistance" \
-            text [resisted $text $resistance] variant {}]
-    }
-    if {[regexp -line -nocase {^\s*C} $text]} {
-        lappend found [dict create name capacitance description "extracted capacitors removed" \
-            text [uncapacitated $text] variant {}]
+    foreach {name description changed} [list \
+            resistance "extracted resistance scaled by $resistance" [applicable resisted $text $resistance] \
+            capacitance "extracted capacitors removed" [applicable uncapacitated $text]] {
+        if {$changed ne ""} {
+            lappend found [dict create name $name description $description text $changed variant {}]
+        }
     }
     return $found
+}
+
+# a changed netlist, or "" where the change finds nothing to act on
+proc ::busladder::causes::applicable {change args} {
+    if {[catch {$change {*}$args} text options]} {
+        if {[dict get $options -errorcode] ne {BUSLADDER CAUSES}} {
+            return -options $options $text
+        }
+        return ""
+    }
+    return $text
 }
 
 # each candidate compared with the kit's tables on its own, one ngspice session a candidate
@@ -290,7 +310,7 @@ proc ::busladder::causes::probe {result corner netlist folder} {
             median [dict get $found median] medians [dict get $found medians] signed [dict get $found signed] \
             unsettled [llength [dict get $found unsettled]]]
     }
-    return [dict create cell $cell corner $name above [above $result] worst [::busladder::drivers::worst_table $result] \
+    return [dict create cell $cell corner $name above [above $result] \
         median [dict get $result median] medians [dict get $result medians] signed [dict get $result signed] runs $runs \
         strongest [strongest $result $runs]]
 }

@@ -176,13 +176,6 @@ proc ::busladder::drivers::setup {cell corner {variant {}}} {
         fail "$cell at $corner: output [dict get $pins output] does not follow [dict get $pins input] with [dict get $pins sides]"
     }
     set derate [dict get $library thresholds slew_derate_from_library]
-    set thresholds [dict get $library thresholds]
-    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]
-    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
-    set rise_span [expr {log((1.0 - $lower) / (1.0 - $upper))}]
-    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_fall] / 100.0}]
-    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_fall] / 100.0}]
-    set fall_span [expr {log($upper / $lower)}]
 
     # a three-state output's own capacitance is part of its table's load index, and the extracted netlist
     # already holds it
@@ -209,8 +202,8 @@ proc ::busladder::drivers::setup {cell corner {variant {}}} {
         # an exponential edge crosses the slew thresholds in the table's time, and the hold grows until it
         # is within the settling fraction of its rail
         if {$shape eq "exponential"} {
-            set tau_rise [expr {$slew * $derate / $rise_span}]
-            set tau_fall [expr {$slew * $derate / $fall_span}]
+            set tau_rise [expr {$slew * $derate / [exponential_span $library rise]}]
+            set tau_fall [expr {$slew * $derate / [exponential_span $library fall]}]
             dict set row tau_rise $tau_rise
             dict set row tau_fall $tau_fall
             dict set row hold [expr {$hold + max($tau_rise, $tau_fall) * log(1.0 / $exponential_settle)}]
@@ -219,6 +212,16 @@ proc ::busladder::drivers::setup {cell corner {variant {}}} {
     }
     return [dict create cell $cell pins $pins library $library arc $arc sense [dict get $arc sense] \
         derate $derate own $own points $rows shape $shape]
+}
+
+# time constants of an exponential edge between the slew thresholds, rising from 0 or falling from 1
+proc ::busladder::drivers::exponential_span {library edge} {
+    set lower [expr {[dict get $library thresholds slew_lower_threshold_pct_$edge] / 100.0}]
+    set upper [expr {[dict get $library thresholds slew_upper_threshold_pct_$edge] / 100.0}]
+    if {$edge eq "rise"} {
+        return [expr {log((1.0 - $lower) / (1.0 - $upper))}]
+    }
+    return [expr {log($upper / $lower)}]
 }
 
 # crossings of a sampled waveform
@@ -424,8 +427,10 @@ proc ::busladder::drivers::source {shape vdd start point} {
             return [list exp [list 0 [format %.6g $vdd] [format %.6e $rise_at] [format %.6e [dict get $point tau_rise]] \
                 [format %.6e $fall_at] [format %.6e [dict get $point tau_fall]]]]
         }
+        default {
+            fail "no input shape '$shape'"
+        }
     }
-    fail "no input shape '$shape'"
 }
 
 # medians of a cell and of each of its tables, and its miss

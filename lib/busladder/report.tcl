@@ -283,17 +283,23 @@ proc ::busladder::report::table_medians {result table} {
     return [format "%.2f (%+.2f)" [dict get $result medians $table] [dict get $result signed $table]]
 }
 
+# charge capacitances of a switched-off output in fF, input low on the rise and fall, then input high
+proc ::busladder::report::off_values {off} {
+    set values {}
+    foreach level {low high} {
+        foreach edge {rise fall} {
+            lappend values [expr {[dict get $off $level $edge] * 1e15}]
+        }
+    }
+    return $values
+}
+
 # the least and greatest charge capacitance of a switched-off output, beside the Liberty's
 proc ::busladder::report::off_text {result} {
     if {![dict exists $result off] || [dict get $result off] eq ""} {
         return -
     }
-    set values {}
-    foreach level {low high} {
-        foreach edge {rise fall} {
-            lappend values [expr {[dict get $result off $level $edge] * 1e15}]
-        }
-    }
+    set values [off_values [dict get $result off]]
     return [format "%.2f to %.2f / %.2f" [::tcl::mathfunc::min {*}$values] [::tcl::mathfunc::max {*}$values] \
         [expr {[dict get $result off liberty] * 1e15}]]
 }
@@ -368,10 +374,8 @@ proc ::busladder::report::off_lines {results} {
         if {![dict exists $result off] || [dict get $result off] eq ""} continue
         set off [dict get $result off]
         set cells [list [dict get $result cell] [join [lmap {pin level} [dict get $off state] {string cat "$pin " $level}] {, }]]
-        foreach level {low high} {
-            foreach edge {rise fall} {
-                lappend cells [format %.3f [expr {[dict get $off $level $edge] * 1e15}]]
-            }
+        foreach value [off_values $off] {
+            lappend cells [format %.3f $value]
         }
         lappend cells [format %.3f [expr {[dict get $off liberty] * 1e15}]]
         lappend rows "| [join $cells { | }] |"
