@@ -250,7 +250,7 @@ test drivers-3.7 {an unsettled point misses the cell and is listed with its valu
     list [dict get $result passed] [string match "not settled: fall output at 0.5 V at 100 ps and 10 fF" [lindex [dict get $result misses] end]]
 } -result {0 1}
 
-test drivers-3.8 {the shared point counts in no median} -body {
+test drivers-3.8 {the point on the physical ramp counts in no median} -body {
     set points [list [::drivers_test::even 1.0] [::drivers_test::even 3.0] [::drivers_test::point \
         [dict create cell_rise 50 cell_fall 50 rise_transition 50 fall_transition 50] shared]]
     list [dict get [::busladder::drivers::judge cell tt $points 0] median] \
@@ -284,6 +284,69 @@ test drivers-3.11 {a missed cell without its row is unlisted, one with it is not
     list [::busladder::drivers::unlisted [list $missed] {}] \
         [::busladder::drivers::unlisted [list $missed] {miss:sky130_fd_sc_hd__buf_8/ss {median 12 %}}]
 } -result {miss:sky130_fd_sc_hd__buf_8/ss {}}
+
+# the physical ramp
+
+proc ::drivers_test::kit_library {cell} {
+    return [::busladder::liberty::library [::busladder::liberty::path $cell tt_025C_1v80]]
+}
+
+test drivers-10.1 {100 ps from 20 to 80 percent is a full swing of 166.67 ps on both edges of hd and hdll} -body {
+    set found {}
+    foreach cell {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__buf_8} {
+        set library [::drivers_test::kit_library $cell]
+        foreach edge {rise fall} {
+            lappend found [format %.2f [expr {[::busladder::drivers::physical_ramp $library $edge] * 1e12}]]
+        }
+    }
+    # 100 ps over the 60 percent between the thresholds
+    list $found [format %.2f [expr {100.0 / 0.6}]]
+} -result {{166.67 166.67 166.67 166.67} 166.67}
+
+test drivers-10.2 {the index of the physical ramp is 100 ps in hd and 133.33 ps in hdll} -body {
+    lmap cell {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__buf_8} {
+        format %.2f [expr {[::busladder::drivers::physical_index [::drivers_test::kit_library $cell]] * 1e12}]
+    }
+} -result {100.00 133.33}
+
+test drivers-10.3 {a 75 ps time from 20 to 80 percent is a table value of 75 ps in hd and 100 ps in hdll} -body {
+    lmap cell {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__buf_8} {
+        format %.3f [expr {[::busladder::liberty::transition [::drivers_test::kit_library $cell] 75e-12] * 1e12}]
+    }
+} -result {75.000 100.000}
+
+# the case library falls from 90 to 10 percent, so its fall ramp covers 80 percent of the swing in 100 ps
+test drivers-10.4 {each edge of the physical ramp follows its own slew thresholds} -body {
+    set library [::busladder::liberty::library [file join $::drivers_test::cases cells derated.lib]]
+    list [format %.2f [expr {[::busladder::drivers::physical_index $library] * 1e12}]] \
+        [format %.2f [expr {[::busladder::drivers::physical_ramp $library rise] * 1e12}]] \
+        [format %.2f [expr {[::busladder::drivers::physical_ramp $library fall] * 1e12}]]
+} -result {133.33 166.67 125.00}
+
+test drivers-10.5 {a library without a derate, or with a zero or negative one, fails} -body {
+    set library [::busladder::liberty::library [file join $::drivers_test::cases cells derated.lib]]
+    set missing $library
+    dict unset missing thresholds slew_derate_from_library
+    set found [list [catch {::busladder::drivers::physical_index $missing} message] $message]
+    foreach derate {0.0 -0.75} {
+        dict set library thresholds slew_derate_from_library $derate
+        lappend found [catch {::busladder::drivers::physical_index $library} message] $message
+    }
+    lappend found [catch {::busladder::drivers::physical_ramp $missing rise} message] $message
+} -result {1 {drivers: derated.lib has no slew derate to set the physical ramp by} 1 {drivers: derated.lib has a slew derate of '0.0', not a positive number to set the physical ramp by} 1 {drivers: derated.lib has a slew derate of '-0.75', not a positive number to set the physical ramp by} 1 {drivers: derated.lib has no slew derate to set the physical ramp by}}
+
+test drivers-10.6 {an edge other than rise or fall fails} -body {
+    ::busladder::drivers::physical_ramp [::drivers_test::kit_library sky130_fd_sc_hd__buf_8] up
+} -returnCodes error -result {drivers: no edge 'up', only rise or fall}
+
+test drivers-10.7 {the shared point of each library sits at its index of the physical ramp, one full ramp for both} -body {
+    lmap cell {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__buf_8} {
+        set point [lindex [dict get [::busladder::drivers::setup $cell tt_025C_1v80] points] end]
+        list [dict get $point kind] [format %.2f [expr {[dict get $point slew] * 1e12}]] \
+            [format %.4g [expr {[dict get $point load] * 1e15}]] [format %.2f [expr {[dict get $point ramp_rise] * 1e12}]] \
+            [format %.2f [expr {[dict get $point ramp_fall] * 1e12}]]
+    }
+} -result {{shared 100.00 50 166.67 166.67} {shared 133.33 50 166.67 166.67}}
 
 # twin check
 

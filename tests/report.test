@@ -7,7 +7,18 @@ namespace eval ::report_test {
 
     # test bodies run in this namespace, and a name not declared here would resolve to a global
     # of the same name left by another test file
-    variable counted {} lines {} wires {}
+    variable counted {} lines {} wires {} results {} saved {}
+}
+
+# a driver's result with its point on the physical ramp, values in ps
+proc ::report_test::pair_result {cell derate shared {top 1.5e10} {median 3.2}} {
+    set simulated {}
+    dict for {table value} $shared {
+        dict set simulated $table [expr {$value * 1e-12}]
+    }
+    set grid [dict create kind grid simulated {cell_rise 1e-9 cell_fall 1e-9 rise_transition 1e-9 fall_transition 1e-9}]
+    return [dict create cell $cell derate $derate median $median edge [expr {$top eq "" ? "" : [dict create f_top $top]}] \
+        points [list $grid [dict create kind shared simulated $simulated] $grid]]
 }
 
 # nonzero bins of a histogram
@@ -104,6 +115,33 @@ namespace eval ::report_test {
             runs [list [dict create name slow description "a change" median 7.0 signed {cell_rise 2.0} unsettled 2]]]
         lindex [::busladder::report::causes_lines [list $probe]] end-1
     } -result {| slow | 7.00 | +2.00 | - | - | - | a change, 2 points unsettled and left out |}
+
+    # hd against hdll
+
+    test report-5.1 {each library's 20 to 80 percent times, with hdll's table value in brackets} -body {
+        set results [list \
+            [::report_test::pair_result sky130_fd_sc_hdll__buf_8 0.75 \
+                {cell_rise 80.0 rise_transition 172.7 cell_fall 95.0 fall_transition 140.0} 1.2e10 4.1] \
+            [::report_test::pair_result sky130_fd_sc_hd__buf_8 1.0 \
+                {cell_rise 60.0 rise_transition 90.0 cell_fall 70.0 fall_transition 110.0}]]
+        ::busladder::report::pair_rows tt_025C_1v80 $results
+    } -result {{| tt_025C_1v80 | buf_8 | 60.0 | 90.0 | 70.0 | 110.0 | 15.00 | 3.20 | 80.0 | 129.5 (172.7) | 95.0 | 105.0 (140.0) | 12.00 | 4.10 |}}
+
+    test report-5.2 {a missing twin, an edge that did not settle and a driver without f_top are dashes} -body {
+        set results [list [::report_test::pair_result sky130_fd_sc_hdll__inv_6 0.75 {cell_rise 50.0 rise_transition 120.0} "" ""]]
+        ::busladder::report::pair_rows ss_n40C_1v44 $results
+    } -result {{| ss_n40C_1v44 | inv_6 | - | - | - | - | - | - | 50.0 | 90.0 (120.0) | - | - | - | - |}}
+
+    test report-5.3 {the header states the physical ramp and load as the drivers hold them} -setup {
+        set saved $::busladder::drivers::physical
+    } -body {
+        set lines [list [lindex [::busladder::report::pair_header] 0]]
+        set ::busladder::drivers::physical {75e-12 20e-15}
+        lappend lines [lindex [::busladder::report::pair_header] 0]
+        lmap line $lines {regexp -inline {a full swing of [^,]*, into [^.]*} $line}
+    } -cleanup {
+        set ::busladder::drivers::physical $saved
+    } -result {{{a full swing of 166.7 ps (100 ps from 20 to 80 percent), into 50 fF}} {{a full swing of 125.0 ps (75 ps from 20 to 80 percent), into 20 fF}}}
 }
 
 namespace delete ::report_test

@@ -9,8 +9,13 @@ namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
 
     # drivers measured against the kit's tables, both libraries of each
+    # wires of the trunk benches, the whole sample in the main job
+    variable trunk_wires {
+        ci {{met4 2e-6} {met5 3.2e-6}}
+    }
+
     variable driver_sets {
-        ci {clkbuf_4 buf_8}
+        ci {clkbuf_4 buf_8 inv_6}
         main {clkbuf_4 buf_8 inv_6 nand2_4 mux2i_2 einvp_4}
     }
 
@@ -689,4 +694,215 @@ proc ::busladder::bench::drivers_figures {outcome} {
     dict set figures unlisted_twins [llength [dict get $outcome unlisted_twins]]
     dict set figures unlisted_misses [llength [dict get $outcome unlisted]]
     return $figures
+}
+
+# trunk bench of one driver
+# the bench builds the ladders of its wires at the sample's band as the ladder bench writes them, and drives
+# each wire from the driver's output into the receiver of its library. A listed driver is not run.
+proc ::busladder::bench::trunks {corner folder driver {sample ci}} {
+    variable trunk_wires
+    set name [dict get $corner name]
+    set start [clock milliseconds]
+    set corners [lmap entry [::busladder::study::corners] {dict get $entry name}]
+    set listed [::busladder::trunk::listed [::busladder::study::pending] $corners]
+    set library [::busladder::cells::library $driver]
+    ::busladder::drivers::base $driver
+    set outcome [dict create corner $name driver $driver sample $sample listed 0 results {} receiver ""]
+    if {[::busladder::trunk::is_listed $listed $driver $name]} {
+        dict set outcome listed 1
+        dict set outcome seconds [seconds $start]
+        return $outcome
+    }
+    set receiver [::busladder::trunk::receiver $library $name $listed]
+    dict set outcome receiver $receiver
+
+    # band of the sample, and the driver's own edge
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set pairs $::busladder::study::drivers
+    if {$driver ni [lmap pair $pairs {lindex $pair 0}]} {
+        lappend pairs [list $driver [::busladder::drivers::name $library clkbuf_4]]
+    }
+    set band [::busladder::study::top_frequency $corner $header $folder $pairs]
+    set top [dict get $band edges $driver f_top]
+    dict set outcome band [dict get $band top]
+    dict set outcome top $top
+
+    set cells [lsort -unique [list $driver $receiver]]
+    set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
+    set devices [::busladder::cells::device_names [lmap cell $cells {dict get [::busladder::cells::subckt $netlist $cell] text}]]
+    set models [::busladder::models::deck_lines $corner $devices]
+    dict set outcome receiver_capacitance [::busladder::trunk::receiver_capacitance $receiver $name $models $netlist \
+        [file join $folder charge]]
+
+    if {![dict exists $trunk_wires $sample]} {
+        fail "no trunk wires for the sample '$sample'"
+    }
+    set results {}
+    foreach entry [dict get $trunk_wires $sample] {
+        lassign $entry metal width
+        set begin [clock milliseconds]
+        set wire [::busladder::study::wire $metals $metal $width [dict get $band top]]
+        set wire_name [::busladder::study::wire_name $metal $width]
+        set model [::busladder::study::wire_model $wire [file join $folder ladder $wire_name] 0]
+        set ladder [::busladder::study::write_model $model $corner $folder]
+        if {$ladder eq ""} {
+            fail "$wire_name: the ladder at [dict get $band top] Hz misses, so no trunk runs on it"
+        }
+        set capacitance [::busladder::trunk::capacitance [dict get $metals $metal] $width]
+        set result [::busladder::trunk::run $driver $receiver $name $models $netlist $wire $capacitance $ladder $top \
+            $::busladder::trunk::ci_lengths [file join $folder $wire_name]]
+        if {[llength [dict get $result over]]} {
+            fail "$wire_name: [join [lmap entry [dict get $result over] {dict get $entry reason}] {, }]"
+        }
+        dict set result ladder_seconds [dict get $model ladder_seconds]
+        dict set result seconds_total [seconds $begin]
+        lappend results $result
+        ::busladder::study::progress trunk $wire_name/[regsub {^sky130_fd_sc_} $driver {}] $name measured [seconds $begin]
+    }
+    dict set outcome results $results
+    dict set outcome seconds [seconds $start]
+    return $outcome
+}
+
+# worst ratios of the trunks of one driver
+proc ::busladder::bench::trunk_figures {outcome} {
+    set figures [dict create listed [dict get $outcome listed]]
+    if {[dict get $outcome listed]} {
+        return $figures
+    }
+    set rows {}
+    dict set figures f_top_ghz [expr {[dict get $outcome top] / 1e9}]
+    dict set figures band_ghz [expr {[dict get $outcome band] / 1e9}]
+    dict set figures receiver_inv_6 [string match *__inv_6 [dict get $outcome receiver]]
+    set charge [dict get $outcome receiver_capacitance]
+    foreach key {rise fall liberty} {
+        dict set figures receiver_${key}_ff [expr {[dict get $charge $key] * 1e15}]
+    }
+    foreach result [dict get $outcome results] {
+        set name [dict get $result wire]
+        dict set figures ${name}_mesh_branches [dict get $result mesh branches]
+        dict set figures ${name}_mesh_error_pct [dict get $result mesh error]
+        foreach row [dict get $result rows] {
+            set label [string map {. p} [format %g [expr {[dict get $row length] * 1e3}]]]mm_[dict get $row edge]
+            foreach variant $::busladder::trunk::variants {
+                foreach quantity {delay slew} {
+                    dict set figures ${name}_${label}_${variant}_${quantity}_ps [expr {[dict get $row ${variant}_$quantity] * 1e12}]
+                }
+            }
+            dict set figures ${name}_${label}_sections [dict get $row sections]
+            lappend rows $row
+        }
+        foreach quantity {delay slew} {
+            dict set figures ${name}_${quantity}_ratio [dict get [::busladder::trunk::worst [dict get $result rows] ${quantity}_ratio] ${quantity}_ratio]
+        }
+    }
+    foreach quantity {delay slew} {
+        dict set figures ${quantity}_ratio [dict get [::busladder::trunk::worst $rows ${quantity}_ratio] ${quantity}_ratio]
+    }
+    return $figures
+}
+
+# drivers of the main job's trunks at a corner
+# a driver runs where it passed the kit comparison and has no miss row, and one that is listed stays listed.
+proc ::busladder::bench::trunk_drivers {study listed corner} {
+    set running {}
+    set left {}
+    foreach result [dict get $study drivers results] {
+        set cell [dict get $result cell]
+        if {[::busladder::trunk::is_listed $listed $cell $corner] || ![dict get $result passed]} {
+            lappend left $cell
+        } else {
+            lappend running $cell
+        }
+    }
+    return [list $running $left]
+}
+
+# corner data that every trunk task of the main job reads
+proc ::busladder::bench::trunk_context {corner study driver folder} {
+    set name [dict get $corner name]
+    set corners [lmap entry [::busladder::study::corners] {dict get $entry name}]
+    set listed [::busladder::trunk::listed [::busladder::study::pending] $corners]
+    set receiver [::busladder::trunk::receiver [::busladder::cells::library $driver] $name $listed]
+    set netlist [dict get $study drivers netlist]
+    set cells [lsort -unique [list $driver $receiver]]
+    set devices [::busladder::cells::device_names [lmap cell $cells {dict get [::busladder::cells::subckt $netlist $cell] text}]]
+    set models [::busladder::models::deck_lines $corner $devices]
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    return [dict create receiver $receiver netlist $netlist models $models metals $metals \
+        band [dict get $study top top] top [dict get $study drivers edges $driver f_top]]
+}
+
+# one trunk task of the main job, a driver on one sample wire at every length
+# a wire whose ladder was not written, or a run that fails its settling check or a measure, is kept as a
+# failure with its message, so that the report lists it and the other trunks go on.
+proc ::busladder::bench::trunk_task {corner study driver metal width root folder} {
+    set start [clock milliseconds]
+    set name [dict get $corner name]
+    set context [trunk_context $corner $study $driver $folder]
+    set metals [dict get $context metals]
+    set wire [::busladder::study::wire $metals $metal $width [dict get $context band]]
+    set wire_name [::busladder::study::wire_name $metal $width]
+    set ladder [file join $root models $name $wire_name.sp]
+    set result [dict create driver $driver receiver [dict get $context receiver] corner $name wire $wire_name \
+        metal $metal width $width top [dict get $context top] failure "" rows {} over {}]
+    if {![file exists $ladder]} {
+        dict set result failure "no ladder of $wire_name was written at $name"
+    } elseif {[catch {
+        ::busladder::trunk::run $driver [dict get $context receiver] $name [dict get $context models] \
+            [dict get $context netlist] $wire [::busladder::trunk::capacitance [dict get $metals $metal] $width] \
+            $ladder [dict get $context top] $::busladder::trunk::lengths $folder
+    } found options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ni {{BUSLADDER NGSPICE} {BUSLADDER TRUNK}}} {
+            return -options $options $found
+        }
+        dict set result failure [regsub {^\w+: } $found {}]
+    } else {
+        set result [dict merge $result $found]
+    }
+    dict set result seconds_total [seconds $start]
+    return $result
+}
+
+# receivers and the speed benchmark of a corner
+# the ladder trunk and the trunk of the reference mesh itself run alone, each in a session of its own, and
+# their wall times are compared.
+proc ::busladder::bench::trunk_corner {corner study driver metal width length root folder} {
+    set start [clock milliseconds]
+    set name [dict get $corner name]
+    set corners [lmap entry [::busladder::study::corners] {dict get $entry name}]
+    set listed [::busladder::trunk::listed [::busladder::study::pending] $corners]
+    set netlist [dict get $study drivers netlist]
+    set receivers {}
+    foreach library $::busladder::drivers::libraries {
+        set receiver [::busladder::trunk::receiver $library $name $listed]
+        set devices [::busladder::cells::device_names [list [dict get [::busladder::cells::subckt $netlist $receiver] text]]]
+        set models [::busladder::models::deck_lines $corner $devices]
+        dict set receivers $library [dict merge [dict create cell $receiver] \
+            [::busladder::trunk::receiver_capacitance $receiver $name $models $netlist [file join $folder charge]]]
+    }
+
+    set context [trunk_context $corner $study $driver $folder]
+    set metals [dict get $context metals]
+    set wire [::busladder::study::wire $metals $metal $width [dict get $context band]]
+    set wire_name [::busladder::study::wire_name $metal $width]
+    set ladder [file join $root models $name $wire_name.sp]
+    set arguments [list $driver [dict get $context receiver] $name [dict get $context models] [dict get $context netlist] \
+        $wire [::busladder::trunk::capacitance [dict get $metals $metal] $width] $ladder [dict get $context top] [list $length]]
+    set speed [dict create driver $driver wire $wire_name length $length]
+    foreach kind {ladder reference} options {{only ladder} {only filament mesh reference}} {
+        set found [::busladder::trunk::run {*}$arguments [file join $folder speed_$kind] $options]
+        dict set speed ${kind}_seconds [dict get $found seconds]
+        dict set speed ${kind}_branches [expr {$kind eq "ladder" ? [ladder_branches $ladder] : [dict get $found mesh branches]}]
+        dict set speed sections [dict get [lindex [dict get $found runs] 0] sections]
+        dict set speed ${kind}_delay [lmap row [dict get $found rows] {dict get $row [expr {$kind eq "ladder" ? "ladder" : "filament"}]_delay}]
+    }
+    return [dict create corner $name receivers $receivers speed $speed seconds [seconds $start]]
+}
+
+# branch count of a written ladder, from its resistors
+proc ::busladder::bench::ladder_branches {path} {
+    return [llength [regexp -all -inline -line {^R\S+ } [::busladder::study::slurp $path]]]
 }

@@ -19,8 +19,9 @@ namespace eval ::busladder::drivers {
 
     variable bound_pct 10.0
 
-    # the point at which hd and hdll are set side by side, reported and not counted in any median
-    variable shared {100e-12 50e-15}
+    # hd and hdll are set side by side on one physical input ramp, held as its 20 to 80 percent time
+    # without derate and its load. The point is reported and counted in no median.
+    variable physical {100e-12 50e-15}
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 
     # each edge is held by the rule of the edge bench, at least this long. The time step follows the output
@@ -182,7 +183,8 @@ proc ::busladder::drivers::setup {cell corner {variant {}}} {
     set own [expr {[dict get $arc three_state] ? [dict get $arc output_capacitance] : 0.0}]
 
     set rows {}
-    foreach point [concat [points [dict get $arc cell_rise]] [list [concat $::busladder::drivers::shared shared]]] {
+    set shared [list [physical_index $library] [lindex $::busladder::drivers::physical 1] shared]
+    foreach point [concat [points [dict get $arc cell_rise]] [list $shared]] {
         lassign $point slew load kind
         set applied [expr {$load - $own}]
         if {!($applied > 0)} {
@@ -212,6 +214,30 @@ proc ::busladder::drivers::setup {cell corner {variant {}}} {
     }
     return [dict create cell $cell pins $pins library $library arc $arc sense [dict get $arc sense] \
         derate $derate own $own points $rows shape $shape]
+}
+
+# the physical ramp
+
+# table index of the physical ramp in a library's own units
+proc ::busladder::drivers::physical_index {library} {
+    variable physical
+    set where [expr {[dict exists $library name] ? [dict get $library name] : "a library"}]
+    if {![dict exists $library thresholds slew_derate_from_library]} {
+        fail "$where has no slew derate to set the physical ramp by"
+    }
+    set derate [dict get $library thresholds slew_derate_from_library]
+    if {![string is double -strict $derate] || !($derate > 0)} {
+        fail "$where has a slew derate of '$derate', not a positive number to set the physical ramp by"
+    }
+    return [expr {[lindex $physical 0] / $derate}]
+}
+
+# full-swing input ramp of the physical ramp on one edge
+proc ::busladder::drivers::physical_ramp {library edge} {
+    if {$edge ni {rise fall}} {
+        fail "no edge '$edge', only rise or fall"
+    }
+    return [::busladder::liberty::ramp $library [physical_index $library] $edge]
 }
 
 # time constants of an exponential edge between the slew thresholds, rising from 0 or falling from 1

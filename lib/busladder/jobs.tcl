@@ -68,6 +68,11 @@ proc ::busladder::jobs::start_count {count {command {puts stderr}}} {
     variable printer $command
 }
 
+proc ::busladder::jobs::extend {count} {
+    variable total
+    incr total $count
+}
+
 proc ::busladder::jobs::count {stage wire corner result seconds} {
     variable done
     variable total

@@ -322,7 +322,7 @@ proc ::busladder::report::driver_rows {results} {
     return $rows
 }
 
-# hd against hdll at the shared point
+# hd against hdll on the physical ramp
 proc ::busladder::report::pair_rows {corner results} {
     set by {}
     foreach result $results {
@@ -338,6 +338,7 @@ proc ::busladder::report::pair_rows {corner results} {
                 continue
             }
             set result [dict get $by $cell]
+            set derate [dict get $result derate]
             set values {}
             foreach point [dict get $result points] {
                 if {[dict get $point kind] eq "shared"} {
@@ -345,12 +346,22 @@ proc ::busladder::report::pair_rows {corner results} {
                 }
             }
             foreach edge {rise fall} {
-                foreach kind [list cell_$edge ${edge}_transition] {
-                    if {[dict exists $values $kind]} {
-                        lappend cells [format %.1f [expr {[dict get $values $kind] * 1e12}]]
-                    } else {
-                        lappend cells -
+                if {[dict exists $values cell_$edge]} {
+                    lappend cells [format %.1f [expr {[dict get $values cell_$edge] * 1e12}]]
+                } else {
+                    lappend cells -
+                }
+
+                # a measured transition is held in its library's table units
+                if {[dict exists $values ${edge}_transition]} {
+                    set table [dict get $values ${edge}_transition]
+                    set text [format %.1f [expr {$table * $derate * 1e12}]]
+                    if {$library eq "hdll"} {
+                        append text [format " (%.1f)" [expr {$table * 1e12}]]
                     }
+                    lappend cells $text
+                } else {
+                    lappend cells -
                 }
             }
             lappend cells [top_text [dict get $result edge]] [figure [dict get $result median] %.2f]
@@ -361,8 +372,16 @@ proc ::busladder::report::pair_rows {corner results} {
 }
 
 proc ::busladder::report::pair_header {} {
-    set point [format "%g ps into %g fF" [expr {[lindex $::busladder::drivers::shared 0] * 1e12}] [expr {[lindex $::busladder::drivers::shared 1] * 1e15}]]
-    return [list "Delays and transitions in ps at the shared point, $point, as each library's tables define the input transition." "" \
+    lassign $::busladder::drivers::physical time load
+
+    # slew thresholds of both libraries
+    set lower 20
+    set upper 80
+    set full [expr {$time * 100.0 / ($upper - $lower)}]
+    set ramp [format "a full swing of %.1f ps (%g ps from %g to %g percent), into %g fF" \
+        [expr {$full * 1e12}] [expr {$time * 1e12}] $lower $upper [expr {$load * 1e15}]]
+    set transitions [format "the output's %g to %g percent time without derate" $lower $upper]
+    return [list "hd and hdll are driven by one physical input ramp, $ramp. Delays in ps are at 50 percent. Transitions in ps are $transitions, and hdll's table value stands beside each of its own in brackets." "" \
         "| corner | cell | hd delay rise | hd transition rise | hd delay fall | hd transition fall | hd f_top (GHz) | hd median (%) | hdll delay rise | hdll transition rise | hdll delay fall | hdll transition fall | hdll f_top (GHz) | hdll median (%) |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 }
@@ -764,6 +783,8 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         lappend lines "### [dict get $corner corner]" "" {*}[section_lines [dict get $corner wires]] ""
     }
 
+    lappend lines {*}[trunk_section $corners]
+
     lappend lines {*}[time_lines $corners $slab $loops $wall]
 
     set handle [open [file join $folder summary.md] w]
@@ -797,6 +818,17 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         foreach wire [dict get $corner wires] {
             foreach key {r_err l_err exp_r_err exp_l_err external tuning_error mesh_change m n branches kappa width_kappa accepted} {
                 lappend rows "$name,[dict get $wire name].$key,[dict get $wire $key]"
+            }
+        }
+        if {[dict exists $corner trunks]} {
+            foreach trunk [dict get $corner trunks] {
+                set prefix trunk.[regsub {^sky130_fd_sc_} [dict get $trunk driver] ""].[dict get $trunk wire]
+                foreach row [dict get $trunk rows] {
+                    set label [millimetres [dict get $row length]]mm.[dict get $row edge]
+                    foreach key {ladder_delay ladder_slew filament_delay filament_slew rc_delay rc_slew delay_ratio slew_ratio sections} {
+                        lappend rows "$name,$prefix.$label.$key,[dict get $row $key]"
+                    }
+                }
             }
         }
         foreach fit [dict get $corner loops] {
@@ -853,6 +885,15 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
         lappend lines [format "| %s | wirefit bench | %.1f |" $name [dict get $corner wirefit_seconds]]
         set total [expr {$total + [dict get $corner drivers_seconds] + [dict get $corner causes_seconds] + [dict get $corner tech_seconds] \
             + [dict get $corner ladder_seconds] + [dict get $corner wirefit_seconds]}]
+        if {[dict exists $corner trunks]} {
+            set trunk_seconds 0.0
+            foreach trunk [dict get $corner trunks] {
+                set trunk_seconds [expr {$trunk_seconds + [dict get $trunk seconds_total]}]
+            }
+            lappend lines [format "| %s | trunks, %d drivers on wires | %.1f |" $name [llength [dict get $corner trunks]] $trunk_seconds]
+            lappend lines [format "| %s | receivers and the speed benchmark | %.1f |" $name [dict get $corner trunk_corner seconds]]
+            set total [expr {$total + $trunk_seconds + [dict get $corner trunk_corner seconds]}]
+        }
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
     lappend lines [format "| all | run, wall time | %.1f |" $wall]
@@ -879,5 +920,263 @@ proc ::busladder::report::user_lines {request rows} {
         lappend cells [expr {[llength [dict get $row files]] ? [join [dict get $row files] ", "] : "none"}]
         lappend lines "| [join $cells { | }] |"
     }
+    return $lines
+}
+
+# trunks
+
+# length in mm as words
+proc ::busladder::report::millimetres {length} {
+    return [format %g [expr {$length * 1e3}]]
+}
+
+proc ::busladder::report::picoseconds {value} {
+    return [format %.1f [expr {$value * 1e12}]]
+}
+
+proc ::busladder::report::trunk_header {} {
+    return [list "| wire | length (mm) | edge | sections | ladder delay | ladder slew | filament delay | filament slew | RC delay | RC slew | delay ratio | slew ratio |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+proc ::busladder::report::trunk_rows {results} {
+    set rows {}
+    foreach result $results {
+        foreach row [dict get $result rows] {
+            set cells [list [dict get $result wire] [millimetres [dict get $row length]] [dict get $row edge] [dict get $row sections]]
+            foreach variant $::busladder::trunk::variants {
+                foreach quantity {delay slew} {
+                    lappend cells [picoseconds [dict get $row ${variant}_$quantity]]
+                }
+            }
+            lappend cells [format %.4f [dict get $row delay_ratio]] [format %.4f [dict get $row slew_ratio]]
+            lappend rows "| [join $cells { | }] |"
+        }
+    }
+    return $rows
+}
+
+# capacitance of a receiver's input by charge over swing, beside its Liberty's
+proc ::busladder::report::receiver_text {charge} {
+    return [format "%.2f fF on the rise and %.2f fF on the fall by charge over swing, %.2f fF in its Liberty" \
+        [expr {[dict get $charge rise] * 1e15}] [expr {[dict get $charge fall] * 1e15}] [expr {[dict get $charge liberty] * 1e15}]]
+}
+
+# transient meshes of a driver's trunks
+proc ::busladder::report::mesh_lines {results} {
+    set lines [list "| wire | f_top (GHz) | reference branches | transient branches | transient error (%) | filament trunk seconds |" "|---|---|---|---|---|---|"]
+    foreach result $results {
+        if {![dict exists $result mesh]} continue
+        lappend lines [format "| %s | %.2f | %d | %d | %.3f | %s |" [dict get $result wire] [expr {[dict get $result top] / 1e9}] \
+            [dict get $result mesh reference_branches] [dict get $result mesh branches] [dict get $result mesh error] \
+            [figure [dict get $result seconds] %.1f]]
+    }
+    return $lines
+}
+
+proc ::busladder::report::trunk_log {outcome path} {
+    set driver [dict get $outcome driver]
+    set lines [list "Trunks of $driver at [dict get $outcome corner]." ""]
+    if {[dict get $outcome listed]} {
+        lappend lines "$driver has a miss row at this corner in the pending list and was not run."
+    } else {
+        lappend lines [format "The band of the sample ends at %.2f GHz and the driver's own f_top is %.2f GHz. The receiver is %s, whose input takes %s." \
+            [expr {[dict get $outcome band] / 1e9}] [expr {[dict get $outcome top] / 1e9}] [dict get $outcome receiver] \
+            [receiver_text [dict get $outcome receiver_capacitance]]] "" \
+            "The input is the physical ramp of [picoseconds [dict get [lindex [dict get $outcome results] 0] ramp]] ps. Delays in ps run from the driver's input at 50 percent to the receiver's input at 50 percent, and slews in ps are the receiver input's 20 to 80 percent time without derate. The edge is that of the receiver's input. Each ratio is |ladder - filament| / max(5 % of filament, 2 ps)." "" \
+            {*}[trunk_header] {*}[trunk_rows [dict get $outcome results]] "" {*}[mesh_lines [dict get $outcome results]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# trunks of the main job
+
+# the ladder's worse ratio of a row
+proc ::busladder::report::row_ratio {row} {
+    return [expr {max([dict get $row delay_ratio], [dict get $row slew_ratio])}]
+}
+
+# rows of a corner's trunks by driver, wire and length
+proc ::busladder::report::trunk_index {trunks} {
+    set index {}
+    foreach trunk $trunks {
+        foreach row [dict get $trunk rows] {
+            dict set index [dict get $trunk driver] [dict get $trunk wire] [dict get $row length] [dict get $row edge] $row
+        }
+    }
+    return $index
+}
+
+# a quantity of both far-end edges, rise then fall
+proc ::busladder::report::edge_pair {rows key {scale 1.0}} {
+    set values {}
+    foreach edge {rise fall} {
+        if {![dict exists $rows $edge]} {
+            return -
+        }
+        lappend values [format %.1f [expr {[dict get $rows $edge $key] * 1e12 * $scale}]]
+    }
+    return [join $values " / "]
+}
+
+proc ::busladder::report::trunk_pair_header {} {
+    return [list "| driver | wire | length (mm) | hd receiver | hd sections | hd delay | hd slew | hd RC delay | hd ratio | hdll receiver | hdll sections | hdll delay | hdll slew | hdll table slew | hdll RC delay | hdll ratio |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+# hd against hdll on the ladder, one row for each base cell, wire and length
+proc ::busladder::report::trunk_pair_rows {trunks} {
+    set index [trunk_index $trunks]
+    set facts {}
+    set order {}
+    foreach trunk $trunks {
+        set driver [dict get $trunk driver]
+        dict set facts $driver receiver [regsub {^sky130_fd_sc_\w+?__} [dict get $trunk receiver] ""]
+        if {[dict exists $trunk derate]} {
+            dict set facts $driver derate [dict get $trunk derate]
+        }
+        set key [list [regsub {^sky130_fd_sc_\w+?__} $driver ""] [dict get $trunk wire]]
+        if {$key ni $order} {
+            lappend order $key
+        }
+    }
+    set rows {}
+    foreach key $order {
+        lassign $key base wire
+        set lengths {}
+        foreach library $::busladder::drivers::libraries {
+            set cell [::busladder::drivers::name $library $base]
+            if {[dict exists $index $cell $wire]} {
+                lappend lengths {*}[dict keys [dict get $index $cell $wire]]
+            }
+        }
+        foreach length [lsort -real -unique $lengths] {
+            set cells [list $base $wire [millimetres $length]]
+            foreach library $::busladder::drivers::libraries {
+                set cell [::busladder::drivers::name $library $base]
+                if {![dict exists $index $cell $wire $length]} {
+                    lappend cells {*}[lrepeat [expr {$library eq "hdll" ? 7 : 6}] -]
+                    continue
+                }
+                set edges [dict get $index $cell $wire $length]
+                lappend cells [dict get $facts $cell receiver] [dict get [lindex [dict values $edges] 0] sections] \
+                    [edge_pair $edges ladder_delay] [edge_pair $edges ladder_slew]
+                if {$library eq "hdll"} {
+                    lappend cells [edge_pair $edges ladder_slew [expr {1.0 / [dict get $facts $cell derate]}]]
+                }
+                lappend cells [edge_pair $edges rc_delay] \
+                    [format %.4f [::tcl::mathfunc::max {*}[lmap row [dict values $edges] {row_ratio $row}]]]
+            }
+            lappend rows "| [join $cells { | }] |"
+        }
+    }
+    return $rows
+}
+
+# worst ratios of each driver at a corner, and the trunks that did not run
+proc ::busladder::report::trunk_worst_lines {corner trunks left} {
+    set lines {}
+    set drivers [lsort -unique [lmap trunk $trunks {dict get $trunk driver}]]
+    foreach driver $drivers {
+        set rows {}
+        set failed {}
+        set over {}
+        foreach trunk $trunks {
+            if {[dict get $trunk driver] ne $driver} continue
+            if {[dict get $trunk failure] ne ""} {
+                lappend failed "[dict get $trunk wire]: [dict get $trunk failure]"
+                continue
+            }
+            foreach row [dict get $trunk rows] {
+                lappend rows [dict merge $row [dict create wire [dict get $trunk wire]]]
+            }
+            foreach entry [dict get $trunk over] {
+                lappend over "[dict get $trunk wire] [millimetres [dict get $entry length]] mm"
+            }
+        }
+        set cells [list $corner $driver [llength $rows]]
+        foreach quantity {delay slew} {
+            if {[llength $rows]} {
+                set worst [::busladder::trunk::worst $rows ${quantity}_ratio]
+                lappend cells [format "%.4f (%s, %s mm, %s)" [dict get $worst ${quantity}_ratio] [dict get $worst wire] \
+                    [millimetres [dict get $worst length]] [dict get $worst edge]]
+            } else {
+                lappend cells -
+            }
+        }
+        lappend cells [expr {[llength $over] ? [join $over ", "] : "none"}] [expr {[llength $failed] ? [join $failed "; "] : "none"}]
+        lappend lines "| [join $cells { | }] |"
+    }
+    foreach driver $left {
+        lappend lines "| $corner | $driver | 0 | not run, listed or missed at this corner | - | - | - |"
+    }
+    return $lines
+}
+
+proc ::busladder::report::receiver_lines {corner trunk_corner} {
+    set lines {}
+    dict for {library entry} [dict get $trunk_corner receivers] {
+        lappend lines [format "| %s | %s | %.3f | %.3f | %.3f |" $corner [dict get $entry cell] \
+            [expr {[dict get $entry rise] * 1e15}] [expr {[dict get $entry fall] * 1e15}] [expr {[dict get $entry liberty] * 1e15}]]
+    }
+    return $lines
+}
+
+proc ::busladder::report::speed_line {corner trunk_corner} {
+    set speed [dict get $trunk_corner speed]
+    return [format "| %s | %s | %s | %s | %d | %d | %d | %.1f | %.1f | %.1f |" $corner [dict get $speed driver] [dict get $speed wire] \
+        [millimetres [dict get $speed length]] [dict get $speed sections] [dict get $speed ladder_branches] \
+        [dict get $speed reference_branches] [dict get $speed ladder_seconds] [dict get $speed reference_seconds] \
+        [expr {[dict get $speed reference_seconds] / [dict get $speed ladder_seconds]}]]
+}
+
+# transient meshes of a corner, the range of branches over the drivers of each wire
+proc ::busladder::report::mesh_summary {corner trunks} {
+    set found {}
+    foreach trunk $trunks {
+        if {![dict exists $trunk mesh]} continue
+        dict lappend found [dict get $trunk wire] [list [dict get $trunk mesh branches] [dict get $trunk mesh error] \
+            [dict get $trunk mesh reference_branches] [dict get $trunk top]]
+    }
+    set lines {}
+    foreach wire [lsort [dict keys $found]] {
+        set entries [dict get $found $wire]
+        set branches [lmap entry $entries {lindex $entry 0}]
+        set tops [lmap entry $entries {lindex $entry 3}]
+        lappend lines [format "| %s | %s | %d | %.2f to %.2f | %d to %d | %.3f |" $corner $wire [lindex $entries 0 2] \
+            [expr {[::tcl::mathfunc::min {*}$tops] / 1e9}] [expr {[::tcl::mathfunc::max {*}$tops] / 1e9}] \
+            [::tcl::mathfunc::min {*}$branches] [::tcl::mathfunc::max {*}$branches] \
+            [::tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 1}]]]
+    }
+    return $lines
+}
+
+proc ::busladder::report::trunk_section {corners} {
+    set lines [list "## Trunks" "" "Each trunk is driven at its near end by a driver that passed the kit comparison at the corner and has no miss row, and it ends at the input of a receiver, both extracted with R and C and on the kit's models as in the drivers bench. Both libraries take one physical input ramp of [format %.1f [expr {[lindex $::busladder::drivers::physical 0] / 0.6 * 1e12}]] ps, [format %g [expr {[lindex $::busladder::drivers::physical 0] * 1e12}]] ps from 20 to 80 percent. The wire is cut into sections by the β rule at the driver's own f_top, and the ladder as written in `models/<corner>/`, the transient filament mesh and the RC wire of DC resistance alone run in one deck, every length in one ngspice session. Delays run from the driver's input at 50 percent to the receiver's input at 50 percent, and slews are the receiver input's 20 to 80 percent time without derate, in ps. Each cell gives the rise and then the fall of the receiver's input. hdll's table slew is its slew divided by its derate. The ratio is the larger of the delay and slew ratios, |ladder - filament| / max(5 % of filament, 2 ps), over both edges." ""]
+    lappend lines "### Receivers" "" "The receiver is the clkbuf_4 of the driver's library where that cell has no miss row at the corner, and the inv_6 of the library elsewhere. Its input capacitance is taken by charge over swing, a [format %g [expr {$::busladder::cells::charge_ramp * 1e12}]] ps ramp held [format %g [expr {$::busladder::cells::charge_hold * 1e9}]] ns, beside its Liberty's pin capacitance." "" \
+        "| corner | receiver | rise (fF) | fall (fF) | Liberty (fF) |" "|---|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines {*}[receiver_lines [dict get $corner corner] [dict get $corner trunk_corner]]
+    }
+    lappend lines "" "### Worst ratios" "" "| corner | driver | rows | worst delay ratio | worst slew ratio | over 40 sections, not run | failed |" "|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines {*}[trunk_worst_lines [dict get $corner corner] [dict get $corner trunks] [dict get $corner trunks_left]]
+    }
+    lappend lines "" "### Transient meshes" "" "The transient mesh of each trunk is the coarsest folded mesh whose R and L lie within 1 percent of the accepted reference mesh up to its driver's f_top. Each row gives the range over the drivers of a wire." "" \
+        "| corner | wire | reference branches | f_top (GHz) | transient branches | worst mesh error (%) |" "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines {*}[mesh_summary [dict get $corner corner] [dict get $corner trunks]]
+    }
+    lappend lines "" "### Speed" "" "Wall time of the ladder trunk against the trunk of the reference mesh itself, each alone in an ngspice session with both edges, driven by the fastest driver of the corner. This is a benchmark of one run, not a timed test." "" \
+        "| corner | driver | wire | length (mm) | sections | ladder branches | reference branches | ladder (s) | reference (s) | reference over ladder |" "|---|---|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines [speed_line [dict get $corner corner] [dict get $corner trunk_corner]]
+    }
+    foreach corner $corners {
+        lappend lines "" "### hd against hdll at [dict get $corner corner]" "" {*}[trunk_pair_header] {*}[trunk_pair_rows [dict get $corner trunks]]
+    }
+    lappend lines ""
     return $lines
 }

@@ -6,6 +6,7 @@ package require busladder::band
 package require busladder::filament
 package require busladder::ladder
 package require busladder::peer
+package require busladder::drivers
 
 namespace eval ::busladder::study {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -19,9 +20,10 @@ namespace eval ::busladder::study {
     }
     variable main_widths {2e-6 10e-6}
 
+    # drivers of the sample's band, each with the receiver of its edge
     variable drivers {
-        {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4}
-        {sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hdll__clkbuf_4}
+        {sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4}
+        {sky130_fd_sc_hdll__inv_6 sky130_fd_sc_hdll__clkbuf_4}
     }
 
     variable bound_pct 5.0
@@ -172,7 +174,9 @@ proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     set tops {}
     foreach pair $pairs {
         lassign $pair driver receiver
-        set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver]]
+        set pins [dict merge [::busladder::drivers::pins $driver] \
+            [dict create sense [dict get [::busladder::drivers::setup $driver $name] sense]]]
+        set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver] $pins]
         dict set edges $driver $edge
         lappend tops [dict get $edge f_top]
     }
@@ -558,9 +562,11 @@ proc ::busladder::study::progress {stage wire corner result seconds} {
 }
 
 # pending rows by key
-proc ::busladder::study::pending {} {
+proc ::busladder::study::pending {{path ""}} {
     variable root
-    set path [file join $root signoff pending]
+    if {$path eq ""} {
+        set path [file join $root signoff pending]
+    }
     set rows {}
     if {![file exists $path]} {
         return $rows
