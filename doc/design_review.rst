@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, and row 46 was found in the trunks of run 20261220m. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 5
      - Transient filament mesh fixed at 32 filaments is 3.7 percent off in R at f_top.
      - high
-     - The transient mesh is the smallest folded mesh within 1 percent of the reference.
-     - Not built yet (trunks).
+     - The transient mesh of each trunk is the mesh with the fewest branches whose R and L lie within 1 percent of the accepted reference mesh over the band of the trunk's own driver, chosen in one AC run from meshes coarsened by 1.15 at a time.
+     - Trunk benches, which print each mesh and its error. met4 2 µm takes 16 of the reference's 110 branches at 0.51 to 0.81 percent and met5 3.2 µm 36 of 120 at 0.67 to 0.92 percent, behind both inv_6 at every corner (sign-off run on the CI sample at the commit that added the trunks). The trunk table of run 20261220m gives every wire of the main sample.
    * - 6
      - Driver edges compared at 10 to 90 percent pass hdll buf_8 where like-for-like thresholds fail it.
      - high
@@ -212,3 +212,33 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - low
      - None needed. An exponential edge with the table's 20 to 80 percent time and the ramp's 50 percent crossing reads slower on 54 of the 56 tables probed, by up to 26.88 points, and faster by less than 0.5 point on the other two, so the linear ramp stays.
      - ``tests/drivers.test`` (drivers-6.3, the RC stage behind exponential edges against the response by hand within 0.5 percent; drivers-6.4 and drivers-6.5); causes of the main job, run 20261220l.
+   * - 41
+     - One table index for both libraries. hdll's table value is its 20 to 80 percent time divided by 0.75, so an index of 100 ps gives hdll a 125 ps ramp against hd's 166.7 ps and reads the same output edge 33 percent longer. hd buf_8 at tt_025C_1v80 read a 87.0 ps rise transition against hdll's 129.5 ps, which is 97.1 ps from 20 to 80 percent.
+     - high
+     - Every comparison of the twins drives both with one full-swing ramp of 166.7 ps, 100 ps from 20 to 80 percent, an index of 100 ps in hd and 133.3 ps in hdll. The drivers' shared point and the trunks report 50 percent delays and 20 to 80 percent times without derate, with hdll's table value beside them.
+     - ``tests/drivers.test`` (drivers-10.1 to drivers-10.7, the ramp, the index and hdll's table value of a 75 ps time by hand); ``tests/report.test`` (report-5.1 to report-5.3 and report-6.1, the hd against hdll tables with hdll's table value); the drivers and trunk tables of run 20261220m.
+   * - 42
+     - CI trunks at the inv_6 band. 5 mm of met5 3.2 µm needs 36 filament branches and 30 sections at 43.4 GHz, and met5 10 µm 84 branches and 29 sections, which would take CI near 59 minutes on two cores.
+     - high
+     - The CI trunks run on met4 2 µm and met5 3.2 µm at 1.5 mm and 5 mm, and met5 10 µm runs in the main job only. Each trunk's mesh and sections follow its own driver's f_top.
+     - ``.ci/run`` on a clean clone pinned to two cores in 1595 s, 721 s of it the spec rows and 722 s the faults, at the commit that added the trunks; the session times in each trunk bench's log and the run times of report 20261220m.
+   * - 43
+     - Stop times taken from buf_8. inv_6 is 18 to 25 percent weaker than buf_8, so its 5 mm trunk settles later at ss_n40C_1v44 than the spacing taken from hdll buf_8, and the deck's 1 percent check would fail the CI run.
+     - medium
+     - The edge spacing of each trunk comes from its own driver's kit tables at the physical ramp and the trunk's whole capacitance, by the rule of the kit comparison, with four times the wire's own R ℓ · C ℓ added. The 1 percent check stays in the deck, and a far end off its rail fails the run with no number.
+     - ``tests/trunks.test`` (trunks-7.1, a far end 1.5 percent short of its rail when the next edge begins fails the run; trunks-7.2, one 0.5 percent short passes); both trunk benches at ss_n40C_1v44 in the sign-off run.
+   * - 44
+     - Both clkbuf_4 are listed at ss_n40C_1v44 while the plan kept them as trunk receivers there, so the hd against hdll trunks at ss ended at a cell that the record leaves out.
+     - low
+     - A receiver must have passed at its corner. It is the clkbuf_4 of the driver's library where that cell has no miss row at the corner, and the inv_6 of the library elsewhere. The bench reads ``signoff/pending``, a cell's miss row of any other form than ``miss:CELL/CORNER`` with a reason stops it, and the report names the receiver and gives its input capacitance by charge over swing beside the Liberty's.
+     - ``tests/trunks.test`` (trunks-3.1 to trunks-3.6, a miss at the corner, one at another corner only, both clkbuf_4 listed, every receiver listed, three garbled lists, a listed driver left out in both orders; trunks-5.1, a plain 10 fF receiver by charge over swing). In the sign-off run both trunk benches end at the inv_6 of their library at ss_n40C_1v44, which takes 14.02 fF in hd and 14.33 fF in hdll by charge over swing against 11.52 and 11.65 fF in the Liberty.
+   * - 45
+     - Paths off the kit's tables. hdll inv_6 on 5 mm of met5 10 µm puts 709 fF on a pin whose max_capacitance is 543 fF at tt_025C_1v80, so OpenSTA would time it by extrapolation.
+     - low
+     - Before a path runs, the driver's load must lie within max_capacitance and each receiver's input transition within max_transition at that corner, and a path outside is listed with its load.
+     - Not built yet (paths).
+   * - 46
+     - The trunk rows pass a wire without inductance. Held to the filament wire by the same bound, the RC wire of DC resistance alone reads an error ratio of at most 0.31, on the slew of hd buf_8 on met4 0.3 µm at 1.5 mm at ff_100C_1v95, because the driver's output resistance dwarfs the wire's.
+     - medium
+     - None in the trunk bench, whose bound is the specification's. The report prints the RC wire's worst ratio beside the ladder's for every driver and corner, so that the margin is read for what it is. The ladder's R and L stay held by the ladder bench over the band, and the inductance cost of the timed paths is to state where the wire's inductance matters.
+     - The Worst ratios table of report 20261220m; ``tests/report.test`` (report-6.1 and report-6.2, the trunk table).

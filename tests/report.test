@@ -142,6 +142,31 @@ namespace eval ::report_test {
     } -cleanup {
         set ::busladder::drivers::physical $saved
     } -result {{{a full swing of 166.7 ps (100 ps from 20 to 80 percent), into 50 fF}} {{a full swing of 125.0 ps (75 ps from 20 to 80 percent), into 20 fF}}}
+
+    # trunks
+
+    # hdll's 97.1 ps from 20 to 80 percent over its derate of 0.75 is 129.5 ps in its table
+    test report-6.1 {the trunk table sets hd against hdll per edge, with hdll's table slew and the worse ratio} -body {
+        set rows [list [dict create length 5e-3 edge rise sections 30 ladder_delay 715.6e-12 ladder_slew 935.6e-12 \
+                rc_delay 715.7e-12 delay_ratio 0.2 slew_ratio 0.1] \
+            [dict create length 5e-3 edge fall sections 30 ladder_delay 330.3e-12 ladder_slew 394.3e-12 \
+                rc_delay 330.4e-12 delay_ratio 0.05 slew_ratio 0.3]]
+        set other [list [dict create length 5e-3 edge fall sections 29 ladder_delay 341.0e-12 ladder_slew 97.1e-12 \
+                rc_delay 341.1e-12 delay_ratio 0.01 slew_ratio 0.02] \
+            [dict create length 5e-3 edge rise sections 29 ladder_delay 720.0e-12 ladder_slew 950.0e-12 \
+                rc_delay 720.2e-12 delay_ratio 0.4 slew_ratio 0.03]]
+        set trunks [list \
+            [dict create driver sky130_fd_sc_hdll__inv_6 receiver sky130_fd_sc_hdll__clkbuf_4 wire met5_w3p2 derate 0.75 rows $other] \
+            [dict create driver sky130_fd_sc_hd__inv_6 receiver sky130_fd_sc_hd__inv_6 wire met5_w3p2 derate 1.0 rows $rows]]
+        ::busladder::report::trunk_pair_rows $trunks
+    } -result {{| inv_6 | met5_w3p2 | 5 | inv_6 | 30 | 715.6 / 330.3 | 935.6 / 394.3 | 715.7 / 330.4 | 0.3000 | clkbuf_4 | 29 | 720.0 / 341.0 | 950.0 / 97.1 | 1266.7 / 129.5 | 720.2 / 341.1 | 0.4000 |}}
+
+    test report-6.2 {a driver of one library alone leaves dashes for the other} -body {
+        set rows [list [dict create length 1.5e-3 edge rise sections 9 ladder_delay 1e-10 ladder_slew 2e-10 \
+            rc_delay 1e-10 delay_ratio 0.0 slew_ratio 0.0]]
+        ::busladder::report::trunk_pair_rows [list [dict create driver sky130_fd_sc_hd__buf_8 \
+            receiver sky130_fd_sc_hd__clkbuf_4 wire met4_w2 derate 1.0 rows $rows]]
+    } -result {{| buf_8 | met4_w2 | 1.5 | clkbuf_4 | 9 | - | - | - | 0.0000 | - | - | - | - | - | - | - |}}
 }
 
 namespace delete ::report_test

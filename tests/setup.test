@@ -86,6 +86,36 @@ namespace eval ::setup_test {
         lassign [busladder $command {run --name ../elsewhere}] status message
         list $status [string match "busladder: the run name '../elsewhere' must be *" $message]
     } -result {1 1}
+
+    # report of a finished run
+
+    test setup-4.1 {the report of a run without a work folder fails and writes nothing} -body {
+        lassign [busladder $command [list report --name $run]] status message
+        list $status $message [file exists [file join $root reports $run]]
+    } -result [list 1 "busladder: no work folder of a run named '$run'" 0]
+
+    test setup-4.2 {the report of a run whose work folder is not finished fails and writes nothing} -setup {
+        file mkdir [file join $root work $run]
+    } -body {
+        lassign [busladder $command [list report --name $run]] status message
+        list $status [string match "busladder: run $run is not finished: *run.dict is missing*" $message] \
+            [file exists [file join $root reports $run]]
+    } -cleanup {
+        file delete -force [file join $root work $run]
+    } -result {1 1 0}
+
+    test setup-4.3 {a report that exists is not written again} -setup {
+        file mkdir [file join $root work 20261220]
+        set before [lmap path [glob -directory [file join $root reports 20261220] *] {list [file tail $path] [file mtime $path] [file size $path]}]
+    } -body {
+        lassign [busladder $command {report --name 20261220}] status message
+        list $status $message \
+            [expr {[lmap path [glob -directory [file join $root reports 20261220] *] {list [file tail $path] [file mtime $path] [file size $path]}] eq $before}]
+    } -cleanup {
+        if {![llength [glob -nocomplain -directory [file join $root work 20261220] *]]} {
+            file delete [file join $root work 20261220]
+        }
+    } -result {1 {busladder: the report of run 20261220 exists and is not written again} 1}
 }
 
 cleanupTests

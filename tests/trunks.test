@@ -275,6 +275,61 @@ namespace eval ::trunks_test {
     } -returnCodes error -result {trunk: no wire variant 'lumped'}
 }
 
+namespace eval ::trunks_test {
+
+    # the band's edge
+
+    test trunks-9.1 {the band's edge drives inv_6 through its own pins and a cell outside the twelve from A to X} -body {
+        set found [::busladder::study::edge_pins sky130_fd_sc_hd__inv_6 tt_025C_1v80]
+        list [dict get $found input] [dict get $found output] [dict get $found sense] \
+            [dict get [::busladder::study::edge_pins sky130_fd_sc_hd__nand2_4 tt_025C_1v80] sides] \
+            [::busladder::study::edge_pins sky130_fd_sc_hd__buf_1 tt_025C_1v80]
+    } -result {A Y negative {B 1} {input A output X sense positive sides {}}}
+
+    test trunks-9.2 {the sample's band is that of the inv_6 pair} -body {
+        lmap pair $::busladder::study::drivers {lindex $pair 0}
+    } -result {sky130_fd_sc_hd__inv_6 sky130_fd_sc_hdll__inv_6}
+}
+
+namespace eval ::trunks_test {
+
+    # a finished run's trunks
+
+    # a run folder of one corner with three trunks of two drivers, as the main job leaves it
+    proc run_folder {} {
+        variable work
+        set root [file join $work run]
+        set corner [file join $root tt_025C_1v80]
+        file mkdir [file join $corner trunks corner]
+        set results [list [dict create cell sky130_fd_sc_hd__inv_6 passed 1] [dict create cell sky130_fd_sc_hd__buf_8 passed 0]]
+        set handle [open [file join $corner result.dict] w]
+        puts $handle [dict create corner tt_025C_1v80 drivers [dict create results $results]]
+        close $handle
+        set handle [open [file join $corner trunks corner result.dict] w]
+        puts $handle {speed {driver sky130_fd_sc_hd__inv_6}}
+        close $handle
+        foreach {driver wire} {hd__inv_6 met4_w2 hd__inv_6 met5_w3p2 hdll__inv_6 met4_w2} {
+            file mkdir [file join $corner trunks $driver $wire]
+            set handle [open [file join $corner trunks $driver $wire result.dict] w]
+            puts $handle [dict create driver sky130_fd_sc_$driver wire $wire]
+            close $handle
+        }
+        return $root
+    }
+
+    test trunks-10.1 {every trunk of a corner is gathered, with the corner's own task and the drivers left out} -body {
+        set result [lindex [::busladder::bench::gathered [run_folder] tt_025C_1v80 {}] 0]
+        list [lmap trunk [dict get $result trunks] {list [dict get $trunk driver] [dict get $trunk wire]}] \
+            [dict get $result trunk_corner speed driver] [dict get $result trunks_left]
+    } -result {{{sky130_fd_sc_hd__inv_6 met4_w2} {sky130_fd_sc_hd__inv_6 met5_w3p2} {sky130_fd_sc_hdll__inv_6 met4_w2}} sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__buf_8}
+
+    test trunks-10.2 {a corner without its own task's result fails} -body {
+        set root [run_folder]
+        file delete [file join $root tt_025C_1v80 trunks corner result.dict]
+        ::busladder::bench::gathered $root tt_025C_1v80 {}
+    } -returnCodes error -result {study: result.dict is missing}
+}
+
 foreach {name value} $::trunks_test::saved {
     set ::env($name) $value
 }

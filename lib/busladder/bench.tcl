@@ -906,3 +906,20 @@ proc ::busladder::bench::trunk_corner {corner study driver metal width length ro
 proc ::busladder::bench::ladder_branches {path} {
     return [llength [regexp -all -inline -line {^R\S+ } [::busladder::study::slurp $path]]]
 }
+
+# results of a finished run's corners, each with every trunk found in its folder
+# the drivers left out of the trunks are worked out again from the corner's results and the listed cells.
+proc ::busladder::bench::gathered {work names listed} {
+    set results {}
+    foreach name $names {
+        set result [::busladder::study::slurp [file join $work $name result.dict]]
+        set folder [file join $work $name trunks]
+        dict set result trunks [lmap path [lsort [glob -nocomplain -directory $folder -- */*/result.dict]] {
+            ::busladder::study::slurp $path
+        }]
+        dict set result trunk_corner [::busladder::study::slurp [file join $folder corner result.dict]]
+        dict set result trunks_left [lindex [trunk_drivers $result $listed $name] 1]
+        lappend results $result
+    }
+    return $results
+}

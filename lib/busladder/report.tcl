@@ -679,11 +679,15 @@ proc ::busladder::report::slab_lines {outcome} {
             [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
 }
 
-proc ::busladder::report::write {corners slab loops folder run sample wall work command} {
+proc ::busladder::report::write {corners slab loops folder run sample wall work command {origin ""}} {
     file mkdir $folder
     set candidates [file join work $run candidates.md]
     set lines [list "# busladder run $run" ""]
-    lappend lines "Produced by `$command` as run $run, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
+    set made "Produced by `$command` as run $run"
+    if {$origin ne ""} {
+        set made "Written by `$command` from the work files of run $run, which `$origin` made"
+    }
+    lappend lines "$made, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
 
     lappend lines "## Drivers" "" "Every driver is simulated from the kit's layout extracted as a resistor network carrying the capacitors of the extraction with capacitance only, on the kit's ngspice models of the corner's process, and compared with the kit's tables at a 3 x 3 grid inside each table and one point off the grid. The medians are of the absolute errors in percent, and each table's signed median stands beside it in brackets, positive where ngspice is slower than the table. A driver whose median, or the median of any one of its four tables, misses 10 percent, or whose output does not settle, is left out of the corner's band. The output stage gives the summed widths of the NMOS and PMOS on the output net. A three-state output is also switched off and its capacitance measured by charge over swing, with the input low and high, the least and greatest of those four values standing beside the Liberty's pin capacitance." ""
     foreach corner $corners {
@@ -822,12 +826,11 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         }
         if {[dict exists $corner trunks]} {
             foreach trunk [dict get $corner trunks] {
+                if {![llength [dict get $trunk rows]]} continue
                 set prefix trunk.[regsub {^sky130_fd_sc_} [dict get $trunk driver] ""].[dict get $trunk wire]
-                foreach row [dict get $trunk rows] {
-                    set label [millimetres [dict get $row length]]mm.[dict get $row edge]
-                    foreach key {ladder_delay ladder_slew filament_delay filament_slew rc_delay rc_slew delay_ratio slew_ratio sections} {
-                        lappend rows "$name,$prefix.$label.$key,[dict get $row $key]"
-                    }
+                set found [lmap row [dict get $trunk rows] {dict merge $row [dict create rc_ratio [rc_ratio $row]]}]
+                foreach key {delay_ratio slew_ratio rc_ratio} {
+                    lappend rows "$name,$prefix.$key,[dict get [::busladder::trunk::worst $found $key] $key]"
                 }
             }
         }
@@ -890,7 +893,7 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
             foreach trunk [dict get $corner trunks] {
                 set trunk_seconds [expr {$trunk_seconds + [dict get $trunk seconds_total]}]
             }
-            lappend lines [format "| %s | trunks, %d drivers on wires | %.1f |" $name [llength [dict get $corner trunks]] $trunk_seconds]
+            lappend lines [format "| %s | trunks, %d of a driver on a wire | %.1f |" $name [llength [dict get $corner trunks]] $trunk_seconds]
             lappend lines [format "| %s | receivers and the speed benchmark | %.1f |" $name [dict get $corner trunk_corner seconds]]
             set total [expr {$total + $trunk_seconds + [dict get $corner trunk_corner seconds]}]
         }
@@ -998,6 +1001,12 @@ proc ::busladder::report::row_ratio {row} {
     return [expr {max([dict get $row delay_ratio], [dict get $row slew_ratio])}]
 }
 
+# the RC wire's worse ratio of a row, held to the filament wire as the ladder is
+proc ::busladder::report::rc_ratio {row} {
+    return [expr {max([::busladder::trunk::ratio [dict get $row rc_delay] [dict get $row filament_delay]], \
+        [::busladder::trunk::ratio [dict get $row rc_slew] [dict get $row filament_slew]])}]
+}
+
 # rows of a corner's trunks by driver, wire and length
 proc ::busladder::report::trunk_index {trunks} {
     set index {}
@@ -1090,17 +1099,17 @@ proc ::busladder::report::trunk_worst_lines {corner trunks left} {
                 continue
             }
             foreach row [dict get $trunk rows] {
-                lappend rows [dict merge $row [dict create wire [dict get $trunk wire]]]
+                lappend rows [dict merge $row [dict create wire [dict get $trunk wire] rc_ratio [rc_ratio $row]]]
             }
             foreach entry [dict get $trunk over] {
                 lappend over "[dict get $trunk wire] [millimetres [dict get $entry length]] mm"
             }
         }
         set cells [list $corner $driver [llength $rows]]
-        foreach quantity {delay slew} {
+        foreach key {delay_ratio slew_ratio rc_ratio} {
             if {[llength $rows]} {
-                set worst [::busladder::trunk::worst $rows ${quantity}_ratio]
-                lappend cells [format "%.4f (%s, %s mm, %s)" [dict get $worst ${quantity}_ratio] [dict get $worst wire] \
+                set worst [::busladder::trunk::worst $rows $key]
+                lappend cells [format "%.4f (%s, %s mm, %s)" [dict get $worst $key] [dict get $worst wire] \
                     [millimetres [dict get $worst length]] [dict get $worst edge]]
             } else {
                 lappend cells -
@@ -1110,7 +1119,7 @@ proc ::busladder::report::trunk_worst_lines {corner trunks left} {
         lappend lines "| [join $cells { | }] |"
     }
     foreach driver $left {
-        lappend lines "| $corner | $driver | 0 | not run, listed or missed at this corner | - | - | - |"
+        lappend lines "| $corner | $driver | 0 | not run, listed or missed at this corner | - | - | - | - |"
     }
     return $lines
 }
@@ -1160,7 +1169,8 @@ proc ::busladder::report::trunk_section {corners} {
     foreach corner $corners {
         lappend lines {*}[receiver_lines [dict get $corner corner] [dict get $corner trunk_corner]]
     }
-    lappend lines "" "### Worst ratios" "" "| corner | driver | rows | worst delay ratio | worst slew ratio | over 40 sections, not run | failed |" "|---|---|---|---|---|---|---|"
+    lappend lines "" "### Worst ratios" "" "The last ratio column holds the RC wire to the filament wire by the same bound, the larger of its delay and slew ratios. It shows how much of the trunks' agreement the wire's inductance decides." "" \
+        "| corner | driver | rows | worst delay ratio | worst slew ratio | RC wire, worst ratio | over 40 sections, not run | failed |" "|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         lappend lines {*}[trunk_worst_lines [dict get $corner corner] [dict get $corner trunks] [dict get $corner trunks_left]]
     }

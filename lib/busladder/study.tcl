@@ -174,13 +174,23 @@ proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     set tops {}
     foreach pair $pairs {
         lassign $pair driver receiver
-        set pins [dict merge [::busladder::drivers::pins $driver] \
-            [dict create sense [dict get [::busladder::drivers::setup $driver $name] sense]]]
+        set pins [edge_pins $driver $name]
         set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver] $pins]
         dict set edges $driver $edge
         lappend tops [dict get $edge f_top]
     }
     return [dict create top [greatest $tops "driver f_top"] edges $edges]
+}
+
+# pins of a driver's edge
+# one of the twelve drivers is driven through its own pins and side inputs, and any other cell from A to X.
+proc ::busladder::study::edge_pins {driver corner} {
+    try {
+        set pins [::busladder::drivers::pins $driver]
+    } trap {BUSLADDER DRIVERS} {} {
+        return [::busladder::cells::buffer_pins]
+    }
+    return [dict merge $pins [dict create sense [dict get [::busladder::drivers::setup $driver $corner] sense]]]
 }
 
 # sample wires by name of the sample

@@ -188,8 +188,9 @@ proc ::busladder::trunk::transient_mesh {wire top folder} {
     variable coarsening
     lassign [list [dict get $wire width] [dict get $wire thickness] [dict get $wire height]] w t h
     set sigma [dict get $wire sigma]
-    set smallest [::busladder::filament::accepted $w $t $h]
-    set reference [::busladder::filament::mesh $w $t $h $smallest]
+    set accepted [reference_mesh $wire]
+    set smallest [dict get $accepted smallest]
+    set reference [dict get $accepted bars]
 
     set subckts [list reference [dict get [::busladder::filament::subckt reference $reference $sigma] text]]
     set meshes {}
@@ -214,7 +215,7 @@ proc ::busladder::trunk::transient_mesh {wire top folder} {
     set sets [::busladder::band::sets $top]
     set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
     set responses [::busladder::filament::impedance $folder meshes $subckts $frequencies]
-    set chosen [dict create name reference bars $reference smallest $smallest error 0.0]
+    set chosen [dict remove $accepted branches]
     dict for {name mesh} $meshes {
         set found [::busladder::study::errors [dict get $responses $name] [dict get $responses reference] $frequencies]
         set error [expr {max(abs([dict get $found r]), abs([dict get $found l]))}]
@@ -379,7 +380,6 @@ proc ::busladder::trunk::control_lines {deck k label sense vdd thresholds varian
 proc ::busladder::trunk::run {driver receiver corner models netlist wire capacitance ladder top lengths folder {options {}}} {
     variable start
     variable steps_per_ramp
-    variable most_sections
     file mkdir $folder
     set folder [file normalize $folder]
     set vdd [dict get $models vdd]

@@ -14,7 +14,7 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | reduced ladder | `ladder` | cross-section, metal table, f_top | ladder subcircuit |
 | exponential peer | `peer` | cross-section, metal table, band | R(f) and L(f) per metre |
 | loop extraction | `levy`, `loops` | reference R(f) and L(f), Table I | passive R, L and K loop subcircuit |
-| trunk sections | `trunk` | R and L at f_top, metal table, trunk lengths | section count a trunk |
+| trunks | `trunk` | driver and receiver netlists, written ladder, metal table, the driver's f_top | far-end delay and slew on the ladder, filament and RC wires |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
 The base packages are `tech`, `models` (the device model lines), `liberty` (the kit's Liberty, its tables and their lookup), `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
@@ -76,9 +76,9 @@ Each point holds the input high and then low for the input ramp, twice the table
 
 The error of a delay or transition is (ngspice − table) / |table| in percent, since a slow input into a light load gives a negative delay at ff_100C_1v95. A cell's median is that of the absolute errors of its four tables over the ten points, and each table has its own median. Each table's signed median, the median of the errors with their signs, is reported beside it, so that a table read slow is told apart from one read fast. The two can differ widely. hd buf_8's fall_transition reads slow at light loads and fast at heavy ones, so its median of magnitudes stands well above its signed median. A cell whose median, or the median of any one table, is above 10 percent, or that has an unsettled point, misses at that corner. It is left out of every later study there and must stand in `signoff/pending` as `miss:CELL/CORNER` with the figure that missed. A table matters on its own because a path adds arcs. hd clkbuf_4 reads its median within the bound at ss_n40C_1v44 while its cell_fall misses (shared design review, row 24).
 
-### Shared point and output stage
+### Physical ramp and output stage
 
-A further point, 100 ps into 50 fF by each library's own definition of its input transition, sets hd and hdll side by side in the report. It is compared with the tables too and counts in no median. The output stage of a driver is the sum of the widths of the NMOS and of the PMOS on its output net in the extracted netlist.
+A further point sets hd and hdll side by side in the report on one physical input ramp. The libraries define a transition differently, so one table index would give hdll a ramp 25 percent shorter than hd's and read the same output edge 33 percent longer. The point therefore takes one full-swing ramp of 166.7 ps, 100 ps from 20 to 80 percent, in both libraries, which is an index of 100 ps in hd and 133.3 ps in hdll, into 50 fF. The hd against hdll table gives its 50 percent delays and the output's 20 to 80 percent times without derate, with hdll's table value, that time divided by 0.75, in brackets. The point is compared with the tables too and counts in no median. The trunks take the same ramp. The output stage of a driver is the sum of the widths of the NMOS and of the PMOS on its output net in the extracted netlist.
 
 ### Switched-off output
 
@@ -102,7 +102,7 @@ Gates on a supply or a side input are static and are not stepped. A side state t
 
 ## Band
 
-f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each loaded by a clkbuf_4 input of its own library plus 2 fF and driven by the smallest input transition of its library's tables. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 291.8 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220k). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, and a driver whose edge fails there is a miss of that driver with the reason. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll buf_8, as the CI sample's drivers. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
+f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each driven through its own pins and side inputs by the smallest input transition of its library's tables and loaded by a clkbuf_4 input of its own library plus 2 fF. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 291.8 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220k). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, and a driver whose edge fails there is a miss of that driver with the reason. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll inv_6, the drivers of the CI trunks, whose edges are the fastest of the twelve. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
 
 ## Filament reference
 
@@ -214,9 +214,46 @@ A model file is never replaced by one made for another f_top. Before a writer wr
 
 A bench that holds a written model to a bound solves the file as written. It includes the file from `models/<corner>/`, places the subcircuit at lengths of 1 mm and 3.7 mm, and divides the solved impedance by the length. A value left per metre is right at 1 m and 1000 times too large at 1 mm, and a wrong length factor that passes at one length fails at the other. Each length must be a plain decimal number of metres, because ngspice reads `1e-3x` or `1mm` as 1e-3 without a word. A file that holds no subcircuit or more than one, and two files that define the same subcircuit, stop the solve.
 
-## Trunk sections
+## Trunks
 
-A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of the wavelength on the wire at f_top. β is the phase constant Im sqrt((R + jωL) · jωC), taken from the reference's R and L at f_top and from the capacitance C = CPERSQDIST · w + 2 · EDGECAPACITANCE of the technology LEF. On the narrow wires R exceeds ωL, and β is then larger than ω sqrt(LC), so a wavelength in the oxide would give too few sections. A trunk that needs more than 40 sections is listed and not run. The ladder bench log and the report give the count for each trunk length of the specification (0.75, 1.5, 3 and 5 mm).
+A trunk is a driver at the near end of a wire and a receiver at its far end, both extracted with R and C and simulated on the kit's models as in the drivers bench. The wire runs in three variants side by side in one deck, each behind its own copy of the driver and ahead of its own copy of the receiver, all driven by one input source.
+
+| variant | series model of a section | role |
+|---|---|---|
+| ladder | the ladder as written in `models/<corner>/`, included from its file | the product |
+| filament | the transient filament mesh | the reference of the trunk rows |
+| RC | the DC resistance ℓ / (σ w t) alone | the wire without inductance |
+
+### Sections
+
+A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of the wavelength on the wire at the f_top of its own driver. β is the phase constant Im sqrt((R + jωL) · jωC), taken from the reference's R and L at that f_top and from the capacitance C = CPERSQDIST · w + 2 · EDGECAPACITANCE of the technology LEF. On the narrow wires R exceeds ωL, and β is then larger than ω sqrt(LC), so a wavelength in the oxide would give too few sections. Each section carries C ℓ / N, half at each end. A trunk that needs more than 40 sections is listed and not run. The ladder bench log and the report give the count at the band for each trunk length (0.75, 1.5, 3 and 5 mm).
+
+### Transient mesh
+
+The filament wire takes the transient mesh of its driver. The accepted mesh of the reference is coarsened by 1.15 in its smallest cell at a time, and every coarser mesh is solved beside the accepted one in one AC run over the band of the driver's own f_top. The transient mesh is the one with the fewest branches whose R and L lie within 1 percent of the accepted mesh's at every frequency of that band, so only the fastest drivers pay for the finest mesh. A mesh whose inductance matrix fails its Cholesky check is passed over. The bench log and the report give each mesh's branches and error.
+
+### Receivers
+
+The receiver is the clkbuf_4 of the driver's library where that cell has no `miss:CELL/CORNER` row at the corner in `signoff/pending`, and the inv_6 of the library elsewhere. Every bench reads the list, since signoff runs each bench in a folder of its own. A driver with a miss row at a corner is not run there and stays listed. A cell's miss row must name a corner of the specification after a slash and give a reason, and any other form of it stops the bench, so that a row typed wrong cannot let a cell through. The trunk ends at the receiver's input, so the receiver's output drives nothing. The receiver's input capacitance is measured by charge over swing, as the switched-off output is, and printed beside its Liberty pin capacitance.
+
+### Settling
+
+Both edges run in one transient. The input is the physical ramp of 166.7 ps, held high and then low for the same spacing. The spacing follows the driver's kit tables at the physical ramp and the trunk's whole capacitance, C ℓ and the receiver's Liberty pin capacitance, by the rule of the kit comparison (the ramp, twice the delay and four output ramps), with four times the wire's own R ℓ · C ℓ added, since the far end lags the lumped load of the tables. The deck reads the far end of each variant where the input's fall begins and at the end of the run. A far end more than 1 percent of the supply from its rail prints an error line, which fails the run, and no number of that driver and wire is kept. The time step is at most a fortieth of the ramp, and the filament decks run with `.options klu`.
+
+### Measurements
+
+| figure | definition |
+|---|---|
+| delay | from the driver's input at 50 percent to the receiver's input at 50 percent |
+| slew | the receiver input's 20 to 80 percent time, without derate |
+| hdll table slew | the slew divided by hdll's `slew_derate_from_library`, 0.75 |
+| error ratio | \|ladder − filament\| / max(5 percent of filament, 2 ps), for the delay and the slew of each edge |
+
+The edges are named after the receiver's input, so an inverting driver's rising input gives a falling trunk. ngspice measures each figure in the control section of the session. The lengths run one after the other in one ngspice session for each driver, wire and corner, each loaded from a deck file of its own. A measure that finds no crossing fails the run. The ladder is tuned on frequencies alone, so no trunk length was seen by its fit.
+
+### Speed benchmark
+
+The main job times, at each corner, the ladder trunk against the trunk of the reference's accepted mesh itself, the model that the ladder replaces. Each runs alone, with both edges, in a session of its own, driven by the fastest driver of the corner on 1.5 mm of met5 3.2 µm. The ratio of the two wall times is a benchmark of one run, not a timed test.
 
 ## A user's wire
 
@@ -228,7 +265,7 @@ A trunk is cut into equal sections no longer than 2π / (20 β), a twentieth of 
 | `--width` | a decimal number with the unit `um` or `mm` (7.5um) | required |
 | `--length` | a decimal number with the unit `um` or `mm` (4.2mm) | required |
 | `--corner` | a corner of the specification | every corner |
-| `--driver` | a cell of sky130_fd_sc_hd or sky130_fd_sc_hdll with the input A and the output X | the hd and hdll buf_8 |
+| `--driver` | a cell of sky130_fd_sc_hd or sky130_fd_sc_hdll with the input A and the output X | the hd and hdll inv_6 |
 | `--name` | the run's name, as for `run` | the date with the next free letter |
 
 Thickness, height and conductivity come from the kit as for the sample wires. f_top is that of the study's drivers at the corner, or that of the named driver, loaded by the clkbuf_4 of its own library. The edge stage drives a cell from A to X, so an inverter or a gate with side inputs cannot be named yet.
@@ -279,21 +316,25 @@ A model that misses its 5 percent is not written, and a written file whose solve
 
 | sample | wires | drivers compared | used by |
 |---|---|---|---|
-| `ci` | met4 2 µm, met5 3.2 µm, met5 10 µm, met3 0.3 µm | clkbuf_4 and buf_8 of both libraries | the sign-off benches |
+| `ci` | met4 2 µm, met5 3.2 µm, met5 10 µm, met3 0.3 µm | clkbuf_4, buf_8 and inv_6 of both libraries | the sign-off benches |
 | `main` | met3, met4 and met5 each at its minimum width from the technology LEF, at 2 µm and at 10 µm, and met5 3.2 µm | all twelve | the main job |
 
-The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the main sample holds ten wires. A minimum width that equals 2 µm or 10 µm is run once.
+The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the main sample holds ten wires. A minimum width that equals 2 µm or 10 µm is run once. The CI trunks are the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 mm and 5 mm. The main job drives every wire of its sample at 0.75, 1.5, 3 and 5 mm with every driver that passed at the corner.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses, checks the tools and kits that come with the machine, and prints one line naming both |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, and the report |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the trunks, one worker a driver, wire and corner, and the report |
 | `bin/busladder bench tech\|ladder\|wirefit\|drivers ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
+| `bin/busladder bench trunk --driver CELL ?--corner NAME? ?--dir FOLDER?` | the trunk bench of one driver on the CI trunks |
 | `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
 | `bin/busladder wire --metal NAME --width W --length L ?--corner NAME? ?--driver CELL? ?--name RUN?` | one wire of the user's, its ladder, loop model and whole wire at every corner or at one |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
+| `bin/busladder trunk-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one trunk worker of `run`, a driver on one wire at every length, reading the corner's results from FILE |
+| `bin/busladder trunk-corner NAME --study FILE --driver CELL --dir FOLDER` | one worker of `run`, the receivers' input capacitance and the speed benchmark of a corner |
+| `bin/busladder report --name RUN` | writes the report of a finished run from its work folder, where `reports/RUN` is missing, and says so in the report's first line |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 | `bin/busladder --help` | prints the usage on stdout and exits with 0 |
 
@@ -303,7 +344,7 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 
 A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A run claims its name by creating a marker file in its work folder, which only one of two runs started together can do, so the other takes the next letter. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
 
-While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. At the end `run` prints where the models, the report and the work files went.
+While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The trunks start when every corner has finished, the heaviest first (the fastest driver and the widest wire). A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. At the end `run` prints where the models, the report and the work files went.
 
 | stage | once for | result |
 |---|---|---|
@@ -314,6 +355,8 @@ While it runs, `run` prints one line on stderr as each stage of each wire and co
 | `ladder` | each wire and corner | written or missed |
 | `loops` | each wire and corner | written or missed |
 | `tech` | each corner | checked |
+| `trunk` | each driver, wire and corner | measured or failed |
+| `speed` | each corner | timed |
 
 ## Sign-off benches
 
@@ -351,10 +394,18 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | drivers | `CELL_off_LEVEL_EDGE_ff`, `CELL_off_liberty_ff` | a three-state output's capacitance switched off, with the input low or high, on the rising or falling sweep, and the Liberty's pin capacitance |
 | drivers | `missing_twins`, `unlisted_twins` | drivers of either library missing at the corner, and those without a `twin:CELL/CORNER` row |
 | drivers | `unlisted_misses` | drivers that missed without a `miss:CELL/CORNER` row |
+| trunk | `delay_ratio`, `slew_ratio` | worst error ratio of the ladder against the filament wire over the bench's wires, lengths and edges |
+| trunk | `WIRE_delay_ratio`, `WIRE_slew_ratio`, `WIRE_mesh_branches`, `WIRE_mesh_error_pct` | the same on one wire, and its transient mesh |
+| trunk | `WIRE_LENGTH_EDGE_VARIANT_delay_ps`, `..._slew_ps`, `WIRE_LENGTH_EDGE_sections` | each trunk's delay and slew on each variant, with the length as `5mm` and the receiver's edge |
+| trunk | `f_top_ghz`, `band_ghz` | the driver's own f_top, which sets its sections and mesh, and the band of the ladders |
+| trunk | `receiver_inv_6`, `receiver_rise_ff`, `receiver_fall_ff`, `receiver_liberty_ff` | whether the receiver is the inv_6, and its input capacitance by charge over swing and in its Liberty |
+| trunk | `listed` | 1 where the driver has a miss row at the corner and was not run |
 
 The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. It also writes the whole wire of each written ladder at 1 mm and 3.7 mm with the writer of the `wire` command, beside the ladder, and reads it back. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner, the DC resistance of each written file at each length, and the read-back of each whole wire. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `wire_section_length`, `wire_capacitance` and `wire_dc_resistance` hold the whole wires' read-back to 0.1 percent. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
-The drivers bench runs the twin check of all twelve drivers and compares the hd and hdll clkbuf_4 and buf_8 with the kit's tables, the main job all twelve. The locked row `drivers_kit_median` holds `kit_median_pct` to 10 percent at every corner. The project's rows `drivers_twins_listed` and `drivers_listed` hold `unlisted_twins` and `unlisted_misses` to 0, and `drivers_rise_transition_median` holds `rise_transition_median_pct` to 10 percent, the row that catches the PMOS fault. Under signoff the four cells take `parasitics = "rc"`, and the bench writes its log `drivers.txt` with every driver's medians, output stage and f_top, the hd against hdll table and each point's signed errors.
+The drivers bench runs the twin check of all twelve drivers and compares the hd and hdll clkbuf_4, buf_8 and inv_6 with the kit's tables, the main job all twelve. The locked row `drivers_kit_median` holds `kit_median_pct` to 10 percent at every corner. The project's rows `drivers_twins_listed` and `drivers_listed` hold `unlisted_twins` and `unlisted_misses` to 0, and `drivers_rise_transition_median` holds `rise_transition_median_pct` to 10 percent, the row that catches the PMOS fault. Under signoff the six cells take `parasitics = "rc"`, and the bench writes its log `drivers.txt` with every driver's medians, output stage and f_top, the hd against hdll table and each point's signed errors.
+
+The benches `trunk_hd_inv_6` and `trunk_hdll_inv_6` run the trunk bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladders of met4 2 µm and met5 3.2 µm at that band as the ladder bench does, without the refinement, and drives each at 1.5 mm and 5 mm. The rows `trunk_hd_inv_6_delay`, `trunk_hd_inv_6_slew`, `trunk_hdll_inv_6_delay` and `trunk_hdll_inv_6_slew` hold the worst ratios to 1. A CI wire whose ladder misses, or a CI trunk over 40 sections, stops the bench, since its rows would otherwise judge less than the sample. The bench log `trunk.txt` gives the receiver, the table of every trunk and the transient meshes.
 
 ## Faults
 
@@ -369,19 +420,21 @@ The drivers bench runs the twin check of all twelve drivers and compares the hd 
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
-With every section placed at the whole length, a whole wire of N sections holds N times its series impedance, while its capacitors keep their shares. The 1 mm wires of the CI sample take 2 to 4 sections and the 3.7 mm wires 5 to 14 (run 20261220e), and the row `wire_dc_resistance` reads +1300 percent at ff_100C_1v95, +1200 percent at tt_025C_1v80 and +600 percent at ss_n40C_1v44 (the faults check of signoff on the CI sample).
+With every section placed at the whole length, a whole wire of N sections holds N times its series impedance, while its capacitors keep their shares. At the inv_6 band the whole wires of the CI sample take at most 26 sections at tt_025C_1v80, 16 at ss_n40C_1v44 and 29 at ff_100C_1v95, and the row `wire_dc_resistance` reads +2500, +1500 and +2800 percent there (the faults check of signoff on the CI sample, at the commit that added the trunks).
 
 With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added the causes to the manual, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 904 s, with the package check, the tests and the whole sign-off run as below. signoff printed the times of its own steps, and the first row is the remainder.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added the trunks, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 1595 s, with the package check, the tests and the whole sign-off run as below. The main job of run 20261220m ran on the machine's other six cores at the same time. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 671 tests, the pending list and its check | 167 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit and drivers benches at three corners | 350 |
-| signoff, the six faults, each re-running the bench behind its row | 387 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 704 tests, the pending list and its check | 152 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers and both trunk benches at three corners | 721 |
+| signoff, the six faults, each re-running the bench behind its row | 722 |
+
+Against the 904 s of the tree before the trunks, the spec rows took 371 s more and the faults 335 s more. The trunk benches build their own edges and ladders, and the ladder, wirefit and tech benches now tune at the inv_6 band. The PMOS fault re-runs the drivers bench, which now holds the inv_6 pair, and three faults re-run the tech bench at the new band. signoff does not print the time of each fault, so the growth of the faults is not split among them. The sessions of the trunk benches took 9 to 77 s a wire, the longest on met5 3.2 µm at ss_n40C_1v44 behind hdll inv_6 (the bench log `trunk.txt` of each corner).
 
 The causes of the drivers run in the main job and not in CI. In run 20261220l they took 283 s at tt_025C_1v80, 769 s at ss_n40C_1v44 and 241 s at ff_100C_1v95, for four, six and four drivers, and the whole run took 1373 s in three workers.
 
@@ -395,10 +448,11 @@ The architecture was followed except where a measurement contradicted it. Each d
 |---|---|---|---|
 | LEF thickness check | a cross-check beside RPERSQ | reported, not held to a limit | Magic and the LEF differ by 5.6 percent in thickness on met3 and met4 and by 5.0 percent on met5, while R_s agrees within 1.8 percent (tech bench). |
 | corner ratio of R_s | rs_corner over rs_nom per corner | 1 at every corner | The corner headers include the nominal resistor parameters at tt, ss and ff alike, so the corners differ by temperature alone. |
+| trunk sessions | one ngspice session for each driver and corner, looping over the lengths | one session for each driver, wire and corner, looping over the lengths | The main job gives each driver and wire a worker of its own, so that the wires of one driver run side by side. A session loads the device files of its cells in well under a second (Device models), so the split costs almost nothing. |
 
 ## Known limits
 
-The figures below are from the report `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l` on the main sample with all twelve drivers. Its drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in it within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
+The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, and `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, both on the main sample with all twelve drivers. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
 ### Drivers
 
@@ -414,7 +468,7 @@ The median over every delay and transition of the twelve drivers is 2.02 percent
 
 The same three cells miss at ss_n40C_1v44 on signoff's RC netlist in the sign-off run of the CI sample, with the figures that `signoff/pending` gives. einvp_4 passes at every corner in both libraries, with medians of 1.26 to 3.07 percent, once its load index is taken less the Z pin's Liberty capacitance. The model study behind the plan had read it 16 to 22 percent slow.
 
-The band ends at 43.39 GHz at tt_025C_1v80 and 25.29 GHz at ss_n40C_1v44, the f_top of hd inv_6, and at 48.06 GHz at ff_100C_1v95, that of hdll inv_6. A single stage edges far faster than a buffer, whose f_top is 14.94 GHz for hd buf_8 at tt_025C_1v80, the band of the sign-off benches.
+The band ends at 43.39 GHz at tt_025C_1v80 and 25.29 GHz at ss_n40C_1v44, the f_top of hd inv_6, and at 48.06 GHz at ff_100C_1v95, that of hdll inv_6. A single stage edges far faster than a buffer, whose f_top is 14.94 GHz for hd buf_8 at tt_025C_1v80. The sign-off benches take the inv_6 pair's band, which on signoff's RC netlist ends at 42.21, 24.44 and 47.08 GHz at the three corners (sign-off run on the CI sample at the commit that added the trunks).
 
 ### Causes of the drivers above 5 percent
 
@@ -450,7 +504,23 @@ Every wire of the main sample has a passive loop model at every corner, 30 in al
 
 The loops bench recovers Table I in 2 iterations with a worst error of 9.3 × 10⁻¹³ percent (M_1s,3), so 15 printed digits are far more than the fit needs. Rounded to 9 and to 7 digits, the same data come back within 1.8 × 10⁻⁶ and 2.6 × 10⁻⁴ percent (tests loops-2.2 and loops-2.3), against the 2.85 percent on R_s,1 that the review predicted at 7 digits.
 
-The trunk sections are counted for every wire, and the trunk benches that will use them are not built yet. At the inv_6 band a 5 mm trunk of met3 0.3 µm at ff_100C_1v95 takes 40 sections, the most that a trunk bench runs, and the same trunk of met4 0.3 µm takes 39.
+At the inv_6 band a 5 mm trunk of met3 0.3 µm at ff_100C_1v95 takes 40 sections, the most that a trunk runs, and the same trunk of met4 0.3 µm takes 39. Each trunk takes its sections at its own driver's f_top, which is at most the band's, and no trunk of run 20261220m needed more than 40.
+
+### Trunks
+
+Run 20261220m drove every wire of the main sample at 0.75, 1.5, 3 and 5 mm with every driver that passed at the corner and has no miss row there, 31 driver-corners and 310 trunks of 2480 rows in all, and none failed its settling check or a measure. The worst error ratio of the ladder against the filament wire is 0.0008, on the slew of hdll mux2i_2 on met5 1.6 µm at 1.5 mm, falling, at tt_025C_1v80, so every trunk row passes with a wide margin. The sign-off run of the CI sample reads at most 0.00021 on delay and 0.00023 on slew.
+
+The trunk rows cannot tell the ladder from a wire without inductance. The RC wire, which keeps only the DC resistance, reads an error ratio of at most 0.31 against the filament wire by the same bound (the slew of hd buf_8 on met4 0.3 µm at 1.5 mm, falling, at ff_100C_1v95, in the Worst ratios table of the report). The driver's output resistance dwarfs the few ohms of wire in each section, so the far end follows the driver charging the trunk's capacitance, as the architecture expected. The bound of the trunk rows is applied as written all the same, and the ladder's own R and L are held by the ladder bench.
+
+On the physical ramp hdll is slower than hd at the far end at tt_025C_1v80, by 0.3 to 11.3 percent in delay over the five driver pairs that passed in both libraries, the ten wires, the four lengths and both edges, and at ff_100C_1v95 by 0.3 to 16.1 percent, where the difference is largest for buf_8 and einvp_4. At ss_n40C_1v44, behind the inv_6 receivers, the twins of inv_6, nand2_4, mux2i_2 and einvp_4 lie within −4.8 and +1.2 percent of each other, and hdll einvp_4 is the faster there by up to 4.8 percent. The trunk tables of the report give each driver, wire and length.
+
+The receivers take more than their Liberty pin capacitance by charge over swing. The clkbuf_4 inputs take 2.43 to 2.59 fF against 2.11 to 2.27 fF in their Liberty at tt_025C_1v80 and ff_100C_1v95, and the inv_6 inputs at ss_n40C_1v44 take 14.02 fF in hd and 14.33 fF in hdll against 11.52 and 11.65 fF. The charge of a 100 ps ramp includes the gate's overlap and Miller charge as its output switches, which a Liberty pin capacitance averages differently, and the trunk figures end at the receiver's input, where the extracted netlist carries its own load.
+
+The transient meshes follow their drivers. Behind the inv_6 pair at tt_025C_1v80 and ff_100C_1v95 they take 2 branches on met3 and met4 0.3 µm, 16 on met3 and met4 2 µm, 24 on met5 1.6 µm and 2 µm, 36 on met5 3.2 µm, 56 on met3 and met4 10 µm and 84 on met5 10 µm, against 108 to 126 branches of the accepted reference meshes. Behind the slowest drivers, mux2i_2 at 4.06 to 7.77 GHz, the same wires take 2 to 10 branches. Every chosen mesh lies within 0.993 percent of its reference mesh.
+
+The speed benchmark timed the ladder trunk against the trunk of the reference mesh itself on 1.5 mm of met5 3.2 µm, with 18 ladder branches against 120. The reference trunk took 41.6 times as long at tt_025C_1v80 (53.9 s against 1.3 s), 34.4 times at ss_n40C_1v44 and 44.7 times at ff_100C_1v95, while five other workers of the run shared the machine.
+
+The trunks took 27,090 s of single-thread time in run 20261220m, 14,577 s of it at ss_n40C_1v44, where the weakest drivers need the longest edge spacing, and the whole run took 5888 s in six workers.
 
 ### A user's wire
 
