@@ -221,7 +221,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - CI trunks at the inv_6 band. 5 mm of met5 3.2 µm needs 36 filament branches and 30 sections at 43.4 GHz, and met5 10 µm 84 branches and 29 sections, which would take CI near 59 minutes on two cores.
      - high
      - The CI trunks run on met4 2 µm and met5 3.2 µm at 1.5 mm and 5 mm, and met5 10 µm runs in the main job only. Each trunk's mesh and sections follow its own driver's f_top.
-     - ``.ci/run`` on a clean clone pinned to two cores in 1595 s, 721 s of it the spec rows and 722 s the faults, at the commit that added the trunks; the session times in each trunk bench's log and the run times of report 20261220m.
+     - ``.ci/run`` on a clean clone pinned to two cores in 1240 s, 530 s of it the spec rows and 551 s the faults, at the commit that added report 20261220m; the session times in each trunk bench's log and the run times of report 20261220m.
    * - 43
      - Stop times taken from buf_8. inv_6 is 18 to 25 percent weaker than buf_8, so its 5 mm trunk settles later at ss_n40C_1v44 than the spacing taken from hdll buf_8, and the deck's 1 percent check would fail the CI run.
      - medium

@@ -426,15 +426,15 @@ With the resistance left unscaled, every written file is right at one metre, whe
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added the trunks, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 1595 s, with the package check, the tests and the whole sign-off run as below. The main job of run 20261220m ran on the machine's other six cores at the same time. signoff printed the times of its own steps, and the first row is the remainder.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added report 20261220m, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset` on an otherwise idle machine, took 1240 s, with the package check, the tests and the whole sign-off run as below. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 704 tests, the pending list and its check | 152 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers and both trunk benches at three corners | 721 |
-| signoff, the six faults, each re-running the bench behind its row | 722 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 713 tests, the pending list and its check | 159 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers and both trunk benches at three corners | 530 |
+| signoff, the six faults, each re-running the bench behind its row | 551 |
 
-Against the 904 s of the tree before the trunks, the spec rows took 371 s more and the faults 335 s more. The trunk benches build their own edges and ladders, and the ladder, wirefit and tech benches now tune at the inv_6 band. The PMOS fault re-runs the drivers bench, which now holds the inv_6 pair, and three faults re-run the tech bench at the new band. signoff does not print the time of each fault, so the growth of the faults is not split among them. The sessions of the trunk benches took 9 to 77 s a wire, the longest on met5 3.2 µm at ss_n40C_1v44 behind hdll inv_6 (the bench log `trunk.txt` of each corner).
+Against the 904 s of the tree before the trunks, the spec rows took 180 s more and the faults 164 s more. The trunk benches build their own edges and ladders, and the ladder, wirefit and tech benches now tune at the inv_6 band. The PMOS fault re-runs the drivers bench, which now holds the inv_6 pair, and three faults re-run the tech bench at the new band. signoff does not print the time of each fault, so the growth of the faults is not split among them. The same run at the commit that added the trunks, while the main job of run 20261220m held the machine's other six cores, took 1595 s, 721 s of it the spec rows and 722 s the faults. The sessions of the trunk benches took 9 to 77 s a wire in that run, the longest on met5 3.2 µm at ss_n40C_1v44 behind hdll inv_6 (the bench log `trunk.txt` of each corner).
 
 The causes of the drivers run in the main job and not in CI. In run 20261220l they took 283 s at tt_025C_1v80, 769 s at ss_n40C_1v44 and 241 s at ff_100C_1v95, for four, six and four drivers, and the whole run took 1373 s in three workers.
 
