@@ -136,7 +136,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - The whole-wire file read by no bench (review finding 19). A writer that gives every section the whole length writes ten times the DC resistance of met5 3.2 µm at 3.7 mm (10 sections at tt_025C_1v80), and one that drops the capacitors or puts all of C ℓ at every node passes as well.
      - high
      - The tech bench writes the whole wire of each written sample ladder at 1 mm and 3.7 mm with the command's writer and reads it back. The rows ``wire_section_length``, ``wire_capacitance`` and ``wire_dc_resistance`` hold the sum of the section lengths against ℓ, the sum of the capacitors against C ℓ and the DC resistance from ngspice against R_s ℓ / w to 0.1 percent. The fault ``wire_section_whole_length`` plants the writer of the finding.
-     - Tech bench at every corner, which reads the fault as +600 to +1300 percent in ``wire_dc_resistance``; ``tests/wire.test`` (section count and one section's capacitance by hand, a 3.7 mm whole wire against R_s times 1156.25 squares and the LEF formula, unread lines, a missing ``.ends``, other ports and an undefined section).
+     - Tech bench at every corner, which reads the fault as +1500 to +2800 percent in ``wire_dc_resistance`` at the inv_6 band (faults check of the sign-off run at the commit that added the trunks); ``tests/wire.test`` (section count and one section's capacitance by hand, a 3.7 mm whole wire against R_s times 1156.25 squares and the LEF formula, unread lines, a missing ``.ends``, other ports and an undefined section).
    * - 26
      - No maximum width in the technology LEF (review finding 20). The LEF gives met3 to met5 a minimum width only, so a check against a LEF maximum either fails every wire or has no upper limit.
      - medium
@@ -156,7 +156,7 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - Device models (review finding 23). Layouts extracted with capacitance only on the ``libs.tech/combined`` models read every hd driver 12 to 23 percent fast at ss_n40C_1v44, and with resistance on the same models 21 to 24.5 percent slow at ff_100C_1v95, so no extraction passed all three corners.
      - high
      - Every transistor deck reads the kit's ``libs.tech/ngspice`` library at the corner's process, temperature and supply, on layouts extracted with R and C. Under signoff the process, temperature and supply come from ``SIGNOFF_PROCESS``, ``SIGNOFF_TEMP`` and ``SIGNOFF_VDD`` in place of the header's combined models, and an unset or unknown value fails.
-     - Drivers bench, locked row ``drivers_kit_median``, which reads 3.07, 4.66 and 2.87 percent at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 on the CI drivers (sign-off run on the CI sample); ``tests/models.test`` (the typical and slow sections' files, the process nokit, an unset ``SIGNOFF_PROCESS``, an empty ``SIGNOFF_TEMP``, a supply that is no number).
+     - Drivers bench, locked row ``drivers_kit_median``, which reads 2.26 to 3.33 percent over the three corners on the CI drivers with the inv_6 pair, the most at ss_n40C_1v44 (sign-off run on the CI sample at the commit that added the trunks), and read 3.07, 4.66 and 2.87 percent at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 on the buf_8 and clkbuf_4 pairs alone (an earlier sign-off run); ``tests/models.test`` (the typical and slow sections' files, the process nokit, an unset ``SIGNOFF_PROCESS``, an empty ``SIGNOFF_TEMP``, a supply that is no number).
    * - 30
      - A table that misses while the cell's median passes (review finding 24). hd clkbuf_4 reads its median at 5.8 percent at ss_n40C_1v44 while its cell_fall reads 16 to 22 percent slow at 1.6 to 16 fF, and a path through it read 14.5 percent long.
      - high

@@ -452,7 +452,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, and `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, both on the main sample with all twelve drivers. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
+The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, and `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, both on the main sample with all twelve drivers. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
 ### Drivers
 
@@ -514,7 +514,7 @@ The trunk rows cannot tell the ladder from a wire without inductance. The RC wir
 
 On the physical ramp hdll is slower than hd at the far end at tt_025C_1v80, by 0.3 to 11.3 percent in delay over the five driver pairs that passed in both libraries, the ten wires, the four lengths and both edges, and at ff_100C_1v95 by 0.3 to 16.1 percent, where the difference is largest for buf_8 and einvp_4. At ss_n40C_1v44, behind the inv_6 receivers, the twins of inv_6, nand2_4, mux2i_2 and einvp_4 lie within −4.8 and +1.2 percent of each other, and hdll einvp_4 is the faster there by up to 4.8 percent. The trunk tables of the report give each driver, wire and length.
 
-The receivers take more than their Liberty pin capacitance by charge over swing. The clkbuf_4 inputs take 2.43 to 2.59 fF against 2.11 to 2.27 fF in their Liberty at tt_025C_1v80 and ff_100C_1v95, and the inv_6 inputs at ss_n40C_1v44 take 14.02 fF in hd and 14.33 fF in hdll against 11.52 and 11.65 fF. The charge of a 100 ps ramp includes the gate's overlap and Miller charge as its output switches, which a Liberty pin capacitance averages differently, and the trunk figures end at the receiver's input, where the extracted netlist carries its own load.
+The receivers take more than their Liberty pin capacitance by charge over swing. The clkbuf_4 inputs take 2.43 to 2.59 fF against 2.11 to 2.27 fF in their Liberty at tt_025C_1v80 and ff_100C_1v95, and the inv_6 inputs at ss_n40C_1v44 take 14.02 fF in hd and 14.33 fF in hdll against 11.52 and 11.65 fF. The charge counts all that the input takes over a full swing of a 100 ps ramp, while the receiver's output switches, and the trunks load the far end with the extracted receiver itself and not with either value.
 
 The transient meshes follow their drivers. Behind the inv_6 pair at tt_025C_1v80 and ff_100C_1v95 they take 2 branches on met3 and met4 0.3 µm, 16 on met3 and met4 2 µm, 24 on met5 1.6 µm and 2 µm, 36 on met5 3.2 µm, 56 on met3 and met4 10 µm and 84 on met5 10 µm, against 108 to 126 branches of the accepted reference meshes. Behind the slowest drivers, mux2i_2 at 4.06 to 7.77 GHz, the same wires take 2 to 10 branches. Every chosen mesh lies within 0.993 percent of its reference mesh.
 
