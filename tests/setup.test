@@ -104,7 +104,19 @@ namespace eval ::setup_test {
         file delete -force [file join $root work $run]
     } -result {1 1 0}
 
-    test setup-4.3 {a report that exists is not written again} -setup {
+    test setup-4.3 {a run whose run.dict is garbled fails and writes nothing} -setup {
+        file mkdir [file join $root work $run]
+        set handle [open [file join $root work $run run.dict] w]
+        puts $handle "command {bin/busladder run} sample"
+        close $handle
+    } -body {
+        lassign [busladder $command [list report --name $run]] status message
+        list $status $message [file exists [file join $root reports $run]]
+    } -cleanup {
+        file delete -force [file join $root work $run]
+    } -result [list 1 "busladder: run $run is not finished: run.dict gives no command" 0]
+
+    test setup-4.4 {a report that exists is not written again} -setup {
         file mkdir [file join $root work 20261220]
         set before [lmap path [glob -directory [file join $root reports 20261220] *] {list [file tail $path] [file mtime $path] [file size $path]}]
     } -body {

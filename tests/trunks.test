@@ -330,6 +330,32 @@ namespace eval ::trunks_test {
     } -returnCodes error -result {study: result.dict is missing}
 }
 
+namespace eval ::trunks_test {
+
+    # transient mesh pick
+
+    test trunks-11.1 {the mesh of fewest branches within 1 percent is taken, and one just past is passed over} -body {
+        set accepted [dict create name reference bars [lrepeat 120 b] error 0.0]
+        set meshes [dict create mesh36 [dict create bars [lrepeat 36 b] error 0.99] \
+            mesh16 [dict create bars [lrepeat 16 b] error 1.01] mesh24 [dict create bars [lrepeat 24 b] error 0.5]]
+        list [dict get [::busladder::trunk::coarsest $accepted $meshes] name] \
+            [dict get [::busladder::trunk::coarsest $accepted [dict create mesh16 [dict create bars [lrepeat 16 b] error 1.0]]] name]
+    } -result {mesh24 mesh16}
+
+    test trunks-11.2 {the pick is the same with the candidates in the other order} -body {
+        set accepted [dict create name reference bars [lrepeat 120 b] error 0.0]
+        set meshes [dict create mesh24 [dict create bars [lrepeat 24 b] error 0.5] \
+            mesh16 [dict create bars [lrepeat 16 b] error 1.01] mesh36 [dict create bars [lrepeat 36 b] error 0.99]]
+        dict get [::busladder::trunk::coarsest $accepted $meshes] name
+    } -result mesh24
+
+    test trunks-11.3 {with no mesh within the bound the accepted mesh stays, and a mesh without an error fails} -body {
+        set accepted [dict create name reference bars [lrepeat 120 b] error 0.0]
+        list [dict get [::busladder::trunk::coarsest $accepted [dict create mesh16 [dict create bars [lrepeat 16 b] error 1.2]]] name] \
+            [catch {::busladder::trunk::coarsest $accepted [dict create mesh16 [dict create bars [lrepeat 16 b] error NaN]]} message] $message
+    } -result {reference 1 {trunk: the mesh mesh16 has no bars or no error}}
+}
+
 foreach {name value} $::trunks_test::saved {
     set ::env($name) $value
 }

@@ -184,7 +184,6 @@ proc ::busladder::trunk::receiver {library corner listed} {
 # the accepted mesh is coarsened step by step, and the mesh with the fewest branches whose R and L lie within
 # the bound of the accepted mesh's over the driver's band is taken, in one AC run with the accepted mesh.
 proc ::busladder::trunk::transient_mesh {wire top folder} {
-    variable mesh_pct
     variable coarsening
     lassign [list [dict get $wire width] [dict get $wire thickness] [dict get $wire height]] w t h
     set sigma [dict get $wire sigma]
@@ -215,18 +214,33 @@ proc ::busladder::trunk::transient_mesh {wire top folder} {
     set sets [::busladder::band::sets $top]
     set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
     set responses [::busladder::filament::impedance $folder meshes $subckts $frequencies]
-    set chosen [dict remove $accepted branches]
     dict for {name mesh} $meshes {
         set found [::busladder::study::errors [dict get $responses $name] [dict get $responses reference] $frequencies]
-        set error [expr {max(abs([dict get $found r]), abs([dict get $found l]))}]
-        if {$error <= $mesh_pct && [llength [dict get $mesh bars]] < [llength [dict get $chosen bars]]} {
-            set chosen [dict merge $mesh [dict create name $name error $error]]
-        }
+        dict set meshes $name error [expr {max(abs([dict get $found r]), abs([dict get $found l]))}]
     }
+    set chosen [coarsest [dict remove $accepted branches] $meshes]
     set last [lindex [dict get $responses reference] end]
     return [dict merge $chosen [dict create branches [llength [dict get $chosen bars]] \
         reference_branches [llength $reference] top $top top_r [lindex $last 1] top_l [lindex $last 2] \
         candidates [dict size $meshes]]]
+}
+
+# the mesh of fewest branches within the bound, the accepted mesh where none is
+# each candidate is {bars ... error PERCENT} by name, and of two with as many branches the first is kept.
+proc ::busladder::trunk::coarsest {accepted meshes} {
+    variable mesh_pct
+    set chosen $accepted
+    dict for {name mesh} $meshes {
+        if {![dict exists $mesh bars] || ![dict exists $mesh error] || ![string is double -strict [dict get $mesh error]]
+                || [dict get $mesh error] != [dict get $mesh error]} {
+            fail "the mesh $name has no bars or no error"
+        }
+        set error [dict get $mesh error]
+        if {$error <= $mesh_pct && [llength [dict get $mesh bars]] < [llength [dict get $chosen bars]]} {
+            set chosen [dict merge $mesh [dict create name $name]]
+        }
+    }
+    return $chosen
 }
 
 # the accepted mesh of the reference
