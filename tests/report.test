@@ -167,6 +167,35 @@ namespace eval ::report_test {
         ::busladder::report::trunk_pair_rows [list [dict create driver sky130_fd_sc_hd__buf_8 \
             receiver sky130_fd_sc_hd__clkbuf_4 wire met4_w2 derate 1.0 rows $rows]]
     } -result {{| buf_8 | met4_w2 | 1.5 | clkbuf_4 | 9 | - | - | - | 0.0000 | - | - | - | - | - | - | - |}}
+
+    # paths
+
+    test report-7.1 {the cost map lists the output above 10 percent and names the largest cost, in both orders} -body {
+        set found {}
+        foreach costs {{3.0 -12.0} {-12.0 3.0}} {
+            set tasks {}
+            foreach cost $costs wire {met5_w3p2 met3_w0p3} {
+                set row [dict create tap far edge rise sta 1e-10 rc 1e-10 ladder [expr {1e-10 * (1 + $cost / 100.0)}] \
+                    arrival_error 0.0 arrival_size 0.0 cost $cost cost_size [expr {abs($cost)}]]
+                lappend tasks [dict create driver sky130_fd_sc_hd__inv_6 wire $wire failure "" paths [list \
+                    [dict create length 5e-3 state timed rows [list $row] arrival_error 0.0 tap_error 0.0 cost_size [expr {abs($cost)}]]]]
+            }
+            lassign [::busladder::report::cost_map [list [dict create corner tt_025C_1v80 paths $tasks]]] rows largest
+            lappend found [llength $rows] [dict get $largest wire] [dict get $largest cost]
+        }
+        set found
+    } -result {1 met3_w0p3 -12.0 1 met5_w3p2 -12.0}
+
+    test report-7.2 {no cost above 10 percent is stated plainly with the largest, and a path past its limits is listed with its load} -body {
+        set row [dict create tap quarter edge fall sta 1e-10 rc 1e-10 ladder 1.02e-10 arrival_error 1.0 arrival_size 1.0 cost 2.0 cost_size 2.0]
+        set limits [dict create load 709e-15 breaches {{load 709 fF over max_capacitance 543.1 fF}}]
+        set tasks [list [dict create driver sky130_fd_sc_hdll__inv_6 wire met5_w10 failure "" paths [list \
+            [dict create length 1.5e-3 state timed rows [list $row] arrival_error 1.0 tap_error 1e-7 cost_size 2.0] \
+            [dict create length 5e-3 state outside limits $limits]]]]
+        set lines [::busladder::report::path_section [list [dict create corner tt_025C_1v80 paths $tasks]]]
+        list [lsearch -inline -glob $lines "The inductance cost exceeds*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | met5_w10 | 5 |*"] \
+            [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | 1 | 1 |*"]
+    } -result {{The inductance cost exceeds 10 percent on no timed path of any driver, metal, length or corner. The largest is +2.000 percent (sky130_fd_sc_hdll__inv_6, met5_w10, 1.5 mm, quarter output, fall edge, at tt_025C_1v80).} {| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | met5_w10 | 5 | 709.0 | load 709 fF over max_capacitance 543.1 fF |} {| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | 1 | 1 | 1.00 (met5_w10, 1.5 mm) | 1.0e-07 (met5_w10, 1.5 mm) | 2.000 (met5_w10, 1.5 mm) | none |}}
 }
 
 namespace delete ::report_test

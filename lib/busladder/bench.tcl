@@ -4,16 +4,20 @@ package require busladder::trunk
 package require busladder::loops
 package require busladder::wire
 package require busladder::drivers
+package require busladder::path
 
 namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
 
-    # drivers measured against the kit's tables, both libraries of each
     # wires of the trunk benches, the whole sample in the main job
     variable trunk_wires {
         ci {{met4 2e-6} {met5 3.2e-6}}
     }
 
+    # wire and length of the path benches
+    variable path_wire {met5 3.2e-6 5e-3}
+
+    # drivers measured against the kit's tables, both libraries of each
     variable driver_sets {
         ci {clkbuf_4 buf_8 inv_6}
         main {clkbuf_4 buf_8 inv_6 nand2_4 mux2i_2 einvp_4}
@@ -696,27 +700,19 @@ proc ::busladder::bench::drivers_figures {outcome} {
     return $figures
 }
 
-# trunk bench of one driver
-# the bench builds the ladders of its wires at the sample's band as the ladder bench writes them, and drives
-# each wire from the driver's output into the receiver of its library. A listed driver is not run.
-proc ::busladder::bench::trunks {corner folder driver {sample ci}} {
-    variable trunk_wires
+# listing, receiver, band, netlist and models of one driver's bench at a corner
+# the band is the sample's, and f_top the driver's own edge. A listed driver gets no more than its listing.
+proc ::busladder::bench::driver_context {corner folder driver} {
     set name [dict get $corner name]
-    set start [clock milliseconds]
     set corners [lmap entry [::busladder::study::corners] {dict get $entry name}]
     set listed [::busladder::trunk::listed [::busladder::study::pending] $corners]
     set library [::busladder::cells::library $driver]
     ::busladder::drivers::base $driver
-    set outcome [dict create corner $name driver $driver sample $sample listed 0 results {} receiver ""]
     if {[::busladder::trunk::is_listed $listed $driver $name]} {
-        dict set outcome listed 1
-        dict set outcome seconds [seconds $start]
-        return $outcome
+        return [dict create listed 1]
     }
     set receiver [::busladder::trunk::receiver $library $name $listed]
-    dict set outcome receiver $receiver
 
-    # band of the sample, and the driver's own edge
     set header [::busladder::study::header $corner $folder]
     set metals [::busladder::tech::metals $header [dict get $corner temp]]
     set pairs $::busladder::study::drivers
@@ -724,14 +720,48 @@ proc ::busladder::bench::trunks {corner folder driver {sample ci}} {
         lappend pairs [list $driver [::busladder::drivers::name $library clkbuf_4]]
     }
     set band [::busladder::study::top_frequency $corner $header $folder $pairs]
-    set top [dict get $band edges $driver f_top]
-    dict set outcome band [dict get $band top]
-    dict set outcome top $top
 
     set cells [lsort -unique [list $driver $receiver]]
     set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
     set devices [::busladder::cells::device_names [lmap cell $cells {dict get [::busladder::cells::subckt $netlist $cell] text}]]
-    set models [::busladder::models::deck_lines $corner $devices]
+    return [dict create listed 0 receiver $receiver metals $metals band [dict get $band top] \
+        top [dict get $band edges $driver f_top] netlist $netlist models [::busladder::models::deck_lines $corner $devices]]
+}
+
+# ladder of a sample wire at a bench's band, written as the ladder bench writes it
+proc ::busladder::bench::bench_ladder {corner folder metals metal width band} {
+    set wire [::busladder::study::wire $metals $metal $width $band]
+    set wire_name [::busladder::study::wire_name $metal $width]
+    set model [::busladder::study::wire_model $wire [file join $folder ladder $wire_name] 0]
+    set ladder [::busladder::study::write_model $model $corner $folder]
+    if {$ladder eq ""} {
+        fail "$wire_name: the ladder at $band Hz misses, so no trunk or path runs on it"
+    }
+    return [list $wire $model $ladder]
+}
+
+# trunk bench of one driver
+# the bench builds the ladders of its wires at the sample's band as the ladder bench writes them, and drives
+# each wire from the driver's output into the receiver of its library. A listed driver is not run.
+proc ::busladder::bench::trunks {corner folder driver {sample ci}} {
+    variable trunk_wires
+    set name [dict get $corner name]
+    set start [clock milliseconds]
+    set outcome [dict create corner $name driver $driver sample $sample listed 0 results {} receiver ""]
+    set context [driver_context $corner $folder $driver]
+    if {[dict get $context listed]} {
+        dict set outcome listed 1
+        dict set outcome seconds [seconds $start]
+        return $outcome
+    }
+    set receiver [dict get $context receiver]
+    set models [dict get $context models]
+    set netlist [dict get $context netlist]
+    set metals [dict get $context metals]
+    set top [dict get $context top]
+    dict set outcome receiver $receiver
+    dict set outcome band [dict get $context band]
+    dict set outcome top $top
     dict set outcome receiver_capacitance [::busladder::trunk::receiver_capacitance $receiver $name $models $netlist \
         [file join $folder charge]]
 
@@ -742,13 +772,8 @@ proc ::busladder::bench::trunks {corner folder driver {sample ci}} {
     foreach entry [dict get $trunk_wires $sample] {
         lassign $entry metal width
         set begin [clock milliseconds]
-        set wire [::busladder::study::wire $metals $metal $width [dict get $band top]]
         set wire_name [::busladder::study::wire_name $metal $width]
-        set model [::busladder::study::wire_model $wire [file join $folder ladder $wire_name] 0]
-        set ladder [::busladder::study::write_model $model $corner $folder]
-        if {$ladder eq ""} {
-            fail "$wire_name: the ladder at [dict get $band top] Hz misses, so no trunk runs on it"
-        }
+        lassign [bench_ladder $corner $folder $metals $metal $width [dict get $context band]] wire model ladder
         set capacitance [::busladder::trunk::capacitance [dict get $metals $metal] $width]
         set result [::busladder::trunk::run $driver $receiver $name $models $netlist $wire $capacitance $ladder $top \
             $::busladder::trunk::ci_lengths [file join $folder $wire_name]]
@@ -763,6 +788,62 @@ proc ::busladder::bench::trunks {corner folder driver {sample ci}} {
     dict set outcome results $results
     dict set outcome seconds [seconds $start]
     return $outcome
+}
+
+# path bench of one driver, on one wire at one length
+# the path must lie within its limits, since a bench that cannot time its path has no figure to give.
+proc ::busladder::bench::paths {corner folder driver} {
+    variable path_wire
+    set name [dict get $corner name]
+    set start [clock milliseconds]
+    set outcome [dict create corner $name driver $driver listed 0]
+    set context [driver_context $corner $folder $driver]
+    if {[dict get $context listed]} {
+        dict set outcome listed 1
+        dict set outcome seconds [seconds $start]
+        return $outcome
+    }
+    lassign $path_wire metal width length
+    set metals [dict get $context metals]
+    lassign [bench_ladder $corner $folder $metals $metal $width [dict get $context band]] wire model ladder
+    set capacitance [::busladder::trunk::capacitance [dict get $metals $metal] $width]
+    set result [::busladder::path::run $driver [dict get $context receiver] $name [dict get $context models] \
+        [dict get $context netlist] $wire $capacitance $ladder [dict get $model top_r] [dict get $model top_l] \
+        [dict get $context top] $length [file join $folder path]]
+    if {![dict get $result timed]} {
+        fail "the path of $driver on [dict get $result wire] at [format %g [expr {$length * 1e3}]] mm is past its limits: [join [dict get $result limits breaches] {, }]"
+    }
+    dict set result spef [::busladder::path::keep $result $folder]
+    dict set outcome band [dict get $context band]
+    dict set outcome result $result
+    dict set outcome seconds [seconds $start]
+    return $outcome
+}
+
+# worst figures of a path bench
+proc ::busladder::bench::path_figures {outcome} {
+    set figures [dict create listed [dict get $outcome listed]]
+    if {[dict get $outcome listed]} {
+        return $figures
+    }
+    set result [dict get $outcome result]
+    dict set figures f_top_ghz [expr {[dict get $result top] / 1e9}]
+    dict set figures receiver_inv_6 [string match *__inv_6 [dict get $result receiver]]
+    dict set figures sections [dict get $result sections]
+    dict set figures load_ff [expr {[dict get $result limits load] * 1e15}]
+    foreach row [dict get $result rows] {
+        set label [dict get $row tap]_[dict get $row edge]
+        foreach key {sta rc ladder} {
+            dict set figures ${label}_${key}_ps [expr {[dict get $row $key] * 1e12}]
+        }
+    }
+    foreach row [dict get $result taps] {
+        dict set figures [dict get $row tap]_tap_ohm [dict get $row written]
+    }
+    dict set figures arrival_error_pct [dict get $result arrival_error]
+    dict set figures spef_tap_error_pct [dict get $result tap_error]
+    dict set figures inductance_cost_pct [dict get $result cost_size]
+    return $figures
 }
 
 # worst ratios of the trunks of one driver
@@ -866,6 +947,58 @@ proc ::busladder::bench::trunk_task {corner study driver metal width root folder
     return $result
 }
 
+# one path task of the main job, a driver on one sample wire at every length
+# each length is timed, past its limits, over the section cap or failed with its message, so that the report
+# lists it and the other paths go on.
+proc ::busladder::bench::path_task {corner study driver metal width root folder} {
+    set start [clock milliseconds]
+    set name [dict get $corner name]
+    set context [trunk_context $corner $study $driver $folder]
+    set metals [dict get $context metals]
+    set wire [::busladder::study::wire $metals $metal $width [dict get $context band]]
+    set wire_name [::busladder::study::wire_name $metal $width]
+    set entries [lmap entry [dict get $study wires] {expr {[dict get $entry name] eq $wire_name ? $entry : [continue]}}]
+    if {[llength $entries] != 1} {
+        fail "the corner's results hold [llength $entries] wires named $wire_name, not one"
+    }
+    set entry [lindex $entries 0]
+    set ladder [file join $root models $name $wire_name.sp]
+    set task [dict create driver $driver receiver [dict get $context receiver] corner $name wire $wire_name \
+        metal $metal width $width top [dict get $context top] failure "" paths {}]
+    if {![file exists $ladder]} {
+        dict set task failure "no ladder of $wire_name was written at $name"
+        dict set task seconds_total [seconds $start]
+        return $task
+    }
+    set paths {}
+    foreach length $::busladder::trunk::lengths {
+        set label [string map {. p} [format %g [expr {$length * 1e3}]]]mm
+        set found [dict create length $length]
+        try {
+            set result [::busladder::path::run $driver [dict get $context receiver] $name [dict get $context models] \
+                [dict get $context netlist] $wire [dict get $entry capacitance] $ladder [dict get $entry top_r] \
+                [dict get $entry top_l] [dict get $context top] $length [file join $folder $label]]
+            set found [dict merge $result [dict create state [expr {[dict get $result timed] ? "timed" : "outside"}]]]
+            if {[dict get $result timed]} {
+                dict set found spef [::busladder::path::keep $result $root]
+            }
+        } trap {BUSLADDER SECTIONS} {message} {
+            dict set found state over
+            dict set found failure [regsub {^\w+: } $message {}]
+        } on error {message options} {
+            if {[lindex [dict get $options -errorcode] 0] ne "BUSLADDER"} {
+                return -options $options $message
+            }
+            dict set found state failed
+            dict set found failure [regsub {^\w+: } $message {}]
+        }
+        lappend paths $found
+    }
+    dict set task paths $paths
+    dict set task seconds_total [seconds $start]
+    return $task
+}
+
 # receivers and the speed benchmark of a corner
 # the ladder trunk and the trunk of the reference mesh itself run alone, each in a session of its own, and
 # their wall times are compared.
@@ -918,6 +1051,9 @@ proc ::busladder::bench::gathered {work names listed} {
             ::busladder::study::slurp $path
         }]
         dict set result trunk_corner [::busladder::study::slurp [file join $folder corner result.dict]]
+        dict set result paths [lmap path [lsort [glob -nocomplain -directory [file join $work $name paths] -- */*/result.dict]] {
+            ::busladder::study::slurp $path
+        }]
         dict set result trunks_left [lindex [trunk_drivers $result $listed $name] 1]
         lappend results $result
     }

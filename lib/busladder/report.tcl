@@ -2,6 +2,7 @@ package provide busladder::report 0.1
 package require busladder::bench
 package require busladder::causes
 package require busladder::trunk
+package require busladder::path
 
 namespace eval ::busladder::report {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -789,6 +790,10 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
 
     lappend lines {*}[trunk_section $corners]
 
+    if {[dict exists [lindex $corners 0] paths]} {
+        lappend lines {*}[path_section $corners]
+    }
+
     lappend lines {*}[time_lines $corners $slab $loops $wall]
 
     set handle [open [file join $folder summary.md] w]
@@ -831,6 +836,15 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
                 set found [lmap row [dict get $trunk rows] {dict merge $row [dict create rc_ratio [rc_ratio $row]]}]
                 foreach key {delay_ratio slew_ratio rc_ratio} {
                     lappend rows "$name,$prefix.$key,[dict get [::busladder::trunk::worst $found $key] $key]"
+                }
+            }
+        }
+        if {[dict exists $corner paths]} {
+            foreach entry [path_entries [dict get $corner paths]] {
+                if {[dict get $entry state] ne "timed"} continue
+                set prefix path.[regsub {^sky130_fd_sc_} [dict get $entry driver] ""].[dict get $entry wire].[string map {. p} [millimetres [dict get $entry length]]]mm
+                foreach key {arrival_error tap_error cost} {
+                    lappend rows "$name,$prefix.${key}_pct,[dict get $entry $key]"
                 }
             }
         }
@@ -896,6 +910,14 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
             lappend lines [format "| %s | trunks, %d of a driver on a wire | %.1f |" $name [llength [dict get $corner trunks]] $trunk_seconds]
             lappend lines [format "| %s | receivers and the speed benchmark | %.1f |" $name [dict get $corner trunk_corner seconds]]
             set total [expr {$total + $trunk_seconds + [dict get $corner trunk_corner seconds]}]
+        }
+        if {[dict exists $corner paths]} {
+            set path_seconds 0.0
+            foreach task [dict get $corner paths] {
+                set path_seconds [expr {$path_seconds + [dict get $task seconds_total]}]
+            }
+            lappend lines [format "| %s | paths, %d tasks of a driver on a wire | %.1f |" $name [llength [dict get $corner paths]] $path_seconds]
+            set total [expr {$total + $path_seconds}]
         }
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
@@ -1186,6 +1208,196 @@ proc ::busladder::report::trunk_section {corners} {
     }
     foreach corner $corners {
         lappend lines "" "### hd against hdll at [dict get $corner corner]" "" {*}[trunk_pair_header] {*}[trunk_pair_rows [dict get $corner trunks]]
+    }
+    lappend lines ""
+    return $lines
+}
+
+# paths
+
+proc ::busladder::report::path_header {} {
+    return [list "| output | edge | OpenSTA | ngspice RC | error (%) | ngspice ladder | inductance cost (%) |" \
+        "|---|---|---|---|---|---|---|"]
+}
+
+proc ::busladder::report::path_rows {result} {
+    return [lmap row [dict get $result rows] {
+        format "| %s | %s | %s | %s | %+.2f | %s | %+.3f |" [dict get $row tap] [dict get $row edge] \
+            [picoseconds [dict get $row sta]] [picoseconds [dict get $row rc]] [dict get $row arrival_error] \
+            [picoseconds [dict get $row ladder]] [dict get $row cost]
+    }]
+}
+
+proc ::busladder::report::tap_lines {result} {
+    set lines [list "| tap | written (ohm) | wire model (ohm) | error (%) |" "|---|---|---|---|"]
+    foreach row [dict get $result taps] {
+        lappend lines [format "| %s | %.6g | %.6g | %.2g |" [dict get $row tap] [dict get $row written] \
+            [dict get $row model] [dict get $row error]]
+    }
+    return $lines
+}
+
+# the load and transitions of a path against its limits
+proc ::busladder::report::limit_text {limits} {
+    return [format "The load on the driver is %.1f fF against a max_capacitance of %.1f fF, and the receivers' input transition from the driver's tables is %.3f ns rising and %.3f ns falling against a max_transition of %.3f ns." \
+        [expr {[dict get $limits load] * 1e15}] [expr {[dict get $limits max_capacitance] * 1e15}] \
+        [expr {[dict get $limits transitions rise] * 1e9}] [expr {[dict get $limits transitions fall] * 1e9}] \
+        [expr {[dict get $limits max_transition] * 1e9}]]
+}
+
+proc ::busladder::report::path_log {outcome path} {
+    set driver [dict get $outcome driver]
+    set lines [list "Path of $driver at [dict get $outcome corner]." ""]
+    if {[dict get $outcome listed]} {
+        lappend lines "$driver has a miss row at this corner in the pending list and was not run."
+    } else {
+        set result [dict get $outcome result]
+        lappend lines [format "%s drives %s mm of %s in %d sections into %s at a quarter of the length and at the far end, with %g fF on each output. The band of the sample ends at %.2f GHz, and the driver's own f_top is %.2f GHz." \
+            $driver [millimetres [dict get $result length]] [dict get $result wire] [dict get $result sections] \
+            [dict get $result receiver] [expr {$::busladder::path::output_load * 1e15}] \
+            [expr {[dict get $outcome band] / 1e9}] [expr {[dict get $result top] / 1e9}]] "" \
+            [limit_text [dict get $result limits]] "" \
+            "Arrivals in ps run from the input at 50 percent to each receiver's output at 50 percent, on the physical ramp. The edge is that of the output. The error is that of OpenSTA on the SPEF against ngspice with the RC wire, and the inductance cost is the change from the RC wire to the ladder wire." "" \
+            {*}[path_header] {*}[path_rows $result] "" \
+            "The resistance from the driver pin to each tap, as the SPEF was written and read back, against the wire model:" "" \
+            {*}[tap_lines $result] "" \
+            [format "OpenSTA took %.1f s and the ngspice session of both wires %.1f s." [dict get $result sta_seconds] \
+                [dict get $result spice_seconds]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# paths of the main job
+
+# every path of a corner's tasks, each with its task's driver and wire
+proc ::busladder::report::path_entries {tasks} {
+    set entries {}
+    foreach task $tasks {
+        if {[dict get $task failure] ne ""} {
+            lappend entries [dict create driver [dict get $task driver] wire [dict get $task wire] length "" \
+                state failed failure [dict get $task failure]]
+            continue
+        }
+        foreach path [dict get $task paths] {
+            lappend entries [dict merge $path [dict create driver [dict get $task driver] wire [dict get $task wire]]]
+        }
+    }
+    return $entries
+}
+
+# worst figures of each driver at a corner
+proc ::busladder::report::path_worst_lines {corner entries} {
+    set lines {}
+    foreach driver [lsort -unique [lmap entry $entries {dict get $entry driver}]] {
+        set timed {}
+        set counts {timed 0 outside 0 over 0 failed 0}
+        set failed {}
+        foreach entry $entries {
+            if {[dict get $entry driver] ne $driver} continue
+            dict incr counts [dict get $entry state]
+            switch -- [dict get $entry state] {
+                timed {
+                    lappend timed $entry
+                }
+                failed - over {
+                    set length [expr {[dict get $entry length] eq "" ? "" : " [millimetres [dict get $entry length]] mm"}]
+                    lappend failed "[dict get $entry wire]$length: [dict get $entry failure]"
+                }
+            }
+        }
+        set cells [list $corner $driver [dict get $counts timed] [dict get $counts outside]]
+        foreach {key format} {arrival_error %.2f tap_error %.1e cost_size %.3f} {
+            if {[llength $timed]} {
+                set worst [::busladder::trunk::worst $timed $key]
+                lappend cells [format "$format (%s, %s mm)" [dict get $worst $key] [dict get $worst wire] \
+                    [millimetres [dict get $worst length]]]
+            } else {
+                lappend cells -
+            }
+        }
+        lappend cells [expr {[llength $failed] ? [join $failed "; "] : "none"}]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc ::busladder::report::outside_lines {corner entries} {
+    set lines {}
+    foreach entry $entries {
+        if {[dict get $entry state] ne "outside"} continue
+        lappend lines [format "| %s | %s | %s | %s | %.1f | %s |" $corner [dict get $entry driver] [dict get $entry wire] \
+            [millimetres [dict get $entry length]] [expr {[dict get $entry limits load] * 1e15}] \
+            [join [dict get $entry limits breaches] ", "]]
+    }
+    return $lines
+}
+
+# rows of the inductance cost map, and the largest cost of all
+proc ::busladder::report::cost_map {corners} {
+    set rows {}
+    set largest ""
+    foreach corner $corners {
+        foreach entry [path_entries [dict get $corner paths]] {
+            if {[dict get $entry state] ne "timed"} continue
+            foreach row [dict get $entry rows] {
+                set found [dict merge $row [dict create corner [dict get $corner corner] driver [dict get $entry driver] \
+                    wire [dict get $entry wire] length [dict get $entry length]]]
+                if {$largest eq "" || [dict get $row cost_size] > [dict get $largest cost_size]} {
+                    set largest $found
+                }
+                if {[dict get $row cost_size] > $::busladder::path::cost_pct} {
+                    lappend rows $found
+                }
+            }
+        }
+    }
+    return [list $rows $largest]
+}
+
+proc ::busladder::report::cost_text {row} {
+    return [format "%+.3f percent (%s, %s, %s mm, %s output, %s edge, at %s)" [dict get $row cost] [dict get $row driver] \
+        [dict get $row wire] [millimetres [dict get $row length]] [dict get $row tap] [dict get $row edge] [dict get $row corner]]
+}
+
+proc ::busladder::report::path_section {corners} {
+    set lines [list "## Timed paths" "" [format "A path runs from an input port through a driver that passed the kit comparison at the corner, along the trunk to two receivers tapped at a quarter of the length and at the far end, and on to output ports loaded with %g fF. The receivers follow the trunks' rule. The RC part of the wire is written as SPEF with the trunks' sections, rounded up to a multiple of four so that the quarter tap falls on a section boundary, and OpenSTA times the path from the kit's Liberty of the corner with the physical ramp as its input transition. ngspice runs the same path with the extracted cells, once with the RC wire netlisted from the wire model and once with the ladder wire as written, in one session. The arrival error is OpenSTA's against ngspice's with the RC wire, the SPEF tap error is the resistance from the driver pin to each tap as written and read back against the wire model, and the inductance cost is the change in arrival from the RC wire to the ladder wire, each the worst over both outputs and both edges." \
+        [expr {$::busladder::path::output_load * 1e15}]] ""]
+    lappend lines "| corner | driver | timed | outside the limits | worst arrival error (%) | worst SPEF tap error (%) | largest inductance cost (%) | not run or failed |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines {*}[path_worst_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
+    }
+
+    lappend lines "" "### Inductance cost map" ""
+    lassign [cost_map $corners] rows largest
+    if {$largest eq ""} {
+        lappend lines "No path was timed, so no inductance cost was found."
+    } elseif {![llength $rows]} {
+        lappend lines [format "The inductance cost exceeds %g percent on no timed path of any driver, metal, length or corner. The largest is %s." \
+            $::busladder::path::cost_pct [cost_text $largest]]
+    } else {
+        lappend lines [format "The inductance cost exceeds %g percent on these outputs. The largest is %s." \
+            $::busladder::path::cost_pct [cost_text $largest]] "" \
+            "| corner | driver | wire | length (mm) | output | edge | RC arrival (ps) | ladder arrival (ps) | cost (%) |" \
+            "|---|---|---|---|---|---|---|---|---|"
+        foreach row $rows {
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %+.2f |" [dict get $row corner] [dict get $row driver] \
+                [dict get $row wire] [millimetres [dict get $row length]] [dict get $row tap] [dict get $row edge] \
+                [picoseconds [dict get $row rc]] [picoseconds [dict get $row ladder]] [dict get $row cost]]
+        }
+    }
+
+    lappend lines "" "### Paths outside the limits" "" "A path whose driver's load exceeds its output pin's max_capacitance, or whose receivers' input transition from the driver's tables exceeds their input pin's max_transition, is not timed, since OpenSTA would extrapolate the kit's tables at a point that no bench compared." ""
+    set outside {}
+    foreach corner $corners {
+        lappend outside {*}[outside_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
+    }
+    if {[llength $outside]} {
+        lappend lines "| corner | driver | wire | length (mm) | load (fF) | past the limits |" "|---|---|---|---|---|---|" {*}$outside
+    } else {
+        lappend lines "Every path lies within its limits."
     }
     lappend lines ""
     return $lines

@@ -15,6 +15,7 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | exponential peer | `peer` | cross-section, metal table, band | R(f) and L(f) per metre |
 | loop extraction | `levy`, `loops` | reference R(f) and L(f), Table I | passive R, L and K loop subcircuit |
 | trunks | `trunk` | driver and receiver netlists, written ladder, metal table, the driver's f_top | far-end delay and slew on the ladder, filament and RC wires |
+| timed paths | `spef`, `path` | driver and receiver netlists, the kit's Liberty, written ladder, metal table | SPEF, OpenSTA arrivals against ngspice, inductance cost |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
 The base packages are `tech`, `models` (the device model lines), `liberty` (the kit's Liberty, its tables and their lookup), `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
@@ -255,6 +256,45 @@ The edges are named after the receiver's input, so an inverting driver's rising 
 
 The main job times, at each corner, the ladder trunk against the trunk of the reference's accepted mesh itself, the model that the ladder replaces. Each runs alone, with both edges, in a session of its own, driven by the fastest driver of the corner on 1.5 mm of met5 3.2 µm. The ratio of the two wall times is a benchmark of one run, not a timed test.
 
+## Timed paths
+
+A path runs from the input port `in` through a driver, along a trunk to two receivers, one tapped at a quarter of the length and one at the far end, and on to the output ports `quarter_out` and `far_out`, each loaded with 5 fF. The driver must have passed the kit comparison at the corner and have no miss row there, and both receivers follow the trunks' rule (Receivers under Trunks). OpenSTA times the path from the kit's Liberty, the path netlist and the SPEF of the wire. ngspice simulates the same path with the extracted cells, once with the RC wire and once with the ladder wire.
+
+| part | file | made from |
+|---|---|---|
+| path netlist | `path.v` in the path's work folder | the driver's pins and side inputs, tied to their levels, and the receivers' pins |
+| SPEF | `models/<corner>/path_<driver>_<wire>_<length>.spef` | the RC wire, the DC resistance and C of each section |
+| OpenSTA script | `sta/path.tcl`, with its values set by `sta.tcl` in the work folder | the corner's Liberty of the driver's library |
+| ngspice deck | `decks/path.sp`, filled in the work folder | the RC wire netlisted from the wire model, and the ladder as written |
+
+### SPEF
+
+The SPEF (IEEE 1481) holds one net, `trunk`, in the units 1 PS, 1 FF, 1 OHM and 1 HENRY, with `*DESIGN_FLOW "PIN_CAP NONE"`, since OpenSTA adds the pins' capacitance from the Liberty. The net takes the sections of the trunks (Sections under Trunks), rounded up to a multiple of four so that the quarter tap falls on a section boundary. The cap of 40 sections is itself a multiple of four, so a trunk within it stays within it. Each of the N sections carries the DC resistance ℓ / (σ w t N) and C ℓ / N, half at each end. The nodes run from the driver's output pin (`driver:Y`) through the inner nodes `trunk:1` to `trunk:N-1`, with the quarter receiver's input (`quarter:A`) at node N/4 and the far receiver's input (`far:A`) at the end.
+
+busladder reads each written file back with its own reader. The reader takes the header and the net's connections, grounded capacitors and resistors, in any of the usual units, and fails on any other line, on a net whose total its capacitors do not add up to, on resistors that close a loop and on a pin that no resistor reaches. The resistance from the driver pin to each tap along the resistor tree, as written, must equal the wire model's, R_dc ℓ / 4 and R_dc ℓ, within 1 percent. The arrival check cannot see a net written the wrong way round, because the driver's output resistance dwarfs the wire's, while a net with its ends exchanged reads three times the wire model's resistance at the quarter tap.
+
+### OpenSTA
+
+`sta/path.tcl` reads the Liberty, the netlist and the SPEF, sets the input transition of the physical ramp in the library's own units (0.1 ns for hd and 0.1333 ns for hdll) on both edges, and sets 0.005 pF on each output. It reports the unconstrained longest path to each output on each edge in OpenSTA's JSON form, and prints the arrival at the output, the arrival at the driver's output on the way and the slew at the receiver's input. busladder runs `sta -no_init -no_splash -exit` in the path's work folder and fails the path on a warning or error line in the log, on an exit status other than 0, on a trunk that OpenSTA finds without parasitics, on a path that does not start at `in` and on any missing line. OpenSTA's JSON gives arrivals to four significant digits.
+
+### Limits
+
+Before a path runs, the driver's load must lie within its output pin's max_capacitance, and the receivers' input transition within their input pin's max_transition at the corner. The load is C ℓ with the Liberty pin capacitance of both receivers, and a three-state output's own capacitance. The input transition is read from the driver's rise_transition and fall_transition tables at the physical ramp and that load. A pin without the attribute stops the path. A path past either limit is not timed, since OpenSTA would extrapolate the kit's tables at a point that no bench compared, and the report lists it by name with its load and the limits that it passes.
+
+### ngspice
+
+The path runs in one ngspice session for each path and corner. The RC wire and the ladder wire run side by side in one deck, each behind its own copy of the driver and ahead of its own two receivers, all driven by one input source. The RC wire is netlisted from the wire model, the DC resistance ℓ / (σ w t) of each section, and not from the SPEF file. The ladder wire places the ladder as written in `models/<corner>/` in the same sections. The input is the physical ramp. The edge spacing is the trunks' with the receiver's settling at 5 fF added, by the rule of the kit comparison at the driver's table transition. The deck reads each output where the input's fall begins and at the end of the run, and an output more than 1 percent of the supply from its rail prints an error line, which fails the run. Arrivals run from the input at 50 percent to each output at 50 percent.
+
+### Figures
+
+| figure | definition |
+|---|---|
+| arrival error | (OpenSTA − ngspice with the RC wire) / ngspice with the RC wire, in percent |
+| SPEF tap error | \|written − wire model\| / wire model, of the resistance from the driver pin to each tap, in percent |
+| inductance cost | (ngspice with the ladder wire − ngspice with the RC wire) / ngspice with the RC wire, in percent |
+
+The arrival error and the inductance cost are taken on each output and edge, and a path's figure is the largest magnitude over them. The report's inductance cost map lists every driver, metal, length, corner, output and edge whose cost exceeds 10 percent, or says that none does and gives the largest cost found.
+
 ## A user's wire
 
 `bin/busladder wire` models one wire of the user's metal, width and length. The wire goes through the stages of a sample wire at each corner: the driver edges for f_top, the reference on its accepted mesh with the mesh rule and the refinement check, the ladder tuned and held out, and the loop model fitted and held out. Each accepted model is written to `models/<corner>/` and solved from its file at 1 mm and 3.7 mm, and the ladder is then written once more as the whole wire of the given length.
@@ -319,21 +359,22 @@ A model that misses its 5 percent is not written, and a written file whose solve
 | `ci` | met4 2 µm, met5 3.2 µm, met5 10 µm, met3 0.3 µm | clkbuf_4, buf_8 and inv_6 of both libraries | the sign-off benches |
 | `main` | met3, met4 and met5 each at its minimum width from the technology LEF, at 2 µm and at 10 µm, and met5 3.2 µm | all twelve | the main job |
 
-The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the main sample holds ten wires. A minimum width that equals 2 µm or 10 µm is run once. The CI trunks are the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 mm and 5 mm. The main job drives every wire of its sample at 0.75, 1.5, 3 and 5 mm with every driver that passed at the corner.
+The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the main sample holds ten wires. A minimum width that equals 2 µm or 10 µm is run once. The CI trunks are the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 mm and 5 mm, and the CI paths the inv_6 pair on 5 mm of met5 3.2 µm. The main job drives every wire of its sample at 0.75, 1.5, 3 and 5 mm with every driver that passed at the corner, in trunks and in paths.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses, checks the tools and kits that come with the machine, and prints one line naming both |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the trunks, one worker a driver, wire and corner, and the report |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the trunks and the paths, one worker a driver, wire and corner for each, and the report |
 | `bin/busladder bench tech\|ladder\|wirefit\|drivers ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
-| `bin/busladder bench trunk --driver CELL ?--corner NAME? ?--dir FOLDER?` | the trunk bench of one driver on the CI trunks |
+| `bin/busladder bench trunk\|path --driver CELL ?--corner NAME? ?--dir FOLDER?` | the trunk bench of one driver on the CI trunks, or its path bench on the CI path |
 | `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
 | `bin/busladder wire --metal NAME --width W --length L ?--corner NAME? ?--driver CELL? ?--name RUN?` | one wire of the user's, its ladder, loop model and whole wire at every corner or at one |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder trunk-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one trunk worker of `run`, a driver on one wire at every length, reading the corner's results from FILE |
 | `bin/busladder trunk-corner NAME --study FILE --driver CELL --dir FOLDER` | one worker of `run`, the receivers' input capacitance and the speed benchmark of a corner |
+| `bin/busladder path-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one path worker of `run`, a driver on one wire at every length |
 | `bin/busladder report --name RUN` | writes the report of a finished run from its work folder, where `reports/RUN` is missing, and says so in the report's first line |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 | `bin/busladder --help` | prints the usage on stdout and exits with 0 |
@@ -344,7 +385,7 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 
 A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A run claims its name by creating a marker file in its work folder, which only one of two runs started together can do, so the other takes the next letter. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
 
-While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The trunks start when every corner has finished, the heaviest first (the fastest driver and the widest wire). A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. At the end `run` prints where the models, the report and the work files went.
+While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The trunks and paths start when every corner has finished, the heaviest trunks first (the fastest driver and the widest wire) and the paths last. A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. So is a path whose run fails, while a path past its limits is kept as outside them. Each timed path writes its SPEF beside the ladders of its corner. At the end `run` prints where the models, the report and the work files went.
 
 | stage | once for | result |
 |---|---|---|
@@ -356,6 +397,7 @@ While it runs, `run` prints one line on stderr as each stage of each wire and co
 | `loops` | each wire and corner | written or missed |
 | `tech` | each corner | checked |
 | `trunk` | each driver, wire and corner | measured or failed |
+| `path` | each driver, wire and corner | timed, or failed where a length failed |
 | `speed` | each corner | timed |
 
 ## Sign-off benches
@@ -400,12 +442,20 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | trunk | `f_top_ghz`, `band_ghz` | the driver's own f_top, which sets its sections and mesh, and the band of the ladders |
 | trunk | `receiver_inv_6`, `receiver_rise_ff`, `receiver_fall_ff`, `receiver_liberty_ff` | whether the receiver is the inv_6, and its input capacitance by charge over swing and in its Liberty |
 | trunk | `listed` | 1 where the driver has a miss row at the corner and was not run |
+| path | `arrival_error_pct` | largest magnitude of the arrival error over both outputs and both edges |
+| path | `spef_tap_error_pct` | worst SPEF tap error over both taps |
+| path | `inductance_cost_pct` | largest magnitude of the inductance cost over both outputs and both edges |
+| path | `TAP_EDGE_sta_ps`, `TAP_EDGE_rc_ps`, `TAP_EDGE_ladder_ps` | each output's arrival from OpenSTA, and from ngspice with the RC and the ladder wire, with the tap as `quarter` or `far` and the output's edge |
+| path | `TAP_tap_ohm` | the resistance from the driver pin to each tap as written |
+| path | `f_top_ghz`, `sections`, `load_ff`, `receiver_inv_6`, `listed` | the driver's own f_top, the sections of the SPEF, the driver's load, whether the receivers are inv_6, and 1 where the driver is listed at the corner |
 
 The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. It also writes the whole wire of each written ladder at 1 mm and 3.7 mm with the writer of the `wire` command, beside the ladder, and reads it back. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner, the DC resistance of each written file at each length, and the read-back of each whole wire. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `wire_section_length`, `wire_capacitance` and `wire_dc_resistance` hold the whole wires' read-back to 0.1 percent. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
 The drivers bench runs the twin check of all twelve drivers and compares the hd and hdll clkbuf_4, buf_8 and inv_6 with the kit's tables, the main job all twelve. The locked row `drivers_kit_median` holds `kit_median_pct` to 10 percent at every corner. The project's rows `drivers_twins_listed` and `drivers_listed` hold `unlisted_twins` and `unlisted_misses` to 0, and `drivers_rise_transition_median` holds `rise_transition_median_pct` to 10 percent, the row that catches the PMOS fault. Under signoff the six cells take `parasitics = "rc"`, and the bench writes its log `drivers.txt` with every driver's medians, output stage and f_top, the hd against hdll table and each point's signed errors.
 
 The benches `trunk_hd_inv_6` and `trunk_hdll_inv_6` run the trunk bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladders of met4 2 µm and met5 3.2 µm at that band as the ladder bench does, without the refinement, and drives each at 1.5 mm and 5 mm. The rows `trunk_hd_inv_6_delay`, `trunk_hd_inv_6_slew`, `trunk_hdll_inv_6_delay` and `trunk_hdll_inv_6_slew` hold the worst ratios to 1. A CI wire whose ladder misses, or a CI trunk over 40 sections, stops the bench, since its rows would otherwise judge less than the sample. The bench log `trunk.txt` gives the receiver, the table of every trunk and the transient meshes.
+
+The benches `path_hd_inv_6` and `path_hdll_inv_6` run the path bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladder of met5 3.2 µm at that band as the trunk bench does, and times the path on 5 mm of it. The rows `path_hd_inv_6_arrival` and `path_hdll_inv_6_arrival` hold the arrival error to 10 percent, and `path_hd_inv_6_spef_taps` and `path_hdll_inv_6_spef_taps` the SPEF tap error to 1 percent. The stretch rows `path_hd_inv_6_inductance_cost` and `path_hdll_inv_6_inductance_cost` hold the inductance cost to the 10 percent of the cost map and gate nothing. A CI path past its limits stops the bench, since it would have no figure to give. The bench log `path.txt` gives the load against the limits, the arrivals of both outputs and edges, and the tap resistances.
 
 ## Faults
 
@@ -417,6 +467,7 @@ The benches `trunk_hd_inv_6` and `trunk_hdll_inv_6` run the trunk bench of one d
 | written resistance unscaled | the writer scales L by the length but leaves R per metre | tech bench, `tech_dc_resistance` |
 | section takes the whole length | the whole-wire writer gives every section the whole length | tech bench, `wire_dc_resistance` |
 | driver PMOS length doubled | the cell netlist reader doubles l on every pfet as it writes a driver into the run folder | drivers bench, `drivers_rise_transition_median` |
+| SPEF near and far ends swapped | the SPEF writer exchanges the driver and far-end nodes of the net | path bench of hd inv_6, `path_hd_inv_6_spef_taps` |
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
@@ -449,6 +500,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 | LEF thickness check | a cross-check beside RPERSQ | reported, not held to a limit | Magic and the LEF differ by 5.6 percent in thickness on met3 and met4 and by 5.0 percent on met5, while R_s agrees within 1.8 percent (tech bench). |
 | corner ratio of R_s | rs_corner over rs_nom per corner | 1 at every corner | The corner headers include the nominal resistor parameters at tt, ss and ff alike, so the corners differ by temperature alone. |
 | trunk sessions | one ngspice session for each driver and corner, looping over the lengths | one session for each driver, wire and corner, looping over the lengths | The main job gives each driver and wire a worker of its own, so that the wires of one driver run side by side. A session loads the device files of its cells in well under a second (Device models), so the split costs almost nothing. |
+| path sections | the same sections as the wire model | the trunks' count rounded up to a multiple of four | The quarter receiver must sit on a node of the SPEF and of the ngspice wire alike, and the rounding makes each section shorter, never longer, than the trunks' rule asks. |
 
 ## Known limits
 
