@@ -50,8 +50,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 8
      - SPEF with near and far ends swapped passes the 10 percent arrival check.
      - high
-     - SPEF read back and the tap resistance held to the wire model within 1 percent.
-     - Not built yet (timed paths).
+     - busladder reads every written SPEF back with its own reader, and the resistance from the driver pin to each tap along the resistor tree, as written, is held to the wire model's within 1 percent by the rows ``path_hd_inv_6_spef_taps`` and ``path_hdll_inv_6_spef_taps``. A net written with its ends exchanged reads three times the wire model's resistance at the quarter tap, an error of 200 percent.
+     - ``tests/paths.test`` (paths-1.1, the writer's node order and units against a hand-written three-section net; paths-2.1 and paths-2.2, the tap resistance of a branched net in kilohms and of the three-section net against values worked by hand; paths-2.12, a net with its ends exchanged reads 200 percent at the quarter tap; paths-2.3 to paths-2.11, garbled, looped, open and incomplete files fail); the fault ``spef_ends_swapped`` in the faults check of the sign-off run, caught by ``path_hd_inv_6_spef_taps``. On the sign-off sample the written taps read within 1.8 × 10⁻⁷ percent of the wire model at every corner.
    * - 9
      - A reader that keeps the last ``resist`` line of Magic's extract section takes the low-resistance block, 19 and 28 percent low on met3 and met5.
      - medium
@@ -235,8 +235,8 @@ The plan was reviewed before any design work, and a second review of the plan ra
    * - 45
      - Paths off the kit's tables. hdll inv_6 on 5 mm of met5 10 µm puts 709 fF on a pin whose max_capacitance is 543 fF at tt_025C_1v80, so OpenSTA would time it by extrapolation.
      - low
-     - Before a path runs, the driver's load must lie within max_capacitance and each receiver's input transition within max_transition at that corner, and a path outside is listed with its load.
-     - Not built yet (paths).
+     - Before a path runs, the driver's load must lie within max_capacitance and each receiver's input transition within max_transition at that corner, and a path outside is listed with its load. The load is C ℓ with both receivers' Liberty pin capacitance, and the input transition is read from the driver's tables at the physical ramp and that load. A pin without the attribute stops the path.
+     - ``tests/paths.test`` (paths-5.1 and paths-5.2, a load and a transition just inside and just past their limits on either edge; paths-5.3, a load that is not a number; paths-5.4, a pin without either limit; paths-5.5, hdll inv_6 on 5 mm of met5 10 µm at 708.8 fF against 543.1 fF and past max_transition, and hd inv_6 on met5 3.2 µm within both). On the sign-off sample the CI paths lie within both limits at every corner, 493.9 fF at tt_025C_1v80 against 782.8 fF in hd and 543.1 fF in hdll, and the Paths outside the limits table of the main job's report lists every path that is not timed.
    * - 46
      - The trunk rows pass a wire without inductance. Held to the filament wire by the same bound, the RC wire of DC resistance alone reads an error ratio of at most 0.31, on the slew of hd buf_8 on met4 0.3 µm at 1.5 mm at ff_100C_1v95, because the driver's output resistance dwarfs the wire's.
      - medium

@@ -473,19 +473,21 @@ The negated coupling is the one between the two conductors of Table I. It leaves
 
 With every section placed at the whole length, a whole wire of N sections holds N times its series impedance, while its capacitors keep their shares. At the inv_6 band the whole wires of the CI sample take at most 26 sections at tt_025C_1v80, 16 at ss_n40C_1v44 and 29 at ff_100C_1v95, and the row `wire_dc_resistance` reads +2500, +1500 and +2800 percent there (the faults check of signoff on the CI sample, at the commit that added the trunks).
 
+With the ends of the SPEF exchanged, the driver pin sits at the far end of the net, and the quarter tap reads 33.389 Ω against the wire model's 11.130 Ω at tt_025C_1v80, an error of 200 percent at every corner, while the far tap stays right. OpenSTA's arrival at the quarter output moves by 0.1 to 1.6 percent, and the arrival error of the patched path stays at 3.4 to 6.1 percent, within the 10 percent of its row (the faults check of signoff at the commit that added the paths, path bench of hd inv_6).
+
 With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that added report 20261220m, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset` on an otherwise idle machine, took 1240 s, with the package check, the tests and the whole sign-off run as below. signoff printed the times of its own steps, and the first row is the remainder.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that gave the path benches both libraries' cells, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 1497 s while the main job of run 20261221 held the machine's other six cores. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 713 tests, the pending list and its check | 159 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers and both trunk benches at three corners | 530 |
-| signoff, the six faults, each re-running the bench behind its row | 551 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 758 tests, the pending list and its check | 182 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners | 683 |
+| signoff, the seven faults, each re-running the bench behind its row | 632 |
 
-Against the 904 s of the tree before the trunks, the spec rows took 180 s more and the faults 164 s more. The trunk benches build their own edges and ladders, and the ladder, wirefit and tech benches now tune at the inv_6 band. The PMOS fault re-runs the drivers bench, which now holds the inv_6 pair, and three faults re-run the tech bench at the new band. signoff does not print the time of each fault, so the growth of the faults is not split among them. The same run at the commit that added the trunks, while the main job of run 20261220m held the machine's other six cores, took 1595 s, 721 s of it the spec rows and 722 s the faults. The sessions of the trunk benches took 9 to 77 s a wire in that run, the longest on met5 3.2 µm at ss_n40C_1v44 behind hdll inv_6 (the bench log `trunk.txt` of each corner).
+The path benches measure their band's edges and build the ladder of met5 3.2 µm at each corner, as the trunk benches do. Their ngspice sessions of both wires took 5.9 to 21.2 s, the longest at ss_n40C_1v44 behind hd inv_6, and OpenSTA 0.5 to 0.8 s (the bench log `path.txt` of each corner). The SPEF fault re-runs the path bench of hd inv_6 at every corner. The tree of the trunks took 1240 s on an otherwise idle machine, and from 1136 s to 1595 s in other runs of the same tree, so the growth that the paths bring cannot be read from these two runs to better than a few minutes.
 
 The causes of the drivers run in the main job and not in CI. In run 20261220l they took 283 s at tt_025C_1v80, 769 s at ss_n40C_1v44 and 241 s at ff_100C_1v95, for four, six and four drivers, and the whole run took 1373 s in three workers.
 
