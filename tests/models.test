@@ -202,10 +202,10 @@ test models-4.2 {the hdll edge changes when the run folder's .spiceinit lacks hs
     catch {exec ngspice -b -o without.log $deck.sp 2>@1}
     cd $here
     set handle [open [file join $folder without.log]]
-    set without [dict get [::busladder::ngspice::measures [read $handle] rise_edge] rise_edge]
+    set without [dict get [::busladder::ngspice::measures [read $handle] rise_edge_0] rise_edge_0]
     close $handle
     set handle [open [file join $folder $deck.log]]
-    set with [dict get [::busladder::ngspice::measures [read $handle] rise_edge] rise_edge]
+    set with [dict get [::busladder::ngspice::measures [read $handle] rise_edge_0] rise_edge_0]
     close $handle
     puts [format "    hdll buf_8 tt rise: %.3f ps with hsa, %.3f ps without" [expr {$with * 1e12}] [expr {$without * 1e12}]]
     list [regexp -line {^set ngbehavior=hsa$} $settings] [expr {abs($without / $with - 1) > 0.05}]

@@ -279,12 +279,12 @@ namespace eval ::trunks_test {
 
     # the band's edge
 
-    test trunks-9.1 {the band's edge drives inv_6 through its own pins and a cell outside the twelve from A to X} -body {
+    test trunks-9.1 {the band's edge drives inv_6 and nand2_4 through their own pins, and a cell outside the twelve fails} -body {
         set found [::busladder::study::edge_pins sky130_fd_sc_hd__inv_6 tt_025C_1v80]
         list [dict get $found input] [dict get $found output] [dict get $found sense] \
             [dict get [::busladder::study::edge_pins sky130_fd_sc_hd__nand2_4 tt_025C_1v80] sides] \
-            [::busladder::study::edge_pins sky130_fd_sc_hd__buf_1 tt_025C_1v80]
-    } -result {A Y negative {B 1} {input A output X sense positive sides {}}}
+            [catch {::busladder::study::edge_pins sky130_fd_sc_hd__buf_1 tt_025C_1v80} message] $message
+    } -result {A Y negative {B 1} 1 {drivers: sky130_fd_sc_hd__buf_1 is not one of the drivers (clkbuf_4, buf_8, inv_6, nand2_4, mux2i_2, einvp_4 of hd and hdll)}}
 
     test trunks-9.2 {the sample's band is that of the inv_6 pair} -body {
         lmap pair $::busladder::study::drivers {lindex $pair 0}

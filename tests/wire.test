@@ -16,6 +16,7 @@ namespace eval ::wire_test {
     variable names {} whole {} ladder {} before {} copy {} lines {} log {} deck {} request {} values {}
     variable first {} second {} handle {} row {} metres {} value {} metal {} cases {} k {} section {}
     variable held {} solved {} own {} far {} removed {} heard {} estimate {} delay {} capacitance {} rs {}
+    variable slow {} fast {} listed {} pending {}
 }
 
 proc ::wire_test::metals {} {
@@ -177,15 +178,92 @@ namespace eval ::wire_test {
         }
     } -result {{1.6e-06 0.025 3 met5_w1p6} {3.8765e-05 1e-06 1 met5_w38p765} {3e-07 0.0042 3 met3_w0p3}}
 
-    test wire-4.2 {a driver without the input A and the output X is refused} -body {
-        ::busladder::wire::request {metal met5 width 3.2um length 1mm driver sky130_fd_sc_hd__inv_6} [::busladder::study::corners]
-    } -returnCodes error -result {wire: --driver sky130_fd_sc_hd__inv_6 has the ports A VGND VNB VPB VPWR Y, and the edge stage drives a cell with one input A and an output X}
+    # the driver check, on a pending list of one miss row and one twin row
+    variable pending [dict create \
+        miss:sky130_fd_sc_hd__clkbuf_4/ss_n40C_1v44 "cell_fall median 13.00 % against the 10 % bound" \
+        twin:sky130_fd_sc_hdll__einvp_4/ff_100C_1v95 "missing from the netlist"]
 
-    test wire-4.3 {a named driver with its Liberty at every corner is taken} -body {
-        set request [::busladder::wire::request {metal met5 width 3.2um length 1mm driver sky130_fd_sc_hdll__buf_8} \
+    proc check {driver names} {
+        variable pending
+        set corners [lmap name $names {::busladder::study::corner $name}]
+        if {[catch {::busladder::wire::check_driver $driver $corners $pending} message]} {
+            return $message
+        }
+        return taken
+    }
+
+    test wire-4.2 {inv_6 and einvp_4 are taken at every corner} -body {
+        list [check sky130_fd_sc_hd__inv_6 {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95}] \
+            [check sky130_fd_sc_hdll__einvp_4 {tt_025C_1v80 ss_n40C_1v44}]
+    } -result {taken taken}
+
+    test wire-4.4 {a cell with a miss row at a chosen corner fails with the row, and at another corner only it is taken} -body {
+        list [check sky130_fd_sc_hd__clkbuf_4 {tt_025C_1v80 ss_n40C_1v44}] [check sky130_fd_sc_hd__clkbuf_4 {tt_025C_1v80}]
+    } -result {{wire: --driver sky130_fd_sc_hd__clkbuf_4 stands in signoff/pending at ss_n40C_1v44 as miss:sky130_fd_sc_hd__clkbuf_4/ss_n40C_1v44: cell_fall median 13.00 % against the 10 % bound} taken}
+
+    test wire-4.5 {a cell with a twin row at a chosen corner fails with the row} -body {
+        check sky130_fd_sc_hdll__einvp_4 {ff_100C_1v95}
+    } -result {wire: --driver sky130_fd_sc_hdll__einvp_4 stands in signoff/pending at ff_100C_1v95 as twin:sky130_fd_sc_hdll__einvp_4/ff_100C_1v95: missing from the netlist}
+
+    test wire-4.6 {a cell outside the twelve and a made-up cell fail} -body {
+        list [check sky130_fd_sc_hd__buf_1 {tt_025C_1v80}] [check sky130_fd_sc_hd__nokit_1 {tt_025C_1v80}]
+    } -result {{wire: --driver sky130_fd_sc_hd__buf_1 is not one of the twelve drivers, clkbuf_4, buf_8, inv_6, nand2_4, mux2i_2, einvp_4 of sky130_fd_sc_hd and sky130_fd_sc_hdll} {wire: --driver sky130_fd_sc_hd__nokit_1 is not one of the twelve drivers, clkbuf_4, buf_8, inv_6, nand2_4, mux2i_2, einvp_4 of sky130_fd_sc_hd and sky130_fd_sc_hdll}}
+
+    test wire-4.7 {the command's own pending list refuses hd clkbuf_4 at every corner, for its row at ss_n40C_1v44} -body {
+        ::busladder::wire::request {metal met5 width 3.2um length 1mm driver sky130_fd_sc_hd__clkbuf_4} [::busladder::study::corners]
+    } -returnCodes error -match glob -result {wire: --driver sky130_fd_sc_hd__clkbuf_4 stands in signoff/pending at ss_n40C_1v44 as miss:sky130_fd_sc_hd__clkbuf_4/ss_n40C_1v44: cell_fall median 13.00 %*}
+
+    # the default band
+
+    test wire-4.8 {the fastest edge sets the band with the faster driver first and last, and a listed one is passed over} -body {
+        set slow [dict create f_top 1.2e10]
+        set fast [dict create f_top 4.3e10]
+        set listed [dict create sky130_fd_sc_hd__inv_6 {tt_025C_1v80}]
+        list [::busladder::study::fastest [dict create sky130_fd_sc_hd__inv_6 $fast sky130_fd_sc_hd__buf_8 $slow] {} tt_025C_1v80] \
+            [::busladder::study::fastest [dict create sky130_fd_sc_hd__buf_8 $slow sky130_fd_sc_hd__inv_6 $fast] {} tt_025C_1v80] \
+            [::busladder::study::fastest [dict create sky130_fd_sc_hd__inv_6 $fast sky130_fd_sc_hd__buf_8 $slow] $listed tt_025C_1v80] \
+            [::busladder::study::fastest [dict create sky130_fd_sc_hd__inv_6 $fast sky130_fd_sc_hd__buf_8 $slow] $listed ff_100C_1v95]
+    } -result {{sky130_fd_sc_hd__inv_6 4.3e10} {sky130_fd_sc_hd__inv_6 4.3e10} {sky130_fd_sc_hd__buf_8 1.2e10} {sky130_fd_sc_hd__inv_6 4.3e10}}
+
+    test wire-4.9 {an edge without f_top fails the pick} -body {
+        ::busladder::study::fastest [dict create sky130_fd_sc_hd__inv_6 {rise 1e-11}] {} tt_025C_1v80
+    } -returnCodes error -result {study: the edge of sky130_fd_sc_hd__inv_6 gives no f_top}
+
+    test wire-4.10 {the default band runs the twelve drivers less those with a miss or twin row at the corner, each into its library's clkbuf_4} -body {
+        list [llength [::busladder::bench::band_pairs tt_025C_1v80 $pending]] \
+            [lsearch -inline -index 0 [::busladder::bench::band_pairs ss_n40C_1v44 $pending] sky130_fd_sc_hd__clkbuf_4] \
+            [lsearch -inline -index 0 [::busladder::bench::band_pairs ff_100C_1v95 $pending] sky130_fd_sc_hdll__einvp_4] \
+            [lsearch -inline -index 0 [::busladder::bench::band_pairs ff_100C_1v95 $pending] sky130_fd_sc_hdll__nand2_4]
+    } -result {12 {} {} {sky130_fd_sc_hdll__nand2_4 sky130_fd_sc_hdll__clkbuf_4}}
+
+    test wire-4.11 {inv_6's edge in the band's session of several drivers equals the drivers bench's edge within 0.1 percent} -setup {
+        set folder [makeDirectory wire_edges]
+    } -body {
+        set corner [::busladder::study::corner tt_025C_1v80]
+        set header [::busladder::study::header $corner $folder]
+        set pairs {{sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4} {sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4}}
+        set band [::busladder::study::top_frequency $corner $header [file join $folder band] $pairs]
+
+        # the drivers bench's own edge, alone in its session
+        set cells {sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4}
+        set netlist [::busladder::cells::netlist_for tt_025C_1v80 $cells [file join $folder cells]]
+        set devices [::busladder::cells::device_names [lmap cell $cells {dict get [::busladder::cells::subckt $netlist $cell] text}]]
+        set models [::busladder::models::deck_lines $corner $devices]
+        set result [::busladder::bench::driver_edge [dict create cell sky130_fd_sc_hd__inv_6 sense negative misses {} passed 1] \
+            sky130_fd_sc_hd__clkbuf_4 tt_025C_1v80 $models $netlist [file join $folder alone]]
+        set alone [dict get $result edge]
+        set shared [dict get $band edges sky130_fd_sc_hd__inv_6]
+        list [dict get $band driver] [dict size [dict get $band edges]] \
+            [relative [dict get $shared rise] [dict get $alone rise] 1e-3] [relative [dict get $shared fall] [dict get $alone fall] 1e-3]
+    } -cleanup {
+        removeDirectory wire_edges
+    } -result {sky130_fd_sc_hd__inv_6 2 ok ok}
+
+    test wire-4.3 {a named driver with no row in the pending list is taken at every corner, and names the model} -body {
+        set request [::busladder::wire::request {metal met5 width 3.2um length 1mm driver sky130_fd_sc_hdll__inv_6} \
             [::busladder::study::corners]]
         list [dict get $request driver] [dict get $request names model]
-    } -result {sky130_fd_sc_hdll__buf_8 met5_w3p2_hdll_buf_8}
+    } -result {sky130_fd_sc_hdll__inv_6 met5_w3p2_hdll_inv_6}
 
     # bad input on the command line fails before any run and writes nothing
 
@@ -201,11 +279,11 @@ namespace eval ::wire_test {
 
     test wire-5.3 {a driver that is not in the kit} -body {
         command $copy {--metal met5 --width 3.2um --length 1mm --driver sky130_fd_sc_hd__bogus_8}
-    } -result {1 {busladder: --driver sky130_fd_sc_hd__bogus_8 is not in the kit's netlist} 1}
+    } -result {1 {busladder: --driver sky130_fd_sc_hd__bogus_8 is not one of the twelve drivers, clkbuf_4, buf_8, inv_6, nand2_4, mux2i_2, einvp_4 of sky130_fd_sc_hd and sky130_fd_sc_hdll} 1}
 
     test wire-5.4 {a driver of another kit} -body {
         command $copy {--metal met5 --width 3.2um --length 1mm --driver nokit__buf_8}
-    } -result {1 {busladder: --driver nokit__buf_8 is not a cell of sky130_fd_sc_hd or sky130_fd_sc_hdll} 1}
+    } -result {1 {busladder: --driver nokit__buf_8 is not one of the twelve drivers, clkbuf_4, buf_8, inv_6, nand2_4, mux2i_2, einvp_4 of sky130_fd_sc_hd and sky130_fd_sc_hdll} 1}
 
     test wire-5.5 {a width just under the minimum} -body {
         command $copy {--metal met5 --width 1.595um --length 1mm}

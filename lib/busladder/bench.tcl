@@ -428,15 +428,34 @@ proc ::busladder::bench::wirefit_figures {outcome} {
 }
 
 # f_top of a user's wire
-# the study's drivers set it, or the one driver named with the clkbuf_4 of its library as receiver
+# the one driver named sets it with the clkbuf_4 of its library as receiver, or else the fastest of the
+# twelve drivers that the pending list leaves at the corner, as in the main job.
 proc ::busladder::bench::user_top {request corner folder} {
     set header [::busladder::study::header $corner $folder]
-    set pairs ""
     set driver [dict get $request driver]
     if {$driver ne ""} {
-        set pairs [list [list $driver [regsub {__\w+$} $driver __clkbuf_4]]]
+        set pairs [list [list $driver [::busladder::drivers::name [::busladder::cells::library $driver] clkbuf_4]]]
+    } else {
+        set pairs [band_pairs [dict get $corner name] [::busladder::study::pending]]
     }
     return [::busladder::study::top_frequency $corner $header $folder $pairs]
+}
+
+# the twelve drivers with the clkbuf_4 of each one's library, less those with a miss or twin row at the corner
+proc ::busladder::bench::band_pairs {corner rows} {
+    set listed [::busladder::trunk::listed $rows [lmap entry [::busladder::study::corners] {dict get $entry name}]]
+    set pairs {}
+    foreach base [dict keys $::busladder::drivers::cells] {
+        foreach library $::busladder::drivers::libraries {
+            set cell [::busladder::drivers::name $library $base]
+            if {[::busladder::trunk::is_listed $listed $cell $corner] || [dict exists $rows twin:$cell/$corner]} continue
+            lappend pairs [list $cell [::busladder::drivers::name $library clkbuf_4]]
+        }
+    }
+    if {![llength $pairs]} {
+        fail "every driver stands in the pending list at $corner, so the corner has no band"
+    }
+    return $pairs
 }
 
 # files of a user's wire that an earlier run wrote for another f_top

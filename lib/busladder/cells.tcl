@@ -630,52 +630,95 @@ proc ::busladder::cells::driver_nets {pins input output} {
 }
 
 proc ::busladder::cells::edge {driver receiver corner models netlist folder {pins ""}} {
+    set edges [edges [list [list $driver $receiver $pins]] $corner $models $netlist $folder edge_${corner}_$driver]
+    return [dict get $edges $driver]
+}
+
+# edges of several drivers in one ngspice session
+# each item is {driver receiver pins}, and each driver's circuit is a deck of its own that the session loads,
+# runs and removes in turn. A measure that finds no crossing fails the whole session.
+proc ::busladder::cells::edges {items corner models netlist folder name} {
     variable extra_load
     variable start
     variable step
-    variable settle
-
-    if {$pins eq ""} {
-        set pins [buffer_pins]
-    }
     file mkdir $folder
     set folder [file normalize $folder]
-    set name edge_${corner}_$driver
     set vdd [dict get $models vdd]
-    set ramps [input_ramp [::busladder::liberty::path $driver $corner] $driver $pins]
-    set hold [edge_hold $ramps $receiver $corner]
 
     # the subcircuits are copied into the run folder and included from there
-    set cells [file join $folder $name.cells.sp]
-    set found [copy $netlist [list $driver $receiver] $cells]
-    set lines {}
-    foreach {cell nets} [list \
-            $driver [driver_nets $pins in out] \
-            $receiver [driver_nets [buffer_pins] out far]] {
-        lappend lines [instance x[llength $lines] $cell [dict get $found $cell ports] $nets]
+    set wanted {}
+    foreach item $items {
+        lassign $item driver receiver
+        if {$driver in [lmap entry $wanted {lindex $entry 0}]} {
+            fail "$driver comes twice among the edges of one session"
+        }
+        lappend wanted [list $driver $receiver]
     }
+    set cells [file join $folder $name.cells.sp]
+    set found [copy $netlist [concat {*}$wanted] $cells]
 
-    # an inverting driver starts high and ends high
-    set positive [expr {[dict get $pins sense] eq "positive"}]
-    set stop [expr {$start + 2 * $hold}]
-    set wave $name.wave
-    set deck [::busladder::ngspice::fill driver_edge.sp [list \
-        driver $driver receiver $receiver corner $corner \
-        models [dict get $models text] cells $cells \
-        vdd $vdd load $extra_load \
-        start $start ramp_rise [dict get $ramps rise] ramp_fall [dict get $ramps fall] \
-        width [expr {$hold - [dict get $ramps rise]}] period [expr {4 * $hold}] \
-        driver_line [lindex $lines 0] receiver_line [lindex $lines 1] \
-        step $step stop $stop \
-        low [expr {0.1 * $vdd}] high [expr {0.9 * $vdd}] \
-        first_at [expr {$start + $hold}] last_at [expr {$stop - $step}] \
-        wave $wave]]
-    set log [::busladder::ngspice::run $folder $name $deck]
-    set found [::busladder::ngspice::measures $log {rise_edge fall_edge settled_first settled_last}]
+    set control {}
+    set plans {}
+    set k 0
+    foreach item $items {
+        lassign $item driver receiver pins
+        if {$pins eq ""} {
+            set pins [buffer_pins]
+        }
+        set ramps [input_ramp [::busladder::liberty::path $driver $corner] $driver $pins]
+        set hold [edge_hold $ramps $receiver $corner]
+        set lines {}
+        foreach {cell nets} [list \
+                $driver [driver_nets $pins in out] \
+                $receiver [driver_nets [buffer_pins] out far]] {
+            lappend lines [instance x[llength $lines] $cell [dict get $found $cell ports] $nets]
+        }
+        set stop [expr {$start + 2 * $hold}]
+        set wave edge_${corner}_$driver.wave
+        set deck ${name}_$k.sp
+        set handle [open [file join $folder $deck] w]
+        puts -nonewline $handle [::busladder::ngspice::fill driver_edge.sp [list \
+            driver $driver receiver $receiver corner $corner \
+            models [dict get $models text] cells $cells \
+            vdd $vdd load $extra_load \
+            start $start ramp_rise [dict get $ramps rise] ramp_fall [dict get $ramps fall] \
+            width [expr {$hold - [dict get $ramps rise]}] period [expr {4 * $hold}] \
+            driver_line [lindex $lines 0] receiver_line [lindex $lines 1]]]
+        close $handle
+        set low [expr {0.1 * $vdd}]
+        set high [expr {0.9 * $vdd}]
+        lappend control "source $deck" "tran $step $stop 0 $step" \
+            "meas tran rise_edge_$k trig v(out) val=$low rise=1 targ v(out) val=$high rise=1" \
+            "meas tran fall_edge_$k trig v(out) val=$high fall=1 targ v(out) val=$low fall=1" \
+            "meas tran settled_first_$k find v(out) at=[expr {$start + $hold}]" \
+            "meas tran settled_last_$k find v(out) at=[expr {$stop - $step}]" \
+            "wrdata $wave v(out)" "destroy all" remcirc
+        lappend plans [list $k $driver $pins $ramps $hold [file join $folder $wave]]
+        incr k
+    }
+    set log [::busladder::ngspice::run $folder $name [::busladder::ngspice::fill edge_session.sp \
+        [list corner $corner control [join $control \n]]]]
 
-    set first [dict get $found settled_first]
-    set last [dict get $found settled_last]
-    if {$positive} {
+    set results {}
+    foreach plan $plans {
+        lassign $plan k driver pins ramps hold wave
+        set measured [::busladder::ngspice::measures $log [list rise_edge_$k fall_edge_$k settled_first_$k settled_last_$k]]
+        settled $driver $corner [dict get $pins sense] $vdd [dict get $measured settled_first_$k] [dict get $measured settled_last_$k]
+        set result [fastest [dict get $measured rise_edge_$k] [dict get $measured fall_edge_$k]]
+        dict set result input_ramp [dict get $ramps rise]
+        dict set result input_ramp_fall [dict get $ramps fall]
+        dict set result hold $hold
+        dict set result wave $wave
+        dict set results $driver $result
+    }
+    return $results
+}
+
+# an output within the settling fraction of its rail before the falling input and at the end
+# an inverting driver starts high and ends high.
+proc ::busladder::cells::settled {driver corner sense vdd first last} {
+    variable settle
+    if {$sense eq "positive"} {
         if {$first < (1 - $settle) * $vdd} {
             fail "$driver at $corner: the output reached only $first V of $vdd V before the falling input"
         }
@@ -690,13 +733,6 @@ proc ::busladder::cells::edge {driver receiver corner models netlist folder {pin
             fail "$driver at $corner: the output reached only $last V of $vdd V by the end of the run"
         }
     }
-
-    set result [fastest [dict get $found rise_edge] [dict get $found fall_edge]]
-    dict set result input_ramp [dict get $ramps rise]
-    dict set result input_ramp_fall [dict get $ramps fall]
-    dict set result hold $hold
-    dict set result wave [file join $folder $wave]
-    return $result
 }
 
 # capacitance of a pin by charge over swing

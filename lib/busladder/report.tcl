@@ -929,10 +929,10 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
 proc ::busladder::report::user_lines {request rows} {
     set lines [list [format "%s, %g um wide and %g mm long. The errors are the worst over the held-out frequencies of each file, solved as written at 1 mm and 3.7 mm. The mesh change is that of the reference on refining its mesh by 1.5." \
         [dict get $request metal] [expr {[dict get $request width] * 1e6}] [expr {[dict get $request length] * 1e3}]] "" \
-        "| corner | f_top (GHz) | reference branches | mesh change (%) | m | N | branches | sections | ladder R (%) | ladder L (%) | loops | loop model R (%) | loop model L (%) | files written |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        "| corner | f_top (GHz) | set by | reference branches | mesh change (%) | m | N | branches | sections | ladder R (%) | ladder L (%) | loops | loop model R (%) | loop model L (%) | files written |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
-        set cells [list [dict get $row corner] [format %.2f [expr {[dict get $row f_top] / 1e9}]] \
+        set cells [list [dict get $row corner] [format %.2f [expr {[dict get $row f_top] / 1e9}]] [dict get $row band_driver] \
             [dict get $row reference_branches] [format %.3f [dict get $row mesh_change]] \
             [dict get $row m] [dict get $row n] [dict get $row branches] \
             [expr {[dict get $row sections] eq "" ? "-" : [dict get $row sections]}] \

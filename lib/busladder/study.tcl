@@ -154,6 +154,7 @@ proc ::busladder::study::timed {variable script} {
 }
 
 # top frequency of the first drivers, or of the driver and receiver pairs given
+# every edge runs in one ngspice session, and the band ends at the fastest of them.
 proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     if {$pairs eq ""} {
         set pairs $::busladder::study::drivers
@@ -170,26 +171,39 @@ proc ::busladder::study::top_frequency {corner header folder {pairs ""}} {
     set netlist [::busladder::cells::netlist_for $name $cells [file join $folder cells]]
     set devices [::busladder::cells::device_names [lmap cell $cells {dict get [::busladder::cells::subckt $netlist $cell] text}]]
     set models [::busladder::models::deck_lines $corner $devices]
-    set edges {}
-    set tops {}
-    foreach pair $pairs {
+    set items [lmap pair $pairs {
         lassign $pair driver receiver
-        set pins [edge_pins $driver $name]
-        set edge [::busladder::cells::edge $driver $receiver $name $models $netlist [file join $folder edge_$driver] $pins]
-        dict set edges $driver $edge
-        lappend tops [dict get $edge f_top]
-    }
-    return [dict create top [greatest $tops "driver f_top"] edges $edges]
+        list $driver $receiver [edge_pins $driver $name]
+    }]
+    set begin [clock milliseconds]
+    set edges [::busladder::cells::edges $items $name $models $netlist [file join $folder edges] edges_$name]
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    lassign [fastest $edges {} $name] driver top
+    return [dict create top $top driver $driver edges $edges seconds $seconds]
 }
 
-# pins of a driver's edge
-# one of the twelve drivers is driven through its own pins and side inputs, and any other cell from A to X.
-proc ::busladder::study::edge_pins {driver corner} {
-    try {
-        set pins [::busladder::drivers::pins $driver]
-    } trap {BUSLADDER DRIVERS} {} {
-        return [::busladder::cells::buffer_pins]
+# the driver of the fastest edge that is not listed at the corner, and its f_top
+proc ::busladder::study::fastest {edges listed corner} {
+    set found {}
+    dict for {driver edge} $edges {
+        if {[dict exists $listed $driver] && $corner in [dict get $listed $driver]} continue
+        if {![dict exists $edge f_top] || ![string is double -strict [dict get $edge f_top]]
+                || !([dict get $edge f_top] > 0)} {
+            fail "the edge of $driver gives no f_top"
+        }
+        if {$found eq "" || [dict get $edge f_top] > [lindex $found 1]} {
+            set found [list $driver [dict get $edge f_top]]
+        }
     }
+    if {$found eq ""} {
+        fail "no driver that is not listed at $corner has an edge"
+    }
+    return $found
+}
+
+# pins of a driver's edge, one of the twelve drivers through its own pins and side inputs
+proc ::busladder::study::edge_pins {driver corner} {
+    set pins [::busladder::drivers::pins $driver]
     return [dict merge $pins [dict create sense [dict get [::busladder::drivers::setup $driver $corner] sense]]]
 }
 

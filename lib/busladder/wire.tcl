@@ -106,28 +106,35 @@ proc ::busladder::wire::request {values corners} {
         set driver [dict get $values driver]
     }
     if {$driver ne ""} {
-        check_driver $driver $chosen
+        check_driver $driver $chosen [::busladder::study::pending]
     }
     return [dict create metal $metal width $width length $length corners $chosen driver $driver \
         minwidth $narrowest largest $largest names [names $metal $width $length $driver]]
 }
 
-# a driver the edge stage can measure
-# the edge bench drives A and loads X, with the supplies on VPWR, VPB, VGND and VNB.
-proc ::busladder::wire::check_driver {driver corners} {
-    if {![regexp {^sky130_fd_sc_(hd|hdll)__\w+$} $driver]} {
-        fail "--driver $driver is not a cell of sky130_fd_sc_hd or sky130_fd_sc_hdll"
+# a driver that the user may name
+# it must be one of the twelve, present at each chosen corner by the twin check, and without a miss or twin
+# row of its own there in the pending list, whose rows are given by key and reason.
+proc ::busladder::wire::check_driver {driver corners rows} {
+    if {[catch {::busladder::drivers::base $driver} base]} {
+        fail "--driver $driver is not one of the twelve drivers, [join [dict keys $::busladder::drivers::cells] {, }] of sky130_fd_sc_hd and sky130_fd_sc_hdll"
     }
-    if {[catch {::busladder::cells::kit_ports $driver} ports]} {
-        fail "--driver $driver is not in the kit's netlist"
-    }
-    if {"A" ni $ports || "X" ni $ports || [llength $ports] != 6
-            || [llength [lsearch -all -inline -not -regexp $ports {^(A|X|VPWR|VPB|VGND|VNB)$}]]} {
-        fail "--driver $driver has the ports $ports, and the edge stage drives a cell with one input A and an output X"
-    }
-    foreach corner $corners {
-        if {[catch {::busladder::cells::input_ramp [::busladder::liberty::path $driver [dict get $corner name]] $driver} message]} {
-            fail "--driver $driver has no usable Liberty at [dict get $corner name]: [regsub {^\w+: } $message {}]"
+    set listed [::busladder::trunk::listed $rows [lmap corner [::busladder::study::corners] {dict get $corner name}]]
+    foreach corner [lmap corner $corners {dict get $corner name}] {
+        foreach kind {miss twin} {
+            set key $kind:$driver/$corner
+            if {[dict exists $rows $key]} {
+                fail "--driver $driver stands in signoff/pending at $corner as $key: [string trim [dict get $rows $key]]"
+            }
+        }
+        if {[::busladder::trunk::is_listed $listed $driver $corner]} {
+            fail "--driver $driver stands in signoff/pending at $corner"
+        }
+        foreach row [::busladder::drivers::twins $corner [list $base]] {
+            lassign $row cell at reason
+            if {$cell eq $driver} {
+                fail "--driver $driver is missing at $corner by the twin check, and would stand in signoff/pending as twin:$driver/$corner: $reason"
+            }
         }
     }
 }

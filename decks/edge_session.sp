@@ -1,0 +1,5 @@
+driver edges at {corner}
+.control
+{control}
+.endc
+.end

@@ -305,10 +305,12 @@ The arrival error and the inductance cost are taken on each output and edge, and
 | `--width` | a decimal number with the unit `um` or `mm` (7.5um) | required |
 | `--length` | a decimal number with the unit `um` or `mm` (4.2mm) | required |
 | `--corner` | a corner of the specification | every corner |
-| `--driver` | a cell of sky130_fd_sc_hd or sky130_fd_sc_hdll with the input A and the output X | the hd and hdll inv_6 |
+| `--driver` | one of the twelve drivers | the fastest of the twelve drivers that have no miss or twin row at the corner |
 | `--name` | the run's name, as for `run` | the date with the next free letter |
 
-Thickness, height and conductivity come from the kit as for the sample wires. f_top is that of the study's drivers at the corner, or that of the named driver, loaded by the clkbuf_4 of its own library. The edge stage drives a cell from A to X, so an inverter or a gate with side inputs cannot be named yet.
+Thickness, height and conductivity come from the kit as for the sample wires. Without `--driver`, f_top at each corner is the fastest edge of the twelve drivers that have no `miss:CELL/CORNER` or `twin:CELL/CORNER` row in `signoff/pending` there, which is the band of the main job, since every driver that misses the kit comparison stands in that list. With `--driver`, it is the named driver's own edge. Each driver is loaded by the clkbuf_4 of its own library and 2 fF, and driven through the pins, side inputs and arc of the drivers bench (Drivers), so the band's edges and the kit comparison read one definition of each cell. The edges of a corner run in one ngspice session, each driver's circuit loaded, run and removed in turn, and the command prints the session's time and the driver that set f_top. The table that the command prints and writes names that driver for each corner.
+
+A named driver must be one of the twelve. A cell outside them, a cell that the twin check finds missing at a chosen corner, and a cell with a `miss:CELL/CORNER` or `twin:CELL/CORNER` row at a chosen corner stop the command before any run, with a message that names the row. Without `--corner` every corner is chosen, so a driver listed at one corner is refused unless the command is given another corner.
 
 ### Limits
 
