@@ -103,7 +103,7 @@ Gates on a supply or a side input are static and are not stepped. A side state t
 
 ## Band
 
-f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each driven through its own pins and side inputs by the smallest input transition of its library's tables and loaded by a clkbuf_4 input of its own library plus 2 fF. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 291.8 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220k). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, and a driver whose edge fails there is a miss of that driver with the reason. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll inv_6, the drivers of the CI trunks, whose edges are the fastest of the twelve. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
+f_top is 0.5 divided by the fastest 10 to 90 percent output edge of the drivers that drive the wire, each driven through its own pins and side inputs by the smallest input transition of its library's tables and loaded by a clkbuf_4 input of its own library plus 2 fF. Each edge is held at least 600 ps, or longer where the driver's tables at that transition and load call for it by the rule of the kit comparison, since hdll mux2i_2 rises in 291.8 ps from 10 to 90 percent at tt_025C_1v80 (main job, run 20261220k). An output that is not within 1 percent of its rail when the next edge starts fails the edge. The drivers bench measures the f_top of every driver it compares, each in an ngspice session of its own, and a driver whose edge fails there is a miss of that driver with the reason. The band of a sign-off bench or of a user's wire takes its edges in one session, each driver's circuit loaded, run and removed in turn, and an edge that fails there fails the band. In the main job the band of a corner ends at the fastest f_top of the drivers that passed the kit comparison there. The sign-off benches take the hd and hdll inv_6, the drivers of the CI trunks, whose edges are the fastest of the twelve. The tuning set holds the points of a grid of 10 points per decade from 1 MHz to just below f_top. The held-out set holds the geometric midpoints between them and f_top itself. ngspice runs both sets in one sweep of 20 points per decade, or the held-out set alone in a sweep of 10 points per decade over the midpoints, with f_top as a point of its own.
 
 ## Filament reference
 
@@ -580,7 +580,11 @@ The trunks took 27,090 s of single-thread time in run 20261220m, 14,577 s of it 
 
 ### A user's wire
 
-A user's wire goes through the same stages and bounds. Runs 20261220f to 20261220h were made before the drivers moved to the kit's ngspice models and R and C extraction, at the buf_8 pair's band of that time, and are kept as they were. Run 20261220f, `bin/busladder wire --metal met5 --width 7.5um --length 4.2mm --corner tt_025C_1v80`, took a width that no sample holds. Its ladder (m = 3, N = 4, 12 branches) reads R −0.53 percent and L +0.21 percent held out, its loop model (one loop) R −1.42 percent and L −0.30 percent, and its whole wire takes 10 sections. The example deck, run on that whole wire, prints a delay of 374.7 ps, against 374.1 ps from the Elmore time constant of the source, the wire and the load. Run 20261220h took met3 at its largest width, 25.997 µm, and the longest length, 25 mm, at every corner. Its worst held-out errors are R +0.30 percent and L +0.39 percent for the ladder and R −1.48 percent for the loop model, its reference moves by at most 0.28 percent on refinement, and its whole wire takes 28 to 62 sections. Run 20261220g wrote met5 3.2 µm for the hdll buf_8 at every corner beside the sample model. Each corner of a wire runs after the other, and at the largest width one takes about two minutes. `--driver` still takes only a cell with the input A and the output X.
+A user's wire goes through the same stages and bounds. Runs 20261220f to 20261220h were made before the drivers moved to the kit's ngspice models and R and C extraction, at the buf_8 pair's band of that time, and are kept as they were. Run 20261220f, `bin/busladder wire --metal met5 --width 7.5um --length 4.2mm --corner tt_025C_1v80`, took a width that no sample holds. Its ladder (m = 3, N = 4, 12 branches) reads R −0.53 percent and L +0.21 percent held out, its loop model (one loop) R −1.42 percent and L −0.30 percent, and its whole wire takes 10 sections. The example deck, run on that whole wire, prints a delay of 374.7 ps, against 374.1 ps from the Elmore time constant of the source, the wire and the load. Run 20261220h took met3 at its largest width, 25.997 µm, and the longest length, 25 mm, at every corner. Its worst held-out errors are R +0.30 percent and L +0.39 percent for the ladder and R −1.48 percent for the loop model, its reference moves by at most 0.28 percent on refinement, and its whole wire takes 28 to 62 sections. Run 20261220g wrote met5 3.2 µm for the hdll buf_8 at every corner beside the sample model. Each corner of a wire runs after the other, and at the largest width one takes about two minutes.
+
+The runs named 20261221-CELL, such as 20261221-hd_inv_6 made by `bin/busladder wire --metal met4 --width 5.5um --length 2.3mm --driver sky130_fd_sc_hd__inv_6 --name 20261221-hd_inv_6`, modelled that wire for each of the twelve drivers at every corner where it has no row in `signoff/pending`, with `--corner` for the five driver-corners that stand there (hd and hdll clkbuf_4 and hdll buf_8 at ss_n40C_1v44, hd mux2i_2 at tt_025C_1v80 and ff_100C_1v95). Each of the 31 driver-corners wrote its ladder, its loop model and its whole wire. The ladder's worst held-out errors are R −1.13 percent (hdll clkbuf_4 at ff_100C_1v95) and L +0.23 percent, and the loop model's R −1.62 percent (hdll inv_6 at ff_100C_1v95). The wire takes from 2 sections behind mux2i_2 at ss_n40C_1v44 to 15 behind either inv_6 at ff_100C_1v95. Each run took 31 to 115 s. Run 20261221-default made the same wire without `--driver`, and its band ends at 43.3852655, 25.29143318 and 48.05913196 GHz at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, set by hd inv_6, hd inv_6 and hdll inv_6, which equals the band of the main job of run 20261221 to every printed digit (the drivers bench of each corner).
+
+The edges of the band run in one ngspice session. In run 20261221-default the session took 30.7 s for the eleven edges at tt_025C_1v80, 44.1 s for nine at ss_n40C_1v44 and 24.6 s for eleven at ff_100C_1v95, while the main job held six other cores (a benchmark, not a timed test). A script outside the repository that ran the same eleven edges at tt_025C_1v80 in one session each took 34.7 s beside the main job, so the single session saves little. The transient of each edge takes nearly all of the time, and a session loads the device files again for each circuit that it sources.
 
 A model file is never replaced by one made for another f_top, and the bands of this run differ from those of the earlier runs. Models written before must therefore be moved out of `models/` before the main job writes its own, and a run that meets one stops with a message that names the file.
 
