@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, and row 46 was found in the trunks of run 20261220m. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, row 46 was found in the trunks of run 20261220m and row 47 in the paths of run 20261221. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +236,14 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - Paths off the kit's tables. hdll inv_6 on 5 mm of met5 10 µm puts 709 fF on a pin whose max_capacitance is 543 fF at tt_025C_1v80, so OpenSTA would time it by extrapolation.
      - low
      - Before a path runs, the driver's load must lie within max_capacitance and each receiver's input transition within max_transition at that corner, and a path outside is listed with its load. The load is C ℓ with both receivers' Liberty pin capacitance, and the input transition is read from the driver's tables at the physical ramp and that load. A pin without the attribute stops the path.
-     - ``tests/paths.test`` (paths-5.1 and paths-5.2, a load and a transition just inside and just past their limits on either edge; paths-5.3, a load that is not a number; paths-5.4, a pin without either limit; paths-5.5, hdll inv_6 on 5 mm of met5 10 µm at 708.8 fF against 543.1 fF and past max_transition, and hd inv_6 on met5 3.2 µm within both). On the sign-off sample the CI paths lie within both limits at every corner, 493.9 fF at tt_025C_1v80 against 782.8 fF in hd and 543.1 fF in hdll, and the Paths outside the limits table of the main job's report lists every path that is not timed.
+     - ``tests/paths.test`` (paths-5.1 and paths-5.2, a load and a transition just inside and just past their limits on either edge; paths-5.3, a load that is not a number; paths-5.4, a pin without either limit; paths-5.5, hdll inv_6 on 5 mm of met5 10 µm at 708.8 fF against 543.1 fF and past max_transition, and hd inv_6 on met5 3.2 µm within both). On the sign-off sample the CI paths lie within both limits at every corner, 493.9 fF at tt_025C_1v80 against 782.8 fF in hd and 543.1 fF in hdll, and the Paths outside the limits table of report 20261221 lists the 364 of its 1240 paths that were not timed.
    * - 46
      - The trunk rows pass a wire without inductance. Held to the filament wire by the same bound, the RC wire of DC resistance alone reads an error ratio of at most 0.31, on the slew of hd buf_8 on met4 0.3 µm at 1.5 mm at ff_100C_1v95, because the driver's output resistance dwarfs the wire's.
      - medium
      - None in the trunk bench, whose bound is the specification's. The report prints the RC wire's worst ratio beside the ladder's for every driver and corner, so that the margin is read for what it is. The ladder's R and L stay held by the ladder bench over the band, and the inductance cost of the timed paths is to state where the wire's inductance matters.
      - The Worst ratios table of report 20261220m; ``tests/report.test`` (report-6.1 and report-6.2, the trunk table).
+   * - 47
+     - Timed paths of the main job past the arrival bound. In run 20261221, 50 of the 876 timed paths read OpenSTA early by more than 10 percent, up to 12.96 percent (hdll inv_6 on 5 mm of met4 0.3 µm at tt_025C_1v80, at the quarter output's fall). At tt_025C_1v80 each is on the output's fall behind a clkbuf_4 receiver, whose cell_fall the drivers bench reads 8.1 to 9.0 percent slow, and on the narrow wires at the quarter tap. At ss_n40C_1v44 each is on the output's rise behind an inv_6 receiver at 0.75 or 1.5 mm. The CI paths read 2.9 to 6.1 percent.
+     - medium
+     - A timed path whose arrival error exceeds the bound is judged missed, its SPEF is kept out of the written models, and the report lists it with its worst output. Each driver and corner with a missed path stands in ``signoff/pending`` as ``miss:path:CELL/CORNER`` with its worst error. No cause was measured.
+     - ``tests/paths.test`` (paths-3.5, an error just past and just inside the bound); ``tests/report.test`` (report-7.3, the missed path listed with its worst output); the Paths past the arrival bound table of report 20261221.

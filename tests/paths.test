@@ -195,6 +195,11 @@ test paths-3.4 {an arrival that is not a time fails} -body {
     ::busladder::path::compare $timed $spice
 } -returnCodes error -result {path: the rc arrival 'nan' of the quarter output's fall is not a positive time}
 
+test paths-3.5 {a path just past the arrival bound misses, one just inside is timed, and one without an error fails} -body {
+    list [::busladder::path::verdict {arrival_error 10.001}] [::busladder::path::verdict {arrival_error 9.999}] \
+        [catch {::busladder::path::verdict {arrival_error soon}} message] $message
+} -result {missed timed 1 {path: the path has no arrival error to judge}}
+
 # OpenSTA logs
 
 proc ::paths_test::log {args} {

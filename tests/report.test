@@ -194,8 +194,22 @@ namespace eval ::report_test {
             [dict create length 5e-3 state outside limits $limits]]]]
         set lines [::busladder::report::path_section [list [dict create corner tt_025C_1v80 paths $tasks]]]
         list [lsearch -inline -glob $lines "The inductance cost exceeds*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | met5_w10 | 5 |*"] \
-            [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | 1 | 1 |*"]
-    } -result {{The inductance cost exceeds 10 percent on no timed path of any driver, metal, length or corner. The largest is +2.000 percent (sky130_fd_sc_hdll__inv_6, met5_w10, 1.5 mm, quarter output, fall edge, at tt_025C_1v80).} {| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | met5_w10 | 5 | 709.0 | load 709 fF over max_capacitance 543.1 fF |} {| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | 1 | 1 | 1.00 (met5_w10, 1.5 mm) | 1.0e-07 (met5_w10, 1.5 mm) | 2.000 (met5_w10, 1.5 mm) | none |}}
+            [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | 1 | 0 | 1 |*"] \
+            [lsearch -inline -glob $lines "Every timed path lies within the bound."]
+    } -result {{The inductance cost exceeds 10 percent on no timed path of any driver, metal, length or corner. The largest is +2.000 percent (sky130_fd_sc_hdll__inv_6, met5_w10, 1.5 mm, quarter output, fall edge, at tt_025C_1v80).} {| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | met5_w10 | 5 | 709.0 | load 709 fF over max_capacitance 543.1 fF |} {| tt_025C_1v80 | sky130_fd_sc_hdll__inv_6 | 1 | 0 | 1 | 1.00 (met5_w10, 1.5 mm) | 1.0e-07 (met5_w10, 1.5 mm) | 2.000 (met5_w10, 1.5 mm) | none |} {Every timed path lies within the bound.}}
+
+    test report-7.3 {a path just past the arrival bound is listed as missed with its worst output, one just inside stays timed} -body {
+        set tasks {}
+        foreach error {9.99 10.01} wire {met5_w3p2 met4_w0p3} {
+            set rows [list [dict create tap quarter edge rise sta 0.9e-10 rc 1e-10 ladder 1e-10 arrival_error -1.0 arrival_size 1.0 cost 0.0 cost_size 0.0] \
+                [dict create tap far edge fall sta 1e-10 rc [expr {1e-10 / (1 - $error / 100.0)}] ladder 1e-10 arrival_error -$error \
+                    arrival_size $error cost 0.0 cost_size 0.0]]
+            lappend tasks [dict create driver sky130_fd_sc_hd__inv_6 wire $wire failure "" paths [list \
+                [dict create length 0.75e-3 state timed rows $rows arrival_error $error tap_error 0.0 cost_size 0.0]]]
+        }
+        set entries [::busladder::report::path_entries $tasks]
+        list [lmap entry $entries {dict get $entry state}] [::busladder::report::missed_lines tt_025C_1v80 $entries]
+    } -result {{timed missed} {{| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 0.75 | far fall | 100.0 | 111.1 | -10.01 |}}}
 }
 
 namespace delete ::report_test

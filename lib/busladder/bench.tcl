@@ -967,8 +967,8 @@ proc ::busladder::bench::trunk_task {corner study driver metal width root folder
 }
 
 # one path task of the main job, a driver on one sample wire at every length
-# each length is timed, past its limits, over the section cap or failed with its message, so that the report
-# lists it and the other paths go on.
+# each length is timed, missed on its arrival, past its limits, over the section cap or failed with its
+# message, so that the report lists it and the other paths go on.
 proc ::busladder::bench::path_task {corner study driver metal width root folder} {
     set start [clock milliseconds]
     set name [dict get $corner name]
@@ -997,8 +997,13 @@ proc ::busladder::bench::path_task {corner study driver metal width root folder}
             set result [::busladder::path::run $driver [dict get $context receiver] $name [dict get $context models] \
                 [dict get $context netlist] $wire [dict get $entry capacitance] $ladder [dict get $entry top_r] \
                 [dict get $entry top_l] [dict get $context top] $length [file join $folder $label]]
-            set found [dict merge $result [dict create state [expr {[dict get $result timed] ? "timed" : "outside"}]]]
+            set found [dict merge $result [dict create state outside]]
             if {[dict get $result timed]} {
+                dict set found state [::busladder::path::verdict $result]
+            }
+
+            # a path that misses its arrival bound keeps its SPEF in the work folder only
+            if {[dict get $found state] eq "timed"} {
                 dict set found spef [::busladder::path::keep $result $root]
             }
         } trap {BUSLADDER SECTIONS} {message} {

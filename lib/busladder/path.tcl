@@ -45,6 +45,15 @@ proc ::busladder::path::boundaries {count} {
     return $found
 }
 
+# state of a timed path, missed where its arrival error exceeds the bound
+proc ::busladder::path::verdict {result} {
+    variable arrival_pct
+    if {![dict exists $result arrival_error] || ![string is double -strict [dict get $result arrival_error]]} {
+        fail "the path has no arrival error to judge"
+    }
+    return [expr {[dict get $result arrival_error] > $arrival_pct ? "missed" : "timed"}]
+}
+
 # file name of a path's SPEF among the written models
 proc ::busladder::path::spef_name {driver wire length} {
     return [format "path_%s_%s_%smm.spef" [string map {__ _} [regsub {^sky130_fd_sc_} $driver ""]] $wire \

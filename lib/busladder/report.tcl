@@ -841,7 +841,7 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         }
         if {[dict exists $corner paths]} {
             foreach entry [path_entries [dict get $corner paths]] {
-                if {[dict get $entry state] ne "timed"} continue
+                if {[dict get $entry state] ni {timed missed}} continue
                 set prefix path.[regsub {^sky130_fd_sc_} [dict get $entry driver] ""].[dict get $entry wire].[string map {. p} [millimetres [dict get $entry length]]]mm
                 foreach key {arrival_error tap_error cost} {
                     lappend rows "$name,$prefix.${key}_pct,[dict get $entry $key]"
@@ -1281,7 +1281,13 @@ proc ::busladder::report::path_entries {tasks} {
             continue
         }
         foreach path [dict get $task paths] {
-            lappend entries [dict merge $path [dict create driver [dict get $task driver] wire [dict get $task wire]]]
+            set entry [dict merge $path [dict create driver [dict get $task driver] wire [dict get $task wire]]]
+
+            # a timed path is judged again here, since a run may have kept it before paths were judged
+            if {[dict get $entry state] eq "timed"} {
+                dict set entry state [::busladder::path::verdict $entry]
+            }
+            lappend entries $entry
         }
     }
     return $entries
@@ -1292,13 +1298,13 @@ proc ::busladder::report::path_worst_lines {corner entries} {
     set lines {}
     foreach driver [lsort -unique [lmap entry $entries {dict get $entry driver}]] {
         set timed {}
-        set counts {timed 0 outside 0 over 0 failed 0}
+        set counts {timed 0 missed 0 outside 0 over 0 failed 0}
         set failed {}
         foreach entry $entries {
             if {[dict get $entry driver] ne $driver} continue
             dict incr counts [dict get $entry state]
             switch -- [dict get $entry state] {
-                timed {
+                timed - missed {
                     lappend timed $entry
                 }
                 failed - over {
@@ -1307,7 +1313,8 @@ proc ::busladder::report::path_worst_lines {corner entries} {
                 }
             }
         }
-        set cells [list $corner $driver [dict get $counts timed] [dict get $counts outside]]
+        set cells [list $corner $driver [expr {[dict get $counts timed] + [dict get $counts missed]}] [dict get $counts missed] \
+            [dict get $counts outside]]
         foreach {key format} {arrival_error %.2f tap_error %.1e cost_size %.3f} {
             if {[llength $timed]} {
                 set worst [::busladder::trunk::worst $timed $key]
@@ -1319,6 +1326,18 @@ proc ::busladder::report::path_worst_lines {corner entries} {
         }
         lappend cells [expr {[llength $failed] ? [join $failed "; "] : "none"}]
         lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc ::busladder::report::missed_lines {corner entries} {
+    set lines {}
+    foreach entry $entries {
+        if {[dict get $entry state] ne "missed"} continue
+        set worst [::busladder::trunk::worst [dict get $entry rows] arrival_size]
+        lappend lines [format "| %s | %s | %s | %s | %s %s | %s | %s | %+.2f |" $corner [dict get $entry driver] [dict get $entry wire] \
+            [millimetres [dict get $entry length]] [dict get $worst tap] [dict get $worst edge] [picoseconds [dict get $worst sta]] \
+            [picoseconds [dict get $worst rc]] [dict get $worst arrival_error]]
     }
     return $lines
 }
@@ -1340,7 +1359,7 @@ proc ::busladder::report::cost_map {corners} {
     set largest ""
     foreach corner $corners {
         foreach entry [path_entries [dict get $corner paths]] {
-            if {[dict get $entry state] ne "timed"} continue
+            if {[dict get $entry state] ni {timed missed}} continue
             foreach row [dict get $entry rows] {
                 set found [dict merge $row [dict create corner [dict get $corner corner] driver [dict get $entry driver] \
                     wire [dict get $entry wire] length [dict get $entry length]]]
@@ -1364,8 +1383,8 @@ proc ::busladder::report::cost_text {row} {
 proc ::busladder::report::path_section {corners} {
     set lines [list "## Timed paths" "" [format "A path runs from an input port through a driver that passed the kit comparison at the corner, along the trunk to two receivers tapped at a quarter of the length and at the far end, and on to output ports loaded with %g fF. The receivers follow the trunks' rule. The RC part of the wire is written as SPEF with the trunks' sections, rounded up to a multiple of four so that the quarter tap falls on a section boundary, and OpenSTA times the path from the kit's Liberty of the corner with the physical ramp as its input transition. ngspice runs the same path with the extracted cells, once with the RC wire netlisted from the wire model and once with the ladder wire as written, in one session. The arrival error is OpenSTA's against ngspice's with the RC wire, the SPEF tap error is the resistance from the driver pin to each tap as written and read back against the wire model, and the inductance cost is the change in arrival from the RC wire to the ladder wire, each the worst over both outputs and both edges." \
         [expr {$::busladder::path::output_load * 1e15}]] ""]
-    lappend lines "| corner | driver | timed | outside the limits | worst arrival error (%) | worst SPEF tap error (%) | largest inductance cost (%) | not run or failed |" \
-        "|---|---|---|---|---|---|---|---|"
+    lappend lines "| corner | driver | timed | past the arrival bound | outside the limits | worst arrival error (%) | worst SPEF tap error (%) | largest inductance cost (%) | not run or failed |" \
+        "|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         lappend lines {*}[path_worst_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
     }
@@ -1387,6 +1406,17 @@ proc ::busladder::report::path_section {corners} {
                 [dict get $row wire] [millimetres [dict get $row length]] [dict get $row tap] [dict get $row edge] \
                 [picoseconds [dict get $row rc]] [picoseconds [dict get $row ladder]] [dict get $row cost]]
         }
+    }
+
+    lappend lines "" "### Paths past the arrival bound" "" [format "A timed path whose arrival error exceeds %g percent on any output or edge misses, and its SPEF stays in the work folder. Each row gives the output and edge of its worst error." $::busladder::path::arrival_pct] ""
+    set missed {}
+    foreach corner $corners {
+        lappend missed {*}[missed_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
+    }
+    if {[llength $missed]} {
+        lappend lines "| corner | driver | wire | length (mm) | worst output | OpenSTA (ps) | ngspice RC (ps) | error (%) |" "|---|---|---|---|---|---|---|---|" {*}$missed
+    } else {
+        lappend lines "Every timed path lies within the bound."
     }
 
     lappend lines "" "### Paths outside the limits" "" "A path whose driver's load exceeds its output pin's max_capacitance, or whose receivers' input transition from the driver's tables exceeds their input pin's max_transition, is not timed, since OpenSTA would extrapolate the kit's tables at a point that no bench compared." ""

@@ -399,7 +399,7 @@ While it runs, `run` prints one line on stderr as each stage of each wire and co
 | `loops` | each wire and corner | written or missed |
 | `tech` | each corner | checked |
 | `trunk` | each driver, wire and corner | measured or failed |
-| `path` | each driver, wire and corner | timed, or failed where a length failed |
+| `path` | each driver, wire and corner | timed, or failed where a length failed, with each length kept as timed, missed, outside its limits or failed |
 | `speed` | each corner | timed |
 
 ## Sign-off benches
@@ -508,7 +508,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, and `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, both on the main sample with all twelve drivers. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
+The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, and `reports/20261221`, made by `bin/busladder run --jobs 6 --name 20261221`, all on the main sample with all twelve drivers. Run 20261221 adds the timed paths, and every figure of run 20261220m recurs in it within 1.3 × 10⁻⁹ of its value. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
 ### Drivers
 
@@ -577,6 +577,28 @@ The transient meshes follow their drivers. Behind the inv_6 pair at tt_025C_1v80
 The speed benchmark timed the ladder trunk against the trunk of the reference mesh itself on 1.5 mm of met5 3.2 µm, with 18 ladder branches against 120. The reference trunk took 41.6 times as long at tt_025C_1v80 (53.9 s against 1.3 s), 34.4 times at ss_n40C_1v44 and 44.7 times at ff_100C_1v95, while five other workers of the run shared the machine.
 
 The trunks took 27,090 s of single-thread time in run 20261220m, 14,577 s of it at ss_n40C_1v44, where the weakest drivers need the longest edge spacing, and the whole run took 5888 s in six workers.
+
+### Timed paths
+
+Run 20261221 timed every driver that passed at each corner on every wire of the main sample at 0.75, 1.5, 3 and 5 mm, 1240 paths in 310 tasks, of which 876 lay within their limits and were timed, 364 lay outside them and none failed. The Paths outside the limits table of its report lists the 364 with their loads. Most are the weakest drivers, mux2i_2 and einvp_4 with 273 of them, and 284 are at 3 or 5 mm. hdll inv_6 on 5 mm of met5 10 µm carries 708.8 fF against its 543.1 fF at tt_025C_1v80.
+
+Every SPEF read back within 3.6 × 10⁻⁷ percent of the wire model at every tap. The inductance cost is nowhere near 10 percent. The largest is −0.250 percent, on the far output's fall behind hd buf_8 on 3 mm of met4 0.3 µm at tt_025C_1v80, so dropping the wire's inductance costs these trunks and paths nothing that matters. The driver's output resistance dwarfs the wire's impedance at every sample width, as the trunks showed (review row 46).
+
+The arrival error lies within 10 percent on 826 of the 876 timed paths and exceeds it on 50, up to 12.96 percent, always with OpenSTA early. Each of the 50 stands in `signoff/pending` under a `miss:path:CELL/CORNER` row of its driver and corner, and the Paths past the arrival bound table of the report gives each with its worst output. The misses fall into three groups.
+
+| group | corner | paths | worst error (%) | worst output |
+|---|---|---|---|---|
+| quarter tap of met3 and met4 0.3 µm at 1.5 to 5 mm, behind inv_6 and hdll buf_8 | tt_025C_1v80 | 15 | 12.96 | quarter, fall |
+| short paths at 0.75 mm into the clkbuf_4 receiver | tt_025C_1v80 | 11 | 10.72 | quarter, fall |
+| short paths at 0.75 and 1.5 mm into the inv_6 receiver | ss_n40C_1v44 | 24 | 12.05 | far or quarter, rise |
+
+At tt_025C_1v80 every miss is on the output's fall behind a clkbuf_4 receiver, whose cell_fall the drivers bench reads +9.0 percent slow in hd and +8.1 percent in hdll as a signed median, and on the narrow wires the worst output is the quarter tap of a resistive line. At ss_n40C_1v44 every miss is on the output's rise behind an inv_6 receiver, which the drivers bench reads within 3.7 percent on every table, and no cause was measured. Nothing misses at ff_100C_1v95, where the worst error is 8.85 percent. The CI paths, 5 mm of met5 3.2 µm behind the inv_6 pair, read 2.9 to 6.1 percent in the sign-off run.
+
+A path that misses keeps its SPEF in its work folder, and only the SPEF of a path within the bound is written to `models/<corner>/`. Run 20261221 wrote the SPEF of every timed path, since the rule came after it, and its report was written again from its work files by `bin/busladder report --name 20261221`, as its first line says, so that its tables judge each path by the rule. OpenSTA's JSON gives arrivals to four significant digits, 0.1 to 1 ps on these paths.
+
+The receivers' input transition for the limits is read from the driver's tables at the whole load, without the wire's own slowing of the edge. In run 20261221 OpenSTA's slew at each receiver input of every timed path still lay within max_transition.
+
+The paths took 8400 s of single-thread time, 4080 s of it at ss_n40C_1v44, and the whole run took 6567 s in six workers.
 
 ### A user's wire
 
