@@ -34,7 +34,7 @@ It writes the ladder, the loop model and the whole wire of that length to `model
 
     signoff run signoff/busladder.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose ladder or loop model misses its bound and is therefore not written, and each driver and corner whose timing misses the kit's tables and is therefore left out. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also holds, as `todo:NAME`, each part of the specification that is not built yet, and, as `miss:NAME`, each sample wire whose ladder or loop model misses its bound and is therefore not written, each driver and corner whose timing misses the kit's tables and is therefore left out, and each driver and corner of the main job whose timed paths miss the arrival bound. CI runs `.ci/run`, which installs the packages, runs the tests and the whole sign-off, prints the pending list and fails if sign-off fails or if the pending list holds an accuracy row open.
 
 ## Layout
 
