@@ -287,6 +287,12 @@ test paths-5.3 {a load that is not a number fails} -body {
     ::busladder::path::breaches heavy 100e-15 {rise 1e-9 fall 1e-9} 1.5e-9
 } -returnCodes error -result {path: the load 'heavy' is not a positive number}
 
+test paths-5.6 {a limit that is not a number fails} -body {
+    set text [::paths_test::slurp [file join $::paths_test::cases limits.lib]]
+    set path [::paths_test::write garbled_limits.lib [string map {"max_capacitance : 0.2500000000" "max_capacitance : heavy"} $text]]
+    ::busladder::path::pin_limit [::busladder::liberty::library $path] limits__inv_1 Y max_capacitance
+} -returnCodes error -match glob -result {liberty: *max_capacitance*}
+
 test paths-5.4 {limits are read from a pin in the library's units, and a pin without them fails} -body {
     set library [::busladder::liberty::library [file join $::paths_test::cases limits.lib]]
     set found [list [::busladder::path::pin_limit $library limits__inv_1 Y max_capacitance] \

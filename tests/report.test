@@ -210,6 +210,18 @@ namespace eval ::report_test {
         set entries [::busladder::report::path_entries $tasks]
         list [lmap entry $entries {dict get $entry state}] [::busladder::report::missed_lines tt_025C_1v80 $entries]
     } -result {{timed missed} {{| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 0.75 | far fall | 100.0 | 111.1 | -10.01 |}}}
+
+    test report-7.4 {a missed path's worst output is found with it first and last} -body {
+        set found {}
+        foreach order {{0 1} {1 0}} {
+            set rows [list [dict create tap quarter edge rise sta 1e-10 rc 1.05e-10 arrival_error -4.76 arrival_size 4.76] \
+                [dict create tap far edge fall sta 1e-10 rc 1.2e-10 arrival_error -16.67 arrival_size 16.67]]
+            set rows [list [lindex $rows [lindex $order 0]] [lindex $rows [lindex $order 1]]]
+            set entry [dict create driver sky130_fd_sc_hd__inv_6 wire met4_w0p3 length 3e-3 state missed rows $rows]
+            lappend found {*}[::busladder::report::missed_lines ss_n40C_1v44 [list $entry]]
+        }
+        set found
+    } -result {{| ss_n40C_1v44 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 3 | far fall | 100.0 | 120.0 | -16.67 |} {| ss_n40C_1v44 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 3 | far fall | 100.0 | 120.0 | -16.67 |}}
 }
 
 namespace delete ::report_test

@@ -259,6 +259,11 @@ namespace eval ::wire_test {
         removeDirectory wire_edges
     } -result {sky130_fd_sc_hd__inv_6 2 ok ok}
 
+    test wire-4.12 {a driver named twice among the edges of one session fails before any run} -body {
+        ::busladder::cells::edges {{sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4 {}} {sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4 {}}} \
+            tt_025C_1v80 {vdd 1.8 text ""} none [file join [temporaryDirectory] wire_twice] twice
+    } -returnCodes error -result {cells: sky130_fd_sc_hd__inv_6 comes twice among the edges of one session}
+
     test wire-4.3 {a named driver with no row in the pending list is taken at every corner, and names the model} -body {
         set request [::busladder::wire::request {metal met5 width 3.2um length 1mm driver sky130_fd_sc_hdll__inv_6} \
             [::busladder::study::corners]]

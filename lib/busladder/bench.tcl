@@ -935,17 +935,27 @@ proc ::busladder::bench::trunk_context {corner study driver folder} {
         band [dict get $study top top] top [dict get $study drivers edges $driver f_top]]
 }
 
+# corner data of a task, with its sample wire at the band and the wire's ladder as the main job wrote it
+proc ::busladder::bench::task_context {corner study driver metal width root folder} {
+    set context [trunk_context $corner $study $driver $folder]
+    set wire_name [::busladder::study::wire_name $metal $width]
+    dict set context wire [::busladder::study::wire [dict get $context metals] $metal $width [dict get $context band]]
+    dict set context wire_name $wire_name
+    dict set context ladder [file join $root models [dict get $corner name] $wire_name.sp]
+    return $context
+}
+
 # one trunk task of the main job, a driver on one sample wire at every length
 # a wire whose ladder was not written, or a run that fails its settling check or a measure, is kept as a
 # failure with its message, so that the report lists it and the other trunks go on.
 proc ::busladder::bench::trunk_task {corner study driver metal width root folder} {
     set start [clock milliseconds]
     set name [dict get $corner name]
-    set context [trunk_context $corner $study $driver $folder]
+    set context [task_context $corner $study $driver $metal $width $root $folder]
     set metals [dict get $context metals]
-    set wire [::busladder::study::wire $metals $metal $width [dict get $context band]]
-    set wire_name [::busladder::study::wire_name $metal $width]
-    set ladder [file join $root models $name $wire_name.sp]
+    set wire [dict get $context wire]
+    set wire_name [dict get $context wire_name]
+    set ladder [dict get $context ladder]
     set result [dict create driver $driver receiver [dict get $context receiver] corner $name wire $wire_name \
         metal $metal width $width top [dict get $context top] failure "" rows {} over {}]
     if {![file exists $ladder]} {
@@ -972,16 +982,15 @@ proc ::busladder::bench::trunk_task {corner study driver metal width root folder
 proc ::busladder::bench::path_task {corner study driver metal width root folder} {
     set start [clock milliseconds]
     set name [dict get $corner name]
-    set context [trunk_context $corner $study $driver $folder]
-    set metals [dict get $context metals]
-    set wire [::busladder::study::wire $metals $metal $width [dict get $context band]]
-    set wire_name [::busladder::study::wire_name $metal $width]
+    set context [task_context $corner $study $driver $metal $width $root $folder]
+    set wire [dict get $context wire]
+    set wire_name [dict get $context wire_name]
+    set ladder [dict get $context ladder]
     set entries [lmap entry [dict get $study wires] {expr {[dict get $entry name] eq $wire_name ? $entry : [continue]}}]
     if {[llength $entries] != 1} {
         fail "the corner's results hold [llength $entries] wires named $wire_name, not one"
     }
     set entry [lindex $entries 0]
-    set ladder [file join $root models $name $wire_name.sp]
     set task [dict create driver $driver receiver [dict get $context receiver] corner $name wire $wire_name \
         metal $metal width $width top [dict get $context top] failure "" paths {}]
     if {![file exists $ladder]} {
@@ -1041,11 +1050,11 @@ proc ::busladder::bench::trunk_corner {corner study driver metal width length ro
             [::busladder::trunk::receiver_capacitance $receiver $name $models $netlist [file join $folder charge]]]
     }
 
-    set context [trunk_context $corner $study $driver $folder]
+    set context [task_context $corner $study $driver $metal $width $root $folder]
     set metals [dict get $context metals]
-    set wire [::busladder::study::wire $metals $metal $width [dict get $context band]]
-    set wire_name [::busladder::study::wire_name $metal $width]
-    set ladder [file join $root models $name $wire_name.sp]
+    set wire [dict get $context wire]
+    set wire_name [dict get $context wire_name]
+    set ladder [dict get $context ladder]
     set arguments [list $driver [dict get $context receiver] $name [dict get $context models] [dict get $context netlist] \
         $wire [::busladder::trunk::capacitance [dict get $metals $metal] $width] $ladder [dict get $context top] [list $length]]
     set speed [dict create driver $driver wire $wire_name length $length]

@@ -641,11 +641,6 @@ proc ::busladder::cells::edges {items corner models netlist folder name} {
     variable extra_load
     variable start
     variable step
-    file mkdir $folder
-    set folder [file normalize $folder]
-    set vdd [dict get $models vdd]
-
-    # the subcircuits are copied into the run folder and included from there
     set wanted {}
     foreach item $items {
         lassign $item driver receiver
@@ -654,6 +649,11 @@ proc ::busladder::cells::edges {items corner models netlist folder name} {
         }
         lappend wanted [list $driver $receiver]
     }
+    file mkdir $folder
+    set folder [file normalize $folder]
+    set vdd [dict get $models vdd]
+
+    # the subcircuits are copied into the run folder and included from there
     set cells [file join $folder $name.cells.sp]
     set found [copy $netlist [concat {*}$wanted] $cells]
 

@@ -15,6 +15,13 @@ proc ::busladder::report::fail {message} {
     return -code error -errorcode {BUSLADDER REPORT} "report: $message"
 }
 
+# a log or report file of lines
+proc ::busladder::report::save {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 # counts in bins of 1 percent
 # a bin holds its lower edge, so a value on an edge counts in the bin above it. Values outside the span
 # count as below or above it.
@@ -248,9 +255,7 @@ proc ::busladder::report::tech_log {outcome path} {
     lappend lines "" "Whole wires written from each ladder and read back. The section lengths are summed against ℓ, the capacitors against C ℓ, and the DC resistance from ngspice is held against R_s ℓ / w." "" \
         {*}[whole_lines [dict get $outcome wholes]]
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # drivers of a corner
@@ -433,9 +438,7 @@ proc ::busladder::report::drivers_log {outcome path} {
         lappend lines ""
     }
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # candidate causes of each probed driver, with the signed median of every table
@@ -476,9 +479,7 @@ proc ::busladder::report::causes_log {probes path} {
     }
     lappend lines {*}[causes_lines $probes]
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 proc ::busladder::report::percent {value} {
@@ -536,9 +537,7 @@ proc ::busladder::report::wire_log {results path} {
     lappend lines "" {*}[dropped_lines $results]
     lappend lines "" "Trunk sections from the reference's R and L and the LEF capacitance at f_top." "" {*}[section_lines $results]
     lappend lines "" "Held-out errors by metal, ladder and exponential peer, in bins of 1 percent." "" {*}[metal_histograms $results]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # candidates dropped by their Cholesky check
@@ -614,9 +613,7 @@ proc ::busladder::report::wirefit_log {results path} {
     lappend lines "" {*}[wirefit_dropped $results]
     lappend lines "" "Held-out errors of the loop models by metal, in bins of 1 percent." "" \
         {*}[metal_histograms $results {held_errors loops}]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # Table I recovery
@@ -665,9 +662,7 @@ proc ::busladder::report::slab_log {outcome path} {
     dict for {i row} $rows {
         lappend lines [format "| %.4e |%s" [dict get $frequencies $i] $row]
     }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 proc ::busladder::report::slab_lines {outcome} {
@@ -875,9 +870,7 @@ proc ::busladder::report::candidates_file {corners path run} {
         }
     }
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # run times
@@ -1011,9 +1004,7 @@ proc ::busladder::report::trunk_log {outcome path} {
             "The input is the physical ramp of [picoseconds [dict get [lindex [dict get $outcome results] 0] ramp]] ps. Delays in ps run from the driver's input at 50 percent to the receiver's input at 50 percent, and slews in ps are the receiver input's 20 to 80 percent time without derate. The edge is that of the receiver's input. Each ratio is |ladder - filament| / max(5 % of filament, 2 ps)." "" \
             {*}[trunk_header] {*}[trunk_rows [dict get $outcome results]] "" {*}[mesh_lines [dict get $outcome results]]
     }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # trunks of the main job
@@ -1264,9 +1255,7 @@ proc ::busladder::report::path_log {outcome path} {
             [format "OpenSTA took %.1f s and the ngspice session of both wires %.1f s." [dict get $result sta_seconds] \
                 [dict get $result spice_seconds]]
     }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    save $path $lines
 }
 
 # paths of the main job
@@ -1342,6 +1331,18 @@ proc ::busladder::report::missed_lines {corner entries} {
     return $lines
 }
 
+# rows of one kind over every corner's paths under their header, or a sentence where there are none
+proc ::busladder::report::path_table {corners kind header empty} {
+    set rows {}
+    foreach corner $corners {
+        lappend rows {*}[${kind}_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
+    }
+    if {![llength $rows]} {
+        return [list $empty]
+    }
+    return [concat $header $rows]
+}
+
 proc ::busladder::report::outside_lines {corner entries} {
     set lines {}
     foreach entry $entries {
@@ -1409,26 +1410,14 @@ proc ::busladder::report::path_section {corners} {
     }
 
     lappend lines "" "### Paths past the arrival bound" "" [format "A timed path whose arrival error exceeds %g percent on any output or edge misses, and its SPEF stays in the work folder. Each row gives the output and edge of its worst error." $::busladder::path::arrival_pct] ""
-    set missed {}
-    foreach corner $corners {
-        lappend missed {*}[missed_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
-    }
-    if {[llength $missed]} {
-        lappend lines "| corner | driver | wire | length (mm) | worst output | OpenSTA (ps) | ngspice RC (ps) | error (%) |" "|---|---|---|---|---|---|---|---|" {*}$missed
-    } else {
-        lappend lines "Every timed path lies within the bound."
-    }
+    lappend lines {*}[path_table $corners missed \
+        {"| corner | driver | wire | length (mm) | worst output | OpenSTA (ps) | ngspice RC (ps) | error (%) |" "|---|---|---|---|---|---|---|---|"} \
+        "Every timed path lies within the bound."]
 
     lappend lines "" "### Paths outside the limits" "" "A path whose driver's load exceeds its output pin's max_capacitance, or whose receivers' input transition from the driver's tables exceeds their input pin's max_transition, is not timed, since OpenSTA would extrapolate the kit's tables at a point that no bench compared." ""
-    set outside {}
-    foreach corner $corners {
-        lappend outside {*}[outside_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
-    }
-    if {[llength $outside]} {
-        lappend lines "| corner | driver | wire | length (mm) | load (fF) | past the limits |" "|---|---|---|---|---|---|" {*}$outside
-    } else {
-        lappend lines "Every path lies within its limits."
-    }
+    lappend lines {*}[path_table $corners outside \
+        {"| corner | driver | wire | length (mm) | load (fF) | past the limits |" "|---|---|---|---|---|---|"} \
+        "Every path lies within its limits."]
     lappend lines ""
     return $lines
 }
