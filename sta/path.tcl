@@ -1,9 +1,17 @@
-package require json
-
 read_liberty $liberty
 read_verilog $netlist
 link_design $design
 read_spef $spef
+
+# delay calculator and late derate, where the caller names them
+if {$calculator ne ""} {
+    set_delay_calculator $calculator
+    puts "calculator $calculator"
+}
+if {$derate ne ""} {
+    set_timing_derate -late -cell_delay $derate
+    puts "derate $derate"
+}
 
 # the physical ramp and the output loads, in the library's units
 set_input_transition -rise $transition_rise [get_ports in]
@@ -23,29 +31,38 @@ foreach line [split $text \n] {
 }
 puts "annotation read"
 
-# arrival at each output on each edge, at the driver's output on the way, and the slew at its receiver's input
+# arrival and slew at the driver's output and at the receiver's input on the way to each output
+# the text report is read, since its JSON form prints four digits whatever -digits asks for. A row gives
+# the slew, the delay, the time, the edge and the pin, in the library's units.
 foreach output $outputs receiver_pin $receiver_pins {
     foreach edge {rise fall} {
         sta::redirect_string_begin
-        report_checks -unconstrained -path_delay max -${edge}_to [get_ports $output] -format json
+        report_checks -unconstrained -path_delay max -${edge}_to [get_ports $output] -fields {slew input_pins} -digits 6
         set text [sta::redirect_string_end]
-        set checks [dict get [json::json2dict $text] checks]
-        if {[llength $checks] != 1} {
-            puts "paths [llength $checks] $output $edge"
+        set starts [regexp -all -line {^Startpoint:} $text]
+        if {$starts != 1} {
+            puts "paths $starts $output $edge"
             continue
         }
-        set points [dict get [lindex $checks 0] source_path]
-        if {[dict get [lindex $points 0] pin] ne "in"} {
-            puts "start [dict get [lindex $points 0] pin] $output $edge"
-        }
-        foreach point $points {
-            if {[dict get $point pin] eq $driver_pin} {
-                puts "drive $output $edge [dict get $point arrival]"
+        set pins {}
+        foreach line [split $text \n] {
+            if {![regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+([v^])\s+(\S+)\s+\(} $line -> slew delay time sense pin]} continue
+            set sense [expr {$sense eq "^" ? "rise" : "fall"}]
+            lappend pins $pin
+            if {$pin eq $driver_pin} {
+                puts "point $output $edge driver $sense $time $slew"
             }
-            if {[dict get $point pin] eq $receiver_pin} {
-                puts "slew $output $edge [dict get $point slew]"
+            if {$pin eq $receiver_pin} {
+                puts "point $output $edge tap $sense $time $slew"
             }
         }
-        puts "arrival $output $edge [dict get [lindex $points end] arrival]"
+        if {[lindex $pins 0] ne "in"} {
+            puts "start [lindex $pins 0] $output $edge"
+        }
+        if {[lindex $pins end] ne $output} {
+            puts "end [lindex $pins end] $output $edge"
+            continue
+        }
+        puts "arrival $output $edge $time"
     }
 }

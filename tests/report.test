@@ -7,7 +7,7 @@ namespace eval ::report_test {
 
     # test bodies run in this namespace, and a name not declared here would resolve to a global
     # of the same name left by another test file
-    variable counted {} lines {} wires {} results {} saved {}
+    variable counted {} lines {} wires {} results {} saved {} folder {} written {} names {} entry {} hd {} hdll {}
 }
 
 # a driver's result with its point on the physical ramp, values in ps
@@ -201,27 +201,113 @@ namespace eval ::report_test {
     test report-7.3 {a path just past the arrival bound is listed as missed with its worst output, one just inside stays timed} -body {
         set tasks {}
         foreach error {9.99 10.01} wire {met5_w3p2 met4_w0p3} {
-            set rows [list [dict create tap quarter edge rise sta 0.9e-10 rc 1e-10 ladder 1e-10 arrival_error -1.0 arrival_size 1.0 cost 0.0 cost_size 0.0] \
+            set rows [list [dict create tap quarter edge rise sta 0.9e-10 rc 1e-10 ladder 1e-10 arrival_error -1.0 arrival_size 1.0 cost 0.0 cost_size 0.0 \
+                    driver_error -1e-12 wire_error 0.0 receiver_error -9e-12] \
                 [dict create tap far edge fall sta 1e-10 rc [expr {1e-10 / (1 - $error / 100.0)}] ladder 1e-10 arrival_error -$error \
-                    arrival_size $error cost 0.0 cost_size 0.0]]
+                    arrival_size $error cost 0.0 cost_size 0.0 driver_error -1.0e-12 wire_error -0.1e-12 receiver_error -10.0e-12]]
             lappend tasks [dict create driver sky130_fd_sc_hd__inv_6 wire $wire failure "" paths [list \
                 [dict create length 0.75e-3 state timed rows $rows arrival_error $error tap_error 0.0 cost_size 0.0]]]
         }
         set entries [::busladder::report::path_entries $tasks]
         list [lmap entry $entries {dict get $entry state}] [::busladder::report::missed_lines tt_025C_1v80 $entries]
-    } -result {{timed missed} {{| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 0.75 | far fall | 100.0 | 111.1 | -10.01 |}}}
+    } -result {{timed missed} {{| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 0.75 | far fall | 100.0 | 111.1 | -10.01 | receiver stage -10.0 ps of -11.1 ps |}}}
 
     test report-7.4 {a missed path's worst output is found with it first and last} -body {
         set found {}
         foreach order {{0 1} {1 0}} {
-            set rows [list [dict create tap quarter edge rise sta 1e-10 rc 1.05e-10 arrival_error -4.76 arrival_size 4.76] \
-                [dict create tap far edge fall sta 1e-10 rc 1.2e-10 arrival_error -16.67 arrival_size 16.67]]
+            set rows [list [dict create tap quarter edge rise sta 1e-10 rc 1.05e-10 arrival_error -4.76 arrival_size 4.76 \
+                    driver_error -5e-12 wire_error 0.0 receiver_error 0.0] \
+                [dict create tap far edge fall sta 1e-10 rc 1.2e-10 arrival_error -16.67 arrival_size 16.67 \
+                    driver_error -1e-12 wire_error -1e-12 receiver_error -18e-12 split {slew -1e-12 cell -8e-12 waveform -9e-12}]]
             set rows [list [lindex $rows [lindex $order 0]] [lindex $rows [lindex $order 1]]]
             set entry [dict create driver sky130_fd_sc_hd__inv_6 wire met4_w0p3 length 3e-3 state missed rows $rows]
             lappend found {*}[::busladder::report::missed_lines ss_n40C_1v44 [list $entry]]
         }
         set found
-    } -result {{| ss_n40C_1v44 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 3 | far fall | 100.0 | 120.0 | -16.67 |} {| ss_n40C_1v44 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 3 | far fall | 100.0 | 120.0 | -16.67 |}}
+    } -result {{| ss_n40C_1v44 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 3 | far fall | 100.0 | 120.0 | -16.67 | receiver stage -18.0 ps of -20.0 ps, receiver parts slew -1.0, cell -8.0 and waveform -9.0 ps |} {| ss_n40C_1v44 | sky130_fd_sc_hd__inv_6 | met4_w0p3 | 3 | far fall | 100.0 | 120.0 | -16.67 | receiver stage -18.0 ps of -20.0 ps, receiver parts slew -1.0, cell -8.0 and waveform -9.0 ps |}}
+
+    test report-7.5 {the stage that carries an output is its largest error in magnitude, with the driver's and the wire's first} -body {
+        set found {}
+        foreach errors {{-30e-12 20e-12 -5e-12} {1e-12 -25e-12 3e-12} {2e-12 1e-12 40e-12}} {
+            lassign $errors driver wire receiver
+            lappend found [::busladder::report::carried [dict create sta 1e-10 rc 1e-10 driver_error $driver wire_error $wire receiver_error $receiver]]
+        }
+        set found
+    } -result {{driver stage -30.0 ps of +0.0 ps} {wire stage -25.0 ps of +0.0 ps} {receiver stage +40.0 ps of +0.0 ps}}
+
+    # stages, derate and calculators
+
+    test report-8.1 {the stage table gives each stage's error largest in magnitude, in both orders} -body {
+        set rows [list [dict create tap far edge fall driver_error 5e-12 wire_error -1e-12 receiver_error -40e-12 driver_slew_error 2e-12 tap_slew_error 3e-12] \
+            [dict create tap far edge rise driver_error -13e-12 wire_error 0.5e-12 receiver_error 10e-12 driver_slew_error -4e-12 tap_slew_error -1e-12]]
+        set found {}
+        foreach order [list $rows [lreverse $rows]] {
+            set entries [list [dict create driver sky130_fd_sc_hd__inv_6 state timed needed_derate 1.02 arrival_error 3.5 rows [lrange $order 0 0]] \
+                [dict create driver sky130_fd_sc_hd__inv_6 state missed needed_derate 1.12 arrival_error 11.0 rows [lrange $order 1 1]] \
+                [dict create driver sky130_fd_sc_hd__inv_6 state outside]]
+            lappend found {*}[::busladder::report::stage_lines tt_025C_1v80 $entries]
+        }
+        set found
+    } -result {{| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 | 11.00 | -13.0 | -1.0 | -40.0 | -4.0 | +3.0 |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 | 11.00 | -13.0 | -1.0 | -40.0 | -4.0 | +3.0 |}}
+
+    test report-8.2 {the derate table names the output that sets the factor, outputs left short and a library with no timed path} -body {
+        set row [dict create driver sky130_fd_sc_hd__inv_6 wire met3_w0p3 length 0.75e-3 tap quarter edge fall needed_derate 1.1234]
+        ::busladder::report::derate_lines ss_n40C_1v44 [list [dict create library hd paths 38 outputs 152 factor 1.13 row $row short {}] \
+            [dict create library hdll paths 36 outputs 144 factor 1.12 row $row short {a b}] [dict create library hdll paths 0]]
+    } -result {{| ss_n40C_1v44 | hd | 1.13 | sky130_fd_sc_hd__inv_6, met3_w0p3, 0.75 mm, quarter fall, ratio 1.1234 | 38 | 152 | every one |} {| ss_n40C_1v44 | hdll | 1.12 | sky130_fd_sc_hd__inv_6, met3_w0p3, 0.75 mm, quarter fall, ratio 1.1234 | 36 | 144 | 2 short |} {| ss_n40C_1v44 | hdll | - | no timed path | 0 | 0 | - |}}
+
+    test report-8.3 {the calculator table puts the default first, and marks a calculator that warned or did not run} -body {
+        set entry [dict create driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 length 5e-3 state timed arrival_error 5.98 \
+            calculators {prima {arrival_error -5.98} arnoldi {warning {Warning 1: made up}} dmp_ceff_elmore {arrival_error -5.98}}]
+        set names [::busladder::report::calculator_names [list [dict create paths [list [dict create driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 failure "" paths [list $entry]]]]]]
+        list $names [::busladder::report::calculator_lines tt_025C_1v80 [list $entry [dict create driver x state outside]] [concat $names unit]]
+    } -result {{dmp_ceff_elmore arnoldi prima} {{| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met5_w3p2, 5 mm | -5.98 | warned | -5.98 | not run |}}}
+
+    # hd against hdll
+
+    # a trunk of one driver with its worse delay at each length in ps, rise 10 ps below fall
+    proc twin {driver receiver delays} {
+        set rows {}
+        foreach length {1.5e-3 5e-3} delay $delays {
+            foreach edge {rise fall} shift {10e-12 0} {
+                lappend rows [dict create length $length edge $edge sections 10 ladder_delay [expr {$delay * 1e-12 - $shift}] \
+                    ladder_slew 100e-12 rc_delay 0 delay_ratio 0 slew_ratio 0]
+            }
+        }
+        return [dict create driver $driver receiver $receiver wire met5_w3p2 rows $rows]
+    }
+
+    test report-9.1 {a pair's row is at the length where the twins differ most, and names the twin faster at every length, in both orders} -body {
+        set hd [twin sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 {100 400}]
+        set hdll [twin sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hdll__clkbuf_4 {120 420}]
+        list {*}[::busladder::report::decision_rows tt_025C_1v80 [list $hd $hdll]] {*}[::busladder::report::decision_rows tt_025C_1v80 [list $hdll $hd]]
+    } -result {{| tt_025C_1v80 | buf_8 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| tt_025C_1v80 | buf_8 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |}}
+
+    test report-9.2 {twins that trade places name neither, and a driver whose twin did not run says so} -body {
+        set hd [twin sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_6 {100 400}]
+        set hdll [twin sky130_fd_sc_hdll__inv_6 sky130_fd_sc_hdll__clkbuf_4 {95 480}]
+        list {*}[::busladder::report::decision_rows ss_n40C_1v44 [list $hd $hdll]] \
+            {*}[::busladder::report::decision_rows ss_n40C_1v44 [list [twin sky130_fd_sc_hdll__nand2_4 sky130_fd_sc_hdll__inv_6 {100 400}]]]
+    } -result {{| ss_n40C_1v44 | inv_6 | met5_w3p2 | clkbuf_4 / inv_6 | neither at every length | 5 | 390.0 / 400.0 | 470.0 / 480.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| ss_n40C_1v44 | nand2_4 | met5_w3p2 | inv_6 | only hdll ran | - | - | - | - | - | - |}}
+
+    # the summary's size
+
+    test report-10.1 {a summary just past its limit fails and is left in the work folder, one at the limit is written} -setup {
+        set saved $::busladder::report::summary_limit
+        set folder [file join [temporaryDirectory] report-[pid]]
+        file delete -force $folder
+    } -body {
+        set ::busladder::report::summary_limit 100
+        set lines [list [string repeat a 49] [string repeat b 49]]
+        ::busladder::report::place_summary $lines [file join $folder reports] [file join $folder details] made_up
+        set written [file size [file join $folder reports summary.md]]
+        lappend lines b
+        list $written [catch {::busladder::report::place_summary $lines [file join $folder reports2] [file join $folder details] made_up} message] \
+            $message [file exists [file join $folder reports2]] [file size [file join $folder details summary.md]]
+    } -cleanup {
+        set ::busladder::report::summary_limit $saved
+        file delete -force $folder
+    } -result {100 1 {report: the summary of run made_up takes 102 bytes, more than 100, and was left in work/made_up/report/summary.md} 0 102}
 }
 
 namespace delete ::report_test

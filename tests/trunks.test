@@ -356,6 +356,39 @@ namespace eval ::trunks_test {
     } -result {reference 1 {trunk: the mesh mesh16 has no bars or no error}}
 }
 
+namespace eval ::trunks_test {
+
+    # bench figures
+
+    # a made-up outcome whose driver's f_top lies below the sample's band, with the worse slew at 5 mm
+    proc outcome {} {
+        set rows {}
+        foreach length {1.5e-3 5e-3} edge {rise fall} delay {0.2 0.4} slew {0.3 0.9} {
+            set row [dict create length $length edge $edge sections 12 delay_ratio $delay slew_ratio $slew]
+            foreach variant $::busladder::trunk::variants {
+                dict set row ${variant}_delay 300e-12
+                dict set row ${variant}_slew 150e-12
+            }
+            lappend rows $row
+        }
+        set result [dict create wire met4_w2 mesh {branches 16 error 0.81} rows $rows]
+        return [dict create listed 0 top 4.2e10 band 4.35e10 receiver sky130_fd_sc_hd__clkbuf_4 \
+            receiver_capacitance {rise 2.1e-15 fall 2.0e-15 liberty 2.106e-15} results [list $result]]
+    }
+
+    test trunks-12.1 {the trunk bench prints its driver's f_top and the sample's band apart, in GHz} -body {
+        set figures [::busladder::bench::trunk_figures [outcome]]
+        list [dict get $figures f_top_ghz] [dict get $figures band_ghz] [dict get $figures met4_w2_mesh_branches] \
+            [dict get $figures receiver_liberty_ff]
+    } -result {42.0 43.5 16 2.106}
+
+    test trunks-12.2 {the trunk bench prints the worst ratios of each wire and of all, and a listed driver alone} -body {
+        set figures [::busladder::bench::trunk_figures [outcome]]
+        list [dict get $figures delay_ratio] [dict get $figures slew_ratio] [dict get $figures met4_w2_slew_ratio] \
+            [format %.1f [dict get $figures met4_w2_5mm_fall_ladder_delay_ps]] [::busladder::bench::trunk_figures {listed 1}]
+    } -result {0.4 0.9 0.9 300.0 {listed 1}}
+}
+
 foreach {name value} $::trunks_test::saved {
     set ::env($name) $value
 }

@@ -828,11 +828,17 @@ proc ::busladder::bench::paths {corner folder driver} {
     set capacitance [::busladder::trunk::capacitance [dict get $metals $metal] $width]
     set result [::busladder::path::run $driver [dict get $context receiver] $name [dict get $context models] \
         [dict get $context netlist] $wire $capacitance $ladder [dict get $model top_r] [dict get $model top_l] \
-        [dict get $context top] $length [file join $folder path]]
+        [dict get $context top] $length [file join $folder path] [::busladder::path::calculators $folder]]
     if {![dict get $result timed]} {
         fail "the path of $driver on [dict get $result wire] at [format %g [expr {$length * 1e3}]] mm is past its limits: [join [dict get $result limits breaches] {, }]"
     }
     dict set result spef [::busladder::path::keep $result $folder]
+
+    # every output's receiver stage split, and the late derate of this path run again in OpenSTA
+    set begin [clock milliseconds]
+    dict set result rows [::busladder::path::receiver_split $result [dict get $context models] [file join $folder split]]
+    dict set result split_seconds [seconds $begin]
+    dict set result derate [::busladder::path::derate_run [list $result]]
     dict set outcome band [dict get $context band]
     dict set outcome result $result
     dict set outcome seconds [seconds $start]
@@ -847,6 +853,7 @@ proc ::busladder::bench::path_figures {outcome} {
     }
     set result [dict get $outcome result]
     dict set figures f_top_ghz [expr {[dict get $result top] / 1e9}]
+    dict set figures band_ghz [expr {[dict get $outcome band] / 1e9}]
     dict set figures receiver_inv_6 [string match *__inv_6 [dict get $result receiver]]
     dict set figures sections [dict get $result sections]
     dict set figures load_ff [expr {[dict get $result limits load] * 1e15}]
@@ -859,6 +866,32 @@ proc ::busladder::bench::path_figures {outcome} {
     foreach row [dict get $result taps] {
         dict set figures [dict get $row tap]_tap_ohm [dict get $row written]
     }
+
+    # stages, the receiver's split and the late derate
+    foreach part {driver wire receiver} {
+        dict set figures ${part}_stage_error_ps [expr {[dict get $result ${part}_error] * 1e12}]
+    }
+    foreach point {driver tap} {
+        dict set figures ${point}_slew_error_ps \
+            [expr {[dict get [::busladder::path::largest [dict get $result rows] ${point}_slew_error] ${point}_slew_error] * 1e12}]
+    }
+    set split [dict get [::busladder::path::largest [dict get $result rows] receiver_error] split]
+    foreach part {slew cell waveform} {
+        dict set figures receiver_${part}_part_ps [expr {[dict get $split $part] * 1e12}]
+    }
+    set residuals [lmap row [dict get $result rows] {dict get $row split residual}]
+    dict set figures receiver_split_residual_ps [expr {[::tcl::mathfunc::max {*}$residuals] * 1e12}]
+    dict set figures late_derate [dict get $result derate factor]
+    dict set figures derate_short_outputs [llength [dict get $result derate short]]
+    set warned 0
+    dict for {calculator entry} [dict get $result calculators] {
+        if {[dict exists $entry warning]} {
+            incr warned
+        } else {
+            dict set figures ${calculator}_arrival_error_pct [dict get $entry arrival_error]
+        }
+    }
+    dict set figures calculators_warned $warned
     dict set figures arrival_error_pct [dict get $result arrival_error]
     dict set figures spef_tap_error_pct [dict get $result tap_error]
     dict set figures inductance_cost_pct [dict get $result cost_size]
@@ -976,9 +1009,19 @@ proc ::busladder::bench::trunk_task {corner study driver metal width root folder
     return $result
 }
 
+# whether a path is one of the sign-off sample's, the inv_6 pair on its wire and length
+proc ::busladder::bench::ci_path {driver metal width length} {
+    variable path_wire
+    lassign $path_wire ci_metal ci_width ci_length
+    return [expr {[::busladder::drivers::base $driver] eq "inv_6" && $metal eq $ci_metal
+        && abs($width - $ci_width) <= 1e-9 * $ci_width && abs($length - $ci_length) <= 1e-9 * $ci_length}]
+}
+
 # one path task of the main job, a driver on one sample wire at every length
 # each length is timed, missed on its arrival, past its limits, over the section cap or failed with its
-# message, so that the report lists it and the other paths go on.
+# message, so that the report lists it and the other paths go on. A missed path has its receiver stage split,
+# and fails where the parts do not add up. A path of the sign-off sample is also timed under every delay
+# calculator. Only a missed path keeps its tap waveforms.
 proc ::busladder::bench::path_task {corner study driver metal width root folder} {
     set start [clock milliseconds]
     set name [dict get $corner name]
@@ -1002,13 +1045,27 @@ proc ::busladder::bench::path_task {corner study driver metal width root folder}
     foreach length $::busladder::trunk::lengths {
         set label [string map {. p} [format %g [expr {$length * 1e3}]]]mm
         set found [dict create length $length]
+        set calculators {}
+        if {[ci_path $driver $metal $width $length]} {
+            set calculators [::busladder::path::calculators $folder]
+        }
         try {
             set result [::busladder::path::run $driver [dict get $context receiver] $name [dict get $context models] \
                 [dict get $context netlist] $wire [dict get $entry capacitance] $ladder [dict get $entry top_r] \
-                [dict get $entry top_l] [dict get $context top] $length [file join $folder $label]]
+                [dict get $entry top_l] [dict get $context top] $length [file join $folder $label] $calculators]
             set found [dict merge $result [dict create state outside]]
             if {[dict get $result timed]} {
                 dict set found state [::busladder::path::verdict $result]
+            }
+            if {[dict get $found state] eq "missed"} {
+                set split [::busladder::path::receiver_split $result [dict get $context models] [file join $folder $label split]]
+                dict set found rows $split
+                foreach row $split {
+                    ::busladder::path::parts_hold [dict get $row split] \
+                        "the receiver stage of the [dict get $row tap] output's [dict get $row edge]"
+                }
+            } elseif {[dict exists $found waveform]} {
+                file delete [dict get $found waveform]
             }
 
             # a path that misses its arrival bound keeps its SPEF in the work folder only
@@ -1030,6 +1087,35 @@ proc ::busladder::bench::path_task {corner study driver metal width root folder}
     dict set task paths $paths
     dict set task seconds_total [seconds $start]
     return $task
+}
+
+# timed paths of one library in a corner's path tasks, those whose outputs hold a needed derate
+proc ::busladder::bench::derate_paths {tasks library} {
+    set found {}
+    foreach task $tasks {
+        if {[dict get $task failure] ne "" || [::busladder::cells::library [dict get $task driver]] ne $library} continue
+        foreach path [dict get $task paths] {
+            if {[dict exists $path needed_derate]} {
+                lappend found $path
+            }
+        }
+    }
+    return $found
+}
+
+# late derate of one library at a corner of the main job, over every timed path of its drivers
+proc ::busladder::bench::derate_task {corner library folder} {
+    set start [clock milliseconds]
+    set tasks [lmap path [lsort [glob -nocomplain -directory [file join $folder paths] -- */*/result.dict]] {
+        ::busladder::study::slurp $path
+    }]
+    set results [derate_paths $tasks $library]
+    set found [dict create corner $corner library $library paths 0]
+    if {[llength $results]} {
+        set found [dict merge $found [::busladder::path::derate_run $results]]
+    }
+    dict set found seconds_total [seconds $start]
+    return $found
 }
 
 # receivers and the speed benchmark of a corner
@@ -1085,6 +1171,9 @@ proc ::busladder::bench::gathered {work names listed} {
         }]
         dict set result trunk_corner [::busladder::study::slurp [file join $folder corner result.dict]]
         dict set result paths [lmap path [lsort [glob -nocomplain -directory [file join $work $name paths] -- */*/result.dict]] {
+            ::busladder::study::slurp $path
+        }]
+        dict set result derate [lmap path [lsort [glob -nocomplain -directory [file join $work $name derate] -- */result.dict]] {
             ::busladder::study::slurp $path
         }]
         dict set result trunks_left [lindex [trunk_drivers $result $listed $name] 1]

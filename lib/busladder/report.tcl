@@ -9,6 +9,9 @@ namespace eval ::busladder::report {
 
     # histogram span in percent, in bins of 1 percent
     variable span {-30 30}
+
+    # largest summary of a run, in bytes
+    variable summary_limit 60000
 }
 
 proc ::busladder::report::fail {message} {
@@ -675,15 +678,11 @@ proc ::busladder::report::slab_lines {outcome} {
             [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
 }
 
-proc ::busladder::report::write {corners slab loops folder run sample wall work command {origin ""}} {
-    file mkdir $folder
+# every table of a run, per length and per path among them, for the work folder
+proc ::busladder::report::details_lines {corners slab loops run made wall} {
     set candidates [file join work $run candidates.md]
-    set lines [list "# busladder run $run" ""]
-    set made "Produced by `$command` as run $run"
-    if {$origin ne ""} {
-        set made "Written by `$command` from the work files of run $run, which `$origin` made"
-    }
-    lappend lines "$made, on the $sample sample at every corner of the specification. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
+    set lines [list "# busladder run $run, every table" ""]
+    lappend lines "$made. Errors are the worst over the held-out frequencies, signed (model above reference is positive). A written model's errors are those of its file, solved as written at 1 mm and at 3.7 mm. A wire whose ladder misses 5 percent is not written." ""
 
     lappend lines "## Drivers" "" "Every driver is simulated from the kit's layout extracted as a resistor network carrying the capacitors of the extraction with capacitance only, on the kit's ngspice models of the corner's process, and compared with the kit's tables at a 3 x 3 grid inside each table and one point off the grid. The medians are of the absolute errors in percent, and each table's signed median stands beside it in brackets, positive where ngspice is slower than the table. A driver whose median, or the median of any one of its four tables, misses 10 percent, or whose output does not settle, is left out of the corner's band. The output stage gives the summed widths of the NMOS and PMOS on the output net. A three-state output is also switched off and its capacitance measured by charge over swing, with the input low and high, the least and greatest of those four values standing beside the Liberty's pin capacitance." ""
     foreach corner $corners {
@@ -791,11 +790,43 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
 
     lappend lines {*}[time_lines $corners $slab $loops $wall]
 
-    set handle [open [file join $folder summary.md] w]
-    puts $handle [join $lines \n]
-    close $handle
-    candidates_file $corners [file join $work candidates.md] $run
+    return $lines
+}
 
+# the run's summary in its report folder, and every table and figure in its work folder
+# the summary is held to its limit after the work folder's files are written, and one past it is left in the
+# work folder beside them, so that nothing is lost.
+proc ::busladder::report::write {corners slab loops folder run sample wall work command {origin ""}} {
+    set made "Produced by `$command` as run $run"
+    if {$origin ne ""} {
+        set made "Written by `$command` from the work files of run $run, which `$origin` made"
+    }
+    append made ", on the $sample sample at every corner of the specification"
+    set details [file join $work report]
+    file mkdir $details
+    save [file join $details details.md] [details_lines $corners $slab $loops $run $made $wall]
+    candidates_file $corners [file join $work candidates.md] $run
+    figures_file $corners $loops [file join $details figures.csv]
+
+    place_summary [summary_lines $corners $slab $loops $run $made $wall] $folder $details $run
+    return $folder
+}
+
+# a summary into the report folder, or into the work folder's report where it is past the limit, which fails
+proc ::busladder::report::place_summary {lines folder details run} {
+    variable summary_limit
+    set size [string length [encoding convertto utf-8 "[join $lines \n]\n"]]
+    if {$size > $summary_limit} {
+        file mkdir $details
+        save [file join $details summary.md] $lines
+        fail "the summary of run $run takes $size bytes, more than $summary_limit, and was left in [file join work $run report summary.md]"
+    }
+    file mkdir $folder
+    save [file join $folder summary.md] $lines
+}
+
+# every figure of a run as comma-separated rows
+proc ::busladder::report::figures_file {corners loops path} {
     set rows [list "corner,figure,value"]
     lappend rows "none,loops.table1_err_pct,[expr {abs([dict get $loops worst])}]" "none,loops.min_pivot_ratio,[dict get $loops pivot]"
     foreach corner $corners {
@@ -841,6 +872,20 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
                 foreach key {arrival_error tap_error cost} {
                     lappend rows "$name,$prefix.${key}_pct,[dict get $entry $key]"
                 }
+                if {[dict exists $entry needed_derate]} {
+                    foreach key {driver_error wire_error receiver_error} {
+                        lappend rows "$name,$prefix.${key}_ps,[expr {[dict get $entry $key] * 1e12}]"
+                    }
+                    lappend rows "$name,$prefix.needed_derate,[dict get $entry needed_derate]"
+                }
+            }
+        }
+        if {[dict exists $corner derate]} {
+            foreach derate [dict get $corner derate] {
+                if {[dict get $derate paths]} {
+                    lappend rows "$name,derate.[dict get $derate library].factor,[dict get $derate factor]" \
+                        "$name,derate.[dict get $derate library].short_outputs,[llength [dict get $derate short]]"
+                }
             }
         }
         foreach fit [dict get $corner loops] {
@@ -851,10 +896,7 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
             }
         }
     }
-    set handle [open [file join $folder figures.csv] w]
-    puts $handle [join $rows \n]
-    close $handle
-    return $folder
+    save $path $rows
 }
 
 # candidate tables and dropped lists of a run
@@ -911,6 +953,13 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
             }
             lappend lines [format "| %s | paths, %d tasks of a driver on a wire | %.1f |" $name [llength [dict get $corner paths]] $path_seconds]
             set total [expr {$total + $path_seconds}]
+        }
+        if {[dict exists $corner derate]} {
+            foreach derate [dict get $corner derate] {
+                lappend lines [format "| %s | late derate of %s, %d paths timed again | %.1f |" $name [dict get $derate library] \
+                    [dict get $derate paths] [dict get $derate seconds_total]]
+                set total [expr {$total + [dict get $derate seconds_total]}]
+            }
         }
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
@@ -1252,10 +1301,55 @@ proc ::busladder::report::path_log {outcome path} {
             {*}[path_header] {*}[path_rows $result] "" \
             "The resistance from the driver pin to each tap, as the SPEF was written and read back, against the wire model:" "" \
             {*}[tap_lines $result] "" \
-            [format "OpenSTA took %.1f s and the ngspice session of both wires %.1f s." [dict get $result sta_seconds] \
-                [dict get $result spice_seconds]]
+            "Each output split at the driver's output pin and the receiver's input pin, OpenSTA against ngspice with the RC wire, in ps, and each receiver stage's parts from the receiver run alone. Slews are 20 to 80 percent times without derate." "" \
+            {*}[stage_rows_lines [dict get $result rows]] "" \
+            [format "The late cell-delay derate of this path is %s, set by the %s output's %s at a ratio of %.4f, and OpenSTA timed again with it leaves %d outputs short." \
+                [dict get $result derate factor] [dict get $result derate row tap] [dict get $result derate row edge] \
+                [dict get $result derate row needed_derate] [llength [dict get $result derate short]]] "" \
+            [calculator_text [dict get $result calculators]] "" \
+            [format "OpenSTA took %.1f s, the ngspice session of both wires %.1f s and the receiver's split %.1f s." [dict get $result sta_seconds] \
+                [dict get $result spice_seconds] [dict get $result split_seconds]]
     }
     save $path $lines
+}
+
+# each output's stages, slews and receiver parts
+proc ::busladder::report::stage_rows_lines {rows} {
+    set lines [list "| output | edge | driver OpenSTA | driver ngspice | wire OpenSTA | wire ngspice | receiver OpenSTA | receiver ngspice | tap slew OpenSTA | tap slew ngspice | slew part | cell part | waveform part | parts less stage error |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        set cells [list [dict get $row tap] [dict get $row edge]]
+        foreach key {driver_sta driver_spice wire_sta wire_spice receiver_sta receiver_spice tap_slew_sta tap_slew_spice} {
+            lappend cells [format %.2f [expr {[dict get $row $key] * 1e12}]]
+        }
+        if {[dict exists $row split]} {
+            set split [dict get $row split]
+            foreach key {slew cell waveform} {
+                lappend cells [format %+.2f [expr {[dict get $split $key] * 1e12}]]
+            }
+            lappend cells [format %+.3f [expr {([dict get $split sum] - [dict get $split error]) * 1e12}]]
+        } else {
+            lappend cells - - - -
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+# the arrival error of a path under each delay calculator, in a sentence
+proc ::busladder::report::calculator_text {calculators} {
+    set words {}
+    dict for {name entry} $calculators {
+        if {[dict exists $entry warning]} {
+            lappend words "$name warned ([dict get $entry warning])"
+        } else {
+            lappend words [format "%s %+.2f percent" $name [dict get $entry arrival_error]]
+        }
+    }
+    if {![llength $words]} {
+        return "No other delay calculator was run."
+    }
+    return "Under each delay calculator the arrival error reads [join $words {, }]."
 }
 
 # paths of the main job
@@ -1324,9 +1418,9 @@ proc ::busladder::report::missed_lines {corner entries} {
     foreach entry $entries {
         if {[dict get $entry state] ne "missed"} continue
         set worst [::busladder::trunk::worst [dict get $entry rows] arrival_size]
-        lappend lines [format "| %s | %s | %s | %s | %s %s | %s | %s | %+.2f |" $corner [dict get $entry driver] [dict get $entry wire] \
+        lappend lines [format "| %s | %s | %s | %s | %s %s | %s | %s | %+.2f | %s |" $corner [dict get $entry driver] [dict get $entry wire] \
             [millimetres [dict get $entry length]] [dict get $worst tap] [dict get $worst edge] [picoseconds [dict get $worst sta]] \
-            [picoseconds [dict get $worst rc]] [dict get $worst arrival_error]]
+            [picoseconds [dict get $worst rc]] [dict get $worst arrival_error] [carried $worst]]
     }
     return $lines
 }
@@ -1381,6 +1475,53 @@ proc ::busladder::report::cost_text {row} {
         [dict get $row wire] [millimetres [dict get $row length]] [dict get $row tap] [dict get $row edge] [dict get $row corner]]
 }
 
+# the inductance cost map's sentence and rows
+proc ::busladder::report::cost_lines {corners} {
+    lassign [cost_map $corners] rows largest
+    if {$largest eq ""} {
+        return [list "No path was timed, so no inductance cost was found."]
+    }
+    if {![llength $rows]} {
+        return [list [format "The inductance cost exceeds %g percent on no timed path of any driver, metal, length or corner. The largest is %s." \
+            $::busladder::path::cost_pct [cost_text $largest]]]
+    }
+    set lines [list [format "The inductance cost exceeds %g percent on these outputs. The largest is %s." \
+        $::busladder::path::cost_pct [cost_text $largest]] "" \
+        "| corner | driver | wire | length (mm) | output | edge | RC arrival (ps) | ladder arrival (ps) | cost (%) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %+.2f |" [dict get $row corner] [dict get $row driver] \
+            [dict get $row wire] [millimetres [dict get $row length]] [dict get $row tap] [dict get $row edge] \
+            [picoseconds [dict get $row rc]] [picoseconds [dict get $row ladder]] [dict get $row cost]]
+    }
+    return $lines
+}
+
+# stages, late derate and delay calculators of the timed paths, as the summary and the work folder both give them
+proc ::busladder::report::stage_section {corners} {
+    set lines [list "### Stages" "" [format "Each output of a timed path is split at the driver's output pin and at its receiver's input pin, where OpenSTA reports its arrival and slew per pin to six digits and ngspice measures the RC wire's nodes. The driver stage runs from the input to the driver's output, the wire stage on to the tap, and the receiver stage on to the output. Each column gives the error of OpenSTA against ngspice largest in magnitude over the driver's timed outputs, signed, negative where OpenSTA is early. Slews are 20 to 80 percent times without derate. On a path past the arrival bound the receiver stage is split once more with the receiver alone, on a linear ramp of ngspice's tap slew and on a copy of the tap's own waveform: the slew part is the receiver's table at OpenSTA's tap slew less the table at ngspice's, the cell part the table less the linear-ramp run, and the waveform part the linear-ramp run less the tap-waveform run. The parts must add up to the stage error within %g ps." \
+        [expr {$::busladder::path::split_bound * 1e12}]] "" {*}[stage_header]]
+    foreach corner $corners {
+        lappend lines {*}[stage_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
+    }
+    lappend lines "" "### Late derate" "" [format "The smallest late cell-delay derate, in steps of %g, with which OpenSTA's arrival is at least ngspice's on every timed output and edge of the library's drivers at the corner. It is the margin that a user of the kit's Liberty needs on such trunks. The ratio of an output is ngspice's arrival less OpenSTA's wire delay over OpenSTA's cell delays, since the derate scales the delays of both cells and leaves the wire's. OpenSTA timed every path again with the factor, and the last column gives the outputs that it covered." \
+        $::busladder::path::derate_step] "" \
+        "| corner | library | factor | set by | paths | outputs | covered |" "|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        if {[dict exists $corner derate]} {
+            lappend lines {*}[derate_lines [dict get $corner corner] [dict get $corner derate]]
+        }
+    }
+    set names [calculator_names $corners]
+    lappend lines "" "### Delay calculators" "" [format "The paths of the sign-off sample timed under every delay calculator that OpenSTA lists, each the worst arrival error in percent over both outputs and edges. %s is OpenSTA's default and busladder's. A calculator whose run warned is marked so and not compared." \
+        $::busladder::path::default_calculator] "" \
+        "| corner | driver | path | [join $names { | }] |" "|[string repeat ---| [expr {3 + [llength $names]}]]"
+    foreach corner $corners {
+        lappend lines {*}[calculator_lines [dict get $corner corner] [path_entries [dict get $corner paths]] $names]
+    }
+    return $lines
+}
+
 proc ::busladder::report::path_section {corners} {
     set lines [list "## Timed paths" "" [format "A path runs from an input port through a driver that passed the kit comparison at the corner, along the trunk to two receivers tapped at a quarter of the length and at the far end, and on to output ports loaded with %g fF. The receivers follow the trunks' rule. The RC part of the wire is written as SPEF with the trunks' sections, rounded up to a multiple of four so that the quarter tap falls on a section boundary, and OpenSTA times the path from the kit's Liberty of the corner with the physical ramp as its input transition. ngspice runs the same path with the extracted cells, once with the RC wire netlisted from the wire model and once with the ladder wire as written, in one session. The arrival error is OpenSTA's against ngspice's with the RC wire, the SPEF tap error is the resistance from the driver pin to each tap as written and read back against the wire model, and the inductance cost is the change in arrival from the RC wire to the ladder wire, each the worst over both outputs and both edges." \
         [expr {$::busladder::path::output_load * 1e15}]] ""]
@@ -1389,29 +1530,12 @@ proc ::busladder::report::path_section {corners} {
     foreach corner $corners {
         lappend lines {*}[path_worst_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
     }
+    lappend lines "" {*}[stage_section $corners]
+    lappend lines "" "### Inductance cost map" "" {*}[cost_lines $corners]
 
-    lappend lines "" "### Inductance cost map" ""
-    lassign [cost_map $corners] rows largest
-    if {$largest eq ""} {
-        lappend lines "No path was timed, so no inductance cost was found."
-    } elseif {![llength $rows]} {
-        lappend lines [format "The inductance cost exceeds %g percent on no timed path of any driver, metal, length or corner. The largest is %s." \
-            $::busladder::path::cost_pct [cost_text $largest]]
-    } else {
-        lappend lines [format "The inductance cost exceeds %g percent on these outputs. The largest is %s." \
-            $::busladder::path::cost_pct [cost_text $largest]] "" \
-            "| corner | driver | wire | length (mm) | output | edge | RC arrival (ps) | ladder arrival (ps) | cost (%) |" \
-            "|---|---|---|---|---|---|---|---|---|"
-        foreach row $rows {
-            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %+.2f |" [dict get $row corner] [dict get $row driver] \
-                [dict get $row wire] [millimetres [dict get $row length]] [dict get $row tap] [dict get $row edge] \
-                [picoseconds [dict get $row rc]] [picoseconds [dict get $row ladder]] [dict get $row cost]]
-        }
-    }
-
-    lappend lines "" "### Paths past the arrival bound" "" [format "A timed path whose arrival error exceeds %g percent on any output or edge misses, and its SPEF stays in the work folder. Each row gives the output and edge of its worst error." $::busladder::path::arrival_pct] ""
+    lappend lines "" "### Paths past the arrival bound" "" [format "A timed path whose arrival error exceeds %g percent on any output or edge misses, and its SPEF stays in the work folder. Each row gives the output and edge of its worst error, the stage whose error is largest and the parts of its receiver stage." $::busladder::path::arrival_pct] ""
     lappend lines {*}[path_table $corners missed \
-        {"| corner | driver | wire | length (mm) | worst output | OpenSTA (ps) | ngspice RC (ps) | error (%) |" "|---|---|---|---|---|---|---|---|"} \
+        {"| corner | driver | wire | length (mm) | worst output | OpenSTA (ps) | ngspice RC (ps) | error (%) | stage and parts |" "|---|---|---|---|---|---|---|---|---|"} \
         "Every timed path lies within the bound."]
 
     lappend lines "" "### Paths outside the limits" "" "A path whose driver's load exceeds its output pin's max_capacitance, or whose receivers' input transition from the driver's tables exceeds their input pin's max_transition, is not timed, since OpenSTA would extrapolate the kit's tables at a point that no bench compared." ""
@@ -1419,5 +1543,338 @@ proc ::busladder::report::path_section {corners} {
         {"| corner | driver | wire | length (mm) | load (fF) | past the limits |" "|---|---|---|---|---|---|"} \
         "Every path lies within its limits."]
     lappend lines ""
+    return $lines
+}
+
+# stages of the timed paths
+
+# worst error of each stage of a driver's timed paths at a corner, signed, in ps
+proc ::busladder::report::stage_lines {corner entries} {
+    set lines {}
+    foreach driver [lsort -unique [lmap entry $entries {dict get $entry driver}]] {
+        set rows {}
+        set worst ""
+        foreach entry $entries {
+            if {[dict get $entry driver] ne $driver || ![dict exists $entry needed_derate]} continue
+            lappend rows {*}[dict get $entry rows]
+            if {$worst eq "" || [dict get $entry arrival_error] > [dict get $worst arrival_error]} {
+                set worst $entry
+            }
+        }
+        if {![llength $rows]} continue
+        set cells [list $corner $driver [llength $rows] [format %.2f [dict get $worst arrival_error]]]
+        foreach key {driver_error wire_error receiver_error driver_slew_error tap_slew_error} {
+            lappend cells [format %+.1f [expr {[dict get [::busladder::path::largest $rows $key] $key] * 1e12}]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc ::busladder::report::stage_header {} {
+    return [list "| corner | driver | outputs | worst arrival error (%) | driver stage (ps) | wire stage (ps) | receiver stage (ps) | driver slew (ps) | tap slew (ps) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+}
+
+# the stage and parts of a missed path's worst output
+# the stage is the one whose error is largest, and the parts split the receiver stage where the path has them.
+proc ::busladder::report::carried {row} {
+    set stage [lindex [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap part {driver wire receiver} {
+        list $part [expr {abs([dict get $row ${part}_error])}]
+    }]]] 0]
+    set text [format "%s stage %+.1f ps of %+.1f ps" $stage [expr {[dict get $row ${stage}_error] * 1e12}] \
+        [expr {([dict get $row sta] - [dict get $row rc]) * 1e12}]]
+    if {[dict exists $row split]} {
+        append text [format ", receiver parts slew %+.1f, cell %+.1f and waveform %+.1f ps" \
+            {*}[lmap part {slew cell waveform} {expr {[dict get $row split $part] * 1e12}}]]
+    }
+    return $text
+}
+
+# missed paths of each driver at a corner, their count and the worst with its stage and parts
+proc ::busladder::report::missed_summary_lines {corner entries} {
+    set lines {}
+    foreach driver [lsort -unique [lmap entry $entries {dict get $entry driver}]] {
+        set missed [lmap entry $entries {
+            expr {[dict get $entry driver] eq $driver && [dict get $entry state] eq "missed" ? $entry : [continue]}
+        }]
+        if {![llength $missed]} continue
+        set entry [::busladder::trunk::worst $missed arrival_error]
+        set row [::busladder::trunk::worst [dict get $entry rows] arrival_size]
+        lappend lines [format "| %s | %s | %d | %s %s mm, %s %s | %+.2f | %s |" $corner $driver [llength $missed] \
+            [dict get $entry wire] [millimetres [dict get $entry length]] [dict get $row tap] [dict get $row edge] \
+            [dict get $row arrival_error] [carried $row]]
+    }
+    return $lines
+}
+
+# late derate
+
+proc ::busladder::report::derate_lines {corner derates} {
+    set lines {}
+    foreach derate $derates {
+        if {![dict get $derate paths]} {
+            lappend lines "| $corner | [dict get $derate library] | - | no timed path | 0 | 0 | - |"
+            continue
+        }
+        set row [dict get $derate row]
+        set short [dict get $derate short]
+        lappend lines [format "| %s | %s | %s | %s, %s, %s mm, %s %s, ratio %.4f | %d | %d | %s |" $corner [dict get $derate library] \
+            [dict get $derate factor] [dict get $row driver] [dict get $row wire] [millimetres [dict get $row length]] \
+            [dict get $row tap] [dict get $row edge] [dict get $row needed_derate] [dict get $derate paths] \
+            [dict get $derate outputs] [expr {[llength $short] ? "[llength $short] short" : "every one"}]]
+    }
+    return $lines
+}
+
+# delay calculators
+
+# worst arrival error of a sign-off path under each calculator, the default first
+proc ::busladder::report::calculator_lines {corner entries names} {
+    set lines {}
+    foreach entry $entries {
+        if {![dict exists $entry calculators] || ![dict size [dict get $entry calculators]]} continue
+        set cells [list $corner [dict get $entry driver] "[dict get $entry wire], [millimetres [dict get $entry length]] mm"]
+        foreach name $names {
+            if {![dict exists $entry calculators $name]} {
+                lappend cells "not run"
+            } elseif {[dict exists $entry calculators $name warning]} {
+                lappend cells "warned"
+            } else {
+                lappend cells [format %+.2f [dict get $entry calculators $name arrival_error]]
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+# calculator names of a run's sign-off paths, the default first
+proc ::busladder::report::calculator_names {corners} {
+    set names {}
+    foreach corner $corners {
+        foreach entry [path_entries [dict get $corner paths]] {
+            if {[dict exists $entry calculators]} {
+                lappend names {*}[dict keys [dict get $entry calculators]]
+            }
+        }
+    }
+    set names [lsort -unique $names]
+    set default $::busladder::path::default_calculator
+    return [concat [list $default] [lsearch -all -inline -not -exact $names $default]]
+}
+
+# hd against hdll
+
+# the worse edge's far-end delay of a trunk at each length, with its rows by edge
+proc ::busladder::report::twin_lengths {index cell wire} {
+    set found {}
+    if {![dict exists $index $cell $wire]} {
+        return $found
+    }
+    dict for {length edges} [dict get $index $cell $wire] {
+        if {[dict size $edges] != 2} continue
+        dict set found $length [::tcl::mathfunc::max {*}[lmap row [dict values $edges] {dict get $row ladder_delay}]]
+    }
+    return $found
+}
+
+# one row per driver pair, wire and corner, at the length where the twins' worse delays differ most
+# the difference is hdll's worse delay less hd's, over hd's, and the faster twin is named where it is faster
+# at every length both ran.
+proc ::busladder::report::decision_rows {corner trunks} {
+    set index [trunk_index $trunks]
+    set receivers {}
+    set keys {}
+    foreach trunk $trunks {
+        dict set receivers [dict get $trunk driver] [regsub {^sky130_fd_sc_\w+?__} [dict get $trunk receiver] ""]
+        set key [list [regsub {^sky130_fd_sc_\w+?__} [dict get $trunk driver] ""] [dict get $trunk wire]]
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    set rows {}
+    foreach key [lsort $keys] {
+        lassign $key base wire
+        set hd [::busladder::drivers::name hd $base]
+        set hdll [::busladder::drivers::name hdll $base]
+        set hd_delays [twin_lengths $index $hd $wire]
+        set hdll_delays [twin_lengths $index $hdll $wire]
+        set shared {}
+        foreach length [dict keys $hd_delays] {
+            if {[dict exists $hdll_delays $length]} {
+                lappend shared $length
+            }
+        }
+        set receiver [lsort -unique [lmap cell [list $hd $hdll] {expr {[dict exists $receivers $cell] ? [dict get $receivers $cell] : [continue]}}]]
+        if {![llength $shared]} {
+            set ran [expr {[dict size $hd_delays] ? "hd" : "hdll"}]
+            lappend rows "| $corner | $base | $wire | [join $receiver { / }] | only $ran ran | - | - | - | - | - | - |"
+            continue
+        }
+        set largest ""
+        set faster {}
+        foreach length [lsort -real $shared] {
+            set difference [expr {100.0 * ([dict get $hdll_delays $length] - [dict get $hd_delays $length]) / [dict get $hd_delays $length]}]
+            lappend faster [expr {$difference > 0 ? "hd" : "hdll"}]
+            if {$largest eq "" || abs($difference) > abs([lindex $largest 1])} {
+                set largest [list $length $difference]
+            }
+        }
+        lassign $largest length difference
+        set faster [lsort -unique $faster]
+        set cells [list $corner $base $wire [join $receiver { / }] [expr {[llength $faster] == 1 ? $faster : "neither at every length"}] \
+            [millimetres $length]]
+        foreach cell [list $hd $hdll] {
+            lappend cells [edge_pair [dict get $index $cell $wire $length] ladder_delay]
+        }
+        foreach cell [list $hd $hdll] {
+            lappend cells [edge_pair [dict get $index $cell $wire $length] ladder_slew]
+        }
+        lappend cells [format %+.2f $difference]
+        lappend rows "| [join $cells { | }] |"
+    }
+    return $rows
+}
+
+proc ::busladder::report::decision_header {} {
+    return [list "| corner | driver | wire | receiver | faster | length (mm) | hd delay | hdll delay | hd slew | hdll slew | hdll against hd (%) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+# the summary
+
+# drivers left out at a corner, with the figure that missed
+proc ::busladder::report::driver_miss_lines {corner results} {
+    set lines {}
+    foreach result $results {
+        if {[dict get $result passed]} continue
+        set worst [::busladder::drivers::worst_table $result]
+        lappend lines [format "| %s | %s | %s | %s | %s |" $corner [dict get $result cell] [figure [dict get $result median] %.2f] \
+            [expr {$worst eq "" ? "-" : $worst}] [join [dict get $result misses] {, }]]
+    }
+    return $lines
+}
+
+# sample wires whose ladder or loop model was not written at a corner
+proc ::busladder::report::wire_miss_lines {corner wires fits} {
+    set lines {}
+    foreach wire $wires {
+        if {![dict get $wire accepted]} {
+            lappend lines [format "| %s | %s | ladder | R %+.2f, L %+.2f |" $corner [dict get $wire name] [dict get $wire r_err] [dict get $wire l_err]]
+        }
+    }
+    foreach fit $fits {
+        if {![dict get $fit accepted]} {
+            set figures [expr {[dict exists $fit r_err] ? [format "R %+.2f, L %+.2f" [dict get $fit r_err] [dict get $fit l_err]] : "no passive fit"}]
+            lappend lines [format "| %s | %s | loop model | %s |" $corner [dict get $fit name] $figures]
+        }
+    }
+    return $lines
+}
+
+# trunks over the section cap or failed, and paths outside their limits or failed, counted by driver
+proc ::busladder::report::left_lines {corner trunks entries} {
+    set counts {}
+    foreach trunk $trunks {
+        set driver [dict get $trunk driver]
+        if {[dict get $trunk failure] ne ""} {
+            dict incr counts $driver "trunks failed"
+        }
+        foreach entry [dict get $trunk over] {
+            dict incr counts $driver "trunks over 40 sections"
+        }
+    }
+    foreach entry $entries {
+        switch -- [dict get $entry state] {
+            outside {dict incr counts [dict get $entry driver] "paths outside the limits"}
+            over {dict incr counts [dict get $entry driver] "paths over 40 sections"}
+            failed {dict incr counts [dict get $entry driver] "paths failed"}
+        }
+    }
+    set lines {}
+    foreach driver [lsort [dict keys $counts]] {
+        set words [lmap {what count} [dict get $counts $driver] {expr {"$count $what"}}]
+        lappend lines "| $corner | $driver | [join $words {, }] |"
+    }
+    return $lines
+}
+
+# a table under its header, or a sentence where it has no rows
+proc ::busladder::report::table_or {rows header empty} {
+    if {![llength $rows]} {
+        return [list $empty]
+    }
+    return [concat $header $rows]
+}
+
+# seconds of each corner's benches and tasks, a row a corner
+proc ::busladder::report::time_summary_lines {corners slab loops wall} {
+    set lines [list "| corner | tech | ladder | drivers | causes | wirefit | trunks | receivers and speed | paths | derate | all |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    set total [expr {[dict get $slab seconds] + [dict get $loops seconds]}]
+    foreach corner $corners {
+        set cells [list [dict get $corner corner]]
+        foreach key {tech_seconds ladder_seconds drivers_seconds causes_seconds wirefit_seconds} {
+            lappend cells [dict get $corner $key]
+        }
+        lappend cells [::tcl::mathop::+ 0.0 {*}[lmap trunk [dict get $corner trunks] {dict get $trunk seconds_total}]] \
+            [dict get $corner trunk_corner seconds] \
+            [::tcl::mathop::+ 0.0 {*}[lmap task [dict get $corner paths] {dict get $task seconds_total}]] \
+            [::tcl::mathop::+ 0.0 {*}[lmap derate [expr {[dict exists $corner derate] ? [dict get $corner derate] : {}}] {dict get $derate seconds_total}]]
+        set sum [::tcl::mathop::+ {*}[lrange $cells 1 end]]
+        set total [expr {$total + $sum}]
+        lappend lines "| [join [lmap cell [concat $cells [list $sum]] {expr {[string is double -strict $cell] ? [format %.0f $cell] : $cell}}] { | }] |"
+    }
+    lappend lines "" [format "The slab and loops benches took %.1f s, every bench and task %.0f s single-thread, and the run %.0f s of wall time." \
+        [expr {[dict get $slab seconds] + [dict get $loops seconds]}] $total $wall]
+    return $lines
+}
+
+proc ::busladder::report::summary_lines {corners slab loops run made wall} {
+    set ramp [lindex $::busladder::drivers::physical 0]
+    set lines [list "# busladder run $run" "" "$made. This summary gives the choice between the twins, what missed, the timed paths' stages and late derate, the inductance cost map and the run times. Every other table, those of each length and of each path among them, is in `work/$run/report/details.md` with every figure in `work/$run/report/figures.csv`, and neither is committed." ""]
+
+    lappend lines "## hd against hdll" "" [format "Each row sets a driver against its twin on one sample wire at one corner, both on the ladder wire as written and driven by one physical ramp of %.1f ps (%g ps from 20 to 80 percent) into the receiver of its own library. The length is the trunk length where the twins' worse far-end delays differ most, and the delays and slews there are the rise and the fall at the receiver's input in ps, 20 to 80 percent without derate. The last column is hdll's worse delay less hd's, over hd's. The faster twin is named where it is faster at every length that both ran." \
+        [expr {$ramp / 0.6 * 1e12}] [expr {$ramp * 1e12}]] "" {*}[decision_header]
+    foreach corner $corners {
+        if {[dict exists $corner trunks]} {
+            lappend lines {*}[decision_rows [dict get $corner corner] [dict get $corner trunks]]
+        }
+    }
+
+    lappend lines "" "## Misses" "" "### Drivers" ""
+    set rows {}
+    foreach corner $corners {
+        lappend rows {*}[driver_miss_lines [dict get $corner corner] [dict get $corner drivers results]]
+    }
+    lappend lines {*}[table_or $rows {"| corner | cell | median (%) | worst table | missed |" "|---|---|---|---|---|"} \
+        "Every driver passed the kit comparison at every corner."] "" "A driver that missed is left out of the band, the trunks and the paths at that corner." ""
+    lappend lines "### Wires" ""
+    set rows {}
+    foreach corner $corners {
+        lappend rows {*}[wire_miss_lines [dict get $corner corner] [dict get $corner wires] [dict get $corner loops]]
+    }
+    lappend lines {*}[table_or $rows {"| corner | wire | model | worst held-out error (%) |" "|---|---|---|---|"} \
+        "Every ladder and loop model of the sample was written at every corner."] ""
+    if {[dict exists [lindex $corners 0] paths]} {
+        lappend lines "### Timed paths past the arrival bound" "" [format "A timed path whose arrival error exceeds %g percent on any output or edge misses, and its SPEF stays in the work folder. Each row gives a driver's count of missed paths and the worst of them, with the stage that carries it and the parts of its receiver stage." \
+            $::busladder::path::arrival_pct] ""
+        set rows {}
+        foreach corner $corners {
+            lappend rows {*}[missed_summary_lines [dict get $corner corner] [path_entries [dict get $corner paths]]]
+        }
+        lappend lines {*}[table_or $rows {"| corner | driver | missed | worst path | error (%) | stage and parts |" "|---|---|---|---|---|---|"} \
+            "Every timed path lies within the bound."] ""
+        lappend lines "### Trunks and paths not run" "" "Trunks over the section cap and paths outside their limits are not run, since the cap or OpenSTA's extrapolation would decide them. The work folder lists each with its load or section count." ""
+        set rows {}
+        foreach corner $corners {
+            lappend rows {*}[left_lines [dict get $corner corner] [dict get $corner trunks] [path_entries [dict get $corner paths]]]
+        }
+        lappend lines {*}[table_or $rows {"| corner | driver | not run or failed |" "|---|---|---|"} "Every trunk and path was run."] ""
+        lappend lines "## Timed paths" "" {*}[stage_section $corners] "" "### Inductance cost map" "" {*}[cost_lines $corners] ""
+    }
+    lappend lines "## Run times" "" "Seconds of each corner's benches and tasks, single-thread, with every stage and wire in the work folder." "" \
+        {*}[time_summary_lines $corners $slab $loops $wall]
     return $lines
 }

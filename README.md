@@ -1,6 +1,6 @@
 # busladder
 
-busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The twelve drivers are simulated from the kit's layouts extracted with resistance and capacitance, on the kit's ngspice models, and held to the kit's own timing tables. Each driver that passes then drives trunks of every sample wire into a receiver of its library, on one physical input ramp for both libraries, with the ladder, the filament mesh and the wire's DC resistance alone side by side, so that hd and hdll are compared on the far-end delay and slew that a trunk sees. The RC part of each trunk is written as SPEF, and OpenSTA times whole paths with it and the kit's Liberty against ngspice, which runs the same path with the RC wire and with the ladder, so that the report states where dropping the wire's inductance would cost more than 10 percent. A driver that reads more than 5 percent from a table at a corner is run again once for each candidate cause, one change at a time, and the report gives how each table moves. The top frequency of the band comes from the fastest edge of the drivers that pass.
+busladder models the long clock and reset trunks that run on the thick top metals of sky130 (met3, met4 and met5) and tells whether a sky130_fd_sc_hd driver or its sky130_fd_sc_hdll twin serves a trunk better. A wire's series impedance is reduced to a skin-effect ladder in the layered form of the PEEC literature, every layer of every width cell a coupled branch, tuned against a filament reference and accepted only on frequencies that the tuning never saw. The same reference is also fitted by a rational function and written as passive R, L and K current loops. The twelve drivers are simulated from the kit's layouts extracted with resistance and capacitance, on the kit's ngspice models, and held to the kit's own timing tables. Each driver that passes then drives trunks of every sample wire into a receiver of its library, on one physical input ramp for both libraries, with the ladder, the filament mesh and the wire's DC resistance alone side by side, so that hd and hdll are compared on the far-end delay and slew that a trunk sees. The RC part of each trunk is written as SPEF, and OpenSTA times whole paths with it and the kit's Liberty against ngspice, which runs the same path with the RC wire and with the ladder, so that the report states where dropping the wire's inductance would cost more than 10 percent. Each path is split at the driver's output and the receiver's input, a receiver stage that misses is split into the parts that its input slew, the cell and the shape of its input edge carry, and the report gives the late cell-delay derate with which OpenSTA covers ngspice on every timed path. A driver that reads more than 5 percent from a table at a corner is run again once for each candidate cause, one change at a time, and the report gives how each table moves. The top frequency of the band comes from the fastest edge of the drivers that pass.
 
 The flow reads every metal property from the kit at run time, computes closed-form partial inductances in Tcl, and leaves all circuit solutions to ngspice. The design is described in `doc/busladder.md`, and the findings of its review are tracked in `doc/design_review.rst`.
 
@@ -22,7 +22,7 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The main job also writes the trunks and the timed paths of every driver that passed on every sample wire at 0.75, 1.5, 3 and 5 mm into the report, and the SPEF of each timed path to `models/<corner>/`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm) and the hd and hdll buf_8, clkbuf_4 and inv_6, which `bin/busladder run --sample ci` also takes, the trunks of the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 and 5 mm, and the paths of the inv_6 pair on 5 mm of met5 3.2 µm.
+The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The main job also runs the trunks and the timed paths of every driver that passed on every sample wire at 0.75, 1.5, 3 and 5 mm, splits each path into its driver, wire and receiver stages, and finds the late derate that a user of the kit's Liberty needs on such trunks. It writes the SPEF of each timed path to `models/<corner>/`. The summary holds the choice between hd and hdll, the misses, the timed paths' stages and derate, the inductance cost map and the run times, and every per-length table and `figures.csv` stay in `work/<run>/report/`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm) and the hd and hdll buf_8, clkbuf_4 and inv_6, which `bin/busladder run --sample ci` also takes, the trunks of the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 and 5 mm, and the paths of the inv_6 pair on 5 mm of met5 3.2 µm.
 
 Model one wire of your own, here met5 7.5 µm wide and 4.2 mm long at the typical corner (widths and lengths take the unit `um` or `mm`):
 

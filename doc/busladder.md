@@ -264,8 +264,9 @@ A path runs from the input port `in` through a driver, along a trunk to two rece
 |---|---|---|
 | path netlist | `path.v` in the path's work folder | the driver's pins and side inputs, tied to their levels, and the receivers' pins |
 | SPEF | `models/<corner>/path_<driver>_<wire>_<length>.spef` | the RC wire, the DC resistance and C of each section |
-| OpenSTA script | `sta/path.tcl`, with its values set by `sta.tcl` in the work folder | the corner's Liberty of the driver's library |
+| OpenSTA script | `sta/path.tcl`, with its values set by `sta.tcl` in the work folder, and by `sta_calculator_NAME.tcl` and `sta_derate.tcl` for the other runs | the corner's Liberty of the driver's library |
 | ngspice deck | `decks/path.sp`, filled in the work folder | the RC wire netlisted from the wire model, and the ladder as written |
+| receiver deck | `decks/receiver.sp`, filled in the path's folder `split` | the receiver alone on each tap's waveform and on a linear ramp |
 
 ### SPEF
 
@@ -275,7 +276,7 @@ busladder reads each written file back with its own reader. The reader takes the
 
 ### OpenSTA
 
-`sta/path.tcl` reads the Liberty, the netlist and the SPEF, sets the input transition of the physical ramp in the library's own units (0.1 ns for hd and 0.1333 ns for hdll) on both edges, and sets 0.005 pF on each output. It reports the unconstrained longest path to each output on each edge in OpenSTA's JSON form, and prints the arrival at the output, the arrival at the driver's output on the way and the slew at the receiver's input. busladder runs `sta -no_init -no_splash -exit` in the path's work folder and fails the path on a warning or error line in the log, on an exit status other than 0, on a trunk that OpenSTA finds without parasitics, on a path that does not start at `in` and on any missing line. OpenSTA's JSON gives arrivals to four significant digits.
+`sta/path.tcl` reads the Liberty, the netlist and the SPEF, sets the input transition of the physical ramp in the library's own units (0.1 ns for hd and 0.1333 ns for hdll) on both edges, and sets 0.005 pF on each output. It reports the unconstrained longest path to each output on each edge as text with the fields `slew` and `input_pins` at six digits, and prints, in the library's units, the arrival and slew at the driver's output pin, at the receiver's input pin and the arrival at the output. OpenSTA's JSON form prints four significant digits whatever `-digits` asks for, so it is not used. busladder runs `sta -no_init -no_splash -exit` in the path's work folder and fails the path on a warning or error line in the log, on an exit status other than 0, on a trunk that OpenSTA finds without parasitics, on a path that does not start at `in` or end at its output, and on any missing line. The same script takes a delay calculator or a late derate when busladder names one, prints it back, and a log that gives another or none fails.
 
 ### Limits
 
@@ -283,7 +284,37 @@ Before a path runs, the driver's load must lie within its output pin's max_capac
 
 ### ngspice
 
-The path runs in one ngspice session for each path and corner. The RC wire and the ladder wire run side by side in one deck, each behind its own copy of the driver and ahead of its own two receivers, all driven by one input source. The RC wire is netlisted from the wire model, the DC resistance ℓ / (σ w t) of each section, and not from the SPEF file. The ladder wire places the ladder as written in `models/<corner>/` in the same sections. The input is the physical ramp. The edge spacing is the trunks' with the receiver's settling at 5 fF added, by the rule of the kit comparison at the driver's table transition. The deck reads each output where the input's fall begins and at the end of the run, and an output more than 1 percent of the supply from its rail prints an error line, which fails the run. Arrivals run from the input at 50 percent to each output at 50 percent.
+The path runs in one ngspice session for each path and corner. The RC wire and the ladder wire run side by side in one deck, each behind its own copy of the driver and ahead of its own two receivers, all driven by one input source. The RC wire is netlisted from the wire model, the DC resistance ℓ / (σ w t) of each section, and not from the SPEF file. The ladder wire places the ladder as written in `models/<corner>/` in the same sections. The input is the physical ramp. The edge spacing is the trunks' with the receiver's settling at 5 fF added, by the rule of the kit comparison at the driver's table transition. The deck reads each output where the input's fall begins and at the end of the run, and an output more than 1 percent of the supply from its rail prints an error line, which fails the run. Arrivals run from the input at 50 percent to each output at 50 percent. On the RC wire the deck also measures the arrival and the 20 to 80 percent time at the driver's output and at each tap, and writes the taps' waveforms to `taps.txt` in the path's work folder. The main job keeps that file for a path past the arrival bound only.
+
+### Stages
+
+Each output of a timed path is split at the driver's output pin and at its receiver's input pin, where OpenSTA's points and ngspice's measures meet.
+
+| stage | OpenSTA | ngspice, RC wire |
+|---|---|---|
+| driver | arrival at the driver's output pin | input at 50 percent to the driver's output at 50 percent |
+| wire | receiver's input pin less the driver's output pin | tap less the driver's output |
+| receiver | output port less the receiver's input pin | output less the tap |
+
+The error of a stage is OpenSTA's less ngspice's, so the three add up to the arrival difference. OpenSTA's slews are table values, and busladder multiplies them by the library's `slew_derate_from_library` to set them against ngspice's 20 to 80 percent times. An OpenSTA point on another edge than ngspice's node fails the path, since it would mean a swapped sense.
+
+The receiver stage of a path past the arrival bound is split once more. A deck template, `decks/receiver.sp`, runs the receiver alone with the path's 5 fF on its output, once on a copy of the tap's own waveform and once on a linear ramp of ngspice's tap slew through the same 50 percent crossing, for both taps and both edges in one session. The copy leaves out the points of a settled rail that move by less than 1 µV from both neighbours, so that ngspice does not take thousands of breakpoints there.
+
+| part | definition |
+|---|---|
+| slew | the receiver's table at OpenSTA's tap slew less the table at ngspice's, both at 5 fF |
+| cell | the table at ngspice's tap slew less the receiver's delay on the linear ramp |
+| waveform | the linear ramp's delay less the delay on the tap's own waveform |
+
+The three parts add up to the table at OpenSTA's slew less the delay on the copy, which is the stage error where OpenSTA's receiver delay is its table lookup and the copy reproduces the path. They must add up to the stage error within 1 ps, or the path fails with its figures. The path benches split every output of their path and hold the largest distance to 1 ps by the project's rows `path_hd_inv_6_receiver_split` and `path_hdll_inv_6_receiver_split`.
+
+### Delay calculators
+
+OpenSTA lists seven delay calculators (`sta::delay_calc_names`): arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit. The paths of the sign-off sample, the inv_6 pair on 5 mm of met5 3.2 µm, are timed under every one of them in the path benches and in the main job, each in an OpenSTA run of its own, and the report sets each beside the default. A calculator whose run warns is marked so and not compared. busladder keeps dmp_ceff_elmore, OpenSTA's default. The kit's Liberty holds no `output_current` groups, so ccs_ceff and prima fall back to the same effective-capacitance model and give its figures. lumped_cap ignores the wire's resistance and unit gives every arc 1 ns. dmp_ceff_two_pole and arnoldi reshape the driver's output waveform, but none of them models the tail of the receiver's input edge, which carries the misses (Known limits).
+
+### Late derate
+
+A user who signs off with the kit's Liberty needs a margin on such trunks. For each corner and library the report gives the smallest late cell-delay derate, `set_timing_derate -late -cell_delay`, in steps of 0.01, with which OpenSTA's arrival is at least ngspice's on every timed output and edge of that library's drivers. A derate scales the delays of both cells and leaves the wire's, so the factor that an output needs is (ngspice's arrival − OpenSTA's wire delay) / (OpenSTA's driver and receiver delays). The pick takes the largest over the outputs, to a millionth of a step, and rounds it up to the step, so that an output exactly on a step is covered by that step. The main job's `derate-task` of each corner and library then times every one of those paths again with the factor, and lists any output whose derated arrival still lies below ngspice's by more than a unit of OpenSTA's sixth digit. The path benches do the same for their own path and hold the count of such outputs to 0 by the project's rows `path_hd_inv_6_derate_covers` and `path_hdll_inv_6_derate_covers`. A factor below 1 means the kit's Liberty is already late on every path of that library and corner.
 
 ### Figures
 
@@ -292,6 +323,10 @@ The path runs in one ngspice session for each path and corner. The RC wire and t
 | arrival error | (OpenSTA − ngspice with the RC wire) / ngspice with the RC wire, in percent |
 | SPEF tap error | \|written − wire model\| / wire model, of the resistance from the driver pin to each tap, in percent |
 | inductance cost | (ngspice with the ladder wire − ngspice with the RC wire) / ngspice with the RC wire, in percent |
+| stage error | OpenSTA's stage delay less ngspice's, in ps, for the driver, wire and receiver stages (Stages) |
+| slew error | OpenSTA's slew, times the library's slew derate, less ngspice's 20 to 80 percent time, at the driver's output and at the tap, in ps |
+| receiver parts | slew, cell and waveform parts of the receiver stage's error, in ps, and the distance of their sum from it |
+| needed derate | (ngspice with the RC wire − OpenSTA's wire delay) / OpenSTA's cell delays, for each output and edge |
 
 The arrival error and the inductance cost are taken on each output and edge, and a path's figure is the largest magnitude over them. The report's inductance cost map lists every driver, metal, length, corner, output and edge whose cost exceeds 10 percent, or says that none does and gives the largest cost found.
 
@@ -368,7 +403,7 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses, checks the tools and kits that come with the machine, and prints one line naming both |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the trunks and the paths, one worker a driver, wire and corner for each, and the report |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the trunks and the paths, one worker a driver, wire and corner for each, then the late derate, one worker a library and corner, and the report |
 | `bin/busladder bench tech\|ladder\|wirefit\|drivers ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
 | `bin/busladder bench trunk\|path --driver CELL ?--corner NAME? ?--dir FOLDER?` | the trunk bench of one driver on the CI trunks, or its path bench on the CI path |
 | `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
@@ -377,6 +412,7 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | `bin/busladder trunk-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one trunk worker of `run`, a driver on one wire at every length, reading the corner's results from FILE |
 | `bin/busladder trunk-corner NAME --study FILE --driver CELL --dir FOLDER` | one worker of `run`, the receivers' input capacitance and the speed benchmark of a corner |
 | `bin/busladder path-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one path worker of `run`, a driver on one wire at every length |
+| `bin/busladder derate-task NAME --library hd\|hdll --dir FOLDER` | one worker of `run`, the late derate of one library's timed paths at a corner, with each path timed again by it, reading the path tasks under FOLDER |
 | `bin/busladder report --name RUN` | writes the report of a finished run from its work folder, where `reports/RUN` is missing, and says so in the report's first line |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
 | `bin/busladder --help` | prints the usage on stdout and exits with 0 |
@@ -387,7 +423,9 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 
 A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A run claims its name by creating a marker file in its work folder, which only one of two runs started together can do, so the other takes the next letter. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
 
-While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The trunks and paths start when every corner has finished, the heaviest trunks first (the fastest driver and the widest wire) and the paths last. A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. So is a path whose run fails, while a path past its limits is kept as outside them. Each timed path writes its SPEF beside the ladders of its corner. At the end `run` prints where the models, the report and the work files went.
+While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The trunks and paths start when every corner has finished, the heaviest trunks first (the fastest driver and the widest wire) and the paths last. A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. So is a path whose run fails, while a path past its limits is kept as outside them. Each timed path writes its SPEF beside the ladders of its corner. When every path has finished, each library's late derate is taken at each corner and its paths are timed again with it. At the end `run` prints where the models, the report and the work files went.
+
+The report of a run is two parts. `reports/<run>/summary.md`, which is committed, holds the choice between the twins (one row for each driver pair, wire and corner, at the length where the twins differ most), the drivers, wires and paths that missed with the stage and parts of each driver's worst path, the timed paths' stages, late derate and delay calculators, the inductance cost map and the run times, and must lie within 60,000 bytes. The writer fails on a larger summary and leaves it in the work folder. `work/<run>/report/details.md` holds every table, those of each length and of each path among them, and `work/<run>/report/figures.csv` every figure, and neither is committed. `bin/busladder report` writes all three.
 
 | stage | once for | result |
 |---|---|---|
@@ -401,6 +439,7 @@ While it runs, `run` prints one line on stderr as each stage of each wire and co
 | `trunk` | each driver, wire and corner | measured or failed |
 | `path` | each driver, wire and corner | timed, or failed where a length failed, with each length kept as timed, missed, outside its limits or failed |
 | `speed` | each corner | timed |
+| `derate` | each library and corner | the factor, or none where the library has no timed path |
 
 ## Sign-off benches
 
@@ -449,7 +488,13 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | path | `inductance_cost_pct` | largest magnitude of the inductance cost over both outputs and both edges |
 | path | `TAP_EDGE_sta_ps`, `TAP_EDGE_rc_ps`, `TAP_EDGE_ladder_ps` | each output's arrival from OpenSTA, and from ngspice with the RC and the ladder wire, with the tap as `quarter` or `far` and the output's edge |
 | path | `TAP_tap_ohm` | the resistance from the driver pin to each tap as written |
-| path | `f_top_ghz`, `sections`, `load_ff`, `receiver_inv_6`, `listed` | the driver's own f_top, the sections of the SPEF, the driver's load, whether the receivers are inv_6, and 1 where the driver is listed at the corner |
+| path | `f_top_ghz`, `band_ghz`, `sections`, `load_ff`, `receiver_inv_6`, `listed` | the driver's own f_top, the band of the ladder, the sections of the SPEF, the driver's load, whether the receivers are inv_6, and 1 where the driver is listed at the corner |
+| path | `driver_stage_error_ps`, `wire_stage_error_ps`, `receiver_stage_error_ps` | each stage's error largest in magnitude over both outputs and edges, signed |
+| path | `driver_slew_error_ps`, `tap_slew_error_ps` | the slew error at the driver's output and at the tap, largest in magnitude |
+| path | `receiver_slew_part_ps`, `receiver_cell_part_ps`, `receiver_waveform_part_ps` | the parts of the receiver stage of the output whose receiver stage errs most |
+| path | `receiver_split_residual_ps` | largest distance over both outputs and edges between the receiver stage's error and the sum of its parts |
+| path | `late_derate`, `derate_short_outputs` | the path's own late cell-delay derate, and the outputs and edges still short when OpenSTA times the path again with it |
+| path | `CALCULATOR_arrival_error_pct`, `calculators_warned` | the arrival error under each delay calculator that ran without a warning, and the count that warned |
 
 The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. It also writes the whole wire of each written ladder at 1 mm and 3.7 mm with the writer of the `wire` command, beside the ladder, and reads it back. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner, the DC resistance of each written file at each length, and the read-back of each whole wire. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `wire_section_length`, `wire_capacitance` and `wire_dc_resistance` hold the whole wires' read-back to 0.1 percent. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
@@ -457,7 +502,7 @@ The drivers bench runs the twin check of all twelve drivers and compares the hd 
 
 The benches `trunk_hd_inv_6` and `trunk_hdll_inv_6` run the trunk bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladders of met4 2 µm and met5 3.2 µm at that band as the ladder bench does, without the refinement, and drives each at 1.5 mm and 5 mm. The rows `trunk_hd_inv_6_delay`, `trunk_hd_inv_6_slew`, `trunk_hdll_inv_6_delay` and `trunk_hdll_inv_6_slew` hold the worst ratios to 1. A CI wire whose ladder misses, or a CI trunk over 40 sections, stops the bench, since its rows would otherwise judge less than the sample. The bench log `trunk.txt` gives the receiver, the table of every trunk and the transient meshes.
 
-The benches `path_hd_inv_6` and `path_hdll_inv_6` run the path bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladder of met5 3.2 µm at that band as the trunk bench does, and times the path on 5 mm of it. The rows `path_hd_inv_6_arrival` and `path_hdll_inv_6_arrival` hold the arrival error to 10 percent, and `path_hd_inv_6_spef_taps` and `path_hdll_inv_6_spef_taps` the SPEF tap error to 1 percent. The stretch rows `path_hd_inv_6_inductance_cost` and `path_hdll_inv_6_inductance_cost` hold the inductance cost to the 10 percent of the cost map and gate nothing. A CI path past its limits stops the bench, since it would have no figure to give. The bench log `path.txt` gives the load against the limits, the arrivals of both outputs and edges, and the tap resistances.
+The benches `path_hd_inv_6` and `path_hdll_inv_6` run the path bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladder of met5 3.2 µm at that band as the trunk bench does, and times the path on 5 mm of it. The rows `path_hd_inv_6_arrival` and `path_hdll_inv_6_arrival` hold the arrival error to 10 percent, and `path_hd_inv_6_spef_taps` and `path_hdll_inv_6_spef_taps` the SPEF tap error to 1 percent. The stretch rows `path_hd_inv_6_inductance_cost` and `path_hdll_inv_6_inductance_cost` hold the inductance cost to the 10 percent of the cost map and gate nothing. The bench also splits every output's receiver stage, takes its path's own late derate and times the path again with it, and times it under every delay calculator. The project's rows `path_hd_inv_6_receiver_split` and `path_hdll_inv_6_receiver_split` hold the receiver's parts to their stage error within 1 ps, and `path_hd_inv_6_derate_covers` and `path_hdll_inv_6_derate_covers` hold to 0 the outputs that the derate leaves short. A CI path past its limits stops the bench, since it would have no figure to give. The bench log `path.txt` gives the load against the limits, the arrivals of both outputs and edges, the tap resistances, the stages and the receiver's parts of each output, the derate and the calculators.
 
 ## Faults
 
@@ -470,6 +515,8 @@ The benches `path_hd_inv_6` and `path_hdll_inv_6` run the path bench of one driv
 | section takes the whole length | the whole-wire writer gives every section the whole length | tech bench, `wire_dc_resistance` |
 | driver PMOS length doubled | the cell netlist reader doubles l on every pfet as it writes a driver into the run folder | drivers bench, `drivers_rise_transition_median` |
 | SPEF near and far ends swapped | the SPEF writer exchanges the driver and far-end nodes of the net | path bench of hd inv_6, `path_hd_inv_6_spef_taps` |
+| receiver table of the other edge | the receiver's split looks up cell_fall for a rising output and cell_rise for a falling one | path bench of hd inv_6, `path_hd_inv_6_receiver_split` |
+| derate on net delay | the OpenSTA script applies the late derate to net delays instead of cell delays | path bench of hd inv_6, `path_hd_inv_6_derate_covers` |
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
