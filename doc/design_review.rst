@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, row 46 was found in the trunks of run 20261220m and row 47 in the paths of run 20261221. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, row 46 was found in the trunks of run 20261220m and row 47 in the paths of run 20261221. Row 48 is the stage split of the paths that missed, and row 49 a fault that a review planted with a new seed and that no check caught. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,9 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - medium
      - A timed path whose arrival error exceeds the bound is judged missed, its SPEF is kept out of the written models, and the report lists it with its worst output. Each driver and corner with a missed path stands in ``signoff/pending`` as ``miss:path:CELL/CORNER`` with its worst error. No cause was measured.
      - ``tests/paths.test`` (paths-3.5, an error just past and just inside the bound); ``tests/report.test`` (report-7.3, the missed path listed with its worst output); the Paths past the arrival bound table of report 20261221.
+   * - 49
+     - A fault that survived. The review planted, with a new seed, an ``f_top_ghz`` of ``::busladder::bench::trunk_figures`` printed 1000 times too large at every corner, and every test and sign-off row passed, since no test called that procedure and the path bench's test did not read its ``f_top_ghz`` either. A bench that printed the band, or a figure in the wrong unit, would have gone the same way.
+     - medium
+     - Both figure procedures are tested on made-up outcomes whose driver's f_top (42 GHz) and sample's band (43.5 GHz) differ, and the path bench now prints the band as ``band_ghz`` beside its own f_top, as the trunk bench does.
+     - ``tests/trunks.test`` (trunks-12.1, f_top and band of the trunk bench apart in GHz; trunks-12.2, the worst ratios of each wire and of all, and a listed driver); ``tests/paths.test`` (paths-7.1, f_top and band of the path bench apart; paths-7.2, its stage, part, derate and calculator figures).
+

@@ -838,7 +838,7 @@ proc ::busladder::bench::paths {corner folder driver} {
     set begin [clock milliseconds]
     dict set result rows [::busladder::path::receiver_split $result [dict get $context models] [file join $folder split]]
     dict set result split_seconds [seconds $begin]
-    dict set result derate [::busladder::path::derate_run [list $result]]
+    dict set result derate [::busladder::path::derate_run [list $result] [file join $folder derate]]
     dict set outcome band [dict get $context band]
     dict set outcome result $result
     dict set outcome seconds [seconds $start]
@@ -1104,6 +1104,7 @@ proc ::busladder::bench::derate_paths {tasks library} {
 }
 
 # late derate of one library at a corner of the main job, over every timed path of its drivers
+# the paths are read from the corner's path tasks, and OpenSTA runs again in the task's own folder.
 proc ::busladder::bench::derate_task {corner library folder} {
     set start [clock milliseconds]
     set tasks [lmap path [lsort [glob -nocomplain -directory [file join $folder paths] -- */*/result.dict]] {
@@ -1112,7 +1113,7 @@ proc ::busladder::bench::derate_task {corner library folder} {
     set results [derate_paths $tasks $library]
     set found [dict create corner $corner library $library paths 0]
     if {[llength $results]} {
-        set found [dict merge $found [::busladder::path::derate_run $results]]
+        set found [dict merge $found [::busladder::path::derate_run $results [file join $folder derate $library]]]
     }
     dict set found seconds_total [seconds $start]
     return $found

@@ -561,8 +561,9 @@ proc ::busladder::path::derate_short {rows derated unit} {
 }
 
 # the factor of a set of timed paths, each run again in OpenSTA with it, and the outputs still short
-# each path runs in its own folder, where its first OpenSTA run left its netlist and SPEF.
-proc ::busladder::path::derate_run {results} {
+# each path's run goes into a folder of its own under the given one, and reads the netlist and SPEF that its
+# first OpenSTA run read.
+proc ::busladder::path::derate_run {results folder} {
     set started [clock milliseconds]
     set rows {}
     foreach result $results {
@@ -576,7 +577,9 @@ proc ::busladder::path::derate_run {results} {
     set short {}
     foreach result $results {
         set values [dict get $result sta_values]
-        set derated [sta [file dirname [dict get $values netlist]] path $values [dict create derate $factor]]
+        set place [file join $folder [file rootname [spef_name [dict get $result driver] [dict get $result wire] [dict get $result length]]]]
+        file mkdir $place
+        set derated [sta $place path $values [dict create derate $factor]]
         foreach row [derate_short [dict get $result rows] $derated [dict get $values unit]] {
             lappend short [dict merge $row [dict create driver [dict get $result driver] wire [dict get $result wire] \
                 length [dict get $result length]]]
