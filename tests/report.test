@@ -290,6 +290,41 @@ namespace eval ::report_test {
             {*}[::busladder::report::decision_rows ss_n40C_1v44 [list [twin sky130_fd_sc_hdll__nand2_4 sky130_fd_sc_hdll__inv_6 {100 400}]]]
     } -result {{| ss_n40C_1v44 | inv_6 | met5_w3p2 | clkbuf_4 / inv_6 | neither at every length | 5 | 390.0 / 400.0 | 470.0 / 480.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| ss_n40C_1v44 | nand2_4 | met5_w3p2 | inv_6 | only hdll ran | - | - | - | - | - | - |}}
 
+    # the whole summary
+
+    # a made-up corner of the main job with a missed driver, a missed path and its derate
+    proc corner {} {
+        set drivers [list [dict create cell sky130_fd_sc_hd__clkbuf_4 passed 0 median 5.97 medians {cell_fall 13.0 cell_rise 1.5} \
+            misses {{cell_fall median 13.00 %}}]]
+        set wires [list [dict create name met5_w3p2 accepted 1 r_err -1.07 l_err 0.2]]
+        set loops [list [dict create name met5_w3p2 accepted 1]]
+        set row [dict create tap quarter edge fall sta 600e-12 rc 690e-12 ladder 690e-12 arrival_error -13.04 arrival_size 13.04 \
+            cost 0.0 cost_size 0.0 driver_error 5e-12 wire_error -1e-12 receiver_error -94e-12 driver_slew_error 1e-12 \
+            tap_slew_error 2e-12 needed_derate 1.16 split {slew -2e-12 cell -30e-12 waveform -62e-12}]
+        set path [dict create length 0.75e-3 state missed rows [list $row] arrival_error 13.04 tap_error 1e-7 cost 0.0 \
+            cost_size 0.0 needed_derate 1.16 calculators {dmp_ceff_elmore {arrival_error -13.04}}]
+        set tasks [list [dict create driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 failure "" seconds_total 12.0 paths [list $path]]]
+        set derate [list [dict create library hd paths 1 outputs 1 factor 1.16 row [dict merge $row {driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 length 0.75e-3}] \
+            short {} seconds_total 1.5]]
+        set trunks [list [twin sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4 {100 400}] [twin sky130_fd_sc_hdll__inv_6 sky130_fd_sc_hdll__clkbuf_4 {120 420}]]
+        set trunks [lmap trunk $trunks {dict merge $trunk {failure "" over {} seconds_total 20.0}}]
+        return [dict create corner tt_025C_1v80 drivers [dict create results $drivers] wires $wires loops $loops trunks $trunks \
+            trunk_corner {seconds 5.0} paths $tasks derate $derate tech_seconds 1.0 ladder_seconds 2.0 drivers_seconds 3.0 \
+            causes_seconds 4.0 wirefit_seconds 5.0]
+    }
+
+    test report-10.2 {a summary of a made-up corner gives the twins, the missed driver and path with its stage and parts, the derate and the times} -body {
+        set lines [::busladder::report::summary_lines [list [corner]] {seconds 1.0} {seconds 2.0} made_up "Produced here" 100.0]
+        list [lsearch -inline -glob $lines "| tt_025C_1v80 | inv_6 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 |*"] \
+            [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | hd |*"] \
+            [lsearch -inline -glob $lines "| tt_025C_1v80 | 1 | 2 |*"] [lindex $lines end]
+    } -result {{| tt_025C_1v80 | inv_6 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 5.97 | cell_fall | cell_fall median 13.00 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 | met5_w3p2 0.75 mm, quarter fall | -13.04 | receiver stage -94.0 ps of -90.0 ps, receiver parts slew -2.0, cell -30.0 and waveform -62.0 ps |} {| tt_025C_1v80 | hd | 1.16 | sky130_fd_sc_hd__inv_6, met5_w3p2, 0.75 mm, quarter fall, ratio 1.1600 | 1 | 1 | every one |} {| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | 74 |} {The slab and loops benches took 3.0 s, every bench and task 76 s single-thread, and the run 100 s of wall time.}}
+
+    test report-10.3 {the work folder's tables of the same corner hold the per-path row with its stage and parts} -body {
+        set lines [::busladder::report::path_section [list [corner]]]
+        lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met5_w3p2 | 0.75 | quarter fall |*"
+    } -result {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | met5_w3p2 | 0.75 | quarter fall | 600.0 | 690.0 | -13.04 | receiver stage -94.0 ps of -90.0 ps, receiver parts slew -2.0, cell -30.0 and waveform -62.0 ps |}
+
     # the summary's size
 
     test report-10.1 {a summary just past its limit fails and is left in the work folder, one at the limit is written} -setup {

@@ -524,6 +524,8 @@ With every section placed at the whole length, a whole wire of N sections holds 
 
 With the ends of the SPEF exchanged, the driver pin sits at the far end of the net, and the quarter tap reads 33.389 Ω against the wire model's 11.130 Ω at tt_025C_1v80, an error of 200 percent at every corner, while the far tap stays right. OpenSTA's arrival at the quarter output moves by 0.1 to 1.6 percent, and the arrival error of the patched path stays at 3.4 to 6.1 percent, within the 10 percent of its row (the faults check of signoff at the commit that added the paths, path bench of hd inv_6).
 
+With the receiver's table of the other edge, the slew and cell parts stand for an arc that OpenSTA did not time, and the parts lie 118.5, 914.8 and 40.4 ps from the receiver stage's error at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, against the clean path's 0.03 to 0.09 ps. With the derate on net delays, OpenSTA's arrival moves by the wire's few picoseconds only, and the path's own factor leaves 4, 4 and 2 of its outputs short at those corners (the faults check of signoff at the commit that added the stages, path bench of hd inv_6, two cores beside the main job of run 20261221b).
+
 With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
 ## Budget
