@@ -296,6 +296,11 @@ test paths-9.4 {a garbled tap waveform file fails, and so do a missing one and o
     set found
 } -result {{ngspice: garbled_taps.txt: unreadable number 'oops'} {ngspice: result file none.txt is missing} {path: short_taps.txt holds fewer than two times}}
 
+test paths-9.6 {a point that moves 1.1 uV from a neighbour is kept, and one within 1 uV of both is left out} -body {
+    set rows {{0 0.0} {1 0.0} {2 1.0e-6} {3 1.0e-6} {4 2.1e-6} {5 2.1e-6} {6 2.1e-6}}
+    ::busladder::path::unflat $rows 1 1e-6
+} -result {0 0.0 3 1.0e-6 4 2.1e-6 6 2.1e-6}
+
 test paths-9.5 {a flat run of a waveform is left out and its edge kept with a point on each side} -body {
     set rows {{0 0 1.8} {1 0 1.8} {2 0 1.8} {3 0.9 1.8} {4 1.8 1.8} {5 1.8 1.8} {6 1.8 1.8}}
     list [::busladder::path::unflat $rows 1 1e-6] [::busladder::path::unflat $rows 2 1e-6] \
@@ -326,6 +331,12 @@ test paths-10.3 {a derated arrival one step short is listed on its path, one at 
     list [llength $short] [format %.1f [expr {[dict get [lindex $short 0] short] * 1e12}]] [llength $held] \
         [catch {::busladder::path::derate_short $rows {arrival {far_out {rise 112e-12}}} 1e-9} message] $message
 } -result {1 1.0 0 1 {path: OpenSTA gave no derated arrival of far_out on its fall}}
+
+test paths-10.5 {a derated arrival 2 fs below ngspice's is short, and one 0.5 fs below lies within OpenSTA's sixth digit} -body {
+    set rows [list {tap far edge fall rc 112e-12}]
+    list [llength [::busladder::path::derate_short $rows {arrival {far_out {fall 111.998e-12}}} 1e-9]] \
+        [llength [::busladder::path::derate_short $rows {arrival {far_out {fall 111.9995e-12}}} 1e-9]]
+} -result {1 0}
 
 test paths-10.4 {a derate pick with a row without its ratio fails} -body {
     ::busladder::path::derate_pick {{tap far edge fall needed_derate soon}}
