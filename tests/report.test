@@ -303,11 +303,14 @@ namespace eval ::report_test {
             tap_slew_error 2e-12 needed_derate 1.16 split {slew -2e-12 cell -30e-12 waveform -62e-12}]
         set path [dict create length 0.75e-3 state missed rows [list $row] arrival_error 13.04 tap_error 1e-7 cost 0.0 \
             cost_size 0.0 needed_derate 1.16 calculators {dmp_ceff_elmore {arrival_error -13.04}}]
-        set tasks [list [dict create driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 failure "" seconds_total 12.0 paths [list $path]]]
+        set outside [dict create length 5e-3 state outside limits {load 709e-15 breaches {{load 709 fF over max_capacitance 543.1 fF}}}]
+        set tasks [list [dict create driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 failure "" seconds_total 12.0 paths [list $path $outside $outside]]]
         set derate [list [dict create library hd paths 1 outputs 1 factor 1.16 row [dict merge $row {driver sky130_fd_sc_hd__inv_6 wire met5_w3p2 length 0.75e-3}] \
             short {} seconds_total 1.5]]
         set trunks [list [twin sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__clkbuf_4 {100 400}] [twin sky130_fd_sc_hdll__inv_6 sky130_fd_sc_hdll__clkbuf_4 {120 420}]]
         set trunks [lmap trunk $trunks {dict merge $trunk {failure "" over {} seconds_total 20.0}}]
+        lappend trunks [dict create driver sky130_fd_sc_hd__inv_6 receiver sky130_fd_sc_hd__clkbuf_4 wire met3_w0p3 rows {} \
+            failure "no ladder" over {{length 5e-3}} seconds_total 0.0]
         return [dict create corner tt_025C_1v80 drivers [dict create results $drivers] wires $wires loops $loops trunks $trunks \
             trunk_corner {seconds 5.0} paths $tasks derate $derate tech_seconds 1.0 ladder_seconds 2.0 drivers_seconds 3.0 \
             causes_seconds 4.0 wirefit_seconds 5.0]
@@ -315,10 +318,12 @@ namespace eval ::report_test {
 
     test report-10.2 {a summary of a made-up corner gives the twins, the missed driver and path with its stage and parts, the derate and the times} -body {
         set lines [::busladder::report::summary_lines [list [corner]] {seconds 1.0} {seconds 2.0} made_up "Produced here" 100.0]
-        list [lsearch -inline -glob $lines "| tt_025C_1v80 | inv_6 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 |*"] \
+        list [lsearch -inline -glob $lines "| tt_025C_1v80 | inv_6 | met5_w3p2 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | inv_6 | met3_w0p3 |*"] \
+            [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 |*"] \
             [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | hd |*"] \
-            [lsearch -inline -glob $lines "| tt_025C_1v80 | 1 | 2 |*"] [lindex $lines end]
-    } -result {{| tt_025C_1v80 | inv_6 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 5.97 | cell_fall | cell_fall median 13.00 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 | met5_w3p2 0.75 mm, quarter fall | -13.04 | receiver stage -94.0 ps of -90.0 ps, receiver parts slew -2.0, cell -30.0 and waveform -62.0 ps |} {| tt_025C_1v80 | hd | 1.16 | sky130_fd_sc_hd__inv_6, met5_w3p2, 0.75 mm, quarter fall, ratio 1.1600 | 1 | 1 | every one |} {| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | 74 |} {The slab and loops benches took 3.0 s, every bench and task 76 s single-thread, and the run 100 s of wall time.}}
+            [lsearch -inline -glob $lines "| tt_025C_1v80 | 1 | 2 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 paths*"] \
+            [lindex $lines end]
+    } -result {{| tt_025C_1v80 | inv_6 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| tt_025C_1v80 | inv_6 | met3_w0p3 | clkbuf_4 | no length that both ran | - | - | - | - | - | - |} {| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 5.97 | cell_fall | cell_fall median 13.00 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 | met5_w3p2 0.75 mm, quarter fall | -13.04 | receiver stage -94.0 ps of -90.0 ps, receiver parts slew -2.0, cell -30.0 and waveform -62.0 ps |} {| tt_025C_1v80 | hd | 1.16 | sky130_fd_sc_hd__inv_6, met5_w3p2, 0.75 mm, quarter fall, ratio 1.1600 | 1 | 1 | every one |} {| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | 74 |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 paths outside the limits, 1 trunk failed, 1 trunk over 40 sections |} {The slab and loops benches took 3.0 s, every bench and task 76 s single-thread, and the run 100 s of wall time.}}
 
     test report-10.3 {the work folder's tables of the same corner hold the per-path row with its stage and parts} -body {
         set lines [::busladder::report::path_section [list [corner]]]

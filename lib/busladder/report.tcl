@@ -1708,8 +1708,9 @@ proc ::busladder::report::decision_rows {corner trunks} {
         }
         set receiver [lsort -unique [lmap cell [list $hd $hdll] {expr {[dict exists $receivers $cell] ? [dict get $receivers $cell] : [continue]}}]]
         if {![llength $shared]} {
-            set ran [expr {[dict size $hd_delays] ? "hd" : "hdll"}]
-            lappend rows "| $corner | $base | $wire | [join $receiver { / }] | only $ran ran | - | - | - | - | - | - |"
+            set ran [lmap {library delays} [list hd $hd_delays hdll $hdll_delays] {expr {[dict size $delays] ? $library : [continue]}}]
+            set text [expr {[llength $ran] == 1 ? "only $ran ran" : "no length that both ran"}]
+            lappend rows "| $corner | $base | $wire | [join $receiver { / }] | $text | - | - | - | - | - | - |"
             continue
         }
         set largest ""
@@ -1779,22 +1780,27 @@ proc ::busladder::report::left_lines {corner trunks entries} {
     foreach trunk $trunks {
         set driver [dict get $trunk driver]
         if {[dict get $trunk failure] ne ""} {
-            dict incr counts $driver "trunks failed"
+            lappend counts [list $driver trunk failed]
         }
         foreach entry [dict get $trunk over] {
-            dict incr counts $driver "trunks over 40 sections"
+            lappend counts [list $driver trunk "over 40 sections"]
         }
     }
     foreach entry $entries {
-        switch -- [dict get $entry state] {
-            outside {dict incr counts [dict get $entry driver] "paths outside the limits"}
-            over {dict incr counts [dict get $entry driver] "paths over 40 sections"}
-            failed {dict incr counts [dict get $entry driver] "paths failed"}
+        set what [dict get {timed "" missed "" outside "outside the limits" over "over 40 sections" failed failed} [dict get $entry state]]
+        if {$what ne ""} {
+            lappend counts [list [dict get $entry driver] path $what]
         }
     }
     set lines {}
-    foreach driver [lsort [dict keys $counts]] {
-        set words [lmap {what count} [dict get $counts $driver] {expr {"$count $what"}}]
+    foreach driver [lsort -unique [lmap entry $counts {lindex $entry 0}]] {
+        set mine [lmap entry $counts {expr {[lindex $entry 0] eq $driver ? [lrange $entry 1 2] : [continue]}}]
+        set words {}
+        foreach kind [lsort -unique $mine] {
+            lassign $kind noun what
+            set count [llength [lsearch -all -exact $mine $kind]]
+            lappend words "$count [expr {$count == 1 ? $noun : "${noun}s"}] $what"
+        }
         lappend lines "| $corner | $driver | [join $words {, }] |"
     }
     return $lines
@@ -1866,7 +1872,7 @@ proc ::busladder::report::summary_lines {corners slab loops run made wall} {
         }
         lappend lines {*}[table_or $rows {"| corner | driver | missed | worst path | error (%) | stage and parts |" "|---|---|---|---|---|---|"} \
             "Every timed path lies within the bound."] ""
-        lappend lines "### Trunks and paths not run" "" "Trunks over the section cap and paths outside their limits are not run, since the cap or OpenSTA's extrapolation would decide them. The work folder lists each with its load or section count." ""
+        lappend lines "### Trunks and paths not run" "" "A trunk that needs more than 40 sections is not run, and neither is a path outside its limits, where OpenSTA would extrapolate the kit's tables. The work folder lists each with its section count or its load." ""
         set rows {}
         foreach corner $corners {
             lappend rows {*}[left_lines [dict get $corner corner] [dict get $corner trunks] [path_entries [dict get $corner paths]]]
