@@ -247,6 +247,11 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - medium
      - A timed path whose arrival error exceeds the bound is judged missed, its SPEF is kept out of the written models, and the report lists it with its worst output. Each driver and corner with a missed path stands in ``signoff/pending`` as ``miss:path:CELL/CORNER`` with its worst error. No cause was measured.
      - ``tests/paths.test`` (paths-3.5, an error just past and just inside the bound); ``tests/report.test`` (report-7.3, the missed path listed with its worst output); the Paths past the arrival bound table of report 20261221.
+   * - 48
+     - The cause of the paths past the arrival bound (row 47). Split at the driver's output pin and the receiver's input pin, every one of the 50 puts the largest part of its error in the receiver stage, 30.6 to 91.3 ps early (run 20261221b). At tt_025C_1v80 the clkbuf_4 receiver's cell_fall table reads 14.0 to 30.2 ps fast against ngspice on a linear ramp of the tap's slew, the tap's own edge costs 14.2 to 45.3 ps more against that ramp, and on the 0.3 µm wires at 1.5 mm and beyond OpenSTA's tap slew is up to 54.5 ps short, a slew part of up to 21.7 ps. At ss_n40C_1v44 the inv_6 receiver's table meets ngspice within 7 ps on a ramp, and the tap's edge alone costs 36.2 to 61.9 ps. The driver stage errs most on paths that pass, up to +249 ps behind hd buf_8 at ss_n40C_1v44.
+     - medium
+     - None in the bench, since neither the kit's tables nor a single slew at the receiver's pin can carry the tap's edge, and no delay calculator of OpenSTA is nearer ngspice on every sign-off path. Each ``miss:path:`` row names the stage and parts of its driver's worst path, the paths stay missed, and the report gives the late cell-delay derate that covers ngspice on every timed path, 1.16 and 1.17 at tt_025C_1v80, 1.14 at ss_n40C_1v44 and 1.11 and 1.13 at ff_100C_1v95 in hd and hdll, each timed again by OpenSTA with no output left short.
+     - ``tests/paths.test`` (paths-8.1 to paths-8.5, a made-up path split by hand, a swapped edge, a missing stage; paths-9.1 to paths-9.6, the parts by hand, 1.01 and 0.99 ps apart, a garbled or short waveform file, the flat step; paths-10.1 to paths-10.5, the derate pick in both orders, on a step and just past it, one step short, a missing derated arrival and OpenSTA's sixth digit; paths-11.1, the receiver on a PWL copy of a ramp against a pulse deck within 0.5 ps; paths-11.2, a derate of 1.1 on OpenSTA's driver delay); the rows ``path_hd_inv_6_receiver_split``, ``path_hdll_inv_6_receiver_split``, ``path_hd_inv_6_derate_covers`` and ``path_hdll_inv_6_derate_covers`` with the faults ``receiver_table_other_edge`` and ``derate_on_net_delay``; report 20261221b.
    * - 49
      - A fault that survived. The review planted, with a new seed, an ``f_top_ghz`` of ``::busladder::bench::trunk_figures`` printed 1000 times too large at every corner, and every test and sign-off row passed, since no test called that procedure and the path bench's test did not read its ``f_top_ghz`` either. A bench that printed the band, or a figure in the wrong unit, would have gone the same way.
      - medium

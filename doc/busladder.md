@@ -15,7 +15,7 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | exponential peer | `peer` | cross-section, metal table, band | R(f) and L(f) per metre |
 | loop extraction | `levy`, `loops` | reference R(f) and L(f), Table I | passive R, L and K loop subcircuit |
 | trunks | `trunk` | driver and receiver netlists, written ladder, metal table, the driver's f_top | far-end delay and slew on the ladder, filament and RC wires |
-| timed paths | `spef`, `path` | driver and receiver netlists, the kit's Liberty, written ladder, metal table | SPEF, OpenSTA arrivals against ngspice, inductance cost |
+| timed paths | `spef`, `path` | driver and receiver netlists, the kit's Liberty, written ladder, metal table | SPEF, OpenSTA arrivals against ngspice stage by stage, the receiver's parts, late derate, inductance cost |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
 The base packages are `tech`, `models` (the device model lines), `liberty` (the kit's Liberty, its tables and their lookup), `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
@@ -310,7 +310,7 @@ The three parts add up to the table at OpenSTA's slew less the delay on the copy
 
 ### Delay calculators
 
-OpenSTA lists seven delay calculators (`sta::delay_calc_names`): arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit. The paths of the sign-off sample, the inv_6 pair on 5 mm of met5 3.2 µm, are timed under every one of them in the path benches and in the main job, each in an OpenSTA run of its own, and the report sets each beside the default. A calculator whose run warns is marked so and not compared. busladder keeps dmp_ceff_elmore, OpenSTA's default. The kit's Liberty holds no `output_current` groups, so ccs_ceff and prima fall back to the same effective-capacitance model and give its figures. lumped_cap ignores the wire's resistance and unit gives every arc 1 ns. dmp_ceff_two_pole and arnoldi reshape the driver's output waveform, but none of them models the tail of the receiver's input edge, which carries the misses (Known limits).
+OpenSTA lists seven delay calculators (`sta::delay_calc_names`): arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit. The paths of the sign-off sample, the inv_6 pair on 5 mm of met5 3.2 µm, are timed under every one of them in the path benches and in the main job, each in an OpenSTA run of its own, and the report sets each beside the default. A calculator whose run warns is marked so and not compared. None warned on the kit's Liberty. busladder keeps dmp_ceff_elmore, OpenSTA's default, since no other calculator is nearer ngspice on every sign-off path (Known limits) and the default is what a user of the kit's Liberty gets without asking. The kit's Liberty holds no `output_current` groups, and ccs_ceff and prima give the default's figures to every printed digit.
 
 ### Late derate
 
@@ -557,7 +557,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, and `reports/20261221`, made by `bin/busladder run --jobs 6 --name 20261221`, all on the main sample with all twelve drivers. Run 20261221 adds the timed paths, and every figure of run 20261220m recurs in it within 1.3 × 10⁻⁹ of its value. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
+The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, `reports/20261221`, made by `bin/busladder run --jobs 6 --name 20261221`, and `reports/20261221b`, made by `bin/busladder run --jobs 6`, all on the main sample with all twelve drivers. Run 20261221 adds the timed paths, and every figure of run 20261220m recurs in it within 1.3 × 10⁻⁹ of its value. Run 20261221b adds the stages of the paths, the receivers' parts and the late derate. Every figure of run 20261221 recurs in it, the trunks, ladders, loop models and inductance costs to every digit and the drivers and causes within 6.2 × 10⁻⁸, except the arrival errors, which move by up to 0.04 points since OpenSTA now gives six digits where its JSON gave four. The run's own report came from the writer of the long report, which its parent process had loaded before the summary changed, so its summary and work-folder tables were written again from its work files by `bin/busladder report --name 20261221b`, as its first line says. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
 ### Drivers
 
@@ -629,25 +629,31 @@ The trunks took 27,090 s of single-thread time in run 20261220m, 14,577 s of it 
 
 ### Timed paths
 
-Run 20261221 timed every driver that passed at each corner on every wire of the main sample at 0.75, 1.5, 3 and 5 mm, 1240 paths in 310 tasks, of which 876 lay within their limits and were timed, 364 lay outside them and none failed. The Paths outside the limits table of its report lists the 364 with their loads. Most are the weakest drivers, mux2i_2 and einvp_4 with 273 of them, and 284 are at 3 or 5 mm. hdll inv_6 on 5 mm of met5 10 µm carries 708.8 fF against its 543.1 fF at tt_025C_1v80.
+Run 20261221b timed every driver that passed at each corner on every wire of the main sample at 0.75, 1.5, 3 and 5 mm, 1240 paths in 310 tasks, of which 876 lay within their limits and were timed, 364 lay outside them and none failed, as in run 20261221. The table of paths outside the limits in its work folder lists the 364 with their loads. Most are the weakest drivers, mux2i_2 and einvp_4 with 273 of them. hdll inv_6 on 5 mm of met5 10 µm carries 708.8 fF against its 543.1 fF at tt_025C_1v80.
 
 Every SPEF read back within 3.6 × 10⁻⁷ percent of the wire model at every tap. The inductance cost is nowhere near 10 percent. The largest is −0.250 percent, on the far output's fall behind hd buf_8 on 3 mm of met4 0.3 µm at tt_025C_1v80, so dropping the wire's inductance costs these trunks and paths nothing that matters. The driver's output resistance dwarfs the wire's impedance at every sample width, as the trunks showed (review row 46).
 
-The arrival error lies within 10 percent on 826 of the 876 timed paths and exceeds it on 50, up to 12.96 percent, always with OpenSTA early. Each of the 50 stands in `signoff/pending` under a `miss:path:CELL/CORNER` row of its driver and corner, and the Paths past the arrival bound table of the report gives each with its worst output. The misses fall into three groups.
+The arrival error lies within 10 percent on 826 of the 876 timed paths and exceeds it on the same 50 paths as in run 20261221, up to 12.96 percent, always with OpenSTA early. Each of the 50 stands in `signoff/pending` under a `miss:path:CELL/CORNER` row of its driver and corner, which names the stage and parts of the driver's worst path. The receiver stage carries the largest part of every one of them. The ranges below are over the worst output of each missed path, in ps, OpenSTA less ngspice.
 
-| group | corner | paths | worst error (%) | worst output |
-|---|---|---|---|---|
-| quarter tap of met3 and met4 0.3 µm at 1.5 to 5 mm, behind inv_6 and hdll buf_8 | tt_025C_1v80 | 15 | 12.96 | quarter, fall |
-| short paths at 0.75 mm into the clkbuf_4 receiver | tt_025C_1v80 | 11 | 10.72 | quarter, fall |
-| short paths at 0.75 and 1.5 mm into the inv_6 receiver | ss_n40C_1v44 | 24 | 12.05 | far or quarter, rise |
+| group | corner | paths | error (%) | driver stage | wire stage | receiver stage | slew part | cell part | waveform part |
+|---|---|---|---|---|---|---|---|---|---|
+| quarter tap of met3 and met4 0.3 µm at 1.5 to 5 mm, behind inv_6 and hdll buf_8, into clkbuf_4 | tt_025C_1v80 | 15 | −10.1 to −13.0 | +2.1 to +12.9 | −0.2 to −8.2 | −34.1 to −91.3 | +0.1 to −21.7 | −14.0 to −30.2 | −19.6 to −45.3 |
+| 0.75 mm into clkbuf_4 | tt_025C_1v80 | 11 | −10.0 to −10.7 | +2.8 to −18.3 | 0.0 | −30.6 to −43.6 | +0.1 to −2.2 | −14.4 to −16.0 | −14.2 to −27.0 |
+| 0.75 and 1.5 mm into inv_6 | ss_n40C_1v44 | 24 | −10.0 to −12.0 | +3.0 to −1.4 | 0.0 to +0.1 | −39.7 to −70.2 | +3.6 to −1.4 | −3.6 to −7.0 | −36.2 to −61.9 |
 
-At tt_025C_1v80 every miss is on the output's fall behind a clkbuf_4 receiver, whose cell_fall the drivers bench reads +9.0 percent slow in hd and +8.1 percent in hdll as a signed median, and on the narrow wires the worst output is the quarter tap of a resistive line. At ss_n40C_1v44 every miss is on the output's rise behind an inv_6 receiver, which the drivers bench reads within 3.7 percent on every table, and no cause was measured. Nothing misses at ff_100C_1v95, where the worst error is 8.85 percent. The CI paths, 5 mm of met5 3.2 µm behind the inv_6 pair, read 2.9 to 6.1 percent in the sign-off run.
+At tt_025C_1v80 the clkbuf_4 receiver's cell_fall table is 14 to 30 ps fast against ngspice on a linear ramp of the tap's own slew, which the drivers bench's signed cell_fall medians of +9.0 percent in hd and +8.1 percent in hdll foretold. The tap's own edge then costs as much again against that ramp. On the 0.3 µm wires at 1.5 mm and beyond, OpenSTA's slew at the quarter tap is also up to 54.5 ps short of ngspice's, which the slew part carries. The driver stage there is OpenSTA late by up to 12.9 ps, and where clkbuf_4 drives, early by up to 18.3 ps. At ss_n40C_1v44 the inv_6 receiver's table meets ngspice on a linear ramp within 7 ps, OpenSTA's tap slew is right within 6 ps, and the waveform part alone carries the miss: the tap's edge reaches the receiver's threshold in a shape that no single slew describes. The parts add up to the receiver stage's error within 0.11 ps on every output of every missed path. Nothing misses at ff_100C_1v95, where the worst error is 8.84 percent.
 
-A path that misses keeps its SPEF in its work folder, and only the SPEF of a path within the bound is written to `models/<corner>/`. Run 20261221 wrote the SPEF of every timed path, since the rule came after it, and its report was written again from its work files by `bin/busladder report --name 20261221`, as its first line says, so that its tables judge each path by the rule. OpenSTA's JSON gives arrivals to four significant digits, 0.1 to 1 ps on these paths.
+The driver stage errs most on paths that still pass. At ss_n40C_1v44 hd buf_8 reads OpenSTA late by 155 to 249 ps at its own rising output on 3 and 5 mm of the 2 µm and 10 µm wires and of met5 3.2 µm, with loads of 513 to 811 fF, and mux2i_2 reads it early by 150 to 211 ps at 0.75 mm, with loads of 80 to 103 fF against a max_capacitance of 84 fF in hdll and 114 fF in hd. Those paths are long, and their arrival errors stay at +5.65 to +6.63 percent behind buf_8 and −6.47 to −7.40 percent behind mux2i_2.
 
-The receivers' input transition for the limits is read from the driver's tables at the whole load, without the wire's own slowing of the edge. In run 20261221 OpenSTA's slew at each receiver input of every timed path still lay within max_transition.
+The late derate that covers ngspice on every timed output is 1.16 in hd and 1.17 in hdll at tt_025C_1v80, 1.14 in both at ss_n40C_1v44, and 1.11 in hd and 1.13 in hdll at ff_100C_1v95. Each is set by an inv_6 on met3 or met4 0.3 µm, at 5 mm at tt_025C_1v80 and ff_100C_1v95 and at 0.75 mm at ss_n40C_1v44. OpenSTA timed all 876 paths again with their factor, and no output was left short. A user who times such trunks with the kit's Liberty under OpenSTA's default calculator therefore needs a late cell-delay derate of 1.17 at tt_025C_1v80 to cover ngspice on every path of the main sample, and a path of another wire, length or driver may need less.
 
-The paths took 8400 s of single-thread time, 4080 s of it at ss_n40C_1v44, and the whole run took 6567 s in six workers.
+The paths of the sign-off sample read −2.72 to −5.98 percent under dmp_ceff_elmore. ccs_ceff and prima give the same figures to every printed digit, and dmp_ceff_two_pole differs by at most 0.01 points. arnoldi is nearer ngspice by 0.11 to 0.25 points at four of the six corner-drivers and further by 0.10 points at the other two, lumped_cap reads 0.7 to 1.4 points earlier, and unit, which gives every arc 1 ns, reads 68 to 340 percent late. No calculator is nearer ngspice on every sign-off path, so busladder keeps OpenSTA's default, the one that a user of the kit's Liberty gets without asking. The calculators were not run on the missed paths, since the main job times only the sign-off sample's paths under each.
+
+A path that misses keeps its SPEF and its tap waveforms in its work folder, and only the SPEF of a path within the bound is written to `models/<corner>/`.
+
+The receivers' input transition for the limits is read from the driver's tables at the whole load, without the wire's own slowing of the edge. In run 20261221b OpenSTA's slew at each receiver input of every timed path still lay within max_transition.
+
+The paths took 10,422 s of single-thread time, 5025 s of it at ss_n40C_1v44, the derate tasks 602 s, and the whole run took 7742 s in six workers, while a CI run held two more cores for half an hour.
 
 ### A user's wire
 
