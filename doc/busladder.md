@@ -530,15 +530,15 @@ With the resistance left unscaled, every written file is right at one metre, whe
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that named the pending rows of the paths in the README, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset` on an otherwise idle machine, took 1481 s. signoff printed the times of its own steps, and the first row is the remainder.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that gave the manual its timed paths from run 20261221b, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset` on an otherwise idle machine, took 1569 s. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 768 tests, the pending list and its check | 208 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners | 621 |
-| signoff, the seven faults, each re-running the bench behind its row | 652 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 807 tests, the pending list and its check | 191 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners | 707 |
+| signoff, the nine faults, each re-running the bench behind its row | 671 |
 
-The same run at the commit that gave the path benches both libraries' cells, while the main job of run 20261221 held the machine's other six cores, took 1497 s, 683 s of it the spec rows and 632 s the faults. In that run the path benches' ngspice sessions of both wires took 5.9 to 21.2 s, the longest at ss_n40C_1v44 behind hd inv_6, and OpenSTA 0.5 to 0.8 s (the bench log `path.txt` of each corner). The path benches measure their band's edges and build the ladder of met5 3.2 µm at each corner, as the trunk benches do, and the SPEF fault re-runs the path bench of hd inv_6 at every corner. Against the 1240 s of the tree of the trunks on an idle machine, the paths add about four minutes, while runs of one tree have ranged from 1136 s to 1595 s on this machine.
+In that run each path bench's receiver split took 3.1 to 15.7 s, the longest at ss_n40C_1v44, its ngspice session of both wires 5.4 to 20.5 s and each OpenSTA run 0.4 to 0.6 s, with nine OpenSTA runs a corner for the calculators and the derate (the bench log `path.txt` of each corner). The three faults of the path benches re-run the path bench of hd inv_6 at every corner. The same tree's first run, at the commit that added the stages, took 1745 s while the main job of run 20261221b held six other cores, 674 s of it the spec rows and 893 s the faults, and the tree of the paths before the stages took 1481 s on an idle machine, so runs of one tree on this machine vary by a few minutes.
 
 The causes of the drivers run in the main job and not in CI. In run 20261220l they took 283 s at tt_025C_1v80, 769 s at ss_n40C_1v44 and 241 s at ff_100C_1v95, for four, six and four drivers, and the whole run took 1373 s in three workers.
 
