@@ -14,7 +14,7 @@ namespace eval ::paths_test {
     variable receiver sky130_fd_sc_hd__clkbuf_4
 
     # test bodies run in this namespace
-    variable text {} parsed {} found {} rows {} message {} lines {} result {} values {}
+    variable text {} parsed {} found {} rows {} message {} lines {} result {} values {} saved {} bin {}
 }
 
 proc ::paths_test::slurp {path} {
@@ -650,6 +650,29 @@ test paths-11.3 {OpenSTA lists its default calculator among its delay calculator
     file mkdir $folder
     expr {"dmp_ceff_elmore" in [::busladder::path::calculators $folder]}
 } -result 1
+
+test paths-11.4 {the calculators' list fails without OpenSTA on PATH and on a listing that it cannot read} -setup {
+    set saved $::env(PATH)
+    set bin [file join $::paths_test::work fake_bin]
+    file mkdir $bin
+} -body {
+    set found {}
+    set ::env(PATH) [file join $::paths_test::work empty_bin]
+    array unset ::auto_execs
+    catch {::busladder::path::calculators $::paths_test::work} message
+    lappend found $message
+    set handle [open [file join $bin sta] w]
+    puts $handle "#!/bin/sh\necho no calculators here"
+    close $handle
+    file attributes [file join $bin sta] -permissions 0755
+    set ::env(PATH) $bin
+    array unset ::auto_execs
+    catch {::busladder::path::calculators $::paths_test::work} message
+    lappend found $message
+} -cleanup {
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+} -result {{path: the sta command of OpenSTA is not on PATH} {path: OpenSTA did not list its delay calculators: no calculators here}}
 
 # the work folder is kept where a test failed, for its files
 if {$::tcltest::numTests(Failed) == $::paths_test::failed} {
