@@ -8,6 +8,8 @@ namespace eval ::report_test {
     # test bodies run in this namespace, and a name not declared here would resolve to a global
     # of the same name left by another test file
     variable counted {} lines {} wires {} results {} saved {} folder {} written {} names {} entry {} hd {} hdll {}
+    variable corners {} rows {} message {} buses {} timed {} times {} details {} at {}
+    variable cases [file join [file dirname [file normalize [info script]]] cases report]
 }
 
 # a driver's result with its point on the physical ramp, values in ps
@@ -323,7 +325,7 @@ namespace eval ::report_test {
             [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | hd |*"] \
             [lsearch -inline -glob $lines "| tt_025C_1v80 | 1 | 2 |*"] [lsearch -inline -glob $lines "| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 paths*"] \
             [lindex $lines end]
-    } -result {{| tt_025C_1v80 | inv_6 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| tt_025C_1v80 | inv_6 | met3_w0p3 | clkbuf_4 | no length that both ran | - | - | - | - | - | - |} {| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 5.97 | cell_fall | cell_fall median 13.00 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 | met5_w3p2 0.75 mm, quarter fall | -13.04 | receiver stage -94.0 ps of -90.0 ps, receiver parts slew -2.0, cell -30.0 and waveform -62.0 ps |} {| tt_025C_1v80 | hd | 1.16 | sky130_fd_sc_hd__inv_6, met5_w3p2, 0.75 mm, quarter fall, ratio 1.1600 | 1 | 1 | every one |} {| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | 74 |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 paths outside the limits, 1 trunk failed, 1 trunk over 40 sections |} {The slab and loops benches took 3.0 s, every bench and task 76 s single-thread, and the run 100 s of wall time.}}
+    } -result {{| tt_025C_1v80 | inv_6 | met5_w3p2 | clkbuf_4 | hd | 1.5 | 90.0 / 100.0 | 110.0 / 120.0 | 100.0 / 100.0 | 100.0 / 100.0 | +20.00 |} {| tt_025C_1v80 | inv_6 | met3_w0p3 | clkbuf_4 | no length that both ran | - | - | - | - | - | - |} {| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 5.97 | cell_fall | cell_fall median 13.00 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 1 | met5_w3p2 0.75 mm, quarter fall | -13.04 | receiver stage -94.0 ps of -90.0 ps, receiver parts slew -2.0, cell -30.0 and waveform -62.0 ps |} {| tt_025C_1v80 | hd | 1.16 | sky130_fd_sc_hd__inv_6, met5_w3p2, 0.75 mm, quarter fall, ratio 1.1600 | 1 | 1 | every one |} {| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | - | 74 |} {| tt_025C_1v80 | sky130_fd_sc_hd__inv_6 | 2 paths outside the limits, 1 trunk failed, 1 trunk over 40 sections |} {The slab and loops benches took 3.0 s, every bench and task 76 s single-thread, and the run 100 s of wall time.}}
 
     test report-10.3 {the work folder's tables of the same corner hold the per-path row with its stage and parts} -body {
         set lines [::busladder::report::path_section [list [corner]]]
@@ -348,6 +350,139 @@ namespace eval ::report_test {
         set ::busladder::report::summary_limit $saved
         file delete -force $folder
     } -result {100 1 {report: the summary of run made_up takes 102 bytes, more than 100, and was left in work/made_up/report/summary.md} 0 102}
+
+    # sample buses
+
+    # the sample buses of tests/cases/report in the order of the main job's plan
+    variable planned {met5_w3p2_s3p2_SS_plane met5_w3p2_s3p2_SS_sub300um_0p01ohmcm met5_w3p2_s3p2_GSG_plane
+        met5_w3p2_s3p2_GSG_sub300um_10ohmcm met5_w3p2_s3p2_S_sub300um_0p01ohmcm met5_w3p2_s3p2_S_plane}
+
+    proc write_text {path text} {
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts $handle $text
+        close $handle
+    }
+
+    # a made-up run's work folder whose run.dict plans these buses at tt_025C_1v80
+    # each bus is copied from tests/cases/report without its comment lines, save those left out.
+    proc bus_run {folder buses {left_out {}}} {
+        variable cases
+        file delete -force $folder
+        write_text [file join $folder run.dict] [dict create command "bin/busladder run" sample main wall 100.0 \
+            buses [dict create tt_025C_1v80 $buses]]
+        foreach name $buses {
+            if {$name in $left_out} continue
+            set handle [open [file join $cases $name.txt]]
+            set lines [lsearch -all -inline -not -glob [split [read $handle] \n] "#*"]
+            close $handle
+            write_text [file join $folder tt_025C_1v80 buses $name result.dict] [join $lines \n]
+        }
+    }
+
+    proc bus_corners {folder} {
+        return [::busladder::report::bus_results [list [dict create corner tt_025C_1v80]] $folder made_up]
+    }
+
+    test report-11.1 {the bus table gives every planned bus with its return, counts, changes, hand error and time} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+        bus_run $folder $planned
+    } -body {
+        set lines [::busladder::report::bus_summary_lines [bus_corners $folder] made_up]
+        lsearch -all -inline -glob $lines "| tt_025C_1v80 | met5_w3p2_s3p2_* | * | 15.00 | *"
+    } -cleanup {
+        file delete -force $folder
+    } -result {{| tt_025C_1v80 | met5_w3p2_s3p2_SS_plane | ideal plane | 15.00 | 384 / 864 / - | 0.214 | - | yes | +0.012 (L12) | 413 |} {| tt_025C_1v80 | met5_w3p2_s3p2_SS_sub300um_0p01ohmcm | 300 µm of 0.01 Ω cm | 15.00 | 762 / 1582 / 932 | 0.587 | 0.031 | yes | +0.047 (L11) | 1392 |} {| tt_025C_1v80 | met5_w3p2_s3p2_GSG_plane | ideal plane | 15.00 | 576 / 1296 / - | 1.420 | - | no | +0.021 (L11) | 301 |} {| tt_025C_1v80 | met5_w3p2_s3p2_GSG_sub300um_10ohmcm | 300 µm of 10 Ω cm | 15.00 | - | - | - | failed | - | 2 |} {| tt_025C_1v80 | met5_w3p2_s3p2_S_sub300um_0p01ohmcm | 300 µm of 0.01 Ω cm | 15.00 | 590 / 1210 / 760 | 0.402 | 0.027 | yes | +0.051 (L11) | 688 |} {| tt_025C_1v80 | met5_w3p2_s3p2_S_plane | ideal plane | 15.00 | 192 / 432 / - | 0.188 | - | yes | -0.009 (L11) | 98 |}}
+
+    # the pair's L11 at 1 GHz is 0.52 nH/mm over 0.01 ohm cm and 0.40 nH/mm over the plane, a ratio of 1.3000,
+    # and its R11 at 1 GHz 9.30 against 8.95 ohm/mm, a ratio of 1.0391
+    test report-11.2 {the substrate table sets the pair and the single wire beside their twins over the plane, as ratios} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+        bus_run $folder $planned
+    } -body {
+        set lines [::busladder::report::bus_summary_lines [bus_corners $folder] made_up]
+        set found [lsearch -all -inline -glob $lines "| tt_025C_1v80 | met5_w3p2_s3p2_* | ?11 (*"]
+        lappend found [lindex $lines end]
+    } -cleanup {
+        file delete -force $folder
+    } -result {{| tt_025C_1v80 | met5_w3p2_s3p2_SS_sub300um_0p01ohmcm | R11 (Ω/mm) | 9.3 | 8.95 | 1.0391 | 11.2 | 9.4 | 1.1915 | 12 | 9.8 | 1.2245 |} {| tt_025C_1v80 | met5_w3p2_s3p2_SS_sub300um_0p01ohmcm | L11 (nH/mm) | 0.52 | 0.4 | 1.3000 | 0.44 | 0.395 | 1.1139 | 0.43 | 0.394 | 1.0914 |} {| tt_025C_1v80 | met5_w3p2_s3p2_S_sub300um_0p01ohmcm | R11 (Ω/mm) | 9.28 | 8.94 | 1.0380 | 11.05 | 9.35 | 1.1818 | 11.8 | 9.7 | 1.2165 |} {| tt_025C_1v80 | met5_w3p2_s3p2_S_sub300um_0p01ohmcm | L11 (nH/mm) | 0.546 | 0.42 | 1.3000 | 0.46 | 0.415 | 1.1084 | 0.45 | 0.414 | 1.0870 |} {L11 over each substrate is at least L11 over the ideal plane at every frequency of the table, so there the ideal plane is the least inductive return.}}
+
+    test report-11.3 {a plane twin above its substrate bus in L11 turns the statement, and a missing twin leaves dashes} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+        bus_run $folder $planned
+    } -body {
+        set corners [bus_corners $folder]
+        set buses [lmap bus [dict get [lindex $corners 0] buses] {
+            if {[dict get $bus name] eq "met5_w3p2_s3p2_S_plane"} continue
+            if {[dict get $bus name] eq "met5_w3p2_s3p2_SS_plane"} {
+                dict set bus reference points [lmap point [dict get $bus reference points] {
+                    lset point 2 0 0 [expr {[lindex $point 2 0 0] * 1.2}]
+                }]
+            }
+            set bus
+        }]
+        set lines [::busladder::report::bus_summary_lines [list [dict create corner tt_025C_1v80 buses $buses]] made_up]
+        list [lsearch -inline -glob $lines "| tt_025C_1v80 | met5_w3p2_s3p2_S_sub300um_0p01ohmcm | L11 *"] [lindex $lines end]
+    } -cleanup {
+        file delete -force $folder
+    } -result {{| tt_025C_1v80 | met5_w3p2_s3p2_S_sub300um_0p01ohmcm | L11 (nH/mm) | 0.546 | - | - | 0.46 | - | - | 0.45 | - | - |} {L11 over the ideal plane exceeds L11 over the substrate in 2 of the 3 comparisons of the table, most for met5_w3p2_s3p2_SS_sub300um_0p01ohmcm at 15 GHz with a ratio of 0.9095, so the table does not show the ideal plane as the least inductive return.}}
+
+    test report-11.4 {a failed bus is listed with its message and a bus not accepted with its change} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+        bus_run $folder $planned
+    } -body {
+        set lines [::busladder::report::bus_summary_lines [bus_corners $folder] made_up]
+        set found [lsearch -all -inline -glob $lines "| tt_025C_1v80 | met5_w3p2_s3p2_GSG_* | *"]
+        lappend found [lsearch -inline -glob [::busladder::report::bus_detail_lines [bus_corners $folder]] "Failed after*"]
+    } -cleanup {
+        file delete -force $folder
+    } -result {{| tt_025C_1v80 | met5_w3p2_s3p2_GSG_plane | ideal plane | 15.00 | 576 / 1296 / - | 1.420 | - | no | +0.021 (L11) | 301 |} {| tt_025C_1v80 | met5_w3p2_s3p2_GSG_sub300um_10ohmcm | 300 µm of 10 Ω cm | 15.00 | - | - | - | failed | - | 2 |} {| tt_025C_1v80 | met5_w3p2_s3p2_GSG_plane | not accepted, the refinement by 1.5 moved R11 by 1.420 percent at 15 GHz |} {| tt_025C_1v80 | met5_w3p2_s3p2_GSG_sub300um_10ohmcm | failed after 2 s: bus: the bus needs 1702 (702 in the conductors, 1000 in the substrate) filaments in its accepted mesh and 3420 (1580 in the conductors, 1840 in the substrate) in its refinement, 2210 at twice the substrate width, past the caps of 800 and 1600, even at the coarsest cell that keeps two layers in each half of the thickness |} {Failed after 2.4 s: bus: the bus needs 1702 (702 in the conductors, 1000 in the substrate) filaments in its accepted mesh and 3420 (1580 in the conductors, 1840 in the substrate) in its refinement, 2210 at twice the substrate width, past the caps of 800 and 1600, even at the coarsest cell that keeps two layers in each half of the thickness}}
+
+    test report-11.5 {a planned bus whose result.dict is missing or unreadable fails the writer with the file's name} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+    } -body {
+        bus_run $folder $planned met5_w3p2_s3p2_S_plane
+        set found [list [catch {::busladder::report::write [list [corner]] {seconds 1.0} {seconds 2.0} [file join $folder reports] made_up \
+            main 100.0 $folder "bin/busladder run"} message] $message [file exists [file join $folder reports]] [file exists [file join $folder report]]]
+        bus_run $folder $planned
+        write_text [file join $folder tt_025C_1v80 buses met5_w3p2_s3p2_SS_plane result.dict] "name met5_w3p2_s3p2_SS_plane corner"
+        lappend found [catch {bus_corners $folder} message] $message
+    } -cleanup {
+        file delete -force $folder
+    } -result {1 {report: the bus result work/made_up/tt_025C_1v80/buses/met5_w3p2_s3p2_S_plane/result.dict is missing} 0 0 1 {report: the bus result work/made_up/tt_025C_1v80/buses/met5_w3p2_s3p2_SS_plane/result.dict is unreadable, since it gives no name}}
+
+    test report-11.6 {a run whose run.dict plans no bus says in one sentence that it solved none, and its times show no buses} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+        file delete -force $folder
+        write_text [file join $folder run.dict] {command {bin/busladder run} sample main wall 100.0}
+    } -body {
+        set corners [::busladder::report::bus_results [list [corner]] $folder made_up]
+        set lines [::busladder::report::summary_lines $corners {seconds 1.0} {seconds 2.0} made_up "Produced here" 100.0]
+        set at [lsearch -exact $lines "## Buses"]
+        list [lrange $lines $at [expr {$at + 3}]] [lsearch -inline -glob $lines "| tt_025C_1v80 | 1 | 2 |*"] \
+            [lsearch -inline -glob [::busladder::report::bus_detail_lines $corners] "The run*"]
+    } -cleanup {
+        file delete -force $folder
+    } -result {{{## Buses} {} {Run made_up solved no buses, since its run.dict plans no bus task.} {}} {| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | - | 74 |} {The run solved no buses.}}
+
+    test report-11.7 {the bus tasks' times join both run-time tables and the details hold each bus's Z table} -setup {
+        set folder [file join [temporaryDirectory] report-buses-[pid]]
+        bus_run $folder $planned
+    } -body {
+        set buses [dict get [lindex [bus_corners $folder] 0] buses]
+        set corners [list [dict merge [corner] [dict create buses $buses]]]
+        set lines [::busladder::report::summary_lines $corners {seconds 1.0} {seconds 2.0} made_up "Produced here" 100.0]
+        set found [list [lsearch -inline -glob $lines "| tt_025C_1v80 | 1 | 2 |*"] [lindex $lines end]]
+        set timed [dict create corner tt_025C_1v80 drivers_seconds 3.0 causes_seconds 4.0 tech_seconds 1.0 ladder_seconds 2.0 \
+            wirefit_seconds 5.0 wires {} buses $buses]
+        set times [::busladder::report::time_lines [list $timed] {seconds 1.0} {seconds 2.0} 100.0]
+        lappend found {*}[lsearch -all -inline -glob $times "| tt_025C_1v80 | bus *"] [lindex $times end-1]
+        set details [::busladder::report::bus_detail_lines $corners]
+        set at [lsearch -exact $details "### met5_w3p2_s3p2_SS_plane at tt_025C_1v80"]
+        lappend found {*}[lrange $details [expr {$at + 8}] [expr {$at + 10}]]
+    } -cleanup {
+        file delete -force $folder
+    } -result {{| tt_025C_1v80 | 1 | 2 | 3 | 4 | 5 | 40 | 5 | 12 | 2 | 2895 | 2968 |} {The slab and loops benches took 3.0 s, every bench and task 2971 s single-thread, and the run 100 s of wall time.} {| tt_025C_1v80 | bus met5_w3p2_s3p2_SS_plane | 412.6 |} {| tt_025C_1v80 | bus met5_w3p2_s3p2_SS_sub300um_0p01ohmcm | 1391.8 |} {| tt_025C_1v80 | bus met5_w3p2_s3p2_GSG_plane | 301.4 |} {| tt_025C_1v80 | bus met5_w3p2_s3p2_GSG_sub300um_10ohmcm | 2.4 |} {| tt_025C_1v80 | bus met5_w3p2_s3p2_S_sub300um_0p01ohmcm | 688.0 |} {| tt_025C_1v80 | bus met5_w3p2_s3p2_S_plane | 98.4 |} {| all | benches, total | 2912.6 |} {| frequency (Hz) | R11 (ohm/mm) | R12 (ohm/mm) | R22 (ohm/mm) | L11 (nH/mm) | L12 (nH/mm) | L22 (nH/mm) |} |---|---|---|---|---|---|---| {| 1.0000e+06 | 8.906 | 0 | 8.906 | 0.41 | 0.125 | 0.41 |}}
 }
 
 namespace delete ::report_test

@@ -5,6 +5,7 @@ package require busladder::loops
 package require busladder::wire
 package require busladder::drivers
 package require busladder::path
+package require busladder::bus
 
 namespace eval ::busladder::bench {
     variable tech_metals {met3 met4 met5}
@@ -33,6 +34,42 @@ namespace eval ::busladder::bench {
         half 2
         count 12
         depths 20.0
+    }
+}
+
+# the Section IV pair of "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon
+# Substrate", in metres and ohm metres, with the metal's resistivity from Table I's R_1,0 and R_2,0
+namespace eval ::busladder::bench {
+    variable paper_pair {
+        widths {4e-6 1e-6}
+        thickness 1e-6
+        spacing 2e-6
+        oxide 2e-6
+        resistivity 2.825e-8
+        substrate_thickness 500e-6
+        low 1e-4
+        high 6e-2
+        top 1e10
+    }
+
+    # the bus bench's pair over the ideal plane
+    variable bus_sample {metal met5 width 3.2e-6 spacing 3.2e-6 pattern SS}
+
+    # sample buses of the main job, a substrate 300 um thick given by its resistivity in ohm metres
+    variable bus_samples {
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern SS corners all}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern SS resistivity 1e-4 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern SS resistivity 1e-3 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern SS resistivity 1e-2 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern SS resistivity 1e-1 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern GSG corners all}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern GSG resistivity 1e-1 substrate 300e-6 corners all}
+        {metal met4 width 2e-6 spacing 2e-6 pattern SSSS corners all}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern S resistivity 1e-4 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern S resistivity 1e-3 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern S resistivity 1e-2 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern S resistivity 1e-1 substrate 300e-6 corners tt}
+        {metal met5 width 3.2e-6 spacing 3.2e-6 pattern S corners tt}
     }
 }
 
@@ -1181,4 +1218,254 @@ proc ::busladder::bench::gathered {work names listed} {
         lappend results $result
     }
     return $results
+}
+
+# the paper's pair over its substrate
+proc ::busladder::bench::paper_section {resistivity} {
+    variable paper_pair
+    set widths [dict get $paper_pair widths]
+    set spacing [dict get $paper_pair spacing]
+    set span [expr {[::tcl::mathop::+ {*}$widths] + $spacing * ([llength $widths] - 1)}]
+    set sigma [expr {1.0 / [dict get $paper_pair resistivity]}]
+    set conductors {}
+    set left [expr {-$span / 2.0}]
+    set k 0
+    foreach width $widths {
+        lappend conductors [list s[incr k] signal [expr {$left + $width / 2.0}] $width [dict get $paper_pair thickness] \
+            [dict get $paper_pair oxide] $sigma]
+        set left [expr {$left + $width + $spacing}]
+    }
+    return [::busladder::bus::section $conductors \
+        [::busladder::bus::return_path $resistivity [dict get $paper_pair substrate_thickness]]]
+}
+
+# one entry of a bus solution, {frequency R L} for row i and column j counted from 1
+proc ::busladder::bench::entry {points i j} {
+    return [lmap point $points {
+        list [lindex $point 0] [lindex $point 1 $i-1 $j-1] [lindex $point 2 $i-1 $j-1]
+    }]
+}
+
+proc ::busladder::bench::at_frequency {points frequency} {
+    foreach point $points {
+        if {abs([lindex $point 0] / $frequency - 1.0) < 1e-9} {
+            return $point
+        }
+    }
+    fail "no point at [format %.4g $frequency] Hz"
+}
+
+# worst of signed errors, {value where}, the first kept on a tie
+proc ::busladder::bench::worst_signed {errors} {
+    if {![llength $errors]} {
+        fail "no error to take the worst of"
+    }
+    set worst [lindex $errors 0]
+    foreach error [lrange $errors 1 end] {
+        if {abs([lindex $error 0]) > abs([lindex $worst 0])} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# the paper's pair against Table I's model, and its low-frequency inductance by hand
+# resistance is held entry by entry and inductance by its fall from 1 MHz, since the table's L_1,0 and
+# L_2,0 lie below the hand values of the stated cross-section.
+proc ::busladder::bench::table_errors {points model hand frequencies} {
+    set start $::busladder::band::start
+    set resistance {}
+    foreach k {1 2} {
+        set ours [entry $points $k $k]
+        set theirs [::busladder::levy::evaluate $model [expr {$k - 1}] [expr {$k - 1}] $frequencies]
+        set errors {}
+        foreach frequency $frequencies {
+            set r [lindex [at_frequency $ours $frequency] 1]
+            set r0 [lindex [at_frequency $theirs $frequency] 1]
+            lappend errors [list [expr {100.0 * ($r - $r0) / $r0}] $frequency]
+        }
+        dict set resistance $k [worst_signed $errors]
+    }
+
+    set fall {}
+    foreach {i j} {1 1 2 2 1 2} {
+        set ours [entry $points $i $j]
+        set theirs [::busladder::levy::evaluate $model [expr {$i - 1}] [expr {$j - 1}] [concat $start $frequencies]]
+        set l_start [lindex [at_frequency $ours $start] 2]
+        set model_start [lindex [at_frequency $theirs $start] 2]
+        foreach frequency $frequencies {
+            set ratio [expr {[lindex [at_frequency $ours $frequency] 2] / $l_start}]
+            set model_ratio [expr {[lindex [at_frequency $theirs $frequency] 2] / $model_start}]
+            lappend fall [list [expr {100.0 * ($ratio / $model_ratio - 1.0)}] "L$i$j at [format %.4g $frequency] Hz"]
+        }
+    }
+    return [dict create r11 [dict get $resistance 1] r22 [dict get $resistance 2] l_fall [worst_signed $fall] \
+        l_hand [hand_error $points $hand]]
+}
+
+# inductance at 1 MHz against the hand values, a mutual relative to the geometric mean of its self values
+proc ::busladder::bench::hand_error {points hand} {
+    set low [at_frequency $points $::busladder::band::start]
+    set count [llength $hand]
+    set errors {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j $i} {$j < $count} {incr j} {
+            set scale [expr {sqrt([lindex $hand $i $i] * [lindex $hand $j $j])}]
+            lappend errors [list [expr {100.0 * ([lindex $low 2 $i $j] - [lindex $hand $i $j]) / $scale}] "L[expr {$i + 1}][expr {$j + 1}]"]
+        }
+    }
+    return [worst_signed $errors]
+}
+
+# substrate bench
+proc ::busladder::bench::substrate {folder} {
+    variable paper_pair
+    set start $::busladder::band::start
+    set top [dict get $paper_pair top]
+    set held [dict get [::busladder::band::sets $top] held]
+    set model [::busladder::loops::synthesise [::busladder::loops::table_one]]
+
+    set section [paper_section [dict get $paper_pair low]]
+    set low [::busladder::bus::reference [file join $folder low] pair_low $section [list $start] $held]
+    set errors [table_errors [dict get $low points] $model [::busladder::bus::hand_inductance $section] $held]
+
+    # the pair at 6 ohm cm, whose substrate skin effect the paper finds negligible
+    set high [::busladder::bus::reference [file join $folder high] pair_high [paper_section [dict get $paper_pair high]] \
+        [list $start] [list $top] {}]
+    set l_start [lindex [at_frequency [dict get $high points] $start] 2 0 0]
+    set l_top [lindex [at_frequency [dict get $high points] $top] 2 0 0]
+
+    return [dict merge $errors [dict create low $low high $high top $top \
+        high_fall [expr {100.0 * ($l_top / $l_start - 1.0)}]]]
+}
+
+proc ::busladder::bench::substrate_figures {outcome} {
+    set low [dict get $outcome low]
+    set top [dict get $outcome top]
+    set at_top [at_frequency [dict get $low points] $top]
+    set at_start [at_frequency [dict get $low points] $::busladder::band::start]
+    return [dict create \
+        r11_err_pct [expr {abs([lindex [dict get $outcome r11] 0])}] \
+        r22_err_pct [expr {abs([lindex [dict get $outcome r22] 0])}] \
+        l_fall_err_pct [expr {abs([lindex [dict get $outcome l_fall] 0])}] \
+        l_hand_err_pct [expr {abs([lindex [dict get $outcome l_hand] 0])}] \
+        l11_fall_6ohm_pct [expr {abs([dict get $outcome high_fall])}] \
+        mesh_change_pct [dict get $low mesh_change] \
+        width_change_pct [dict get $low width_change] \
+        min_pivot_ratio [expr {min([dict get $low pivot], [dict get $outcome high pivot])}] \
+        filaments [dict get $low counts all] \
+        substrate_filaments [dict get $low counts substrate] \
+        refined_filaments [dict get $low refined_counts all] \
+        widened_filaments [dict get $low widened_counts all] \
+        r11_top_ohm_per_cm [expr {[lindex $at_top 1 0 0] / 100.0}] \
+        r22_top_ohm_per_cm [expr {[lindex $at_top 1 1 1] / 100.0}] \
+        l11_low_nh_per_cm [expr {[lindex $at_start 2 0 0] * 1e7}] \
+        l22_low_nh_per_cm [expr {[lindex $at_start 2 1 1] * 1e7}] \
+        seconds [expr {[dict get $low seconds] + [dict get $outcome high seconds]}]]
+}
+
+# the sample pair over the ideal plane
+proc ::busladder::bench::bus_section {metals sample} {
+    set metal [dict get $sample metal]
+    if {![dict exists $metals $metal]} {
+        fail "the metal table has no $metal"
+    }
+    set data [dict get $metals $metal]
+    set kinds [::busladder::bus::pattern [dict get $sample pattern]]
+    set conductors [::busladder::bus::layout $kinds [dict get $sample width] [dict get $sample spacing] \
+        [dict get $data thickness] [dict get $data height] [dict get $data sigma]]
+    set resistivity [expr {[dict exists $sample resistivity] ? [dict get $sample resistivity] : ""}]
+    set thickness [expr {[dict exists $sample substrate] ? [dict get $sample substrate] : ""}]
+    return [::busladder::bus::section $conductors [::busladder::bus::return_path $resistivity $thickness]]
+}
+
+# bus bench
+proc ::busladder::bench::bus {corner folder} {
+    variable bus_sample
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set top [::busladder::study::top_frequency $corner $header $folder]
+    set sets [::busladder::band::sets [dict get $top top]]
+    set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
+    set section [bus_section $metals $bus_sample]
+    set reference [::busladder::bus::reference [file join $folder bus] pair $section $frequencies [dict get $sets held]]
+    dict set reference hand [hand_error [dict get $reference points] [::busladder::bus::hand_inductance $section]]
+    return [dict create reference $reference top $top]
+}
+
+proc ::busladder::bench::bus_figures {outcome} {
+    set reference [dict get $outcome reference]
+    set top [dict get $outcome top top]
+    set figures [dict create f_top_ghz [expr {$top / 1e9}] \
+        mesh_change_pct [dict get $reference mesh_change] \
+        l_hand_err_pct [expr {abs([lindex [dict get $reference hand] 0])}] \
+        min_pivot_ratio [dict get $reference pivot] \
+        filaments [dict get $reference counts all] \
+        refined_filaments [dict get $reference refined_counts all]]
+    foreach {label frequency} [list low $::busladder::band::start 1ghz 1e9 top $top] {
+        set point [at_frequency [dict get $reference points] $frequency]
+        foreach {i j} {1 1 1 2 2 2} {
+            dict set figures r${i}${j}_${label}_ohm_per_mm [expr {[lindex $point 1 $i-1 $j-1] / 1e3}]
+            dict set figures l${i}${j}_${label}_nh_per_mm [expr {[lindex $point 2 $i-1 $j-1] * 1e6}]
+        }
+    }
+    dict set figures seconds [dict get $reference seconds]
+    return $figures
+}
+
+# name of a sample bus
+# ngspice takes a dot in a subcircuit name for a hierarchy separator, so 0.01 ohm cm is written 0p01.
+proc ::busladder::bench::bus_name {sample} {
+    set name [::busladder::study::wire_name [dict get $sample metal] [dict get $sample width]]
+    append name _s[string map {. p} [format %g [expr {[dict get $sample spacing] * 1e6}]]]_[dict get $sample pattern]
+    if {[dict exists $sample resistivity]} {
+        append name _sub[format %g [expr {[dict get $sample substrate] * 1e6}]]um_[string map {. p} [format %g [expr {[dict get $sample resistivity] * 100.0}]]]ohmcm
+    } else {
+        append name _plane
+    }
+    return $name
+}
+
+# sample buses at a corner, the typical corner by its process
+proc ::busladder::bench::bus_samples_at {corner} {
+    variable bus_samples
+    set chosen {}
+    foreach sample $bus_samples {
+        set where [dict get $sample corners]
+        if {$where eq "all" || $where eq [dict get $corner process]} {
+            lappend chosen $sample
+        }
+    }
+    return $chosen
+}
+
+# one sample bus of the main job at a corner's band
+# a bus whose solve fails is kept as a failure with its message, so that the report lists it.
+proc ::busladder::bench::bus_task {corner study name folder} {
+    set start [clock milliseconds]
+    set sample {}
+    foreach candidate [bus_samples_at $corner] {
+        if {[bus_name $candidate] eq $name} {
+            set sample $candidate
+        }
+    }
+    if {$sample eq ""} {
+        fail "no sample bus $name at [dict get $corner name]"
+    }
+    set header [::busladder::study::header $corner $folder]
+    set metals [::busladder::tech::metals $header [dict get $corner temp]]
+    set top [dict get $study top top]
+    set sets [::busladder::band::sets $top]
+    set frequencies [lmap point [::busladder::band::all $sets] {lindex $point 0}]
+    set result [dict create name $name corner [dict get $corner name] sample $sample top $top failure ""]
+    if {[catch {
+        set section [bus_section $metals $sample]
+        set reference [::busladder::bus::reference $folder bus $section $frequencies [dict get $sets held]]
+        dict set reference hand [hand_error [dict get $reference points] [::busladder::bus::hand_inductance $section]]
+        dict set result reference $reference
+    } message]} {
+        dict set result failure $message
+    }
+    dict set result seconds [seconds $start]
+    return $result
 }

@@ -47,29 +47,37 @@ proc ::busladder::matrix::factorise {rows what} {
         set largest [expr {max($largest, abs($diagonal))}]
     }
 
-    set factor [lrepeat $n [lrepeat $n 0.0]]
+    # row by row, each entry a dot product of two rows found so far
+    set lower {}
+    set pivots {}
     set smallest Inf
-    for {set j 0} {$j < $n} {incr j} {
-        set sum [expr {double([lindex $rows $j $j])}]
-        for {set k 0} {$k < $j} {incr k} {
-            set sum [expr {$sum - [lindex $factor $j $k] ** 2}]
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $rows $i]
+        set entries {}
+        for {set j 0} {$j < $i} {incr j} {
+            set sum [expr {double([lindex $row $j])}]
+            foreach a $entries b [lindex $lower $j] {
+                set sum [expr {$sum - $a * $b}]
+            }
+            lappend entries [expr {$sum / [lindex $pivots $j]}]
+        }
+        set sum [expr {double([lindex $row $i])}]
+        foreach a $entries {
+            set sum [expr {$sum - $a * $a}]
         }
         set ratio [expr {$largest > 0.0 ? $sum / $largest : $sum}]
         if {$ratio < $smallest} {
             set smallest $ratio
         }
         if {!($sum > 0.0)} {
-            return [list {} $smallest "$what is not positive definite: pivot $j is $sum ([format %.3g $ratio] of the largest diagonal entry)"]
+            return [list {} $smallest "$what is not positive definite: pivot $i is $sum ([format %.3g $ratio] of the largest diagonal entry)"]
         }
-        set pivot [expr {sqrt($sum)}]
-        lset factor $j $j $pivot
-        for {set i [expr {$j + 1}]} {$i < $n} {incr i} {
-            set sum [expr {double([lindex $rows $i $j])}]
-            for {set k 0} {$k < $j} {incr k} {
-                set sum [expr {$sum - [lindex $factor $i $k] * [lindex $factor $j $k]}]
-            }
-            lset factor $i $j [expr {$sum / $pivot}]
-        }
+        lappend pivots [expr {sqrt($sum)}]
+        lappend lower $entries
+    }
+    set factor {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend factor [concat [lindex $lower $i] [lindex $pivots $i] [lrepeat [expr {$n - $i - 1}] 0.0]]
     }
     return [list $factor $smallest {}]
 }

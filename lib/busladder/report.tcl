@@ -678,6 +678,346 @@ proc ::busladder::report::slab_lines {outcome} {
             [percent [dict get $outcome l_err]] [dict get $outcome l_at]]]
 }
 
+# Z entries of a bus reference at each frequency, per millimetre
+proc ::busladder::report::bus_table {reference} {
+    set signals [dict get $reference signals]
+    set count [llength $signals]
+    set header "| frequency (Hz) |"
+    set rule "|---|"
+    set pairs {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j $i} {$j < $count} {incr j} {
+            lappend pairs $i $j
+            append header " R[expr {$i + 1}][expr {$j + 1}] (ohm/mm) |"
+            append rule "---|"
+        }
+    }
+    foreach {i j} $pairs {
+        append header " L[expr {$i + 1}][expr {$j + 1}] (nH/mm) |"
+        append rule "---|"
+    }
+    set lines [list $header $rule]
+    foreach point [dict get $reference points] {
+        lassign $point frequency resistance inductance
+        set row [format "| %.4e |" $frequency]
+        foreach {i j} $pairs {
+            append row [format " %.6g |" [expr {[lindex $resistance $i $j] / 1e3}]]
+        }
+        foreach {i j} $pairs {
+            append row [format " %.6g |" [expr {[lindex $inductance $i $j] * 1e6}]]
+        }
+        lappend lines $row
+    }
+    return $lines
+}
+
+proc ::busladder::report::bus_checks {reference} {
+    set text [format "The accepted mesh holds %d filaments (%d in the conductors, %d in the substrate) with conductor cells from %.4g um, and the smallest pivot of its inductance matrix is %.3g of the largest diagonal entry." \
+        [dict get $reference counts all] [dict get $reference counts conductors] [dict get $reference counts substrate] \
+        [expr {[dict get $reference cell] * 1e6}] [dict get $reference pivot]]
+    if {[dict get $reference mesh_change] ne ""} {
+        lassign [dict get $reference mesh_at] quantity i j frequency
+        append text [format " Refined by 1.5 (%d filaments), it moves every entry by at most %.3f percent (%s%d%d at %.4g Hz)." \
+            [dict get $reference refined_counts all] [dict get $reference mesh_change] $quantity $i $j $frequency]
+    }
+    if {[dict get $reference width_change] ne ""} {
+        lassign [dict get $reference width_at] quantity i j frequency
+        append text [format " At twice the substrate width (%d filaments) the largest move is %.3f percent (%s%d%d at %.4g Hz)." \
+            [dict get $reference widened_counts all] [dict get $reference width_change] $quantity $i $j $frequency]
+    }
+    if {[dict get $reference accepted] ne ""} {
+        append text [expr {[dict get $reference accepted] ? " The reference is accepted." : " The reference is not accepted, since a check moved an entry by 1 percent or more."}]
+    }
+    return $text
+}
+
+proc ::busladder::report::substrate_log {outcome path} {
+    set low [dict get $outcome low]
+    set lines [list "The Section IV pair of \"Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate\" over 500 um of 0.01 ohm cm, solved by ngspice AC on its filament mesh." ""]
+    lappend lines [bus_checks $low] ""
+    foreach {label key} {R11 r11 R22 r22} {
+        lassign [dict get $outcome $key] value frequency
+        lappend lines [format "%s against Table I's model, worst held-out error %s percent at %.4g Hz." $label [percent $value] $frequency]
+    }
+    lassign [dict get $outcome l_fall] value where
+    lappend lines [format "L(f) / L(1 MHz) against Table I's model, worst held-out error %s percent (%s)." [percent $value] $where]
+    lassign [dict get $outcome l_hand] value where
+    lappend lines [format "Inductance at 1 MHz against the hand values of the stated cross-section, worst error %+.4f percent (%s)." $value $where]
+    lappend lines [format "At 6 ohm cm L11 at %.4g Hz lies %s percent from its value at 1 MHz." [dict get $outcome top] [percent [dict get $outcome high_fall]]]
+    lappend lines "" {*}[bus_table $low]
+    save $path $lines
+}
+
+proc ::busladder::report::bus_log {outcome path} {
+    set reference [dict get $outcome reference]
+    set lines [list [format "The sample pair over the ideal plane, solved by ngspice AC on its filament mesh up to %.4g GHz." \
+        [expr {[dict get $outcome top top] / 1e9}]] ""]
+    lappend lines [bus_checks $reference]
+    lassign [dict get $reference hand] value where
+    lappend lines [format "Inductance at 1 MHz against the hand values, worst error %+.4f percent (%s)." $value $where]
+    lappend lines "" {*}[bus_table $reference]
+    save $path $lines
+}
+
+# the first key that a value lacks, or nothing where it holds them all
+proc ::busladder::report::lacking {value keys} {
+    foreach key $keys {
+        if {[catch {dict exists $value $key} found] || !$found} {
+            return $key
+        }
+    }
+    return ""
+}
+
+# one bus's result.dict, holding what the report shows of it
+proc ::busladder::report::bus_result {work run corner name} {
+    set shown [file join work $run $corner buses $name result.dict]
+    set path [file join $work $corner buses $name result.dict]
+    if {![file readable $path]} {
+        fail "the bus result $shown is missing"
+    }
+    set result [::busladder::study::slurp $path]
+    set missing [lacking $result {name corner sample top failure seconds}]
+    if {$missing eq "" && [dict get $result failure] eq ""} {
+        set missing [lacking $result reference]
+        if {$missing eq ""} {
+            set missing [lacking [dict get $result reference] {signals cell counts refined_counts widened_counts pivot points
+                mesh_change mesh_at width_change width_at accepted hand}]
+        }
+    }
+    if {$missing ne ""} {
+        fail "the bus result $shown is unreadable, since it gives no $missing"
+    }
+    if {[dict get $result name] ne $name || [dict get $result corner] ne $corner} {
+        fail "the bus result $shown holds [dict get $result name] at [dict get $result corner]"
+    }
+    return $result
+}
+
+# the buses that run.dict plans for each corner, with their results
+# a run made before the buses plans none, and its corners are left without a bus list.
+proc ::busladder::report::bus_results {corners work run} {
+    set path [file join $work run.dict]
+    if {![file readable $path]} {
+        fail "[file join work $run run.dict] is missing, so the planned buses are unknown"
+    }
+    set made [::busladder::study::slurp $path]
+    if {[lacking $made buses] ne ""} {
+        return $corners
+    }
+    set planned [dict get $made buses]
+    return [lmap corner $corners {
+        set name [dict get $corner corner]
+        set names [expr {[lacking $planned [list $name]] eq "" ? [dict get $planned $name] : {}}]
+        dict set corner buses [lmap bus $names {bus_result $work $run $name $bus}]
+        set corner
+    }]
+}
+
+proc ::busladder::report::corner_buses {corner} {
+    return [expr {[dict exists $corner buses] ? [dict get $corner buses] : {}}]
+}
+
+# return under a sample bus
+proc ::busladder::report::return_text {sample} {
+    if {![dict exists $sample resistivity]} {
+        return "ideal plane"
+    }
+    return [format "%g µm of %g Ω cm" [expr {[dict get $sample substrate] * 1e6}] [expr {[dict get $sample resistivity] * 100.0}]]
+}
+
+# a message as one table cell, without the machine's paths
+proc ::busladder::report::message_text {message} {
+    variable root
+    set text [regsub -all {\s+} [string trim [string map [list $root/ ""] $message]] " "]
+    return [string map {| \\|} $text]
+}
+
+# largest move of a mesh check, with the entry and frequency where it lies
+proc ::busladder::report::moved_text {what change at} {
+    lassign $at quantity i j frequency
+    return [format "%s moved %s%d%d by %.3f percent at %.4g GHz" $what $quantity $i $j $change [expr {$frequency / 1e9}]]
+}
+
+proc ::busladder::report::bus_header {} {
+    return [list "| corner | bus | return | f_top (GHz) | filaments, accepted / refined / widened | mesh change (%) | width change (%) | accepted | L at 1 MHz against hand (%) | solve time (s) |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+}
+
+proc ::busladder::report::bus_rows {corners} {
+    set rows {}
+    foreach corner $corners {
+        foreach result [corner_buses $corner] {
+            set cells [list [dict get $corner corner] [dict get $result name] [return_text [dict get $result sample]] \
+                [format %.2f [expr {[dict get $result top] / 1e9}]]]
+            if {[dict get $result failure] ne ""} {
+                lappend cells - - - failed -
+            } else {
+                set reference [dict get $result reference]
+                set widened [expr {[llength [dict get $reference widened_counts]] ? [dict get $reference widened_counts all] : "-"}]
+                set accepted [dict get $reference accepted]
+                lassign [dict get $reference hand] error entry
+                lappend cells "[dict get $reference counts all] / [dict get $reference refined_counts all] / $widened" \
+                    [figure [dict get $reference mesh_change] %.3f] [figure [dict get $reference width_change] %.3f] \
+                    [expr {$accepted eq "" ? "-" : ($accepted ? "yes" : "no")}] [format "%+.3f (%s)" $error $entry]
+            }
+            lappend cells [format %.0f [dict get $result seconds]]
+            lappend rows "| [join $cells { | }] |"
+        }
+    }
+    return $rows
+}
+
+# failed buses with their messages and buses not accepted with their changes
+proc ::busladder::report::bus_trouble_rows {corners} {
+    set rows {}
+    foreach corner $corners {
+        foreach result [corner_buses $corner] {
+            if {[dict get $result failure] ne ""} {
+                set text [format "failed after %.0f s: %s" [dict get $result seconds] [message_text [dict get $result failure]]]
+            } elseif {[dict get $result reference accepted] eq "0"} {
+                set reference [dict get $result reference]
+                set moves [list [moved_text "the refinement by 1.5" [dict get $reference mesh_change] [dict get $reference mesh_at]]]
+                if {[dict get $reference width_change] ne ""} {
+                    lappend moves [moved_text "the doubled substrate width" [dict get $reference width_change] [dict get $reference width_at]]
+                }
+                set text "not accepted, [join $moves {, and }]"
+            } else {
+                continue
+            }
+            lappend rows "| [dict get $corner corner] | [dict get $result name] | $text |"
+        }
+    }
+    return $rows
+}
+
+# entry 1,1 of a solved bus at a frequency, or nothing where its band holds no such point
+proc ::busladder::report::first_entry {result quantity frequency} {
+    if {$result eq "" || [dict get $result failure] ne ""} {
+        return ""
+    }
+    foreach point [dict get $result reference points] {
+        if {abs([lindex $point 0] / $frequency - 1.0) < 1e-9} {
+            return [lindex $point [expr {$quantity eq "R" ? 1 : 2}] 0 0]
+        }
+    }
+    return ""
+}
+
+# R11 and L11 of the met5 pair and single wire over each substrate beside the same bus over the plane
+# the rows come with the plane buses they name and every L11 ratio in them, {ratio bus frequency}, for the
+# text around the table.
+proc ::busladder::report::plane_rows {corners} {
+    set rows {}
+    set planes {}
+    set ratios {}
+    foreach corner $corners {
+        set found {}
+        foreach result [corner_buses $corner] {
+            dict set found [dict get $result name] $result
+        }
+        foreach pattern {SS S} {
+            set chosen {}
+            foreach result [corner_buses $corner] {
+                set sample [dict get $result sample]
+                if {[dict get $sample metal] eq "met5" && [dict get $sample pattern] eq $pattern && [dict exists $sample resistivity]} {
+                    lappend chosen [list [dict get $sample resistivity] $result]
+                }
+            }
+            foreach entry [lsort -real -index 0 $chosen] {
+                set result [lindex $entry 1]
+                set plane_name [::busladder::bench::bus_name [dict remove [dict get $result sample] resistivity substrate]]
+                set plane [expr {[dict exists $found $plane_name] ? [dict get $found $plane_name] : ""}]
+                if {$plane_name ni $planes} {
+                    lappend planes $plane_name
+                }
+                foreach quantity {R L} label {"R11 (Ω/mm)" "L11 (nH/mm)"} scale {1e-3 1e6} {
+                    set cells [list [dict get $corner corner] [dict get $result name] $label]
+                    foreach frequency [list 1e9 1e10 [dict get $result top]] {
+                        set value [first_entry $result $quantity $frequency]
+                        set base [first_entry $plane $quantity $frequency]
+                        foreach number [list $value $base] {
+                            lappend cells [figure [expr {$number eq "" ? "" : $number * $scale}] %.4g]
+                        }
+                        if {$value eq "" || $base eq ""} {
+                            lappend cells -
+                            continue
+                        }
+                        lappend cells [format %.4f [expr {$value / $base}]]
+                        if {$quantity eq "L"} {
+                            lappend ratios [list [expr {$value / $base}] [dict get $result name] $frequency]
+                        }
+                    }
+                    lappend rows "| [join $cells { | }] |"
+                }
+            }
+        }
+    }
+    return [list $rows $planes $ratios]
+}
+
+# what the L11 ratios of the table show of the ideal plane
+proc ::busladder::report::plane_text {ratios} {
+    if {![llength $ratios]} {
+        return "No bus of the table was solved together with its twin over the ideal plane, so the table compares no returns."
+    }
+    set below [lmap ratio $ratios {expr {[lindex $ratio 0] < 1.0 ? $ratio : [continue]}}]
+    if {![llength $below]} {
+        return "L11 over each substrate is at least L11 over the ideal plane at every frequency of the table, so there the ideal plane is the least inductive return."
+    }
+    lassign [lindex [lsort -real -index 0 $below] 0] ratio name frequency
+    return [format "L11 over the ideal plane exceeds L11 over the substrate in %d of the %d comparisons of the table, most for %s at %.4g GHz with a ratio of %.4f, so the table does not show the ideal plane as the least inductive return." \
+        [llength $below] [llength $ratios] $name [expr {$frequency / 1e9}] $ratio]
+}
+
+proc ::busladder::report::bus_summary_lines {corners run} {
+    set lines [list "## Buses" ""]
+    if {![llength [concat {*}[lmap corner $corners {corner_buses $corner}]]]} {
+        lappend lines "Run $run solved no buses, since its run.dict plans no bus task."
+        return $lines
+    }
+    lappend lines "Each sample bus is solved at its corner's band by ngspice AC on its filament mesh, over the ideal plane at the substrate surface or over a substrate of the given thickness and resistivity. The filament counts are those of the accepted mesh, of its refinement by 1.5 and of the mesh at twice the substrate width. A change is the largest move of any R or L entry at a held-out frequency under that check, a mutual relative to the geometric mean of its self entries, and a bus is accepted when every change is under 1 percent. The hand column is the worst error of the inductance at 1 MHz against the bar GMDs and the image, signed, with its entry. The Z tables of every bus are in `work/$run/report/details.md`." "" \
+        {*}[bus_header] {*}[bus_rows $corners] ""
+    lappend lines {*}[table_or [bus_trouble_rows $corners] {"| corner | bus | failed or not accepted |" "|---|---|---|"} \
+        "Every sample bus was solved and accepted at every corner."] ""
+
+    lassign [plane_rows $corners] rows planes ratios
+    lappend lines "### Substrate against the ideal plane" ""
+    if {![llength $rows]} {
+        lappend lines "The run planned no met5 pair or single wire over a substrate."
+        return $lines
+    }
+    lappend lines "R11 and L11 of the met5 pair and of the single met5 wire over each substrate, each beside the same bus over the ideal plane at the same corner ([join $planes { and }]) and as the ratio of the two, substrate over plane." "" \
+        "| corner | bus | entry | 1 GHz | plane | ratio | 10 GHz | plane | ratio | f_top | plane | ratio |" "|---|---|---|---|---|---|---|---|---|---|---|---|" \
+        {*}$rows "" [plane_text $ratios]
+    return $lines
+}
+
+proc ::busladder::report::bus_detail_lines {corners} {
+    set lines [list "## Buses" ""]
+    set results [concat {*}[lmap corner $corners {corner_buses $corner}]]
+    if {![llength $results]} {
+        return [concat $lines [list "The run solved no buses." ""]]
+    }
+    lappend lines "The Z entries of each sample bus per millimetre at every frequency of its corner's band." ""
+    foreach result $results {
+        set sample [dict get $result sample]
+        lappend lines "### [dict get $result name] at [dict get $result corner]" "" \
+            [format "%s, solved up to f_top %.4g GHz." [expr {[dict exists $sample resistivity] ? "Over a substrate of [return_text $sample]" : "Over the ideal plane"}] \
+            [expr {[dict get $result top] / 1e9}]] ""
+        if {[dict get $result failure] ne ""} {
+            lappend lines [format "Failed after %.1f s: %s" [dict get $result seconds] [message_text [dict get $result failure]]] ""
+            continue
+        }
+        set reference [dict get $result reference]
+        lassign [dict get $reference hand] error entry
+        lappend lines [bus_checks $reference] "" \
+            [format "Inductance at 1 MHz against the hand values, worst error %+.3f percent (%s)." $error $entry] "" \
+            {*}[bus_table $reference] ""
+    }
+    return $lines
+}
+
 # every table of a run, per length and per path among them, for the work folder
 proc ::busladder::report::details_lines {corners slab loops run made wall} {
     set candidates [file join work $run candidates.md]
@@ -788,6 +1128,8 @@ proc ::busladder::report::details_lines {corners slab loops run made wall} {
         lappend lines {*}[path_section $corners]
     }
 
+    lappend lines {*}[bus_detail_lines $corners]
+
     lappend lines {*}[time_lines $corners $slab $loops $wall]
 
     return $lines
@@ -802,6 +1144,7 @@ proc ::busladder::report::write {corners slab loops folder run sample wall work 
         set made "Written by `$command` from the work files of run $run, which `$origin` made"
     }
     append made ", on the $sample sample at every corner of the specification"
+    set corners [bus_results $corners $work $run]
     set details [file join $work report]
     file mkdir $details
     save [file join $details details.md] [details_lines $corners $slab $loops $run $made $wall]
@@ -888,6 +1231,16 @@ proc ::busladder::report::figures_file {corners loops path} {
                 }
             }
         }
+        foreach bus [corner_buses $corner] {
+            if {[dict get $bus failure] ne ""} continue
+            set reference [dict get $bus reference]
+            foreach key {mesh_change width_change accepted pivot} {
+                if {[dict get $reference $key] ne ""} {
+                    lappend rows "$name,bus.[dict get $bus name].$key,[dict get $reference $key]"
+                }
+            }
+            lappend rows "$name,bus.[dict get $bus name].l_hand_err,[lindex [dict get $reference hand] 0]"
+        }
         foreach fit [dict get $corner loops] {
             foreach key {loops r_err l_err tuning_error pivot accepted} {
                 if {[dict exists $fit $key]} {
@@ -960,6 +1313,10 @@ proc ::busladder::report::time_lines {corners slab loops wall} {
                     [dict get $derate paths] [dict get $derate seconds_total]]
                 set total [expr {$total + [dict get $derate seconds_total]}]
             }
+        }
+        foreach bus [corner_buses $corner] {
+            lappend lines [format "| %s | bus %s | %.1f |" $name [dict get $bus name] [dict get $bus seconds]]
+            set total [expr {$total + [dict get $bus seconds]}]
         }
     }
     lappend lines [format "| all | benches, total | %.1f |" $total]
@@ -1816,8 +2173,8 @@ proc ::busladder::report::table_or {rows header empty} {
 
 # seconds of each corner's benches and tasks, a row a corner
 proc ::busladder::report::time_summary_lines {corners slab loops wall} {
-    set lines [list "| corner | tech | ladder | drivers | causes | wirefit | trunks | receivers and speed | paths | derate | all |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    set lines [list "| corner | tech | ladder | drivers | causes | wirefit | trunks | receivers and speed | paths | derate | buses | all |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     set total [expr {[dict get $slab seconds] + [dict get $loops seconds]}]
     foreach corner $corners {
         set cells [list [dict get $corner corner]]
@@ -1827,8 +2184,9 @@ proc ::busladder::report::time_summary_lines {corners slab loops wall} {
         lappend cells [::tcl::mathop::+ 0.0 {*}[lmap trunk [dict get $corner trunks] {dict get $trunk seconds_total}]] \
             [dict get $corner trunk_corner seconds] \
             [::tcl::mathop::+ 0.0 {*}[lmap task [dict get $corner paths] {dict get $task seconds_total}]] \
-            [::tcl::mathop::+ 0.0 {*}[lmap derate [expr {[dict exists $corner derate] ? [dict get $corner derate] : {}}] {dict get $derate seconds_total}]]
-        set sum [::tcl::mathop::+ {*}[lrange $cells 1 end]]
+            [::tcl::mathop::+ 0.0 {*}[lmap derate [expr {[dict exists $corner derate] ? [dict get $corner derate] : {}}] {dict get $derate seconds_total}]] \
+            [expr {[dict exists $corner buses] ? [::tcl::mathop::+ 0.0 {*}[lmap bus [dict get $corner buses] {dict get $bus seconds}]] : "-"}]
+        set sum [::tcl::mathop::+ {*}[lmap cell [lrange $cells 1 end] {expr {$cell eq "-" ? [continue] : $cell}}]]
         set total [expr {$total + $sum}]
         lappend lines "| [join [lmap cell [concat $cells [list $sum]] {expr {[string is double -strict $cell] ? [format %.0f $cell] : $cell}}] { | }] |"
     }
@@ -1839,7 +2197,7 @@ proc ::busladder::report::time_summary_lines {corners slab loops wall} {
 
 proc ::busladder::report::summary_lines {corners slab loops run made wall} {
     set ramp [lindex $::busladder::drivers::physical 0]
-    set lines [list "# busladder run $run" "" "$made. This summary gives the choice between the twins, what missed, the timed paths' stages and late derate, the inductance cost map and the run times. Every other table, those of each length and of each path among them, is in `work/$run/report/details.md` with every figure in `work/$run/report/figures.csv`, and neither is committed." ""]
+    set lines [list "# busladder run $run" "" "$made. This summary gives the choice between the twins, what missed, the timed paths' stages and late derate, the inductance cost map, the sample buses and the run times. Every other table, those of each length and of each path among them, is in `work/$run/report/details.md` with every figure in `work/$run/report/figures.csv`, and neither is committed." ""]
 
     lappend lines "## hd against hdll" "" [format "Each row sets a driver against its twin on one sample wire at one corner, both on the ladder wire as written and driven by one physical ramp of %.1f ps (%g ps from 20 to 80 percent) into the receiver of its own library. The length is the trunk length where the twins' worse far-end delays differ most, and the delays and slews there are the rise and the fall at the receiver's input in ps, 20 to 80 percent without derate. The last column is hdll's worse delay less hd's, over hd's. The faster twin is named where it is faster at every length that both ran." \
         [expr {$ramp / 0.6 * 1e12}] [expr {$ramp * 1e12}]] "" {*}[decision_header]
@@ -1880,6 +2238,7 @@ proc ::busladder::report::summary_lines {corners slab loops run made wall} {
         lappend lines {*}[table_or $rows {"| corner | driver | not run or failed |" "|---|---|---|"} "Every trunk and path was run."] ""
         lappend lines "## Timed paths" "" {*}[stage_section $corners] "" "### Inductance cost map" "" {*}[cost_lines $corners] ""
     }
+    lappend lines {*}[bus_summary_lines $corners $run] ""
     lappend lines "## Run times" "" "Seconds of each corner's benches and tasks, single-thread, with every stage and wire in the work folder." "" \
         {*}[time_summary_lines $corners $slab $loops $wall]
     return $lines
