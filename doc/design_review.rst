@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, row 46 was found in the trunks of run 20261220m and row 47 in the paths of run 20261221. Row 48 is the stage split of the paths that missed, and row 49 a fault that a review planted with a new seed and that no check caught. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
+The plan was reviewed before any design work, and a second review of the plan raised further cases. The change from the thin-conductor ladder to its layered form was reviewed once more, and rows 12 to 17 hold the findings of that review. Row 18 was found while the slab bench was built, and rows 19 and 20 while the loop extraction was built. Rows 21 to 23 come from a review of the landed tree, which tried it as a new user would. Rows 24 to 28 are findings 18 to 22 of the review of a user's wire, which read the plan for the ``wire`` command against the landed code. Rows 29 to 34 are findings 23 to 28 of the review of the device models, which read the plan for drivers on the kit's ngspice models and layouts extracted with R and C against a model study and the landed code. Rows 35 to 40 come from probing every driver-corner above 5 percent for its cause, one change at a time, in the main job of run 20261220l. Rows 41 to 45 are rows 29 to 33 of the review of the changed plan for the trunks and paths, row 46 was found in the trunks of run 20261220m and row 47 in the paths of run 20261221. Row 48 is the stage split of the paths that missed, and row 49 a fault that a review planted with a new seed and that no check caught. Rows 50 and 51 are findings 34 and 37 of the review of the timed paths' split and the next release, which the bus reference answers. This table keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A part that is not built yet says so, and its rows stand in ``signoff/pending`` as ``todo:NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -257,4 +257,13 @@ The plan was reviewed before any design work, and a second review of the plan ra
      - medium
      - Both figure procedures are tested on made-up outcomes whose driver's f_top (42 GHz) and sample's band (43.5 GHz) differ, and the path bench now prints the band as ``band_ghz`` beside its own f_top, as the trunk bench does.
      - ``tests/trunks.test`` (trunks-12.1, f_top and band of the trunk bench apart in GHz; trunks-12.2, the worst ratios of each wire and of all, and a listed driver); ``tests/paths.test`` (paths-7.1, f_top and band of the path bench apart; paths-7.2, its stage, part, derate and calculator figures).
-
+   * - 50
+     - CI cost of the buses. A bus is not folded, so the met5 3.2 µm pair's filament section holds four times the branches of the single trunk, and dense filament decks grow with the count to the power 2.94. The budget of the next release had left out the whole benches that the new faults re-run, and the pair's bus trunks alone would have put CI past 100 minutes.
+     - high
+     - The bus reference runs ngspice's S-parameter analysis, which factors each frequency once for all the signals' ports, where one AC sweep a signal would factor it once a signal. The substrate bench solves the paper's pair at 1 MHz and the held-out set only, and the 6 Ω·cm pair at 1 MHz and 10 GHz on the matrix of the 0.01 Ω·cm mesh, which has the same shapes. The budget counts the substrate loops fault as the whole substrate bench that it re-runs, and it is restated from a measured two-core CI run. The bus trunks' transient mesh, chosen by its effect on the victim, lands with the bus trunks and stands in ``signoff/pending`` under ``todo:coupled_buses``.
+     - The Budget section of the manual, from a clean clone's ``.ci/run`` pinned to two cores at the commit that added the buses; the bench times in the logs ``substrate.txt`` and ``bus.txt``.
+   * - 51
+     - A user's bus of eight. Eight met5 conductors just under the 38 µm width limit hold 256 branches each unfolded and 576 in refinement, 4,608 branches with 10.6 million K elements, about 11.5 GB and 9,300 s a corner, and nothing bounded the product of conductors and mesh.
+     - medium
+     - The accepted mesh holds at most 800 filaments in all (conductors, shields and substrate), and its refinement and the mesh of twice the substrate width at most 1,600. The counts are taken in Tcl from the mesher before any run. The conductors start from the single-wire reference's cell and are coarsened in steps of 3 percent until the counts fit, and a bus that still does not fit where a coarser cell would leave fewer than two layers in each half of the thickness is refused with its counts.
+     - ``tests/bus.test`` (bus-5.1, counts at both caps and one past either; bus-5.2, eight 38 µm conductors refused with their counts; bus-5.3, the met5 3.2 µm pair accepted at 480 and 1,088 filaments; bus-5.4, 20 µm conductors that fit up to five at 680 and 1,560 and are refused at six at 816 and 1,872).

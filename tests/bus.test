@@ -473,5 +473,44 @@ namespace eval ::bus_test {
     } -returnCodes error -match glob -result {bus: *9*}
 }
 
+# S-parameters and sweeps
+
+namespace eval ::bus_test {
+    variable values {} impedance {} sweeps {}
+
+    # one port of 1 kohm: Z = 3 + 4j kohm gives S = (Z - z0) / (Z + z0) = (2 + 4j) / (4 + 4j) = 0.75 + 0.25j
+    test bus-8.1 {one port's impedance from S by hand} -body {
+        set impedance [::busladder::bus::impedance_of {0.75 0.25} 1]
+        list [relative [lindex $impedance 0 0 0] 3000.0 1e-12] [relative [lindex $impedance 0 0 1] 4000.0 1e-12]
+    } -result {ok ok}
+
+    # two ports of 1 kohm on Z = [[2 1] [1 3]] kohm, real: S = (Z - I)(Z + I)^-1 in kohm, with
+    # Z + I = [[3 1] [1 4]], its inverse [[4 -1] [-1 3]] / 11, and Z - I = [[1 1] [1 2]]
+    test bus-8.2 {two ports' impedance from S by hand, the rows in order} -body {
+        set values [list [expr {3.0 / 11}] 0.0 [expr {2.0 / 11}] 0.0 [expr {2.0 / 11}] 0.0 [expr {5.0 / 11}] 0.0]
+        set impedance [::busladder::bus::impedance_of $values 2]
+        lmap row $impedance {lmap value $row {format %.9f [expr {[lindex $value 0] / 1000.0}]}}
+    } -result {{2.000000000 1.000000000} {1.000000000 3.000000000}}
+
+    test bus-8.3 {S-parameters short of their ports fail} -body {
+        ::busladder::bus::impedance_of {0.1 0.0 0.2 0.0} 2
+    } -returnCodes error -result {bus: 4 S-parameter values for 2 ports}
+
+    test bus-8.4 {S of the identity is singular} -body {
+        ::busladder::bus::impedance_of {1.0 0.0} 1
+    } -returnCodes error -result {bus: I - S is singular}
+
+    # 1 MHz and 10 GHz are grid points apart, and a grid point beside a midpoint would pull in the
+    # grid at twice the density
+    test bus-8.5 {sweeps keep grid points, midpoints and points off the grid apart} -body {
+        set sweeps [::busladder::bus::sweeps {1e6 1e10 1.1220184543019633e6 1.4125375446227544e6 4.3e10}]
+        lmap sweep $sweeps {lrange $sweep 0 2}
+    } -result {{ac lin 1} {ac lin 1} {ac dec 10} {ac lin 1}}
+
+    test bus-8.6 {a run of grid points is one sweep} -body {
+        ::busladder::bus::sweeps {1e6 1.2589254117941673e6 1.5848931924611136e6}
+    } -result {{ac dec 10 1.000000000000000e+06 1.584893192461114e+06}}
+}
+
 namespace delete ::bus_test
 cleanupTests

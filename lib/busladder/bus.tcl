@@ -5,6 +5,7 @@ package require busladder::knet
 package require busladder::ngspice
 package require busladder::band
 package require busladder::filament
+package require busladder::levy
 
 namespace eval ::busladder::bus {
     variable most_conductors 8
@@ -177,12 +178,8 @@ proc ::busladder::bus::graded {length first growth} {
 
 # conductor cells from both faces, each between s and 2 s
 proc ::busladder::bus::faces {length first growth} {
-    set saved $::busladder::filament::grading
-    set ::busladder::filament::grading $growth
-    set status [catch {::busladder::filament::split [expr {$length / 2.0}] $first} half]
-    set ::busladder::filament::grading $saved
-    if {$status} {
-        return -code error -errorcode {BUSLADDER BUS} $half
+    if {[catch {::busladder::filament::split [expr {$length / 2.0}] $first $growth} half]} {
+        fail [regsub {^filament: } $half {}]
     }
     return [concat [lreverse $half] $half]
 }
@@ -534,11 +531,11 @@ proc ::busladder::bus::impedance_of {values count} {
     for {set k 0} {$k < $count} {incr k} {
         set pivot $k
         for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
-            if {[magnitude [lindex $left $i $k]] > [magnitude [lindex $left $pivot $k]]} {
+            if {[::busladder::levy::magnitude [lindex $left $i $k]] > [::busladder::levy::magnitude [lindex $left $pivot $k]]} {
                 set pivot $i
             }
         }
-        if {!([magnitude [lindex $left $pivot $k]] > 0.0)} {
+        if {!([::busladder::levy::magnitude [lindex $left $pivot $k]] > 0.0)} {
             fail "I - S is singular"
         }
         if {$pivot != $k} {
@@ -549,10 +546,10 @@ proc ::busladder::bus::impedance_of {values count} {
             }
         }
         for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
-            set factor [divide [lindex $left $i $k] [lindex $left $k $k]]
+            set factor [::busladder::levy::over [lindex $left $i $k] [lindex $left $k $k]]
             for {set j 0} {$j < $count} {incr j} {
-                lset left $i $j [subtract [lindex $left $i $j] [multiply $factor [lindex $left $k $j]]]
-                lset right $i $j [subtract [lindex $right $i $j] [multiply $factor [lindex $right $k $j]]]
+                lset left $i $j [subtract [lindex $left $i $j] [::busladder::levy::times $factor [lindex $left $k $j]]]
+                lset right $i $j [subtract [lindex $right $i $j] [::busladder::levy::times $factor [lindex $right $k $j]]]
             }
         }
     }
@@ -563,29 +560,12 @@ proc ::busladder::bus::impedance_of {values count} {
         for {set j 0} {$j < $count} {incr j} {
             set sum [lindex $right $i $j]
             for {set m [expr {$i + 1}]} {$m < $count} {incr m} {
-                set sum [subtract $sum [multiply [lindex $left $i $m] [lindex $solution $m $j]]]
+                set sum [subtract $sum [::busladder::levy::times [lindex $left $i $m] [lindex $solution $m $j]]]
             }
-            lset solution $i $j [divide $sum [lindex $left $i $i]]
+            lset solution $i $j [::busladder::levy::over $sum [lindex $left $i $i]]
         }
     }
     return [lmap row $solution {lmap value $row {list [expr {$port_impedance * [lindex $value 0]}] [expr {$port_impedance * [lindex $value 1]}]}}]
-}
-
-proc ::busladder::bus::magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
-proc ::busladder::bus::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc ::busladder::bus::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set scale [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]]
 }
 
 proc ::busladder::bus::subtract {a b} {

@@ -20,8 +20,11 @@ proc ::busladder::filament::fail {message} {
 # graded cell sizes over a half length
 # a remainder smaller than the first cell joins the last cell, or the two are split evenly where together they
 # would pass twice the first size, so every cell stays between s and 2 s.
-proc ::busladder::filament::split {half smallest} {
+proc ::busladder::filament::split {half smallest {growth ""}} {
     variable grading
+    if {$growth eq ""} {
+        set growth $grading
+    }
     foreach {name value} [list half $half "smallest cell" $smallest] {
         if {![string is double -strict $value] || !($value > 0.0) || $value == Inf} {
             fail "the $name must be a positive length, not '$value'"
@@ -33,7 +36,7 @@ proc ::busladder::filament::split {half smallest} {
     while {$sum + $size <= $half * (1.0 + 1e-12)} {
         lappend sizes $size
         set sum [expr {$sum + $size}]
-        set size [expr {min($size * $grading, 2.0 * $smallest)}]
+        set size [expr {min($size * $growth, 2.0 * $smallest)}]
     }
     set rest [expr {$half - $sum}]
     if {![llength $sizes]} {

@@ -22,7 +22,7 @@ Run the tests:
 
     tclsh tests/all.tcl
 
-The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The main job also runs the trunks and the timed paths of every driver that passed on every sample wire at 0.75, 1.5, 3 and 5 mm, splits each path into its driver, wire and receiver stages, and finds the late derate that a user of the kit's Liberty needs on such trunks. It writes the SPEF of each timed path to `models/<corner>/`. The summary holds the choice between hd and hdll, the misses, the timed paths' stages and derate, the inductance cost map and the run times, and every per-length table and `figures.csv` stay in `work/<run>/report/`. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm) and the hd and hdll buf_8, clkbuf_4 and inv_6, which `bin/busladder run --sample ci` also takes, the trunks of the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 and 5 mm, and the paths of the inv_6 pair on 5 mm of met5 3.2 µm.
+The main job writes the accepted ladder models and the passive loop models beside them to `models/<corner>/`, its work files to `work/<run>/` and a short report to `reports/<run>/summary.md`. A run is named after the date with the next free letter (20261220, 20261220b and so on) and never writes over an earlier run. It prints a progress line on stderr as each wire and corner finishes, and at the end where its models and report went. `bin/busladder --help` lists every command and option. The main job also runs the trunks and the timed paths of every driver that passed on every sample wire at 0.75, 1.5, 3 and 5 mm, splits each path into its driver, wire and receiver stages, and finds the late derate that a user of the kit's Liberty needs on such trunks. It writes the SPEF of each timed path to `models/<corner>/`. The summary holds the choice between hd and hdll, the misses, the timed paths' stages and derate, the inductance cost map and the run times, and every per-length table and `figures.csv` stay in `work/<run>/report/`. It also solves the sample buses, a bus being up to eight parallel signals and shields on one metal over the ideal plane or over a meshed silicon substrate of given resistivity and thickness, and the summary sets R11 and L11 over each substrate beside the ideal plane. The sign-off benches run a fixed sample of four of these wires (met4 2 µm, met5 3.2 µm, met5 10 µm and met3 0.3 µm) and the hd and hdll buf_8, clkbuf_4 and inv_6, which `bin/busladder run --sample ci` also takes, the trunks of the inv_6 pair on met4 2 µm and met5 3.2 µm at 1.5 and 5 mm, the paths of the inv_6 pair on 5 mm of met5 3.2 µm, the met5 3.2 µm pair over the ideal plane, and the Section IV pair of "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate" over its substrate against that paper's Table I.
 
 Model one wire of your own, here met5 7.5 µm wide and 4.2 mm long at the typical corner (widths and lengths take the unit `um` or `mm`):
 

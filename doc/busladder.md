@@ -16,6 +16,7 @@ busladder reduces the series impedance of a long sky130 wire on met3, met4 or me
 | loop extraction | `levy`, `loops` | reference R(f) and L(f), Table I | passive R, L and K loop subcircuit |
 | trunks | `trunk` | driver and receiver netlists, written ladder, metal table, the driver's f_top | far-end delay and slew on the ladder, filament and RC wires |
 | timed paths | `spef`, `path` | driver and receiver netlists, the kit's Liberty, written ladder, metal table | SPEF, OpenSTA arrivals against ngspice stage by stage, the receiver's parts, late derate, inductance cost |
+| bus reference | `bus` | bus cross-section, metal table, substrate, band | Z(f) of the signals per metre, its mesh checks |
 | study and benches | `study`, `bench`, `report` | all of the above | sign-off figures, models, report |
 
 The base packages are `tech`, `models` (the device model lines), `liberty` (the kit's Liberty, its tables and their lookup), `inductance` (closed forms), `matrix` (Cholesky factor and solution, Householder least squares), `ngspice` (runs and result files) and `knet` (the one writer of every R, L and K netlist).
@@ -389,6 +390,73 @@ A model that misses its 5 percent is not written, and a written file whose solve
 
 `decks/wire_example.sp` includes the whole wire `models/tt_025C_1v80/met5_w7p5_4p2mm.sp`, drives it with a 1.8 V step through 1 kΩ, loads its far end with 10 fF and measures the delay at half the swing. It is run from the project's root with `ngspice -b decks/wire_example.sp` after the command has written that wire. For another wire, the include line, the subcircuit name and the stop time are changed.
 
+## Buses
+
+A bus is 1 to 8 parallel conductors of one width on one metal, at one edge-to-edge spacing, placed symmetrically about the centre line. Its pattern names each conductor from left to right as a signal (`S`) or a shield (`G`), so a clock trunk between two VSS shields is `GSG`. A shield is tied to the return at both ends and carries induced current only. The signals are the ports of the bus's impedance matrix Z(f) per unit length, and the conductors take the metal data of Technology data at each corner.
+
+| return | model | given by |
+|---|---|---|
+| ideal plane | the ground plane of the single wire at the substrate surface, by image filaments | the default |
+| substrate | a slab of resistivity ρ_sub and thickness t_sub under the metal stack, cut into filaments that are shorted loops of unit length, with a ground plane under it by image filaments | both a resistivity and a thickness, since the kit gives neither |
+
+The bus reference follows Section II of the coupled-interconnect paper, as the single wire's does. A bus carries unequal currents, so it is not folded.
+
+### Mesh
+
+Each conductor is cut as the single-wire reference is, into cells graded toward its four faces that grow by 1.3 from the first size up to twice it. The first size is the single-wire reference's cell of the narrowest conductor, coarsened in steps of 3 percent until the meshes fit their caps.
+
+The substrate is cut into columns of 2 µm over a band that reaches 4 µm beyond the outer conductors, and into columns that grow by 1.6 outward from the band to the substrate width W_sub of 2 mm, centred on the bus. Its layers start at 1 µm under the surface and grow by 1.6 down to the ground plane. Each graded series is scaled down so that it fills its length exactly.
+
+Loop inductances are taken as in Filament reference, with the ground plane at the bottom of the substrate where there is one. A pair nearer than three times the largest side of either rectangle takes the exact geometric mean distance of two rectangles. A pair further apart takes its centre distance d with the second-moment term of the far-field expansion, ln GMD = ln d + (h1² + h2² − w1² − w2²)(dx² − dy²) / (24 d⁴). Far from the bus the substrate cells are flat, and bare thin-filament mutuals between such cells can make the matrix indefinite. The case `tests/cases/bus/flat_cells.txt`, 21 flat cells at the top of a slab, has a smallest pivot of −1.98 of its largest diagonal entry with bare far mutuals and +0.0106 with the second-moment term (tests/bus.test, bus-2.1 to bus-2.3). The Cholesky check runs before every netlist. A mesh of the same shapes as the last one, such as the same bus at another resistivity, reuses its matrix and its check.
+
+| mesh | filaments, at most |
+|---|---|
+| accepted | 800 (conductors, shields and substrate) |
+| refined by 1.5 | 1,600 |
+| twice the substrate width | 1,600 |
+
+The counts are taken in Tcl from the mesher before any run. Where a coarser conductor cell would leave fewer than two layers in each half of the thickness, the bus is refused with its counts. Eight met5 conductors 38 µm wide are refused that way, and 20 µm met5 conductors fit up to five (tests/bus.test, bus-5.2 and bus-5.4).
+
+### Solve
+
+The netlist holds a section of one metre. Each signal's filaments run from its port to `gnd`, and each shield and substrate filament from `gnd` to `gnd`. ngspice solves it by its S-parameter analysis (`sp`), which is its AC solve with a port of 1 kΩ on each signal, with KLU. That analysis factors the matrix once a frequency for all the ports, where an AC sweep with one driven signal would factor it once a signal. Z = z0 (I − S)⁻¹ (I + S) follows in Tcl, and R(f) = Re Z and L(f) = Im Z / ω entry by entry. On the 727 filaments of a mesh of the paper's pair at five frequencies, two AC sweeps took 8.9 s and one S-parameter sweep 5.5 s, of which about 4 s is the reading of the deck. KLU fails to factor with `.option noopac` ("KLUnumeric object is NULL"), so the operating point is solved first. The accepted mesh is solved at every frequency asked, and the checks at the held-out set only. Where a set holds both grid points and midpoints, or points off the grid, each kind gets sweeps of its own, so that no point outside the set is solved.
+
+### Acceptance
+
+A bus reference is accepted when two checks each move every entry of R(f) and L(f) by less than 1 percent at every held-out frequency. The first refines both meshes by 1.5, with the first cells divided by 1.5 and each growth taken to the power 1 / 1.5. The second, over a substrate only, doubles W_sub. A self entry's move is taken relative to the entry, and a mutual's relative to the geometric mean of its two self entries, all from the accepted mesh. The low-frequency inductance is also held to the hand value of the cross-section, each conductor one bar with its exact GMD and the ground plane by its image, which at 1 MHz carries uniform current and sees no substrate current.
+
+### Substrate bench
+
+The substrate bench solves the Section IV pair of the coupled-interconnect paper, two aluminium conductors of 4 × 1 µm and 1 × 1 µm at 2 µm spacing on 2 µm of oxide over 500 µm of silicon. The metal's resistivity, 2.825 µΩ·cm, follows from Table I's R1,0 and R2,0. The band runs from 1 MHz to 10 GHz, the band that the paper shows, and the pair is solved at 1 MHz and the held-out set. At 0.01 Ω·cm it is held to Table I's model, whose response is taken in closed form from eqs. 9 to 11 of the paper. R11 and R22 are held entry by entry. Table I's L1,0 and L2,0 lie below the low-frequency loop inductances of the stated cross-section, so inductance is held by its fall, each of L11, L22 and L12 over its value at 1 MHz against the same ratio of the model. At 6 Ω·cm the pair is solved at 1 MHz and 10 GHz, and L11 must not move by more than 1 percent, since the paper finds the substrate skin effect negligible there.
+
+| figure | limit | sign-off run at the commit that added the buses |
+|---|---|---|
+| R11 against Table I's model | 5 % | +3.46 % at 10 GHz |
+| R22 against Table I's model | 5 % | +2.50 % at 10 GHz |
+| L(f) / L(1 MHz) against the model's | 5 % | +2.70 %, L11 at 10 GHz |
+| L at 1 MHz against the hand values | 0.1 % | −0.002 %, L11 (13.6014 nH/cm against 13.6016, L22 15.4354 nH/cm) |
+| L11 at 10 GHz over L11 at 1 MHz, 6 Ω·cm | 1 % | −0.41 % |
+| refinement by 1.5 | 1 % | 0.125 %, L11 at 178 MHz |
+| twice the substrate width | 1 % | 0.192 %, L11 at 112 MHz |
+
+The accepted mesh holds 714 filaments, 272 in the conductors from cells of 0.0855 µm and 442 in the substrate, its refinement 1,536 and the mesh of twice the width 766. R11 at 10 GHz reads 167.8 Ω/cm. The bench log `substrate.txt` gives the checks and every Z entry at each frequency.
+
+### Bus bench
+
+The bus bench solves the met5 3.2 µm pair at 3.2 µm spacing over the ideal plane at every corner, up to the band of the inv_6 pair. It prints the reference's mesh change, the low-frequency inductance against the hand values, and R and L of each entry at 1 MHz, 1 GHz and f_top per millimetre. The accepted mesh holds 480 filaments and its refinement 1,088. At tt_025C_1v80 (f_top 43.39 GHz) refinement moves no entry by more than 0.409 percent, L11 reads 0.4985 nH/mm at 1 MHz and 0.4787 nH/mm at f_top, L12 0.1549 and 0.1560 nH/mm, and R11 rises from 8.904 to 13.72 Ω/mm. The bench log `bus.txt` gives the table of every entry.
+
+### Sample buses
+
+The main job solves the sample buses below at each corner's band, in workers of their own ahead of the trunks, and the report gives every bus's checks and, at tt_025C_1v80, R11 and L11 of the met5 pair and of the single met5 wire over each substrate beside the same bus over the ideal plane.
+
+| bus | return | corners |
+|---|---|---|
+| met5 3.2 µm pair at 3.2 µm | ideal plane | every corner |
+| met5 3.2 µm pair at 3.2 µm | 300 µm of 0.01, 0.1, 1 and 10 Ω·cm | tt_025C_1v80 |
+| met5 3.2 µm signal between two met5 3.2 µm shields at 3.2 µm (`GSG`) | ideal plane, and 300 µm of 10 Ω·cm | every corner |
+| met4 2 µm, four signals at 2 µm | ideal plane | every corner |
+| met5 3.2 µm, one signal | ideal plane, and 300 µm of 0.01, 0.1, 1 and 10 Ω·cm | tt_025C_1v80 |
+
 ## Samples
 
 | sample | wires | drivers compared | used by |
@@ -403,15 +471,17 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 | command | does |
 |---|---|
 | `bin/install-packages` | installs the packages that busladder uses, checks the tools and kits that come with the machine, and prints one line naming both |
-| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the trunks and the paths, one worker a driver, wire and corner for each, then the late derate, one worker a library and corner, and the report |
+| `bin/busladder run ?--jobs N? ?--name RUN? ?--sample main\|ci?` | the slab and loops benches, the drivers, ladder, wirefit and tech benches of every corner, one worker a corner, then the sample buses, one worker a bus and corner, the trunks and the paths, one worker a driver, wire and corner for each, then the late derate, one worker a library and corner, and the report |
 | `bin/busladder bench tech\|ladder\|wirefit\|drivers ?--corner NAME? ?--dir FOLDER? ?--sample ci\|main?` | one bench, which under signoff takes its corner and folder from signoff's environment |
 | `bin/busladder bench trunk\|path --driver CELL ?--corner NAME? ?--dir FOLDER?` | the trunk bench of one driver on the CI trunks, or its path bench on the CI path |
-| `bin/busladder bench slab\|loops ?--dir FOLDER?` | a bench that takes no corner |
+| `bin/busladder bench bus ?--corner NAME? ?--dir FOLDER?` | the bus bench, the met5 3.2 µm pair over the ideal plane |
+| `bin/busladder bench slab\|loops\|substrate ?--dir FOLDER?` | a bench that takes no corner |
 | `bin/busladder wire --metal NAME --width W --length L ?--corner NAME? ?--driver CELL? ?--name RUN?` | one wire of the user's, its ladder, loop model and whole wire at every corner or at one |
 | `bin/busladder corner NAME --dir FOLDER ?--sample main\|ci?` | one worker of `run` |
 | `bin/busladder trunk-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one trunk worker of `run`, a driver on one wire at every length, reading the corner's results from FILE |
 | `bin/busladder trunk-corner NAME --study FILE --driver CELL --dir FOLDER` | one worker of `run`, the receivers' input capacitance and the speed benchmark of a corner |
 | `bin/busladder path-task NAME --study FILE --driver CELL --metal NAME --width W --dir FOLDER` | one path worker of `run`, a driver on one wire at every length |
+| `bin/busladder bus-task NAME --study FILE --bus BUS --dir FOLDER` | one bus worker of `run`, a sample bus of the corner solved at the corner's band, with the bus named as `met5_w3p2_s3p2_GSG_plane` or `met5_w3p2_s3p2_SS_sub300um_0p01ohmcm` |
 | `bin/busladder derate-task NAME --library hd\|hdll --dir FOLDER` | one worker of `run`, the late derate of one library's timed paths at a corner, with each path timed again by it, reading the path tasks under FOLDER |
 | `bin/busladder report --name RUN` | writes the report of a finished run from its work folder, where `reports/RUN` is missing, and says so in the report's first line |
 | `bin/busladder pending-check` | fails when `signoff/pending` holds a gating spec row open |
@@ -423,9 +493,9 @@ The minimum widths are 0.3 µm for met3 and met4 and 1.6 µm for met5, so the ma
 
 A run writes its work files to `work/<run>/`, its report to `reports/<run>/` and its models to `models/<corner>/`. A run never writes over the work folder or the report of an earlier run. Without `--name` it is named after the date, with the next free letter from b to z where the date is taken (20261220, 20261220b, 20261220c and so on). A name is taken when either of its folders exists. A run claims its name by creating a marker file in its work folder, which only one of two runs started together can do, so the other takes the next letter. A `--name` that is taken, or that holds anything but letters, digits, `_`, `.` and `-`, is refused with a message that names it, before anything is written.
 
-While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The trunks and paths start when every corner has finished, the heaviest trunks first (the fastest driver and the widest wire) and the paths last. A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. So is a path whose run fails, while a path past its limits is kept as outside them. Each timed path writes its SPEF beside the ladders of its corner. When every path has finished, each library's late derate is taken at each corner and its paths are timed again with it. At the end `run` prints where the models, the report and the work files went.
+While it runs, `run` prints one line on stderr as each stage of each wire and corner finishes: the stage, the wire, the corner, the result, the seconds it took and the count done of the total. The corners run in workers side by side, so their lines come in the order in which the stages finish. A worker that fails stops the others, and its output is printed. The sample buses, the trunks and the paths start when every corner has finished. The buses go first, the heaviest ahead (the most conductors, over a substrate), then the trunks, the heaviest first (the fastest driver and the widest wire), and the paths last. A bus whose solve fails is kept as failed with its message. A trunk whose run fails its settling check or a measure, or whose wire has no written ladder, is kept as failed with its message, and the report lists it. So is a path whose run fails, while a path past its limits is kept as outside them. Each timed path writes its SPEF beside the ladders of its corner. When every path has finished, each library's late derate is taken at each corner and its paths are timed again with it. At the end `run` prints where the models, the report and the work files went.
 
-The report of a run is two parts. `reports/<run>/summary.md`, which is committed, holds the choice between the twins (one row for each driver pair, wire and corner, at the length where the twins differ most), the drivers, wires and paths that missed with the stage and parts of each driver's worst path, the timed paths' stages, late derate and delay calculators, the inductance cost map and the run times, and must lie within 60,000 bytes. The writer fails on a larger summary and leaves it in the work folder. `work/<run>/report/details.md` holds every table, those of each length and of each path among them, and `work/<run>/report/figures.csv` every figure, and neither is committed. `bin/busladder report` writes all three.
+The report of a run is two parts. `reports/<run>/summary.md`, which is committed, holds the choice between the twins (one row for each driver pair, wire and corner, at the length where the twins differ most), the drivers, wires and paths that missed with the stage and parts of each driver's worst path, the timed paths' stages, late derate and delay calculators, the inductance cost map, the sample buses with the substrate against the ideal plane, and the run times, and must lie within 60,000 bytes. The writer fails on a larger summary and leaves it in the work folder. `work/<run>/report/details.md` holds every table, those of each length and of each path among them, and `work/<run>/report/figures.csv` every figure, and neither is committed. `bin/busladder report` writes all three.
 
 | stage | once for | result |
 |---|---|---|
@@ -440,6 +510,7 @@ The report of a run is two parts. `reports/<run>/summary.md`, which is committed
 | `path` | each driver, wire and corner | timed, or failed where a length failed, with each length kept as timed, missed, outside its limits or failed |
 | `speed` | each corner | timed |
 | `derate` | each library and corner | the factor, or none where the library has no timed path |
+| `bus` | each sample bus and corner | solved, or failed with its message |
 
 ## Sign-off benches
 
@@ -495,6 +566,17 @@ Each bench prints `name = value` lines. The figures named by spec rows are the w
 | path | `receiver_split_residual_ps` | largest distance over both outputs and edges between the receiver stage's error and the sum of its parts |
 | path | `late_derate`, `derate_short_outputs` | the path's own late cell-delay derate, and the outputs and edges still short when OpenSTA times the path again with it |
 | path | `CALCULATOR_arrival_error_pct`, `calculators_warned` | the arrival error under each delay calculator that ran without a warning, and the count that warned |
+| substrate | `r11_err_pct`, `r22_err_pct` | worst held-out error of R11 and R22 of the paper's Section IV pair over 500 µm of 0.01 Ω·cm against Table I's model, 1 MHz to 10 GHz |
+| substrate | `l_fall_err_pct` | worst held-out error of L11, L22 and L12 over their values at 1 MHz against the same ratios of the model |
+| substrate | `l_hand_err_pct` | worst error of the inductance entries at 1 MHz against the hand values of the cross-section, a mutual relative to the geometric mean of its self values |
+| substrate | `l11_fall_6ohm_pct` | move of L11 from 1 MHz to 10 GHz over 500 µm of 6 Ω·cm |
+| substrate | `mesh_change_pct`, `width_change_pct` | largest move of any entry at a held-out frequency on refining both meshes by 1.5 and on doubling the substrate width |
+| substrate | `filaments`, `substrate_filaments`, `refined_filaments`, `widened_filaments`, `min_pivot_ratio` | the meshes' sizes and the smallest Cholesky pivot over the largest diagonal entry |
+| substrate | `r11_top_ohm_per_cm`, `r22_top_ohm_per_cm`, `l11_low_nh_per_cm`, `l22_low_nh_per_cm`, `seconds` | R at 10 GHz and L at 1 MHz in the paper's units, and the bench's time |
+| bus | `mesh_change_pct` | largest move of any entry of the met5 3.2 µm pair over the ideal plane at a held-out frequency on refining its mesh by 1.5 |
+| bus | `l_hand_err_pct` | worst error of its inductance at 1 MHz against the hand values |
+| bus | `rIJ_AT_ohm_per_mm`, `lIJ_AT_nh_per_mm` | each entry at 1 MHz, 1 GHz and f_top, with the frequency as `low`, `1ghz` or `top` |
+| bus | `f_top_ghz`, `filaments`, `refined_filaments`, `min_pivot_ratio`, `seconds` | the band, the meshes' sizes, the smallest pivot and the bench's time |
 
 The tech, ladder and wirefit benches run the `ci` sample, each wire at its Magic height. Under signoff each bench runs in a folder of its own and writes its models to `models/<corner>/` there. The tech bench therefore tunes and writes the ladder and the loop model of each sample wire itself, by the rules of the ladder and wirefit benches, and solves every file it wrote at DC. In the main job it comes after them and solves the files that they wrote. It also writes the whole wire of each written ladder at 1 mm and 3.7 mm with the writer of the `wire` command, beside the ladder, and reads it back. Its log `tech.txt` gives the thickness, height, sheet resistance and conductivity of each metal at the corner, the DC resistance of each written file at each length, and the read-back of each whole wire. The wirefit and tech benches build each reference on its accepted mesh without the refinement, which the ladder bench alone runs. A chosen ladder or loop model is accepted on the run that tuned it, at one metre, and the figures of an accepted model come from its written file. The ladder bench log also holds the trunk sections of each wire and the error histograms of each metal, the same tables that the report gives for all corners together. Besides the locked rows, the project's configuration holds `unlisted_misses` to 0 by the row `ladder_sample_listed`, so a sample wire is either written and measured by the accuracy rows or listed by name with its error. The row `wirefit_sample_listed` does the same for the loop models. The rows `wire_section_length`, `wire_capacitance` and `wire_dc_resistance` hold the whole wires' read-back to 0.1 percent. The rows `table1_recovery` (at most 1 percent), `table1_passive` (at least 10⁻⁹) and `table1_netlist_definite` (0 lines) judge the loops bench, and `wirefit_resistance`, `wirefit_inductance` (at most 5 percent) and `wirefit_passive` (at least 10⁻⁹) the wirefit bench.
 
@@ -503,6 +585,8 @@ The drivers bench runs the twin check of all twelve drivers and compares the hd 
 The benches `trunk_hd_inv_6` and `trunk_hdll_inv_6` run the trunk bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladders of met4 2 µm and met5 3.2 µm at that band as the ladder bench does, without the refinement, and drives each at 1.5 mm and 5 mm. The rows `trunk_hd_inv_6_delay`, `trunk_hd_inv_6_slew`, `trunk_hdll_inv_6_delay` and `trunk_hdll_inv_6_slew` hold the worst ratios to 1. A CI wire whose ladder misses, or a CI trunk over 40 sections, stops the bench, since its rows would otherwise judge less than the sample. The bench log `trunk.txt` gives the receiver, the table of every trunk and the transient meshes.
 
 The benches `path_hd_inv_6` and `path_hdll_inv_6` run the path bench of one driver each at every corner. Each measures the edges of the inv_6 pair for the band, builds and writes the ladder of met5 3.2 µm at that band as the trunk bench does, and times the path on 5 mm of it. The rows `path_hd_inv_6_arrival` and `path_hdll_inv_6_arrival` hold the arrival error to 10 percent, and `path_hd_inv_6_spef_taps` and `path_hdll_inv_6_spef_taps` the SPEF tap error to 1 percent. The stretch rows `path_hd_inv_6_inductance_cost` and `path_hdll_inv_6_inductance_cost` hold the inductance cost to the 10 percent of the cost map and gate nothing. The bench also splits every output's receiver stage, takes its path's own late derate and times the path again with it, and times it under every delay calculator. The project's rows `path_hd_inv_6_receiver_split` and `path_hdll_inv_6_receiver_split` hold the receiver's parts to their stage error within 1 ps, and `path_hd_inv_6_derate_covers` and `path_hdll_inv_6_derate_covers` hold to 0 the outputs that the derate leaves short. A CI path past its limits stops the bench, since it would have no figure to give. The bench log `path.txt` gives the load against the limits, the arrivals of both outputs and edges, the tap resistances, the stages and the receiver's parts of each output, the derate and the calculators.
+
+The substrate bench takes no corner, and the bus bench runs at every corner. The project's rows `substrate_r11` and `substrate_r22` (at most 5 percent), `substrate_inductance_fall` (at most 5 percent), `substrate_low_frequency_inductance` (at most 0.1 percent), `substrate_6ohm_fall` (at most 1 percent), `substrate_mesh` and `substrate_width` (at most 1 percent) judge the substrate bench, and `bus_reference_mesh` (at most 1 percent) and `bus_low_frequency_inductance` (at most 0.1 percent) the bus bench. The bus bench measures the edges of the inv_6 pair for its band, as the trunk benches do.
 
 ## Faults
 
@@ -517,6 +601,7 @@ The benches `path_hd_inv_6` and `path_hdll_inv_6` run the path bench of one driv
 | SPEF near and far ends swapped | the SPEF writer exchanges the driver and far-end nodes of the net | path bench of hd inv_6, `path_hd_inv_6_spef_taps` |
 | receiver table of the other edge | the receiver's split looks up cell_fall for a rising output and cell_rise for a falling one | path bench of hd inv_6, `path_hd_inv_6_receiver_split` |
 | derate on net delay | the OpenSTA script applies the late derate to net delays instead of cell delays | path bench of hd inv_6, `path_hd_inv_6_derate_covers` |
+| substrate loops open | the bus netlist leaves each substrate filament open at its near end instead of tying it to the return | substrate bench, `substrate_r11` |
 
 The negated coupling is the one between the two conductors of Table I. It leaves the written inductance matrix indefinite, which ngspice reports twice in its log. The refit reads M_12 turned round, an error of −200 percent, and the recovered matrix has a negative pivot, so the rows `table1_recovery`, `table1_passive` and `table1_netlist_definite` all fail (loops bench on a patched copy).
 
@@ -553,6 +638,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 | LEF thickness check | a cross-check beside RPERSQ | reported, not held to a limit | Magic and the LEF differ by 5.6 percent in thickness on met3 and met4 and by 5.0 percent on met5, while R_s agrees within 1.8 percent (tech bench). |
 | corner ratio of R_s | rs_corner over rs_nom per corner | 1 at every corner | The corner headers include the nominal resistor parameters at tt, ss and ff alike, so the corners differ by temperature alone. |
 | trunk sessions | one ngspice session for each driver and corner, looping over the lengths | one session for each driver, wire and corner, looping over the lengths | The main job gives each driver and wire a worker of its own, so that the wires of one driver run side by side. A session loads the device files of its cells in well under a second (Device models), so the split costs almost nothing. |
+| bus solve | ngspice AC with KLU | ngspice's S-parameter analysis with KLU, a port of 1 kΩ on each signal, Z from S in Tcl | The analysis factors each frequency once for all the ports. On 727 filaments of the paper's pair at five frequencies, one S-parameter sweep took 5.5 s against 8.9 s for the two AC sweeps of its two signals, about 4 s of each the reading of the deck (Buses). |
 | path sections | the same sections as the wire model | the trunks' count rounded up to a multiple of four | The quarter receiver must sit on a node of the SPEF and of the ngspice wire alike, and the rounding makes each section shorter, never longer, than the trunks' rule asks. |
 
 ## Known limits
@@ -664,6 +750,14 @@ The runs named 20261221-CELL, such as 20261221-hd_inv_6 made by `bin/busladder w
 The edges of the band run in one ngspice session. In run 20261221-default the session took 30.7 s for the eleven edges at tt_025C_1v80, 44.1 s for nine at ss_n40C_1v44 and 24.6 s for eleven at ff_100C_1v95, while the main job held six other cores (a benchmark, not a timed test). A script outside the repository that ran the same eleven edges at tt_025C_1v80 in one session each took 34.7 s beside the main job, so the single session saves little. The transient of each edge takes nearly all of the time, and a session loads the device files again for each circuit that it sources.
 
 A model file is never replaced by one made for another f_top, and the bands of this run differ from those of the earlier runs. Models written before must therefore be moved out of `models/` before the main job writes its own, and a run that meets one stops with a message that names the file.
+
+### Buses
+
+The bus reference is built, and the bus models, Magic's capacitance of a bus and the bus trunks are not, so `todo:coupled_buses` and `todo:magic_crosscheck` stay in `signoff/pending`. A bus has no capacitance in busladder yet.
+
+The Cholesky check and the inductance matrix run in Tcl, whose cost grows with the cube and the square of the count. At the 1,536 filaments of the paper's refined mesh the Cholesky factorisation takes about 77 s and the matrix 21 s on one core, against about 2.5 min of ngspice, and the substrate bench spends about half of its time in Tcl. The same bus at a second resistivity reuses the matrix of the first.
+
+The substrate's band columns are 2 µm wide, twice the first layer, over conductors as narrow as 1 µm. Refinement by 1.5 narrows them to 1.33 µm and moves the paper's pair by at most 0.125 percent, and a band of 1 µm columns (773 filaments against 714) moved it by at most 0.012 percent at the held-out frequencies (a script outside the repository on the bus package, at the commit that added the buses).
 
 ### Older runs
 
