@@ -476,7 +476,7 @@ namespace eval ::bus_test {
 # S-parameters and sweeps
 
 namespace eval ::bus_test {
-    variable values {} impedance {} sweeps {}
+    variable values {} impedance {} sweeps {} point {} mesh {}
 
     # one port of 1 kohm: Z = 3 + 4j kohm gives S = (Z - z0) / (Z + z0) = (2 + 4j) / (4 + 4j) = 0.75 + 0.25j
     test bus-8.1 {one port's impedance from S by hand} -body {
@@ -510,6 +510,46 @@ namespace eval ::bus_test {
     test bus-8.6 {a run of grid points is one sweep} -body {
         ::busladder::bus::sweeps {1e6 1.2589254117941673e6 1.5848931924611136e6}
     } -result {{ac dec 10 1.000000000000000e+06 1.584893192461114e+06}}
+}
+
+# ngspice on small meshes
+
+namespace eval ::bus_test {
+    variable folder {} solved {} deck {} log {} rows {} driven {}
+
+    proc small_bus {pattern} {
+        return [::busladder::bus::section [::busladder::bus::layout [::busladder::bus::pattern $pattern] 3.2e-6 3.2e-6 \
+            1.26e-6 5.3711e-6 3.4e7] [::busladder::bus::return_path "" ""]]
+    }
+
+    # a lone signal takes the AC sweep, whose R at 1 MHz is the DC value 1 / (sigma w t) and whose L is the
+    # hand value of the bar over its image
+    test bus-9.1 {a lone signal's Z at 1 MHz gives its DC resistance and its hand inductance} -body {
+        set section [small_bus S]
+        set folder [makeDirectory bus-9.1]
+        set solved [::busladder::bus::solve $folder bus $section [::busladder::bus::mesh $section 0.4e-6] {1e6 1e9}]
+        set point [lindex [dict get $solved points] 0]
+        list [relative [lindex $point 1 0 0] [expr {1.0 / (3.4e7 * 3.2e-6 * 1.26e-6)}] 1e-4] \
+            [relative [lindex $point 2 0 0] [lindex [::busladder::bus::hand_inductance $section] 0 0] 1e-3]
+    } -result {ok ok}
+
+    # the pair's Z from its S-parameters against a second simulation, an AC sweep with signal 1 driven by 1 A
+    # and signal 2 open, whose port voltages are Z11 and Z21
+    test bus-9.2 {the pair's Z from S-parameters agrees with an AC sweep of one driven signal} -body {
+        set section [small_bus SS]
+        set folder [makeDirectory bus-9.2]
+        set mesh [::busladder::bus::mesh $section 0.4e-6]
+        set solved [::busladder::bus::solve $folder pair $section $mesh {1e9}]
+        set deck [list "pair driven at signal 1" [string trimright [dict get [::busladder::bus::subckt pair $section $mesh] text]] \
+            "I1 0 p1 dc 0 ac 1" "X1 p1 p2 0 pair" ".options klu" ".control" "set numdgt=15" "set wr_singlescale" \
+            "ac lin 1 1e9 1e9" "wrdata driven.txt v(p1) v(p2)" ".endc" ".end"]
+        ::busladder::ngspice::run $folder driven [join $deck \n]\n
+        set driven [lindex [::busladder::ngspice::table [file join $folder driven.txt] 5] 0]
+        set omega [expr {2.0 * acos(-1.0) * 1e9}]
+        set point [lindex [dict get $solved points] 0]
+        list [relative [lindex $point 1 0 0] [lindex $driven 1] 1e-6] [relative [lindex $point 2 0 0] [expr {[lindex $driven 2] / $omega}] 1e-6] \
+            [relative [lindex $point 1 1 0] [lindex $driven 3] 1e-6] [relative [lindex $point 2 1 0] [expr {[lindex $driven 4] / $omega}] 1e-6]
+    } -result {ok ok ok ok}
 }
 
 namespace delete ::bus_test

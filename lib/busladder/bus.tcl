@@ -454,22 +454,31 @@ proc ::busladder::bus::solve {folder name section filaments frequencies} {
     set signals [signals $section]
     set count [llength $signals]
     set lines [list "$name impedance matrix per unit length" [string trimright [dict get $built text]]]
-    for {set k 1} {$k <= $count} {incr k} {
-        lappend lines "V$k p$k 0 dc 0 ac 1 portnum $k z0 $port_impedance"
-    }
+
+    # ngspice's S-parameter analysis needs two ports at least, so a lone signal is driven by 1 A in an AC
+    # sweep and Z is its voltage
     set nodes {}
-    for {set k 1} {$k <= $count} {incr k} {
-        lappend nodes p$k
+    set vectors {}
+    if {$count == 1} {
+        lappend lines "I1 0 p1 dc 0 ac 1"
+        lappend nodes p1
+        lappend vectors v(p1)
+        set analysis ac
+    } else {
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend lines "V$k p$k 0 dc 0 ac 1 portnum $k z0 $port_impedance"
+            lappend nodes p$k
+        }
+        for {set i 1} {$i <= $count} {incr i} {
+            for {set j 1} {$j <= $count} {incr j} {
+                lappend vectors S_${i}_$j
+            }
+        }
+        set analysis sp
     }
     lappend lines "X1 [join $nodes] 0 $name" ".options klu" ".control" "set numdgt=15" "set appendwrite" "set wr_singlescale"
-    set vectors {}
-    for {set i 1} {$i <= $count} {incr i} {
-        for {set j 1} {$j <= $count} {incr j} {
-            lappend vectors S_${i}_$j
-        }
-    }
     foreach sweep [sweeps $frequencies] {
-        lappend lines [regsub {^ac } $sweep {sp }] "wrdata $name.txt [join $vectors]"
+        lappend lines [regsub {^ac } $sweep "$analysis "] "wrdata $name.txt [join $vectors]"
     }
     lappend lines ".endc" ".end"
     file delete [file join $folder $name.txt]
@@ -478,7 +487,7 @@ proc ::busladder::bus::solve {folder name section filaments frequencies} {
 
     set path [file join $folder $name.txt]
     if {![file readable $path]} {
-        fail "$name: ngspice wrote no S-parameters"
+        fail "$name: ngspice wrote no result file"
     }
     foreach row [::busladder::ngspice::table $path [expr {1 + 2 * $count * $count}]] {
         set ran([format %.9e [lindex $row 0]]) $row
@@ -490,7 +499,11 @@ proc ::busladder::bus::solve {folder name section filaments frequencies} {
             fail "$name: ngspice gave no result at $frequency Hz"
         }
         set omega [expr {2.0 * acos(-1.0) * $frequency}]
-        set impedance [impedance_of [lrange $ran($key) 1 end] $count]
+        if {$count == 1} {
+            set impedance [list [list [lrange $ran($key) 1 2]]]
+        } else {
+            set impedance [impedance_of [lrange $ran($key) 1 end] $count]
+        }
         set resistance {}
         set inductance {}
         foreach row $impedance {
