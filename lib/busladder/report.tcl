@@ -733,7 +733,7 @@ proc ::busladder::report::bus_checks {reference} {
 
 proc ::busladder::report::substrate_log {outcome path} {
     set low [dict get $outcome low]
-    set lines [list "The Section IV pair of \"Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate\" over 500 um of 0.01 ohm cm, solved by ngspice AC on its filament mesh." ""]
+    set lines [list "The Section IV pair of \"Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon Substrate\" over 500 um of 0.01 ohm cm, solved by ngspice's S-parameter analysis on its filament mesh." ""]
     lappend lines [bus_checks $low] ""
     foreach {label key} {R11 r11 R22 r22} {
         lassign [dict get $outcome $key] value frequency
@@ -750,7 +750,7 @@ proc ::busladder::report::substrate_log {outcome path} {
 
 proc ::busladder::report::bus_log {outcome path} {
     set reference [dict get $outcome reference]
-    set lines [list [format "The sample pair over the ideal plane, solved by ngspice AC on its filament mesh up to %.4g GHz." \
+    set lines [list [format "The sample pair over the ideal plane, solved by ngspice's S-parameter analysis on its filament mesh up to %.4g GHz." \
         [expr {[dict get $outcome top top] / 1e9}]] ""]
     lappend lines [bus_checks $reference]
     lassign [dict get $reference hand] value where
@@ -976,7 +976,7 @@ proc ::busladder::report::bus_summary_lines {corners run} {
         lappend lines "Run $run solved no buses, since its run.dict plans no bus task."
         return $lines
     }
-    lappend lines "Each sample bus is solved at its corner's band by ngspice AC on its filament mesh, over the ideal plane at the substrate surface or over a substrate of the given thickness and resistivity. The filament counts are those of the accepted mesh, of its refinement by 1.5 and of the mesh at twice the substrate width. A change is the largest move of any R or L entry at a held-out frequency under that check, a mutual relative to the geometric mean of its self entries, and a bus is accepted when every change is under 1 percent. The hand column is the worst error of the inductance at 1 MHz against the bar GMDs and the image, signed, with its entry. The Z tables of every bus are in `work/$run/report/details.md`." "" \
+    lappend lines "Each sample bus is solved at its corner's band on its filament mesh by ngspice's S-parameter analysis, or by an AC sweep where it has one signal, over the ideal plane at the substrate surface or over a substrate of the given thickness and resistivity. The filament counts are those of the accepted mesh, of its refinement by 1.5 and of the mesh at twice the substrate width. A change is the largest move of any R or L entry at a held-out frequency under that check, a mutual relative to the geometric mean of its self entries, and a bus is accepted when every change is under 1 percent. The hand column is the worst error of the inductance at 1 MHz against the bar GMDs and the image, signed, with its entry. The Z tables of every bus are in `work/$run/report/details.md`." "" \
         {*}[bus_header] {*}[bus_rows $corners] ""
     lappend lines {*}[table_or [bus_trouble_rows $corners] {"| corner | bus | failed or not accepted |" "|---|---|---|"} \
         "Every sample bus was solved and accepted at every corner."] ""

@@ -419,7 +419,7 @@ The counts are taken in Tcl from the mesher before any run. Where a coarser cond
 
 ### Solve
 
-The netlist holds a section of one metre. Each signal's filaments run from its port to `gnd`, and each shield and substrate filament from `gnd` to `gnd`. ngspice solves it by its S-parameter analysis (`sp`), which is its AC solve with a port of 1 kΩ on each signal, with KLU. That analysis factors the matrix once a frequency for all the ports, where an AC sweep with one driven signal would factor it once a signal. Z = z0 (I − S)⁻¹ (I + S) follows in Tcl, and R(f) = Re Z and L(f) = Im Z / ω entry by entry. On the 727 filaments of a mesh of the paper's pair at five frequencies, two AC sweeps took 8.9 s and one S-parameter sweep 5.5 s, of which about 4 s is the reading of the deck. KLU fails to factor with `.option noopac` ("KLUnumeric object is NULL"), so the operating point is solved first. The accepted mesh is solved at every frequency asked, and the checks at the held-out set only. Where a set holds both grid points and midpoints, or points off the grid, each kind gets sweeps of its own, so that no point outside the set is solved.
+The netlist holds a section of one metre. Each signal's filaments run from its port to `gnd`, and each shield and substrate filament from `gnd` to `gnd`. ngspice solves it by its S-parameter analysis (`sp`), which is its AC solve with a port of 1 kΩ on each signal, with KLU. That analysis factors the matrix once a frequency for all the ports, where an AC sweep with one driven signal would factor it once a signal. Z = z0 (I − S)⁻¹ (I + S) follows in Tcl, and R(f) = Re Z and L(f) = Im Z / ω entry by entry. The analysis needs two ports at least, so a bus of one signal is driven by 1 A in an AC sweep instead, and its Z is the port's voltage. A test holds the pair's Z from S to an AC sweep with one signal driven within 10⁻⁶, and a lone signal's R and L at 1 MHz to its DC resistance and its hand inductance (tests/bus.test, bus-9.1 and bus-9.2). On the 727 filaments of a mesh of the paper's pair at five frequencies, two AC sweeps took 8.9 s and one S-parameter sweep 5.5 s, of which about 4 s is the reading of the deck. KLU fails to factor with `.option noopac` ("KLUnumeric object is NULL"), so the operating point is solved first. The accepted mesh is solved at every frequency asked, and the checks at the held-out set only. Where a set holds both grid points and midpoints, or points off the grid, each kind gets sweeps of its own, so that no point outside the set is solved.
 
 ### Acceptance
 
@@ -429,7 +429,7 @@ A bus reference is accepted when two checks each move every entry of R(f) and L(
 
 The substrate bench solves the Section IV pair of the coupled-interconnect paper, two aluminium conductors of 4 × 1 µm and 1 × 1 µm at 2 µm spacing on 2 µm of oxide over 500 µm of silicon. The metal's resistivity, 2.825 µΩ·cm, follows from Table I's R1,0 and R2,0. The band runs from 1 MHz to 10 GHz, the band that the paper shows, and the pair is solved at 1 MHz and the held-out set. At 0.01 Ω·cm it is held to Table I's model, whose response is taken in closed form from eqs. 9 to 11 of the paper. R11 and R22 are held entry by entry. Table I's L1,0 and L2,0 lie below the low-frequency loop inductances of the stated cross-section, so inductance is held by its fall, each of L11, L22 and L12 over its value at 1 MHz against the same ratio of the model. At 6 Ω·cm the pair is solved at 1 MHz and 10 GHz, and L11 must not move by more than 1 percent, since the paper finds the substrate skin effect negligible there.
 
-| figure | limit | sign-off run at the commit that added the buses |
+| figure | limit | sign-off run at the commit that moved the substrate rows to the typical corner |
 |---|---|---|
 | R11 against Table I's model | 5 % | +3.46 % at 10 GHz |
 | R22 against Table I's model | 5 % | +2.50 % at 10 GHz |
@@ -443,7 +443,7 @@ The accepted mesh holds 714 filaments, 272 in the conductors from cells of 0.085
 
 ### Bus bench
 
-The bus bench solves the met5 3.2 µm pair at 3.2 µm spacing over the ideal plane at every corner, up to the band of the inv_6 pair. It prints the reference's mesh change, the low-frequency inductance against the hand values, and R and L of each entry at 1 MHz, 1 GHz and f_top per millimetre. The accepted mesh holds 480 filaments and its refinement 1,088. At tt_025C_1v80 (f_top 43.39 GHz) refinement moves no entry by more than 0.409 percent, L11 reads 0.4985 nH/mm at 1 MHz and 0.4787 nH/mm at f_top, L12 0.1549 and 0.1560 nH/mm, and R11 rises from 8.904 to 13.72 Ω/mm. The bench log `bus.txt` gives the table of every entry.
+The bus bench solves the met5 3.2 µm pair at 3.2 µm spacing over the ideal plane at every corner, up to the band of the inv_6 pair. It prints the reference's mesh change, the low-frequency inductance against the hand values, and R and L of each entry at 1 MHz, 1 GHz and f_top per millimetre. The accepted mesh holds 480 filaments and its refinement 1,088. In the sign-off run at the commit that moved the substrate rows to the typical corner, refinement moved no entry by more than 0.396, 0.288 and 0.344 percent at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (f_top 42.21, 24.44 and 47.08 GHz), each time in R11 or R22 at f_top, and the inductance at 1 MHz lay 0.0066 percent below the hand values. At tt_025C_1v80 L11 reads 0.4985 nH/mm at 1 MHz and 0.4791 nH/mm at f_top, L12 0.1549 and 0.1560 nH/mm, and R11 rises from 8.904 to 13.58 Ω/mm. The bench took 146 to 154 s a corner, the edges of its band included. The bench log `bus.txt` gives the table of every entry.
 
 ### Sample buses
 
@@ -611,17 +611,23 @@ With the ends of the SPEF exchanged, the driver pin sits at the far end of the n
 
 With the receiver's table of the other edge, the slew and cell parts stand for an arc that OpenSTA did not time, and the parts lie 118.5, 914.8 and 40.4 ps from the receiver stage's error at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, against the clean path's 0.03 to 0.09 ps. With the derate on net delays, OpenSTA's arrival moves by the wire's few picoseconds only, and the path's own factor leaves 4, 4 and 2 of its outputs short at those corners (the faults check of signoff at the commit that added the stages, path bench of hd inv_6, two cores beside the main job of run 20261221b).
 
+With the substrate loops open, the substrate carries no eddy current, so the pair's R11 at 10 GHz reads 76.3 Ω/cm against 167.8 Ω/cm, and the rows `substrate_r11` (52.9 percent), `substrate_r22` (21.9 percent) and `substrate_inductance_fall` (96.8 percent) fail, while the low-frequency inductance, the 6 Ω·cm fall and the mesh change still pass (the faults check of signoff at the commit that moved the substrate rows to the typical corner).
+
 With the resistance left unscaled, every written file is right at one metre, where the tuning runs place the candidates, and 1000 times too resistive at 1 mm. The tech bench reads its DC resistance against R_s ℓ / w, and the ladder, slab and wirefit benches read it in their held-out R errors as well.
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that gave the manual its timed paths from run 20261221b, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset` on an otherwise idle machine, took 1569 s. signoff printed the times of its own steps, and the first row is the remainder.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that moved the substrate rows to the typical corner, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 3023 s while the main job of run 20261221c held the six other cores. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 807 tests, the pending list and its check | 191 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners | 707 |
-| signoff, the nine faults, each re-running the bench behind its row | 671 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 873 tests, the pending list and its check | 187 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners, the substrate bench once and the bus bench at three corners | 1472 |
+| signoff, the ten faults, each re-running the bench behind its row | 1364 |
+
+The substrate bench took 547 s on its core, about a quarter of it the Tcl matrices and Cholesky checks of its meshes and most of the rest ngspice, and the substrate loops fault re-ran it whole in 456 s. The bus bench took 146 to 154 s a corner. These two benches and the fault add about 1,450 core-seconds. Every bench runs at every corner unless each of its rows names its corners, so the substrate rows name the typical corner with their reason. The same tree's first run, at the commit that added the buses and whose substrate rows named no corner, ran the substrate bench at all three corners, and its spec rows took 1961 s. It was stopped during the faults. The run of 3023 s shared the machine with the main job, whose workers slowed it, and a tree of the paths ran 1745 s beside a main job against 1569 s on an idle machine. The margin to 60 minutes is about ten minutes, and the parts still to come in the next release must be sized from this run.
+
+The run before the buses, at the commit that gave the manual its timed paths from run 20261221b, took 1569 s on an otherwise idle machine: 191 s for the set-up and 807 tests, 707 s for the spec rows and 671 s for the nine faults.
 
 In that run each path bench's receiver split took 3.1 to 15.7 s, the longest at ss_n40C_1v44, its ngspice session of both wires 5.4 to 20.5 s and each OpenSTA run 0.4 to 0.6 s, with nine OpenSTA runs a corner for the calculators and the derate (the bench log `path.txt` of each corner). The three faults of the path benches re-run the path bench of hd inv_6 at every corner. The same tree's first run, at the commit that added the stages, took 1745 s while the main job of run 20261221b held six other cores, 674 s of it the spec rows and 893 s the faults, and the tree of the paths before the stages took 1481 s on an idle machine, so runs of one tree on this machine vary by a few minutes.
 
@@ -755,7 +761,7 @@ A model file is never replaced by one made for another f_top, and the bands of t
 
 The bus reference is built, and the bus models, Magic's capacitance of a bus and the bus trunks are not, so `todo:coupled_buses` and `todo:magic_crosscheck` stay in `signoff/pending`. A bus has no capacitance in busladder yet.
 
-The Cholesky check and the inductance matrix run in Tcl, whose cost grows with the cube and the square of the count. At the 1,536 filaments of the paper's refined mesh the Cholesky factorisation takes about 77 s and the matrix 21 s on one core, against about 2.5 min of ngspice, and the substrate bench spends about half of its time in Tcl. The same bus at a second resistivity reuses the matrix of the first.
+The Cholesky check and the inductance matrix run in Tcl, whose cost grows with the cube and the square of the count. At the 1,536 filaments of the paper's refined mesh the Cholesky factorisation takes about 77 s and the matrix 21 s on one core, against about 2.5 min of ngspice, and the substrate bench spends about a quarter of its time in Tcl. The same bus at a second resistivity reuses the matrix of the first.
 
 The substrate's band columns are 2 µm wide, twice the first layer, over conductors as narrow as 1 µm. Refinement by 1.5 narrows them to 1.33 µm and moves the paper's pair by at most 0.125 percent, and a band of 1 µm columns (773 filaments against 714) moved it by at most 0.012 percent at the held-out frequencies (a script outside the repository on the bus package, at the commit that added the buses).
 
