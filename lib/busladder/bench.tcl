@@ -35,11 +35,9 @@ namespace eval ::busladder::bench {
         count 12
         depths 20.0
     }
-}
 
-# the Section IV pair of "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon
-# Substrate", in metres and ohm metres, with the metal's resistivity from Table I's R_1,0 and R_2,0
-namespace eval ::busladder::bench {
+    # the Section IV pair of "Characterization and Modeling of Multiple Coupled On-Chip Interconnects on Silicon
+    # Substrate", in metres and ohm metres, with the metal's resistivity from Table I's R_1,0 and R_2,0
     variable paper_pair {
         widths {4e-6 1e-6}
         thickness 1e-6

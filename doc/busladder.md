@@ -457,6 +457,8 @@ The main job solves the sample buses below at each corner's band, in workers of 
 | met4 2 µm, four signals at 2 µm | ideal plane | every corner |
 | met5 3.2 µm, one signal | ideal plane, and 300 µm of 0.01, 0.1, 1 and 10 Ω·cm | tt_025C_1v80 |
 
+In run 20261221c every sample bus was accepted at every corner. Refinement moved no entry by more than 0.690 percent (the single wire over 10 Ω·cm) and the doubled substrate width none by more than 0.225 percent, and the inductance at 1 MHz lay within 0.007 percent of the hand values. Over 300 µm of substrate, L11 of the met5 pair is 1.52 to 2.63 times its value over the ideal plane at 1 GHz, 10 GHz and f_top, and R11 at 10 GHz is 88 and 102 percent higher at 0.01 and 0.1 Ω·cm. The single wire's L11 ratios lie within 0.013 of the pair's. The ideal plane of the single wire is therefore the least inductive return that busladder models, and every single-wire figure of this manual is taken over it.
+
 ## Samples
 
 | sample | wires | drivers compared | used by |
