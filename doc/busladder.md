@@ -619,15 +619,15 @@ With the resistance left unscaled, every written file is right at one metre, whe
 
 ## Budget
 
-CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that moved the substrate rows to the typical corner, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 3023 s while the main job of run 20261221c held the six other cores. signoff printed the times of its own steps, and the first row is the remainder.
+CI runs `.ci/run` on a clean clone within 60 minutes on two cores. A clean clone of the tree at the commit that gave the manual this budget's first version, beside a copy of the shared folder, with an empty HOME and pinned to two cores with `taskset`, took 2196 s while the paths of the main job of run 20261221c held the six other cores. signoff printed the times of its own steps, and the first row is the remainder.
 
 | step | seconds |
 |---|---|
-| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 873 tests, the pending list and its check | 187 |
-| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners, the substrate bench once and the bus bench at three corners | 1472 |
-| signoff, the ten faults, each re-running the bench behind its row | 1364 |
+| `bin/install-packages` with its packages already on the machine, `tclsh tests/all.tcl` with 875 tests, the pending list and its check | 187 |
+| signoff, spec rows of the tech, ladder, slab, loops, wirefit, drivers, both trunk and both path benches at three corners, the substrate bench once and the bus bench at three corners | 1041 |
+| signoff, the ten faults, each re-running the bench behind its row | 968 |
 
-The substrate bench took 547 s on its core, about a quarter of it the Tcl matrices and Cholesky checks of its meshes and most of the rest ngspice, and the substrate loops fault re-ran it whole in 456 s. The bus bench took 146 to 154 s a corner. These two benches and the fault add about 1,450 core-seconds. Every bench runs at every corner unless each of its rows names its corners, so the substrate rows name the typical corner with their reason. The same tree's first run, at the commit that added the buses and whose substrate rows named no corner, ran the substrate bench at all three corners, and its spec rows took 1961 s. It was stopped during the faults. The run of 3023 s shared the machine with the main job, whose workers slowed it, and a tree of the paths ran 1745 s beside a main job against 1569 s on an idle machine. The margin to 60 minutes is about ten minutes, and the parts still to come in the next release must be sized from this run.
+The substrate bench took 354 s on its core, of which the Tcl matrices and Cholesky checks of its meshes take about a quarter and ngspice most of the rest, and the substrate loops fault re-ran it whole in 348 s. The bus bench took 91 to 106 s a corner. These two benches and the fault add about 1,000 core-seconds. Every bench runs at every corner unless each of its rows names its corners, so the substrate rows name the typical corner with their reason. A run of the commit that added the buses, whose substrate rows named no corner, ran the substrate bench at all three corners, and its spec rows took 1961 s. It was stopped during the faults. A clone of the commit before this budget's took 3023 s (spec rows 1472 s, faults 1364 s) while the main job and eleven bus tasks of run 20261221c held the six other cores, so the load of the other cores moves a run of one tree by more than ten minutes. The margin to 60 minutes is therefore smaller than the 2196 s suggest, and the parts still to come in the next release must be sized from these runs.
 
 The run before the buses, at the commit that gave the manual its timed paths from run 20261221b, took 1569 s on an otherwise idle machine: 191 s for the set-up and 807 tests, 707 s for the spec rows and 671 s for the nine faults.
 
@@ -651,7 +651,7 @@ The architecture was followed except where a measurement contradicted it. Each d
 
 ## Known limits
 
-The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, `reports/20261221`, made by `bin/busladder run --jobs 6 --name 20261221`, and `reports/20261221b`, made by `bin/busladder run --jobs 6`, all on the main sample with all twelve drivers. Run 20261221 adds the timed paths, and every figure of run 20261220m recurs in it within 1.3 × 10⁻⁹ of its value. Run 20261221b adds the stages of the paths, the receivers' parts and the late derate. Every figure of run 20261221 recurs in it, the trunks, ladders, loop models and inductance costs to every digit and the drivers and causes within 6.2 × 10⁻⁸, except the arrival errors, which move by up to 0.04 points since OpenSTA now gives six digits where its JSON gave four. The run's own report came from the writer of the long report, which its parent process had loaded before the summary changed, so its summary and work-folder tables were written again from its work files by `bin/busladder report --name 20261221b`, as its first line says. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
+The figures below are from the reports `reports/20261220l`, made by `bin/busladder run --jobs 3 --name 20261220l`, `reports/20261220m`, made by `bin/busladder run --jobs 6 --name 20261220m`, `reports/20261221`, made by `bin/busladder run --jobs 6 --name 20261221`, `reports/20261221b`, made by `bin/busladder run --jobs 6`, and `reports/20261221c`, made by `bin/busladder run --jobs 6 --name 20261221c`, all on the main sample with all twelve drivers. Run 20261221c adds the sample buses, and every figure of run 20261221b recurs in it within 3.8 × 10⁻⁹ of its value. It ran at the commit that added the buses, from a copy of the tree outside the repository, in 8840.7 s. Its eleven sample buses of one signal failed there, since ngspice's S-parameter analysis needs two ports, and they were solved again by `bin/busladder bus-task` at the commit that drives a lone signal by an AC sweep, into the same work folders, while the run went on. Its summary was then written again from its work files by `bin/busladder report --name 20261221c`, as its first line says. Run 20261221 adds the timed paths, and every figure of run 20261220m recurs in it within 1.3 × 10⁻⁹ of its value. Run 20261221b adds the stages of the paths, the receivers' parts and the late derate. Every figure of run 20261221 recurs in it, the trunks, ladders, loop models and inductance costs to every digit and the drivers and causes within 6.2 × 10⁻⁸, except the arrival errors, which move by up to 0.04 points since OpenSTA now gives six digits where its JSON gave four. The run's own report came from the writer of the long report, which its parent process had loaded before the summary changed, so its summary and work-folder tables were written again from its work files by `bin/busladder report --name 20261221b`, as its first line says. Their drivers ran on the kit's ngspice models and layouts extracted with R and C, and the band of each corner ends at the fastest driver that passed. Every figure of the earlier run 20261220k recurs in run 20261220l within 10⁻⁶, except the count of unlisted misses, since the pending list now holds hd mux2i_2, and every figure of run 20261220l recurs in run 20261220m within 6.2 × 10⁻⁸ of its value. Run 20261220m adds the trunks. Its own writer gathered only one trunk of each corner into its report, a fault in the gathering that the commit after it corrects, so its report was written again from its work files by `bin/busladder report --name 20261220m`, as its first line says. The run predates the file `run.dict`, in which a run now keeps its command, sample and wall time for that command, so the file of run 20261220m was made afterwards from the command and the wall time of 5887.7 s that its own report printed. Runs 20261220 to 20261220e took the buf_8 pair's band on layouts extracted with capacitance only and the combined models, and they are kept as they were. The ladder and loop-model errors come from the written files, solved at 1 mm and 3.7 mm.
 
 ### Drivers
 
