@@ -439,6 +439,16 @@ namespace eval ::bus_test {
         ::busladder::bus::graded 0 1e-6 1.6
     } -returnCodes error -result {bus: the length must be a positive number, not '0'}
 
+    # at a growth of 1 the count of cells is the length over the first cell, held to 10000
+    test bus-6.4 {a first cell that would cut the length into just more than the most cells fails, and one just inside does not} -body {
+        list [llength [::busladder::bus::graded 1.0 1e-4 1.0]] \
+            [catch {::busladder::bus::graded 1.0 0.99999e-4 1.0} message] $message
+    } -match glob -result {10000 1 {bus: a first cell of * m would cut 1 m into more than 10000 cells}}
+
+    test bus-6.5 {a growth that is not a number fails} -body {
+        ::busladder::bus::graded 1e-3 1e-6 NaN
+    } -returnCodes error -result {bus: the growth must be at least 1, not 'NaN'}
+
     # layout and section
 
     test bus-7.1 {layout centres the bus on x = 0 at the given spacing and names signals and shields apart} -body {
